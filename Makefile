@@ -1,0 +1,68 @@
+# apacam: build, short tests and sign-off.
+#   make            build everything from source (netlists, Icarus images)
+#   make test       the project's own short tests
+#   make signoff    signoff run, whole, on each configuration in signoff/
+#   make check      all three (the README's test command)
+#   make sim BENCH=function CORNER=tt   one bench at one corner while designing
+SHELL := /bin/bash
+PYTHON ?= python3
+IVERILOG ?= iverilog
+VVP ?= vvp
+BUILD := build
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+BENCH ?= function
+CORNER ?= tt
+
+.PHONY: all netlist rtl test test-gen test-ctrl test-bench signoff check sim clean
+
+all: netlist rtl
+
+# --- generated netlists (committed; the test below checks they are up to date) ---------
+netlist: spice/apacam_core.sp benches/ic_onebit_a5c3.inc benches/ic_allequal_a5c3.inc
+spice/apacam_core.sp: scripts/gen_core.py
+	$(PYTHON) scripts/gen_core.py $@
+benches/ic_onebit_a5c3.inc: scripts/gen_ic.py
+	$(PYTHON) scripts/gen_ic.py A5C3 one-bit $@
+benches/ic_allequal_a5c3.inc: scripts/gen_ic.py
+	$(PYTHON) scripts/gen_ic.py A5C3 all-equal $@
+
+# --- Icarus images ------------------------------------------------------------------------
+rtl: $(BUILD)/function_tb.vvp
+$(BUILD)/function_tb.vvp: benches/function_tb.sv rtl/apacam_ctrl.sv | $(BUILD)
+	$(IVERILOG) -g2012 -o $@ $^
+$(BUILD):
+	mkdir -p $@
+
+# --- short tests --------------------------------------------------------------------------
+test: test-gen test-ctrl test-bench
+
+test-gen:
+	$(PYTHON) -m unittest discover -s tests/scripts -v
+
+test-ctrl: | $(BUILD)
+	$(IVERILOG) -g2012 -o $(BUILD)/tb_apacam_ctrl.vvp tests/ctrl/tb_apacam_ctrl.sv rtl/apacam_ctrl.sv
+	$(VVP) -n $(BUILD)/tb_apacam_ctrl.vvp
+
+test-bench: | $(BUILD)
+	for f in 0 1 2; do \
+	  $(IVERILOG) -g2012 -Ptb_function_tb.FAULT=$$f -o $(BUILD)/tb_function_tb_$$f.vvp \
+	    tests/bench/tb_function_tb.sv benches/function_tb.sv rtl/apacam_ctrl.sv && \
+	  $(VVP) -n $(BUILD)/tb_function_tb_$$f.vvp | grep -v '^\S*: \$$finish' || exit 1; \
+	done
+
+# --- sign-off -----------------------------------------------------------------------------
+signoff: all
+	@test -n "$(CONFIGS)" || { echo "no configuration in signoff/"; exit 1; }
+	@set -o pipefail; rc=0; for c in $(CONFIGS); do \
+	  echo "== signoff run $$c"; \
+	  signoff run $$c 2>&1 | tee $(BUILD)/signoff-$$(basename $$c .toml).log || rc=1; \
+	done; \
+	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
+
+check: all test signoff
+
+sim: all
+	signoff sim signoff/apacam.toml $(BENCH) --corner $(CORNER)
+
+clean:
+	rm -rf $(BUILD)

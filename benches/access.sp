@@ -1,0 +1,111 @@
+apacam access: search enable to match flag, 16 one-bit misses
+* Words loaded by .ic: word i = base key 0xA5C3 with bit i flipped; one search with
+* the base key makes all 16 words one-bit misses. Access = worst over the 16 MATCH
+* falls, from SE at the core pin (50 %) to MATCH (50 %). Prints access_ns.
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/replica_full.sp
+.include $ROOT/spice/replica_ref.sp
+.include $ROOT/spice/word_row.sp
+.include $ROOT/spice/apacam_core.sp
+.include $ROOT/benches/ic_onebit_a5c3.inc
+.param base=0xA5C3
+VDD  vdd  0 {vdd}
+VDDA vdda 0 {vdd}
+* key pins: the base key 0xA5C3, held, each through a 1 kOhm source impedance
+.param k0=1 k1=1 k2=0 k3=0 k4=0 k5=0 k6=1 k7=1 k8=1 k9=0 k10=1 k11=0 k12=0 k13=1 k14=0 k15=1
+VK0 k0s 0 {k0*vdd}
+VK1 k1s 0 {k1*vdd}
+VK2 k2s 0 {k2*vdd}
+VK3 k3s 0 {k3*vdd}
+VK4 k4s 0 {k4*vdd}
+VK5 k5s 0 {k5*vdd}
+VK6 k6s 0 {k6*vdd}
+VK7 k7s 0 {k7*vdd}
+VK8 k8s 0 {k8*vdd}
+VK9 k9s 0 {k9*vdd}
+VK10 k10s 0 {k10*vdd}
+VK11 k11s 0 {k11*vdd}
+VK12 k12s 0 {k12*vdd}
+VK13 k13s 0 {k13*vdd}
+VK14 k14s 0 {k14*vdd}
+VK15 k15s 0 {k15*vdd}
+RK0 k0s key0 1k
+RK1 k1s key1 1k
+RK2 k2s key2 1k
+RK3 k3s key3 1k
+RK4 k4s key4 1k
+RK5 k5s key5 1k
+RK6 k6s key6 1k
+RK7 k7s key7 1k
+RK8 k8s key8 1k
+RK9 k9s key9 1k
+RK10 k10s key10 1k
+RK11 k11s key11 1k
+RK12 k12s key12 1k
+RK13 k13s key13 1k
+RK14 k14s key14 1k
+RK15 k15s key15 1k
+* write pins idle: address and data low through 1 kOhm, WSTB low through the buffer
+VWS wss 0 0
+XWS wss wstb vdd 0 drv_buf
+RWA wa 0 1k
+RWD wd 0 1k
+* SE: 100 ps edges into a real buffer; rises at 2 ns, held 5 ns (a search half cycle)
+VSE ses 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
+XSE ses se vdd 0 drv_buf
+XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
++ wa wa wa wa wd wd wd wd wd wd wd wd wd wd wd wd wd wd wd wd
++ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda 0 apacam_core
+* MATCH loads: the controller's flag register input and ~100 um of wire
+CM0 m0 0 10f
+CM1 m1 0 10f
+CM2 m2 0 10f
+CM3 m3 0 10f
+CM4 m4 0 10f
+CM5 m5 0 10f
+CM6 m6 0 10f
+CM7 m7 0 10f
+CM8 m8 0 10f
+CM9 m9 0 10f
+CM10 m10 0 10f
+CM11 m11 0 10f
+CM12 m12 0 10f
+CM13 m13 0 10f
+CM14 m14 0 10f
+CM15 m15 0 10f
+.save v(se) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
++ v(xcore.sae) v(xcore.saen) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(vdd)
+.tran 5p 6n
+.control
+set num_threads=1
+run
+let vh = v(vdd)[0]/2
+meas tran tse when v(se)=$&vh rise=1
+let worst = 0
+let bad = 0
+let i = 0
+while i < 16
+  let tm = -1
+  meas tran tm when v(m$&i)=$&vh fall=1 td=2n
+  if tm < 0
+    echo "error: MATCH$&i never fell: word $&i was not read as a miss"
+    let bad = bad + 1
+  else
+    let acc = tm - tse
+    if acc > worst
+      let worst = acc
+    end
+  end
+  let i = i + 1
+end
+if bad > 0
+  echo "error: $&bad one-bit misses were not flagged"
+  quit 1
+end
+let access_ns = worst*1e9
+echo "access_ns = $&access_ns"
+meas tran tsae when v(xcore.sae)=$&vh rise=1
+let sae_ns = (tsae - tse)*1e9
+echo "sae_ns = $&sae_ns"
+.endc
+.end

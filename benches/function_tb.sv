@@ -1,0 +1,161 @@
+// function_tb -- the chip side of the function bench, run inside ngspice through d_cosim.
+//
+// Hand-written bench code (not product RTL). It holds the search controller (rtl/apacam_ctrl.sv,
+// the product logic) and drives it and the analog core's pins as the baseband would: it writes the
+// specification's pattern back to back, searches it, and compares the controller's registered
+// flags, hit and address with a behavioural reference of the CAM. The analog core (ngspice)
+// answers with MATCH[15:0]; the bench clock comes from ngspice through a real buffer.
+//
+// Vectors (d_cosim lists them most significant bit first):
+//   din    [16:0]  {match[15:0], clk}
+//   dout_a [21:0]  {wd[15:0], wa[3:0], wstb, se}
+//   dout_b [15:0]  key[15:0]
+// search_en, write_en and rst_n stay inside: only the controller reads them.
+//
+// Pattern (specification section 3, architecture section 5):
+//   A: 16 writes, word a = BASE ^ (1 << a), address order 0,15,1,14,... (every address bit
+//      changes between consecutive writes); search BASE (16 one-bit misses); search each word
+//      (exactly one match); an idle cycle (flags hold); a write with search_en (search dropped,
+//      flags 0).
+//   B: rewrite all 16 words to ~BASE (every data bit changes); search ~BASE (all 16 match);
+//      rewrite word 7 one bit off; search ~BASE (one miss among 15 matches); search word 7's
+//      value (one match among 15 one-bit misses).
+//   C: rewrite in pairs (words 2k and 2k+1 equal); search each pair's value (8 searches).
+// Prints, when the pattern has ended: "errors = N" (wrong flag, hit and address bits summed over
+// every checked cycle, an unknown bit counting as wrong) and "searches = N" (accepted searches
+// compared). It prints nothing if the run ends early, so a short run gives no figure.
+`timescale 1ns / 1ps
+
+module function_tb (
+    input  logic [16:0] din,
+    output logic [21:0] dout_a,
+    output logic [15:0] dout_b
+);
+  localparam logic [15:0] BASE = 16'hA5C3;
+  localparam real TPIN = 0.3;  // the chip changes its pins this long after a rising edge (ns)
+
+  logic clk;
+  logic [15:0] match;
+  assign clk   = din[0];
+  assign match = din[16:1];
+
+  logic rst_n = 1'b0, search_en = 1'b0, write_en = 1'b0;
+  logic [15:0] key = BASE, wd = 16'h0000;
+  logic [3:0]  wa = 4'h0;
+  logic se, wstb, hit;
+  logic [15:0] flags;
+  logic [3:0]  addr;
+
+  apacam_ctrl u_ctrl (
+      .clk(clk), .rst_n(rst_n), .search_en(search_en), .write_en(write_en), .match(match),
+      .se(se), .wstb(wstb), .flags(flags), .hit(hit), .addr(addr)
+  );
+
+  assign dout_a = {wd, wa, wstb, se};
+  assign dout_b = key;
+
+  // ---- the program: one operation a cycle ------------------------------------------------
+  typedef enum logic [2:0] {IDLE, RESET, WRITE, SEARCH, BOTH} op_t;
+  localparam int NOPS = 96;
+  op_t         op_kind [NOPS];
+  logic [3:0]  op_addr [NOPS];
+  logic [15:0] op_data [NOPS];
+  int nops = 0;
+
+  function automatic void add(op_t k, logic [3:0] a, logic [15:0] d);
+    op_kind[nops] = k; op_addr[nops] = a; op_data[nops] = d; nops++;
+  endfunction
+
+  function automatic logic [15:0] pair_value(int k);
+    return BASE ^ (16'h1111 * (k + 1)) ^ 16'h8000;
+  endfunction
+
+  initial begin
+    logic [3:0] order [16];
+    for (int i = 0; i < 8; i++) begin
+      order[2*i]     = 4'(i);
+      order[2*i + 1] = 4'(15 - i);
+    end
+    add(RESET, 0, 0); add(RESET, 0, 0); add(IDLE, 0, 0);
+    // A
+    for (int i = 0; i < 16; i++) add(WRITE, order[i], BASE ^ (16'h1 << order[i]));
+    add(SEARCH, 0, BASE);
+    for (int a = 0; a < 16; a++) add(SEARCH, 0, BASE ^ (16'h1 << a));
+    add(IDLE, 0, 0);
+    add(BOTH, 4'd5, BASE ^ (16'h1 << 5));
+    // B
+    for (int i = 0; i < 16; i++) add(WRITE, order[i], ~BASE);
+    add(SEARCH, 0, ~BASE);
+    add(WRITE, 4'd7, ~BASE ^ 16'h0008);
+    add(SEARCH, 0, ~BASE);
+    add(SEARCH, 0, ~BASE ^ 16'h0008);
+    // C
+    for (int i = 0; i < 16; i++) add(WRITE, order[i], pair_value(order[i] / 2));
+    for (int k = 0; k < 8; k++) add(SEARCH, 0, pair_value(k));
+    add(IDLE, 0, 0);
+  end
+
+  // ---- behavioural reference of the CAM and the controller's result registers ------------
+  logic [15:0] mem [16];
+  logic [15:0] exp_flags = '0;
+  logic        exp_hit = 1'b0;
+  logic [3:0]  exp_addr = '0;
+  int errors = 0, searches = 0, cycle = 0;
+  op_t last = IDLE;
+  logic [15:0] last_key = '0;
+
+  function automatic int ones(logic [15:0] v);
+    int n = 0;
+    for (int i = 0; i < 16; i++) if (v[i] !== 1'b0) n++;  // an unknown bit counts as wrong
+    return n;
+  endfunction
+
+  always @(posedge clk) begin
+    // the edge that ends cycle `cycle-1` has just captured its result: check it
+    if (cycle > 0) #(TPIN / 2) begin
+      case (last)
+        RESET: begin exp_flags = '0; exp_hit = 1'b0; exp_addr = '0; end
+        BOTH:  begin exp_flags = '0; exp_hit = 1'b0; exp_addr = '0; end
+        SEARCH: begin
+          logic [15:0] f;
+          for (int w = 0; w < 16; w++) f[w] = (mem[w] === last_key);
+          exp_flags = f;
+          exp_hit = |f;
+          exp_addr = '0;
+          for (int w = 15; w >= 0; w--) if (f[w]) exp_addr = 4'(w);
+          searches++;
+        end
+        default: ;  // idle and write cycles: the registers hold
+      endcase
+      if (last != RESET) begin
+        int e;
+        e = ones(flags ^ exp_flags) + ones({3'b000, hit ^ exp_hit}) + ones({12'h000, addr ^ exp_addr});
+        if (e != 0)
+          $display("function_tb: cycle %0d (%s): flags %h hit %b addr %h, expected %h %b %h",
+                   cycle - 1, last.name(), flags, hit, addr, exp_flags, exp_hit, exp_addr);
+        errors += e;
+      end
+    end
+    // drive the next cycle's pins just after the edge
+    #(TPIN / 2);
+    if (cycle < nops) begin
+      last = op_kind[cycle];
+      rst_n = (op_kind[cycle] != RESET);
+      search_en = (op_kind[cycle] == SEARCH) || (op_kind[cycle] == BOTH);
+      write_en = (op_kind[cycle] == WRITE) || (op_kind[cycle] == BOTH);
+      if (op_kind[cycle] == SEARCH) begin key = op_data[cycle]; last_key = op_data[cycle]; end
+      if (op_kind[cycle] == WRITE || op_kind[cycle] == BOTH) begin
+        wa = op_addr[cycle]; wd = op_data[cycle]; mem[op_addr[cycle]] = op_data[cycle];
+      end
+    end else begin
+      last = IDLE; search_en = 1'b0; write_en = 1'b0;
+    end
+    if (cycle == nops) begin
+      $display("errors = %0d", errors);
+      $display("searches = %0d", searches);
+      $display("cycles = %0d", nops);
+      $fflush();
+    end
+    cycle++;
+  end
+endmodule

@@ -1,0 +1,111 @@
+apacam standby: array and periphery current, clock stopped
+* Clock stopped: SE and WSTB low (through the bench's buffers), match lines
+* precharged, search lines low. Every word holds 0xA5C3 (.ic) and the write-data
+* pins hold its complement 0x5A3C, so the bit lines oppose every stored bit and all
+* 512 access devices see the full supply (design-review case 3 of the second review).
+* The key pins hold 0xA5C3. idd_ua = mean current from the core's supplies (VDD and
+* VDDA) over 40-50 ns, after a 40 ns settle; from a transient, never .op.
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/replica_full.sp
+.include $ROOT/spice/replica_ref.sp
+.include $ROOT/spice/word_row.sp
+.include $ROOT/spice/apacam_core.sp
+.include $ROOT/benches/ic_allequal_a5c3.inc
+VDD  vdd  0 {vdd}
+VDDA vdda 0 {vdd}
+VBENCH vbench 0 {vdd}
+VK0 k0s 0 {1*vdd}
+RK0 k0s key0 1k
+VK1 k1s 0 {1*vdd}
+RK1 k1s key1 1k
+VK2 k2s 0 {0*vdd}
+RK2 k2s key2 1k
+VK3 k3s 0 {0*vdd}
+RK3 k3s key3 1k
+VK4 k4s 0 {0*vdd}
+RK4 k4s key4 1k
+VK5 k5s 0 {0*vdd}
+RK5 k5s key5 1k
+VK6 k6s 0 {1*vdd}
+RK6 k6s key6 1k
+VK7 k7s 0 {1*vdd}
+RK7 k7s key7 1k
+VK8 k8s 0 {1*vdd}
+RK8 k8s key8 1k
+VK9 k9s 0 {0*vdd}
+RK9 k9s key9 1k
+VK10 k10s 0 {1*vdd}
+RK10 k10s key10 1k
+VK11 k11s 0 {0*vdd}
+RK11 k11s key11 1k
+VK12 k12s 0 {0*vdd}
+RK12 k12s key12 1k
+VK13 k13s 0 {1*vdd}
+RK13 k13s key13 1k
+VK14 k14s 0 {0*vdd}
+RK14 k14s key14 1k
+VK15 k15s 0 {1*vdd}
+RK15 k15s key15 1k
+* write address pins low, write data pins as set, each through 1 kOhm
+RWA0 wa0 0 1k
+RWA1 wa1 0 1k
+RWA2 wa2 0 1k
+RWA3 wa3 0 1k
+RWD0 wd0 0 1k
+RWD1 wd1 0 1k
+RWD2 wd2 vbench 1k
+RWD3 wd3 vbench 1k
+RWD4 wd4 vbench 1k
+RWD5 wd5 vbench 1k
+RWD6 wd6 0 1k
+RWD7 wd7 0 1k
+RWD8 wd8 0 1k
+RWD9 wd9 vbench 1k
+RWD10 wd10 0 1k
+RWD11 wd11 vbench 1k
+RWD12 wd12 vbench 1k
+RWD13 wd13 0 1k
+RWD14 wd14 vbench 1k
+RWD15 wd15 0 1k
+VWS wss 0 0
+XWS wss wstb vbench 0 drv_buf
+VSE ses 0 0
+XSE ses se vbench 0 drv_buf
+XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
++ wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
++ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda 0 apacam_core
+* MATCH loads: the controller's flag register input and ~100 um of wire
+CM0 m0 0 10f
+CM1 m1 0 10f
+CM2 m2 0 10f
+CM3 m3 0 10f
+CM4 m4 0 10f
+CM5 m5 0 10f
+CM6 m6 0 10f
+CM7 m7 0 10f
+CM8 m8 0 10f
+CM9 m9 0 10f
+CM10 m10 0 10f
+CM11 m11 0 10f
+CM12 m12 0 10f
+CM13 m13 0 10f
+CM14 m14 0 10f
+CM15 m15 0 10f
+.save i(vdd) i(vdda) v(vdd) v(xcore.xrow0.ml) v(xcore.sl0) v(xcore.xrow0.xc0.q)
+.tran 50p 50n
+.control
+set num_threads=1
+run
+let isup = -(i(vdd) + i(vdda))
+meas tran ibar avg isup from=40n to=50n
+meas tran ibar1 avg isup from=30n to=40n
+* the current must have settled: the two windows within 10 % (or 1 nA)
+let d = abs(ibar - ibar1)
+if d > 0.1*abs(ibar) and d > 1e-9
+  echo "error: standby current has not settled: $&ibar1 then $&ibar"
+  quit 1
+end
+let idd_ua = ibar*1e6
+echo "idd_ua = $&idd_ua"
+.endc
+.end

@@ -1,0 +1,32 @@
+* sl_dummy: the replica search line, loaded like an array search-line column
+* (hand-written). sg13_lv only.
+* Ports: SLR SLRFAR VSS
+* SLR is driven by the replica's sl_driver; the replica compare stacks (full and
+* half width) hang at SLRFAR, the far end, so they see the same edge as the last
+* cell of a real column (DR2: a replica lighter than the lines it times fires early).
+* 16 compare-stack gates 0.40/0.13, as on an array SL (one stack of each cell of the
+* column), source and drain at VSS. The column wire: ~48 um of Metal2 over 16 cells
+* (~3 um a cell), estimated as 0.1 fF/um and ~0.4 ohm/um, in two halves.
+.subckt sl_dummy SLR SLRFAR VSS
+XMG0  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG1  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG2  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG3  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG4  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG5  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG6  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG7  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG8  VSS SLRMID VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG9  VSS SLRMID VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG10 VSS SLRMID VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG11 VSS SLRMID VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG12 VSS SLRFAR VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG13 VSS SLRFAR VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG14 VSS SLRFAR VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMG15 VSS SLRFAR VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+* estimated column wire: 2.4 fF and ~10 ohm for each half
+RW1 SLR SLRMID 10
+CW1 SLRMID VSS 2.4f
+RW2 SLRMID SLRFAR 10
+CW2 SLRFAR VSS 2.4f
+.ends sl_dummy
