@@ -27,9 +27,11 @@ benches/ic_allequal_a5c3.inc: scripts/gen_ic.py
 	$(PYTHON) scripts/gen_ic.py A5C3 all-equal $@
 
 # --- Icarus images ------------------------------------------------------------------------
-rtl: $(BUILD)/function_tb.vvp
-$(BUILD)/function_tb.vvp: benches/function_tb.sv rtl/apacam_ctrl.sv | $(BUILD)
-	$(IVERILOG) -g2012 -o $@ $^
+# the function bench's chip side, one image a part (scripts/function_run.py runs them)
+PARTS := 0 1 2 3 4 5
+rtl: $(foreach p,$(PARTS),$(BUILD)/function_tb_p$(p).vvp)
+$(BUILD)/function_tb_p%.vvp: benches/function_tb.sv rtl/apacam_ctrl.sv | $(BUILD)
+	$(IVERILOG) -g2012 -s function_tb -Pfunction_tb.PART=$* -o $@ $^
 $(BUILD):
 	mkdir -p $@
 
@@ -48,6 +50,11 @@ test-bench: | $(BUILD)
 	  $(IVERILOG) -g2012 -Ptb_function_tb.FAULT=$$f -o $(BUILD)/tb_function_tb_$$f.vvp \
 	    tests/bench/tb_function_tb.sv benches/function_tb.sv rtl/apacam_ctrl.sv && \
 	  $(VVP) -n $(BUILD)/tb_function_tb_$$f.vvp | grep -v '^\S*: \$$finish' || exit 1; \
+	done
+	for p in 0 1 2 3 4 5; do \
+	  $(IVERILOG) -g2012 -Ptb_function_tb.PART=$$p -o $(BUILD)/tb_function_tb_p$$p.vvp \
+	    tests/bench/tb_function_tb.sv benches/function_tb.sv rtl/apacam_ctrl.sv && \
+	  $(VVP) -n $(BUILD)/tb_function_tb_p$$p.vvp | grep -v '^\S*: \$$finish' || exit 1; \
 	done
 
 # --- sign-off -----------------------------------------------------------------------------

@@ -9,6 +9,14 @@ apacam function: the whole circuit writes and searches the specification's patte
 * Prints: errors and searches (from the chip side, when the pattern has ended),
 * ref_ratio (REF's fall over the mean fall of the 16 one-bit misses at SAE of the
 * base-key search) and margin_mv (worst |ML - REF| at SAE over every word and search).
+*
+* One run of this deck is one part of the pattern (architecture 4.5: past 15 minutes a
+* corner, the function bench is split inside its command). scripts/function_run.py puts
+* the signoff header and cells in front of it and writes part.inc into the part's folder:
+* the chip side built for the part (the d_cosim model tbmodel), the array's state at the
+* part's start (.ic, from the chip side itself), and .csparam tstop (the part's length),
+* nsearch (the sense edges it must see) and refratio (1 in the part that holds the
+* base-key search).
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/replica_full.sp
 .include $ROOT/spice/replica_ref.sp
@@ -22,13 +30,14 @@ VBNC vdda vdd PULSE(30m -30m 5.5n 100p 100p 2.4n 10n)
 VCLK clks 0 PULSE(0 {vdd} 10n 100p 100p 4.9n 10n)
 XCLK clks clkb vbench 0 drv_buf
 CCLK clkb 0 5f
-* ---- digital side: controller and chip stimulus in Icarus
+* ---- digital side: controller and chip stimulus in Icarus. One output list: the chip
+* side's dout_a (wd, wa, wstb, se) then dout_b (key), most significant bit first.
 .model adc_in adc_bridge(in_low={0.35*vdd} in_high={0.65*vdd} rise_delay=10p fall_delay=10p)
 .model dac_out dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=100p t_fall=100p input_load=1f)
-.model tbmodel d_cosim simulation="ivlng" sim_args=["$ROOT/build/function_tb.vvp"]
+.include part.inc
 
 aadc [clkb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15] [clkd md0 md1 md2 md3 md4 md5 md6 md7 md8 md9 md10 md11 md12 md13 md14 md15] adc_in
-acosim [ md15 md14 md13 md12 md11 md10 md9 md8 md7 md6 md5 md4 md3 md2 md1 md0 clkd ] [ wdd15 wdd14 wdd13 wdd12 wdd11 wdd10 wdd9 wdd8 wdd7 wdd6 wdd5 wdd4 wdd3 wdd2 wdd1 wdd0 wad3 wad2 wad1 wad0 wstbd sed ] [ kd15 kd14 kd13 kd12 kd11 kd10 kd9 kd8 kd7 kd6 kd5 kd4 kd3 kd2 kd1 kd0 ] tbmodel
+acosim [ md15 md14 md13 md12 md11 md10 md9 md8 md7 md6 md5 md4 md3 md2 md1 md0 clkd ] [ wdd15 wdd14 wdd13 wdd12 wdd11 wdd10 wdd9 wdd8 wdd7 wdd6 wdd5 wdd4 wdd3 wdd2 wdd1 wdd0 wad3 wad2 wad1 wad0 wstbd sed kd15 kd14 kd13 kd12 kd11 kd10 kd9 kd8 kd7 kd6 kd5 kd4 kd3 kd2 kd1 kd0 ] tbmodel
 adac [sed wstbd kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 kd9 kd10 kd11 kd12 kd13 kd14 kd15 wad0 wad1 wad2 wad3 wdd0 wdd1 wdd2 wdd3 wdd4 wdd5 wdd6 wdd7 wdd8 wdd9 wdd10 wdd11 wdd12 wdd13 wdd14 wdd15] [ses wsts k0s k1s k2s k3s k4s k5s k6s k7s k8s k9s k10s k11s k12s k13s k14s k15s wa0s wa1s wa2s wa3s wd0s wd1s wd2s wd3s wd4s wd5s wd6s wd7s wd8s wd9s wd10s wd11s wd12s wd13s wd14s wd15s] dac_out
 * controller outputs to the core through real buffers
 XSE ses se vbench 0 drv_buf
@@ -91,61 +100,65 @@ CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(vdd) v(vdda) v(xcore.sae) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(xcore.xrow1.ml) v(xcore.xrow2.ml) v(xcore.xrow3.ml) v(xcore.xrow4.ml) v(xcore.xrow5.ml) v(xcore.xrow6.ml) v(xcore.xrow7.ml) v(xcore.xrow8.ml) v(xcore.xrow9.ml) v(xcore.xrow10.ml) v(xcore.xrow11.ml) v(xcore.xrow12.ml) v(xcore.xrow13.ml) v(xcore.xrow14.ml) v(xcore.xrow15.ml)
-* 83 cycles of 10 ns from the first rising edge at 10 ns, and one more for the last check
-.tran 10p 855n
 .control
 set num_threads=1
-run
+* reltol 1e-3 (the configuration's is 1e-4), KLU, no plain Newton try before gmin stepping:
+* the access deck gave the same access time to 0.1 ps with these, in a sixth of the time
+* (docs/design-notes.md). Time steps at most 50 ps: 100 ps moved the access time by 50 ps.
+option reltol=1e-3 klu noopiter
+* the part's cycles of 10 ns from the first rising edge at 10 ns, and 15 ns for the last check
+tran 10p $&tstop 0 50p
 let vh = v(vdd)[0]/2
 * ---- sense margin at every search: |ML - REF| at SAE, every word
 let nsae = 0
 let worst = 10
 let k = 1
-while k < 40
+while k <= nsearch
   let ts = -1
   meas tran ts when v(xcore.sae)=$&vh rise=$&k
   if ts < 0
-    break
+    echo "error: sense edge $&k of $&nsearch is missing"
+    quit 1
   end
   let nsae = nsae + 1
   meas tran vref find v(xcore.ref) at=$&ts
-  let w = 0
-  while w < 16
+  foreach nd xcore.xrow0.ml xcore.xrow1.ml xcore.xrow2.ml xcore.xrow3.ml xcore.xrow4.ml xcore.xrow5.ml xcore.xrow6.ml xcore.xrow7.ml xcore.xrow8.ml xcore.xrow9.ml xcore.xrow10.ml xcore.xrow11.ml xcore.xrow12.ml xcore.xrow13.ml xcore.xrow14.ml xcore.xrow15.ml
     let vml = -1
-    meas tran vml find v(xcore.xrow$&w.ml) at=$&ts
+    meas tran vml find v($nd) at=$&ts
     if vml < 0
-      echo "error: ML$&w not found at SAE $&k"
+      echo "error: $nd not found at sense edge $&k"
       quit 1
     end
-    let d = abs(vml - vref)
-    if d < worst
-      let worst = d
+    if abs(vml - vref) < worst
+      let worst = abs(vml - vref)
     end
-    let w = w + 1
   end
   let k = k + 1
 end
-if nsae < 28
-  echo "error: only $&nsae sense edges, 28 searches expected"
+* no extra sense edge: a search dropped or an idle cycle must not fire SAE
+let textra = -1
+meas tran textra when v(xcore.sae)=$&vh rise=$&k
+if textra > 0
+  echo "error: more than $&nsearch sense edges in this part"
   quit 1
 end
 let margin_mv = worst*1e3
 echo "margin_mv = $&margin_mv"
-* ---- reference ratio at the base-key search (the first search: 16 one-bit misses)
-meas tran tse1 when v(se)=$&vh rise=1
-meas tran tsae1 when v(xcore.sae)=$&vh rise=1
-meas tran ref0 find v(xcore.ref) at=$&tse1
-meas tran ref1 find v(xcore.ref) at=$&tsae1
-let fallsum = 0
-let w = 0
-while w < 16
-  meas tran ml0 find v(xcore.xrow$&w.ml) at=$&tse1
-  meas tran ml1 find v(xcore.xrow$&w.ml) at=$&tsae1
-  let fallsum = fallsum + ml0 - ml1
-  let w = w + 1
-end
-let ref_ratio = (ref0 - ref1)/(fallsum/16)
-echo "ref_ratio = $&ref_ratio"
 echo "sense_edges = $&nsae"
+* ---- reference ratio at the base-key search (the part's first search: 16 one-bit misses)
+if refratio > 0
+  meas tran tse1 when v(se)=$&vh rise=1
+  meas tran tsae1 when v(xcore.sae)=$&vh rise=1
+  meas tran ref0 find v(xcore.ref) at=$&tse1
+  meas tran ref1 find v(xcore.ref) at=$&tsae1
+  let fallsum = 0
+  foreach nd xcore.xrow0.ml xcore.xrow1.ml xcore.xrow2.ml xcore.xrow3.ml xcore.xrow4.ml xcore.xrow5.ml xcore.xrow6.ml xcore.xrow7.ml xcore.xrow8.ml xcore.xrow9.ml xcore.xrow10.ml xcore.xrow11.ml xcore.xrow12.ml xcore.xrow13.ml xcore.xrow14.ml xcore.xrow15.ml
+    meas tran ml0 find v($nd) at=$&tse1
+    meas tran ml1 find v($nd) at=$&tsae1
+    let fallsum = fallsum + ml0 - ml1
+  end
+  let ref_ratio = (ref0 - ref1)/(fallsum/16)
+  echo "ref_ratio = $&ref_ratio"
+end
 .endc
 .end
