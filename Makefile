@@ -36,7 +36,7 @@ $(BUILD):
 	mkdir -p $@
 
 # --- short tests --------------------------------------------------------------------------
-test: test-gen test-ctrl test-bench
+test: rtl test-gen test-ctrl test-bench
 
 test-gen:
 	$(PYTHON) -m unittest discover -s tests/scripts -v

@@ -102,10 +102,11 @@ CM15 m15 0 10f
 .save v(se) v(vdd) v(vdda) v(xcore.sae) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(xcore.xrow1.ml) v(xcore.xrow2.ml) v(xcore.xrow3.ml) v(xcore.xrow4.ml) v(xcore.xrow5.ml) v(xcore.xrow6.ml) v(xcore.xrow7.ml) v(xcore.xrow8.ml) v(xcore.xrow9.ml) v(xcore.xrow10.ml) v(xcore.xrow11.ml) v(xcore.xrow12.ml) v(xcore.xrow13.ml) v(xcore.xrow14.ml) v(xcore.xrow15.ml)
 .control
 set num_threads=1
-* reltol 1e-3 (the configuration's is 1e-4), KLU, no plain Newton try before gmin stepping:
-* the access deck gave the same access time to 0.1 ps with these, in a sixth of the time
-* (docs/design-notes.md). Time steps at most 50 ps: 100 ps moved the access time by 50 ps.
-option reltol=1e-3 klu noopiter
+* reltol 1e-3 (the configuration's is 1e-4) and no plain Newton try before gmin stepping:
+* the access deck gave the same access time to 0.1 ps with reltol 1e-3. The Sparse solver,
+* not KLU: with KLU and the XSPICE bridges the first nanosecond never finished (design
+* notes 4). Time steps at most 50 ps: 100 ps moved the access time by 50 ps.
+option reltol=1e-3 noopiter
 * the part's cycles of 10 ns from the first rising edge at 10 ns, and 15 ns for the last check
 tran 10p $&tstop 0 50p
 let vh = v(vdd)[0]/2
@@ -121,11 +122,16 @@ while k <= nsearch
     quit 1
   end
   let nsae = nsae + 1
+  let vref = -100
   meas tran vref find v(xcore.ref) at=$&ts
+  if vref < -10
+    echo "error: REF not found at sense edge $&k"
+    quit 1
+  end
   foreach nd xcore.xrow0.ml xcore.xrow1.ml xcore.xrow2.ml xcore.xrow3.ml xcore.xrow4.ml xcore.xrow5.ml xcore.xrow6.ml xcore.xrow7.ml xcore.xrow8.ml xcore.xrow9.ml xcore.xrow10.ml xcore.xrow11.ml xcore.xrow12.ml xcore.xrow13.ml xcore.xrow14.ml xcore.xrow15.ml
-    let vml = -1
+    let vml = -100
     meas tran vml find v($nd) at=$&ts
-    if vml < 0
+    if vml < -10
       echo "error: $nd not found at sense edge $&k"
       quit 1
     end
@@ -147,14 +153,32 @@ echo "margin_mv = $&margin_mv"
 echo "sense_edges = $&nsae"
 * ---- reference ratio at the base-key search (the part's first search: 16 one-bit misses)
 if refratio > 0
+  let tse1 = -1
+  let tsae1 = -1
   meas tran tse1 when v(se)=$&vh rise=1
   meas tran tsae1 when v(xcore.sae)=$&vh rise=1
+  if tse1 < 0 or tsae1 < 0
+    echo "error: the base-key search's SE or SAE edge is missing"
+    quit 1
+  end
+  let ref0 = -100
+  let ref1 = -100
   meas tran ref0 find v(xcore.ref) at=$&tse1
   meas tran ref1 find v(xcore.ref) at=$&tsae1
+  if ref0 < -10 or ref1 < -10
+    echo "error: REF not found at the base-key search"
+    quit 1
+  end
   let fallsum = 0
   foreach nd xcore.xrow0.ml xcore.xrow1.ml xcore.xrow2.ml xcore.xrow3.ml xcore.xrow4.ml xcore.xrow5.ml xcore.xrow6.ml xcore.xrow7.ml xcore.xrow8.ml xcore.xrow9.ml xcore.xrow10.ml xcore.xrow11.ml xcore.xrow12.ml xcore.xrow13.ml xcore.xrow14.ml xcore.xrow15.ml
+    let ml0 = -100
+    let ml1 = -100
     meas tran ml0 find v($nd) at=$&tse1
     meas tran ml1 find v($nd) at=$&tsae1
+    if ml0 < -10 or ml1 < -10
+      echo "error: $nd not found at the base-key search"
+      quit 1
+    end
     let fallsum = fallsum + ml0 - ml1
   end
   let ref_ratio = (ref0 - ref1)/(fallsum/16)

@@ -28,7 +28,8 @@
 // whole pattern in one run; PART = 0..NPARTS-1 runs one slice of it, cut where a write run has
 // ended, after its own two reset cycles and an idle cycle. The slice starts with the array as
 // the pattern has left it: run standalone with +icfile=PATH, the bench writes that state as a
-// .ic line for the core's cells and stops. The parts together compare every search of the
+// .ic line for the core's cells and stops (with +endfile=PATH also the state the part must leave:
+// scripts/function_run.py checks it). The parts together compare every search of the
 // pattern once; each write run (16 back to back) stays whole in one part.
 // Prints, when the pattern has ended: "errors = N" (wrong flag, hit and address bits summed over
 // every checked cycle, an unknown bit counting as wrong) and "searches = N" (accepted searches
@@ -160,11 +161,31 @@ module function_tb #(
         first = 1'b0;
       end
     $fclose(fd);
+    if ($value$plusargs("endfile=%s", path)) dump_end(path);
     nsearch = 0;
     for (int i = 0; i < nops; i++) if (op_kind[i] == SEARCH) nsearch++;
     $display("part_cycles = %0d", nops);
     $display("part_searches = %0d", nsearch);
     $finish;
+  endtask
+
+  // with +endfile=PATH: the array as this run's operations leave it, one line a cell,
+  // "word bit value" (the run's writes, and the writes of dropped searches, applied to mem); a
+  // cell never written is left out. scripts/function_run.py compares the cells' Q at the part's
+  // end with it, so a write that failed inside a part counts even when no later search of the
+  // same part would see it.
+  task automatic dump_end(string path);
+    logic [15:0] fin [16];
+    int fd;
+    for (int w = 0; w < 16; w++) fin[w] = mem[w];
+    for (int i = 0; i < nops; i++)
+      if (op_kind[i] == WRITE || op_kind[i] == BOTH) fin[op_addr[i]] = op_data[i];
+    fd = $fopen(path, "w");
+    if (fd == 0) $fatal(1, "function_tb: cannot write %s", path);
+    for (int w = 0; w < 16; w++)
+      for (int b = 0; b < 16; b++)
+        if (fin[w][b] !== 1'bx) $fdisplay(fd, "%0d %0d %0d", w, b, fin[w][b]);
+    $fclose(fd);
   endtask
 
   // ---- behavioural reference of the CAM and the controller's result registers ------------

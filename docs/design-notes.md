@@ -49,3 +49,38 @@ estimated wire loads; nothing is drawn yet.
   0.60/0.13) refers to the input as hundreds of mV. The nominal 7.1 mV is the imbalance of the
   detector and its dummy.
 - **Fix.** (attempt 1, in work) a first stage in which the input devices integrate in saturation.
+
+## 4. Function bench: the transient stalled in its first nanosecond with KLU
+
+- **Seen.** `signoff sim signoff/apacam.toml function --corner tt` (schematic, 2026-12-24, with
+  `option reltol=1e-3 klu noopiter`): part 0 stopped after 12 min with "Timestep too small;
+  time = 0.77 ns ... trouble with node key0"; the other parts had not passed their first
+  nanoseconds.
+- **Cause.** Found by copies of part 0 cut to 4 ns (tt, 2026-12-24), changing one option at a
+  time: with KLU (with or without `noopiter`) the run had not reached 4 ns after several minutes;
+  with the Sparse 1.3 solver it reached 4 ns in 34 s (reltol 1e-3) and in 22 s (reltol 1e-3 and
+  `noopiter`). KLU with the XSPICE bridges (d_cosim, dac/adc) is what stalls; the access deck,
+  without bridges, ran with KLU.
+- **Fix.** The function bench uses the Sparse solver: `option reltol=1e-3 noopiter`. Part 0
+  (16 writes and the base-key search, 225 ns) then ran in 12 min 54 s on one core.
+
+## 5. Function bench: a discharged match line read as a missing measurement
+
+- **Seen.** The same part 0 (tt, 2026-12-24) printed errors = 0, searches = 1, then stopped with
+  "xcore.xrow0.ml not found at sense edge 1".
+- **Cause.** The deck's guard took any value below 0 as a failed measure; ML of a miss that has
+  fully discharged reads -24 uV.
+- **Fix.** Each measure starts from -100 and only a value below -10 counts as not found.
+
+## 6. Function bench: a write that failed inside a part was not counted
+
+- **Seen.** Reading the split bench (2026-12-24): each part starts from the array that the
+  pattern should have left (.ic from the chip side), and part 0's only search is the base key,
+  which every word misses whatever it holds. A write that failed in part 0 would have given
+  errors = 0.
+- **Cause.** Splitting the pattern cut the chain by which a wrong stored bit shows up in a
+  later search.
+- **Fix.** The chip side also writes the state each part must leave (+endfile); the part runner
+  measures every written cell's Q at the part's end and adds the cells on the wrong side of VDD/2
+  to errors (printed as stored_errors too). A short test checks that each part's end state is
+  the next part's start state.
