@@ -5,6 +5,8 @@ apacam energy: search energy, every word missing, every key bit toggling
 * toggles and every word misses in every search. energy_pj = mean over the last two
 * searches of the charge drawn from the core's supplies (VDD and VDDA) times VDD, over
 * whole cycles (precharge included). The bench's own drivers have their own supply.
+* Also prints eq_window_ns: SAEN's rise to SAE's rise in the third search, the time the
+* 17 latches are powered at their metastable point (DR5).
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/replica_full.sp
 .include $ROOT/spice/replica_ref.sp
@@ -95,6 +97,7 @@ CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(m0) v(m15) i(vdd) i(vdda) v(vdd)
 .tran 10p 40n
+.save v(vdd) i(vdd) i(vdda) v(m0) v(m15) v(xcore.saen) v(xcore.sae)
 .control
 set num_threads=1
 run
@@ -112,5 +115,16 @@ let isup = -(i(vdd) + i(vdda))
 meas tran qsup integ isup from=20n to=40n
 let energy_pj = qsup*v(vdd)[0]/2*1e12
 echo "energy_pj = $&energy_pj"
+* the sense amplifiers' powered window in the third search (DR5): SAEN rise to SAE rise
+let tsen = -1
+let tsae = -1
+meas tran tsen when v(xcore.saen)=$&vh rise=3
+meas tran tsae when v(xcore.sae)=$&vh rise=3
+if tsen < 0 or tsae < tsen
+  echo "error: SAEN or SAE of the third search is missing"
+  quit 1
+end
+let eq_window_ns = (tsae - tsen)*1e9
+echo "eq_window_ns = $&eq_window_ns"
 .endc
 .end

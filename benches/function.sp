@@ -99,6 +99,7 @@ CM12 m12 0 10f
 CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
+.save v(key0) v(key1) v(key2) v(key3) v(key4) v(key5) v(key6) v(key7) v(key8) v(key9) v(key10) v(key11) v(key12) v(key13) v(key14) v(key15)
 .save v(se) v(vdd) v(vdda) v(xcore.sae) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(xcore.xrow1.ml) v(xcore.xrow2.ml) v(xcore.xrow3.ml) v(xcore.xrow4.ml) v(xcore.xrow5.ml) v(xcore.xrow6.ml) v(xcore.xrow7.ml) v(xcore.xrow8.ml) v(xcore.xrow9.ml) v(xcore.xrow10.ml) v(xcore.xrow11.ml) v(xcore.xrow12.ml) v(xcore.xrow13.ml) v(xcore.xrow14.ml) v(xcore.xrow15.ml)
 .control
 set num_threads=1
@@ -168,6 +169,24 @@ if refratio > 0
   if ref0 < -10 or ref1 < -10
     echo "error: REF not found at the base-key search"
     quit 1
+  end
+  * the key at the core's pins at SAE must be the base key 0xA5C3 (bit 0 first): the chip
+  * side's flags alone can't tell, since any wrong key also misses every word (notes 7)
+  let kbits = vector(16)
+  compose kbits values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1
+  let kb = 0
+  while kb < 16
+    let vk = -100
+    meas tran vk find v(key$&kb) at=$&tsae1
+    if vk < -10
+      echo "error: key$&kb not found at the base-key search"
+      quit 1
+    end
+    if (vk > vh) <> (kbits[kb] > 0.5)
+      echo "error: key$&kb is $&vk V at the base-key search's SAE, not bit $&kb of 0xA5C3"
+      quit 1
+    end
+    let kb = kb + 1
   end
   let fallsum = 0
   foreach nd xcore.xrow0.ml xcore.xrow1.ml xcore.xrow2.ml xcore.xrow3.ml xcore.xrow4.ml xcore.xrow5.ml xcore.xrow6.ml xcore.xrow7.ml xcore.xrow8.ml xcore.xrow9.ml xcore.xrow10.ml xcore.xrow11.ml xcore.xrow12.ml xcore.xrow13.ml xcore.xrow14.ml xcore.xrow15.ml

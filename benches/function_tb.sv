@@ -59,7 +59,10 @@ module function_tb #(
   assign match = din[16:1];
 
   logic rst_n = 1'b0, search_en = 1'b0, write_en = 1'b0;
-  logic [15:0] key = BASE, wd = 16'h0000;
+  // Every pin starts at 0, as the bridges show it before the first event: d_cosim passes an
+  // output to the analog side only when it changes, so a key that started at BASE stayed 0 V at
+  // the core's pins until it changed (design notes 7).
+  logic [15:0] key = 16'h0000, wd = 16'h0000;
   logic [3:0]  wa = 4'h0;
   logic se, wstb, hit;
   logic [15:0] flags;

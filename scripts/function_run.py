@@ -129,10 +129,12 @@ def prepare(root, rundir, part, header, netlist):
         f.write(f".csparam tstop={tstop_ns}e-9\n")
         f.write(f".csparam nsearch={searches}\n")
         f.write(f".csparam refratio={1 if part == REF_PART else 0}\n")
-        f.write("* every written cell's Q at the part's end (compared with end_state.txt)\n")
+        # 1 ns before the stop: the last time point may fall short of tstop by rounding, and
+        # a find at tstop is then out of the interval (seen in part 5 at tt)
+        f.write("* every written cell's Q 1 ns before the part's end (compared with end_state.txt)\n")
         for (w, b) in sorted(expected):
             f.write(f".save v(xcore.xrow{w}.xc{b}.q)\n")
-            f.write(f".meas tran q_{w}_{b} find v(xcore.xrow{w}.xc{b}.q) at={tstop_ns}e-9\n")
+            f.write(f".meas tran q_{w}_{b} find v(xcore.xrow{w}.xc{b}.q) at={tstop_ns - 1}e-9\n")
     with open(os.path.join(root, "benches", "function.sp")) as f:
         body = f.read().replace("$ROOT", root)
     title, _, rest = body.partition("\n")

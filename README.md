@@ -24,7 +24,7 @@ the datasheet are not closed yet (signoff/pending lists every open item).
      | priority encoder       |               |  16 word rows: 16 cells, precharge, line load,|
      +------------------------+               |    sense amplifier with MATCH latch           |
       flags[15:0], hit, addr[3:0]             |  full replica (MLR -> SAE, SAEN, PRE)         |
-                                              |  reference replica (REF, half-width stack)    |
+                                              |  reference replica (REF, weak 3-device stack) |
                                               +-----------------------------------------------+
 
 Files: spice/ (one block a file, sizes argued beside each device), benches/ (ngspice decks and

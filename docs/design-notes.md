@@ -48,7 +48,27 @@ estimated wire loads; nothing is drawn yet.
   100 mV of input moves those drains by ~2 mV, so the latch devices' own mismatch (~14 mV sigma on
   0.60/0.13) refers to the input as hundreds of mV. The nominal 7.1 mV is the imbalance of the
   detector and its dummy.
-- **Fix.** (attempt 1, in work) a first stage in which the input devices integrate in saturation.
+- **Attempt 1 (2026-12-24/25): a double-tail amplifier; offset met, energy lost; not merged.**
+  First stage: input pair 0.70/0.50 (W*L = 0.35 um^2, sources at VSS, channels formed all
+  cycle), 3.0/0.13 switches on SAE from the input drains to D1/D2, which are precharged to VDD
+  while SAE is low and integrate down with the inputs in saturation. Second stage: a latch
+  (PMOS 1.5/0.3 under a 2.0 um header on while SAE is high, NMOS 0.30/0.13) held at VSS by
+  2.0/0.50 devices on D2/D1 until their node falls; a local SAE buffer; the skewed miss detector
+  on one output with a dummy on the other; MATCH latch as before, buffered. ml_load followed the
+  input (15 x 0.70/0.50). Eleven sizings were tried on a scratch copy; the last ones:
+  `signoff sim signoff/apacam.toml offset --corner tt` (40 samples, schematic, 2026-12-25): sigma
+  14.74 mV, mean 0.35 mV, no end-point failure (limit 15 mV; stretch 8 mV missed); with a
+  smaller second stage 16.2 mV (40 samples) or 20.6 mV (20 samples). The input pair dominates
+  (its threshold mismatch alone ~9 mV at 0.35 um^2). But one amplifier took 177 fJ a search
+  (tt, 225 mV miss; 152 fJ on a match) against ~40 fJ in the plan, and each input adds 2.5 fF to
+  every line (16 inputs a line): `signoff sim signoff/apacam.toml energy --corner tt` with it
+  gave **7.12 pJ** against the 5.0 pJ limit (3.67 pJ with the present amplifier). The energy row
+  would be lost to win the offset row, so the present amplifier stays and the offset row stays
+  open. SAE to MATCH was 569 ps at tt (ss 1.08 V -20 C: 846 ps).
+- **Next.** The two rows pull against each other through the input area: sigma falls as
+  1/sqrt(W*L) and every line's capacitance rises with 16 x W*L. Levers not yet tried: end the
+  lines' evaluation once the sense edge has fired (less ML and REF swing, the plan's 4.3 lever),
+  which pays for larger inputs; a second stage and local buffer of a few fJ.
 
 ## 4. Function bench: the transient stalled in its first nanosecond with KLU
 
@@ -69,7 +89,8 @@ estimated wire loads; nothing is drawn yet.
 - **Seen.** The same part 0 (tt, 2026-12-24) printed errors = 0, searches = 1, then stopped with
   "xcore.xrow0.ml not found at sense edge 1".
 - **Cause.** The deck's guard took any value below 0 as a failed measure; ML of a miss that has
-  fully discharged reads -24 uV.
+  fully discharged reads -24 uV. (That every ML was fully discharged at SAE in this search was
+  itself a fault of the bench: the key was 0x0000, not the base key; see 7.)
 - **Fix.** Each measure starts from -100 and only a value below -10 counts as not found.
 
 ## 6. Function bench: a write that failed inside a part was not counted
@@ -84,3 +105,59 @@ estimated wire loads; nothing is drawn yet.
   measures every written cell's Q at the part's end and adds the cells on the wrong side of VDD/2
   to errors (printed as stored_errors too). A short test checks that each part's end state is
   the next part's start state.
+
+## 7. Function bench: the base-key search ran with key 0x0000
+
+- **Seen.** Part 0 at tt (`signoff sim signoff/apacam.toml function --corner tt`, schematic,
+  2026-12-24) printed errors = 0, ref_ratio = 0.479 and margin_mv = 641, with every ML at 0 V at
+  SAE. The access deck, which holds the same 16 one-bit misses with static key sources, gave ML at
+  0.39 V at SAE and REF at 0.65 V (ratio 0.68). A copy of part 0 that wrote its waveforms
+  (2026-12-25) showed KEY0..KEY15 at 0 V through the whole part: with key 0x0000 every word misses
+  in 6 to 9 bits and its ML falls in 0.2 ns.
+- **Cause.** d_cosim passes an output of the Icarus side to its bridge only when it changes. The
+  chip side started the key at BASE and the base-key search did not change it, so the core's pins
+  stayed at the bridges' starting 0. The chip side's check could not see it: the base-key search
+  expects every flag 0, and a wrong key also misses every word. Parts 1 to 5 change the key before
+  each search and were not hit (part 3's waveforms show the key at ~BASE).
+- **Fix.** The chip side starts every pin at 0, as the bridges do, so the first search's key is an
+  event. The deck now measures the 16 key pins at the base-key search's SAE and stops with an
+  error unless they read 0xA5C3 (checked on a small deck with one pin wrong: it stops with code 1).
+  The ref_ratio and margin_mv of that run are void; the figures in 8 replace them.
+
+## 8. Waveforms of one write and one search at tt; REF fell too far at SAE
+
+Read from a copy of the function bench's part 3 that wrote its waveforms (tt, schematic,
+2026-12-25; the deck as of 7's finding, before 7's fix, which part 3 does not need: its key
+changes before each search, and its key pins read ~BASE).
+- **Write** (word 7, bit 3 from 1 to 0, in a run of writes at 100 MHz): WSTB rises at 215.39 ns
+  (the clock's falling edge through the bench's buffer), WL7 reaches 50 % 0.40 ns later, BL3 has
+  sat at 0 V since the cycle began (bit lines at the rails, fed from the latched WD). Q falls from
+  1.23 V to 0 within 0.2 ns of WL7's rise and QB rises; WL7 falls 0.44 ns after WSTB falls, and
+  WA/WD change only after that. The store's level moves 1.23/1.17 V with the array supply's bounce.
+- **Search** (key ~BASE, word 7 one bit off, 15 words held): SE 50 % at 225.39 ns; PREB and SL3 at
+  50 % 0.30 ns later; PRE presets every MATCH (MATCH7, low from the search before, is back at 1 V
+  by 225.8 ns); SAEN rises 0.6 ns before SAE. ML7 falls at ~1.4 V/ns, MLR with it (10 % slower),
+  REF at ~0.6 of that rate; a held ML (ML0) stays at 1.213 V, 17 mV under its precharge level.
+  SAE reaches 50 % at 226.43 ns (1.04 ns after SE): then ML7 = 0.36 V, REF = 0.635 V, ML0 =
+  1.213 V, MLR = 0.47 V. MATCH7 falls to 50 % 0.67 ns after SAE; MATCH0 stays high. ML7 and REF
+  fall on to 0 V after SAE (evaluation is not ended; the energy bench counts it). The reverse
+  search (key word 7's value: word 7 held, 15 one-bit misses) gave the mirror image.
+- **What it showed.** The detector trips when MLR has fallen ~0.45 V, but the SAE tree adds
+  ~0.4 ns, so at SAE a one-bit miss has fallen ~0.85 V, not the plan's 0.45 V. There its stack has
+  left saturation, while REF, higher, keeps its current: REF's fall over the miss's was 0.68 at SAE
+  (margin 275 mV on the miss side, 580 mV on the held side), outside the ref_ratio row's 0.45 to
+  0.55. Narrowing the half-width pair to 0.15 um made it worse (0.70: the kit's narrow devices are
+  not weaker); a longer pair centres tt but does not track the cell's short devices over corners.
+- **Fix.** REF's miss stack is three 0.24/0.13 devices in series (spice/replica_ref.sp). Copies of
+  the access deck with the function bench's solver options, schematic, 2026-12-25, REF's fall over
+  the 16 one-bit misses' mean fall at SAE, and the worst miss-side margin:
+
+  | REF stack | tt | slow | fast | sf | fs |
+  |---|---|---|---|---|---|
+  | 2 x 0.20/0.13 (plan) | 0.68, 256 mV | | | | |
+  | 2 x 0.20/0.32 | 0.50, 401 mV | 0.57, 356 mV | 0.42, 444 mV | 0.58, 301 mV | 0.51, 395 mV |
+  | 3 x 0.20/0.13 | 0.48, 421 mV | 0.45, 461 mV | 0.46, 410 mV | | |
+  | 3 x 0.24/0.13 (chosen) | 0.52, 389 mV | 0.49, 429 mV | 0.50, 379 mV | 0.49, 365 mV | 0.52, 381 mV |
+
+  Access in the same runs: 1.64 ns tt, 2.86 ns slow, 1.22 ns fast, 2.02 ns sf, 2.20 ns fs (limit
+  3.0 ns).
