@@ -161,3 +161,40 @@ changes before each search, and its key pins read ~BASE).
 
   Access in the same runs: 1.64 ns tt, 2.86 ns slow, 1.22 ns fast, 2.02 ns sf, 2.20 ns fs (limit
   3.0 ns).
+
+## 9. CI: bench time-outs under the function bench's load (DR8)
+
+- **Seen.** `.ci/run` on a clean clone of 8ba73d0 (started 01:25, 2026-12-25): signoff started the
+  function bench at three corners (18 ngspice processes) beside the access deck at five corners
+  and the offset samples, 33 processes on 8 cores. Every access run stopped at signoff's default
+  time-out of 15 min, still in its operating point (the same deck takes 6 min 13 s alone). After
+  55 min no function part had finished: each had had ~16 min of CPU, and each part's operating
+  point alone had taken ~36 min of wall time. At that rate the run would have ended near 03:15
+  with every whole-core deck timed out, so it was stopped at 02:22.
+- **Cause.** The plan's CI estimate (4.5: 30 min on 8 cores) took the function parts' time alone
+  (~3.4 s of CPU per simulated ns). Run side by side, 30 parts of the function bench at five
+  corners are ~320 min of CPU, and the 15-min default time-out of the other benches is shorter
+  than their wait behind them.
+- **Fix (this landing).** Time-outs of 60 min for the whole-core decks and 30 min for an offset
+  sample (signoff/apacam.toml). The CI wall time of the run after the fix is in the review table
+  (DR8).
+- **Still open.** CI takes far longer than the plan's 30 min. Levers not yet tried: no 50 ps
+  step cap in the function bench (most of each 10 ns cycle is quiet), a cheaper operating point
+  for each part (it starts from a known state), fewer parts at the corners other than tt.
+
+## 10. At the slow corner the sense amplifier reads every match as a miss
+
+- **Seen.** CI's run on a clean clone of 07d3ae1 (2026-12-25, schematic): part 5 of the function
+  bench at slow (ss, 1.08 V, -20 C) gave errors = 35: in all six pair searches no word matched,
+  although the matching rows' ML sat at 1.076 V and REF at 0.666 V at SAE (margin_mv 407). Part 0
+  at slow, whose search expects every word to miss, gave errors = 0 and ref_ratio 0.491. A scratch
+  copy of the offset deck with the slow header and ML held 200 mV above REF (2026-12-25): PRE
+  presets MATCH, SAE releases the latch, and OP (the ML side) rises to VDD in ~1.2 ns and the
+  detector clears MATCH: a clear match read as a miss.
+- **Cause.** The one found in 3: the input pair works in deep triode under the latch, so ML - REF
+  hardly moves the latch; at ss, 1.08 V and -20 C the latch's own imbalance (detector against its
+  dummy) wins over 200 mV of input. The tt figures hid it: the offset row is run at tt only.
+- **Fix.** Not made in this landing (found at its end). The amplifier has to be replaced by one
+  whose inputs integrate in saturation, e.g. the double-tail of 3, attempt 1, which read a 225 mV
+  match and miss right at ss, 1.08 V, -20 C, made cheaper so that the energy row holds. The
+  function row is on signoff/pending with this figure until then.
