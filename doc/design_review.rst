@@ -12,7 +12,10 @@ REF falling 0.45 to 0.55 as far as a one-bit miss, but only printed both figures
 REF falls too far, plus mismatch, would fail on silicon with every row met. The case held.
 signoff/apacam.toml now has two rows of its own, at every corner: ``margin`` (function.margin_mv
 at least 210 mV, the sum of section 4.2) and ``ref_ratio`` (function.ref_ratio from 0.45 to
-0.55). Rows not met are on signoff/pending with their figures.
+0.55). The ratio row found a real fault: with the plan's half-width reference stack REF had
+fallen 0.68 as far as a one-bit miss at SAE (access deck, tt, 2026-12-25); a stack of three
+cell-length devices gives 0.49 to 0.52 at the five corners (docs/design-notes.md 8). Rows not
+met are on signoff/pending with their figures.
 
 2. Result registers after reset and in cycles without a search
 --------------------------------------------------------------
