@@ -198,3 +198,16 @@ changes before each search, and its key pins read ~BASE).
   whose inputs integrate in saturation, e.g. the double-tail of 3, attempt 1, which read a 225 mV
   match and miss right at ss, 1.08 V, -20 C, made cheaper so that the energy row holds. The
   function row is on signoff/pending with this figure until then.
+
+## 11. The access deck's operating point at slow
+
+- **Seen.** CI's run on 07d3ae1 (2026-12-25): the access deck at slow (configuration options:
+  gear, reltol 1e-4, Sparse) printed "Dynamic gmin stepping failed" 59 min after it started,
+  beside ~30 other ngspice processes, and was stopped by its 60-min time-out in true gmin
+  stepping. The same deck with `option reltol=1e-3 noopiter` (a copy, design notes 8) reached its
+  transient at slow and gave access_ns 2.86.
+- **Cause.** Not found yet: whether the tighter reltol alone stops dynamic gmin stepping at ss,
+  1.08 V, -20 C, or only the load on the machine made it slow, was not separated.
+- **Fix.** Not made in this landing; the access row is on signoff/pending for slow. The next
+  step is the deck alone at slow with the configuration's options, then with the function
+  bench's, comparing access_ns at tt as in note 1.
