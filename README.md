@@ -39,7 +39,7 @@ Schematic netlists (estimated wire loads; nothing is drawn yet). Each figure nam
 | figure | limit | value | run |
 |---|---|---|---|
 | function errors / searches (tt) | 0 / at least 26 | errors 0 in every part, every cell right at each part's end (parts 1-5); searches 28 (parts 1-5 `signoff sim ... function --corner tt`, 2026-12-25; part 0 in CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing)) | as named |
-| function errors (slow, fast, sf, fs) | 0 | **not met at slow**: errors 28, 42 and 35 in parts 1, 2 and 5 (every match read as a miss, design notes 10); fast: errors 0 in all six parts; sf, fs not ended | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
+| function errors (slow, fast, sf, fs) | 0 | **not met at slow and sf**: errors 28, 42 and 35 in parts 1, 2 and 5 (every match read as a miss, design notes 10); sf: errors 28 and 35 in parts 1 and 5, the same fault; fast: errors 0 in all six parts; fs not ended | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | margin_mv, worst \|ML - REF\| at SAE (own row) | at least 210 mV | 396 to 450 mV in every part finished (tt, slow, fast) | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | ref_ratio, REF's fall over a one-bit miss's (own row) | 0.45 to 0.55 | 0.519 tt, 0.491 slow, 0.510 fast | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | access, SE to MATCH | at most 3.0 ns (stretch 2.0) | 1.639 ns tt, 1.223 fast, 2.019 sf, 2.203 fs; slow did not end in this run (design notes 11), 2.86 ns in an access-deck copy (notes 8) | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |

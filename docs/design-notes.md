@@ -197,7 +197,8 @@ changes before each search, and its key pins read ~BASE).
 - **Fix.** Not made in this landing (found at its end). The amplifier has to be replaced by one
   whose inputs integrate in saturation, e.g. the double-tail of 3, attempt 1, which read a 225 mV
   match and miss right at ss, 1.08 V, -20 C, made cheaper so that the energy row holds. The
-  function row is on signoff/pending with this figure until then.
+  function row is on signoff/pending with this figure until then. The same run at sf (also 1.08
+  V, -20 C) gave errors 28 and 35 in parts 1 and 5 before this landed.
 
 ## 11. The access deck's operating point at slow
 
