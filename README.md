@@ -38,14 +38,14 @@ Schematic netlists (estimated wire loads; nothing is drawn yet). Each figure nam
 
 | figure | limit | value | run |
 |---|---|---|---|
-| function errors / searches (tt) | 0 / at least 26 | errors 0 in every part, every cell right at each part's end (parts 1-5); searches 28 (parts 1-5 `signoff sim ... function --corner tt`, 2026-12-25; part 0 in CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing)) | as named |
-| function errors (slow, fast, sf, fs) | 0 | **not met at slow and sf**: errors 28, 42 and 35 in parts 1, 2 and 5 (every match read as a miss, design notes 10); sf: errors 28 and 35 in parts 1 and 5, the same fault; fast: errors 0 in all six parts; fs not ended | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
+| function errors / searches (tt) | 0 / at least 26 | errors 0 in all six parts of CI's run on 07d3ae1 (part logs; the run was stopped before the command summed them); every cell right at each part's end in parts 1-5 of `signoff sim ... function --corner tt`; searches 28 | schematic, 2026-12-25 |
+| function errors (slow, fast, sf, fs) | 0 | **not met at slow and sf**: slow errors 28, 42, 55, 7, 35 in parts 1-5 (every match read as a miss, design notes 10); sf errors 28, 42, 35 in parts 1, 2, 5; fast: errors 0 in all six parts; fs not ended | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | margin_mv, worst \|ML - REF\| at SAE (own row) | at least 210 mV | 396 to 450 mV in every part finished (tt, slow, fast) | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | ref_ratio, REF's fall over a one-bit miss's (own row) | 0.45 to 0.55 | 0.519 tt, 0.491 slow, 0.510 fast | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | access, SE to MATCH | at most 3.0 ns (stretch 2.0) | 1.639 ns tt, 1.223 fast, 2.019 sf, 2.203 fs; slow did not end in this run (design notes 11), 2.86 ns in an access-deck copy (notes 8) | CI's run on 07d3ae1, part logs, schematic, 2026-12-25 (not ended at this landing) |
 | search energy (tt) | at most 5.0 pJ | 3.676 pJ | `signoff sim ... energy --corner tt`, schematic, 2026-12-25 |
-| standby current (fast: ff, 1.32 V, 85 C) | at most 2.0 uA | 1.978 uA | `signoff sim ... standby --corner fast`, schematic, 2026-12-24 (not re-run since the reference stack was changed) |
-| write_errors, 32 back-to-back writes (own row) | 0 | 0 of 32 at tt; other corners not yet run | `signoff sim ... write --corner tt`, schematic, 2026-12-24 |
+| standby current (fast: ff, 1.32 V, 85 C) | at most 2.0 uA | 1.978 uA | CI's run on 07d3ae1, bench log, schematic, 2026-12-25 |
+| write_errors, 32 back-to-back writes (own row) | 0 | **not met at slow**: 240 wrong cells; 0 at tt, fast, sf, fs | CI's run on 07d3ae1, bench logs, schematic, 2026-12-25 |
 | SA offset sigma (tt, 40 samples) | at most 15 mV (stretch 8) | not met: 36 of 40 samples fail the +-100 mV end points (7.1 mV nominal) | `signoff sim ... offset --corner tt`, schematic, 2026-12-24 |
 | model, logic bench, flow, drawn row, datasheet | | not built | signoff/pending |
 

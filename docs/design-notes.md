@@ -212,3 +212,14 @@ changes before each search, and its key pins read ~BASE).
 - **Fix.** Not made in this landing; the access row is on signoff/pending for slow. The next
   step is the deck alone at slow with the configuration's options, then with the function
   bench's, comparing access_ns at tt as in note 1.
+
+## 12. The write bench at slow
+
+- **Seen.** CI's run on 07d3ae1 (2026-12-25, schematic): write_errors = 240 at slow (ss, 1.08 V,
+  -20 C); 0 at tt, fast, sf and fs. Found when that run was stopped at the end of the landing;
+  its waveforms were not read.
+- **Cause.** Not found yet. The cell's pull-up ratio was sized for sf (the plan's hardest write),
+  which passes; slow also slows the word-line decoder and the write latches, so the word line may
+  be too short or the latched data too late within WSTB's half cycle.
+- **Fix.** Not made; write_errors is on signoff/pending for slow. Next: the write bench alone at
+  slow with WL, BL and Q saved.
