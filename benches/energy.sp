@@ -95,9 +95,8 @@ CM12 m12 0 10f
 CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
-.save v(se) v(m0) v(m15) i(vdd) i(vdda) v(vdd)
+.save v(se) v(m0) v(m15) i(vdd) i(vdda) v(vdd) v(xcore.saen) v(xcore.sae)
 .tran 10p 40n
-.save v(vdd) i(vdd) i(vdda) v(m0) v(m15) v(xcore.saen) v(xcore.sae)
 .control
 set num_threads=1
 run
