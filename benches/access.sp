@@ -11,6 +11,7 @@ apacam access: search enable to match flag, 16 one-bit misses
 .param base=0xA5C3
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
+VDDS vdds 0 {vdd}
 * key pins: the base key 0xA5C3, held, each through a 1 kOhm source impedance
 .param k0=1 k1=1 k2=0 k3=0 k4=0 k5=0 k6=1 k7=1 k8=1 k9=0 k10=1 k11=0 k12=0 k13=1 k14=0 k15=1
 VK0 k0s 0 {k0*vdd}
@@ -55,7 +56,7 @@ VSE ses 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
 XSE ses se vdd 0 drv_buf
 XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wa wa wa wa wd wd wd wd wd wd wd wd wd wd wd wd wd wd wd wd
-+ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda 0 apacam_core
++ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda vdds 0 apacam_core
 * MATCH loads: the controller's flag register input and ~100 um of wire
 CM0 m0 0 10f
 CM1 m1 0 10f

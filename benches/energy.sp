@@ -15,6 +15,7 @@ apacam energy: search energy, every word missing, every key bit toggling
 .include $ROOT/benches/ic_onebit_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
+VDDS vdds 0 {vdd}
 VBENCH vbench 0 {vdd}
 * key pins, through 1 kOhm, 100 ps edges, changing 0.3 ns after each rising edge
 VK0 k0s 0 PULSE({vdd} 0 10.3n 100p 100p 9.9n 20n)
@@ -77,7 +78,7 @@ VSE ses 0 PULSE(0 {vdd} 5n 100p 100p 4.9n 10n)
 XSE ses se vbench 0 drv_buf
 XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda 0 apacam_core
++ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda vdds 0 apacam_core
 * MATCH loads: the controller's flag register input and ~100 um of wire
 CM0 m0 0 10f
 CM1 m1 0 10f
@@ -95,7 +96,7 @@ CM12 m12 0 10f
 CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
-.save v(se) v(m0) v(m15) i(vdd) i(vdda) v(vdd) v(xcore.saen) v(xcore.sae)
+.save v(se) v(m0) v(m15) i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.saen) v(xcore.sae)
 .tran 10p 40n
 .control
 set num_threads=1
@@ -110,7 +111,7 @@ if tm0a > 30n or tm0b > 40n or tm15a > 30n or tm15b > 40n
   echo "error: a word did not miss"
   quit 1
 end
-let isup = -(i(vdd) + i(vdda))
+let isup = -(i(vdd) + i(vdda) + i(vdds))
 meas tran qsup integ isup from=20n to=40n
 let energy_pj = qsup*v(vdd)[0]/2*1e12
 echo "energy_pj = $&energy_pj"

@@ -26,6 +26,8 @@ VDD  vdd  0 {vdd}
 VBENCH vbench 0 {vdd}
 * array supply: VDD plus the bounce (first search cycle's SE rises at 5 ns + 10 ns * n)
 VBNC vdda vdd PULSE(30m -30m 5.5n 100p 100p 2.4n 10n)
+* the sense amplifiers' supply pin on the array supply (an ammeter)
+VDDS vdds vdda 0
 * bench clock: 100 MHz, 50 % duty, first rising edge at 10 ns, through a real buffer
 VCLK clks 0 PULSE(0 {vdd} 10n 100p 100p 4.9n 10n)
 XCLK clks clkb vbench 0 drv_buf
@@ -81,7 +83,7 @@ RWD14 wd14s wd14 1k
 RWD15 wd15s wd15 1k
 XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda 0 apacam_core
++ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda vdds 0 apacam_core
 * MATCH loads: wire to the controller's flag registers (~100 um)
 CM0 m0 0 10f
 CM1 m1 0 10f

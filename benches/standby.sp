@@ -13,6 +13,7 @@ apacam standby: array and periphery current, clock stopped
 .include $ROOT/benches/ic_allequal_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
+VDDS vdds 0 {vdd}
 VBENCH vbench 0 {vdd}
 VK0 k0s 0 {1*vdd}
 RK0 k0s key0 1k
@@ -73,7 +74,7 @@ VSE ses 0 0
 XSE ses se vbench 0 drv_buf
 XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wa0 wa1 wa2 wa3 wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7 wd8 wd9 wd10 wd11 wd12 wd13 wd14 wd15
-+ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda 0 apacam_core
++ se wstb m0 m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13 m14 m15 vdd vdda vdds 0 apacam_core
 * MATCH loads: the controller's flag register input and ~100 um of wire
 CM0 m0 0 10f
 CM1 m1 0 10f
@@ -91,12 +92,12 @@ CM12 m12 0 10f
 CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
-.save i(vdd) i(vdda) v(vdd) v(xcore.xrow0.ml) v(xcore.sl0) v(xcore.xrow0.xc0.q)
+.save i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.xrow0.ml) v(xcore.sl0) v(xcore.xrow0.xc0.q)
 .tran 50p 50n
 .control
 set num_threads=1
 run
-let isup = -(i(vdd) + i(vdda))
+let isup = -(i(vdd) + i(vdda) + i(vdds))
 meas tran ibar avg isup from=40n to=50n
 meas tran ibar1 avg isup from=30n to=40n
 * the current must have settled: the two windows within 10 % (or 1 nA)

@@ -1,7 +1,7 @@
 * replica_full: the full-strength replica match line and the sense timing
 * (hand-written). sg13_lv only. Level above cam_cell, ml_precharge, ml_load,
 * sense_amp: .include'd by the decks.
-* Ports: SE SLRFAR PREB MLR SAEN SAE PRE VDD VSS
+* Ports: SE SLRFAR PREB MLR SAEN SAE PRE VDD VDDS VSS
 *  MLR    the replica match line: 16 cells wired as a permanent one-bit miss, the
 *         miss stack driven by SLRFAR (far end of the dummy search column), one SA
 *         and an ml_load on it: loaded exactly as an ML (DR2).
@@ -12,7 +12,7 @@
 *         fallen ~0.45 V; it releases the equalisation and the latches decide.
 *  PRE    preset pulse (~0.2 ns) right after SE rises: sets every MATCH latch.
 * All three fall (or stay low) while SE is low.
-.subckt replica_full SE SLRFAR PREB MLR SAEN SAE PRE VDD VSS
+.subckt replica_full SE SLRFAR PREB MLR SAEN SAE PRE VDD VDDS VSS
 * --- the replica line --------------------------------------------------------------
 * cell 0: the one-bit miss. WL and BL held high, BLB low: Q = 1 always; SLB on SLRFAR
 * turns its Q-SLB stack on when the replica search line rises.
@@ -39,7 +39,7 @@ XLD MLR VSS ml_load
 * the replica's own SA: the one live SA input that every ML carries, and the same
 * load on SAEN, SAE and PRE as a word's SA. Its other input sits at VDD; its flag
 * is not used.
-XSA MLR VDD SAEN SAE PRE MATCHR VDD VSS sense_amp
+XSA MLR VDDS SAEN SAE PRE MATCHR VDDS VSS sense_amp
 * estimated line wire: ~48 um of Metal1 across 16 cells at 0.1 fF/um
 CWML MLR VSS 4.8f
 * --- SAEN: the early tap. The replica search line's far end (SLRFAR) rises when

@@ -34,7 +34,7 @@ class CoreNetlist(unittest.TestCase):
     def test_row_order_of_ports(self):
         # row 3 drives MATCH3, and every row shares REF and the timing lines in that order
         text = gen_core.core()
-        self.assertIn("+ REF SAEN SAE PRE PREB MATCH3 VDDA VSS word_row", text)
+        self.assertIn("+ REF SAEN SAE PRE PREB MATCH3 VDDA VDDS VSS word_row", text)
 
 
 class InitialState(unittest.TestCase):
