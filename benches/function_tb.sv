@@ -1,39 +1,6 @@
-// function_tb -- the chip side of the function bench, run inside ngspice through d_cosim.
-//
-// Hand-written bench code (not product RTL). It holds the search controller (rtl/apacam_ctrl.sv,
-// the product logic) and drives it and the analog core's pins as the baseband would: it writes the
-// specification's pattern back to back, searches it, and compares the controller's registered
-// flags, hit and address with a behavioural reference of the CAM. The analog core (ngspice)
-// answers with MATCH[15:0]; the bench clock comes from ngspice through a real buffer.
-//
-// Vectors (d_cosim lists them most significant bit first):
-//   din    [16:0]  {match[15:0], clk}
-//   dout_a [21:0]  {wd[15:0], wa[3:0], wstb, se}
-//   dout_b [15:0]  key[15:0]
-// The deck gives d_cosim ONE output list, dout_a's nodes then dout_b's: a third list would be
-// taken as inouts. Neither vector is wider than 32 bits: with one 38-bit output vector the
-// Icarus bridge stalled the transient at its first step (docs/design-notes.md).
-// search_en, write_en and rst_n stay inside: only the controller reads them.
-//
-// Pattern (specification section 3, architecture section 5):
-//   A: 16 writes, word a = BASE ^ (1 << a), address order 0,15,1,14,... (every address bit
-//      changes between consecutive writes); search BASE (16 one-bit misses); search each word
-//      (exactly one match); an idle cycle (flags hold); a write with search_en (search dropped,
-//      flags 0).
-//   B: rewrite all 16 words to ~BASE (every data bit changes); search ~BASE (all 16 match);
-//      rewrite word 7 one bit off; search ~BASE (one miss among 15 matches); search word 7's
-//      value (one match among 15 one-bit misses).
-//   C: rewrite in pairs (words 2k and 2k+1 equal); search each pair's value (8 searches).
-// Parts (architecture 4.5: the function bench is split inside its command): PART = -1 runs the
-// whole pattern in one run; PART = 0..NPARTS-1 runs one slice of it, cut where a write run has
-// ended, after its own two reset cycles and an idle cycle. The slice starts with the array as
-// the pattern has left it: run standalone with +icfile=PATH, the bench writes that state as a
-// .ic line for the core's cells and stops (with +endfile=PATH also the state the part must leave:
-// scripts/function_run.py checks it). The parts together compare every search of the
-// pattern once; each write run (16 back to back) stays whole in one part.
-// Prints, when the pattern has ended: "errors = N" (wrong flag, hit and address bits summed over
-// every checked cycle, an unknown bit counting as wrong) and "searches = N" (accepted searches
-// compared). It prints nothing if the run ends early, so a short run gives no figure.
+// ----------------------------------------------------------------------------
+// function_tb.sv  chip side of the function bench (d_cosim, Icarus)
+// ----------------------------------------------------------------------------
 `timescale 1ns / 1ps
 
 module function_tb #(
@@ -73,10 +40,16 @@ module function_tb #(
       .se(se), .wstb(wstb), .flags(flags), .hit(hit), .addr(addr)
   );
 
+  // Two output vectors, each at most 32 bits: with one 38-bit vector the Icarus bridge
+  // stalled the transient at its first step.
   assign dout_a = {wd, wa, wstb, se};
   assign dout_b = key;
 
   // ---- the program: one operation a cycle ------------------------------------------------
+  // A: 16 one-bit-off words, the base key, each word, an idle cycle, a dropped search.
+  // B: all words equal, one miss among 15 matches and the reverse.
+  // C: pairs equal. A part (PART >= 0) is a slice cut where a run of writes has ended; it
+  // starts with a reset cycle, the array as the slices before it left it.
   typedef enum logic [2:0] {IDLE, RESET, WRITE, SEARCH, BOTH} op_t;
   localparam int NOPS = 96;
   op_t         all_kind [NOPS];
@@ -134,7 +107,7 @@ module function_tb #(
       if (PART >= NPARTS) $fatal(1, "function_tb: no part %0d", PART);
       for (int i = 0; i < cut(PART); i++)
         if (all_kind[i] == WRITE || all_kind[i] == BOTH) mem[all_addr[i]] = all_data[i];
-      if (PART > 0) begin take(RESET, 0, 0); take(RESET, 0, 0); take(IDLE, 0, 0); end
+      if (PART > 0) take(RESET, 0, 0);
       for (int i = cut(PART); i < cut(PART + 1); i++) take(all_kind[i], all_addr[i], all_data[i]);
     end
     dump_ic();
@@ -165,11 +138,30 @@ module function_tb #(
       end
     $fclose(fd);
     if ($value$plusargs("endfile=%s", path)) dump_end(path);
+    dump_expect();
     nsearch = 0;
     for (int i = 0; i < nops; i++) if (op_kind[i] == SEARCH) nsearch++;
     $display("part_cycles = %0d", nops);
     $display("part_searches = %0d", nsearch);
     $finish;
+  endtask
+
+  // each accepted search of this run in order: the flags it must give ("part_expect_K = N",
+  // bit w of N for word w), by which the margin is signed, and its key ("part_key_K = N")
+  task automatic dump_expect();
+    logic [15:0] now [16];
+    logic [15:0] f;
+    int k = 0;
+    for (int w = 0; w < 16; w++) now[w] = mem[w];
+    for (int i = 0; i < nops; i++) begin
+      if (op_kind[i] == WRITE || op_kind[i] == BOTH) now[op_addr[i]] = op_data[i];
+      if (op_kind[i] == SEARCH) begin
+        for (int w = 0; w < 16; w++) f[w] = (now[w] === op_data[i]);
+        k++;
+        $display("part_expect_%0d = %0d", k, f);
+        $display("part_key_%0d = %0d", k, op_data[i]);
+      end
+    end
   endtask
 
   // with +endfile=PATH: the array as this run's operations leave it, one line a cell,

@@ -1,5 +1,6 @@
-"""Short tests of the function bench's part runner (scripts/function_run.py): how it reads a
-part's log and how it joins the parts' figures into the whole pattern's."""
+# ----------------------------------------------------------------------------
+# test_function_run.py  short tests of the function bench's runner
+# ----------------------------------------------------------------------------
 import importlib.util
 import os
 import re
@@ -18,16 +19,43 @@ errors = 2
 searches = 1
 cycles = 20
 tse1                =  1.950000e-07
-margin_mv = 251.5
-sense_edges = 1
-ref_ratio = 0.62
+gm_1_3 = 0.412
+"""
+
+RAW = """Title: apacam function bench, the state at rest
+Date: Fri Dec 25 07:01:06  2026
+Plotname: Operating Point
+Flags: real
+No. Variables: 5
+No. Points: 1
+Variables:
+\t0\tv(vdd)\tvoltage
+\t1\tv(xcore.xrow0.xc0.q)\tvoltage
+\t2\tv(n.xcore.xrow0.xc0.xmpu1.nsg13_lv_pmos#gp)\tvoltage
+\t3\tv(xcore.xrow0.xc0.qb)\tvoltage
+\t4\ti(vdd)\tcurrent
+Values:
+ 0\t1.200000000000000e+00
+\t1.230000000000000e+00
+\t1.100000000000000e+00
+\t2.000000000000000e-03
+\t-5.000000000000000e-07
 """
 
 
-def part(errors, searches, margin, ratio=None):
-    fig = {"errors": errors, "searches": searches, "margin_mv": margin}
+def part(errors, searches, margin, ratio=None, bounce=0.0):
+    fig = {"errors": errors, "searches": searches, "margin_mv": margin, "bounce_offset_ps": bounce}
     if ratio is not None:
         fig["ref_ratio"] = ratio
+    return fig
+
+
+def sense(k, gm, gr):
+    """Figures of one search: every word's amplifier holding gm[w] and gr."""
+    fig = {}
+    for w in range(16):
+        fig[f"gm_{k}_{w}"] = gm[w]
+        fig[f"gr_{k}_{w}"] = gr
     return fig
 
 
@@ -36,15 +64,132 @@ class ParseFigures(unittest.TestCase):
         fig = fr.parse_figures(LOG0)
         self.assertEqual(fig["errors"], 2.0)
         self.assertEqual(fig["searches"], 1.0)
-        self.assertEqual(fig["margin_mv"], 251.5)
-        self.assertEqual(fig["ref_ratio"], 0.62)
+        self.assertEqual(fig["gm_1_3"], 0.412)
         self.assertAlmostEqual(fig["tse1"], 1.95e-7)
 
     def test_garbled_value_is_not_a_figure(self):
         fig = fr.parse_figures("errors = many\nsearches = 3\n")
         self.assertNotIn("errors", fig)
         with self.assertRaises(fr.PartError):
-            fr.combine([dict(fig, margin_mv=200.0, ref_ratio=0.5)])
+            fr.combine([dict(fig, margin_mv=200.0, ref_ratio=0.5, bounce_offset_ps=0.0)])
+
+
+class RestState(unittest.TestCase):
+    def test_circuit_nodes_only(self):
+        st = fr.parse_rest(RAW)
+        self.assertEqual(st, {"vdd": 1.2, "xcore.xrow0.xc0.q": 1.23, "xcore.xrow0.xc0.qb": 0.002})
+
+    def test_garbled_raw_fails(self):
+        for text in ("", RAW.replace("No. Points: 1", "No. Points: 3"),
+                     RAW.split("Values:")[0] + "Values:\n 0\t1.2\n"):
+            with self.assertRaises(fr.PartError, msg=text[:40]):
+                fr.parse_rest(text)
+
+    def test_start_lays_the_words_over_the_rest(self):
+        rest = {"vdd": 1.2}
+        for w in range(16):
+            for b in range(16):
+                rest[f"xcore.xrow{w}.xc{b}.q"] = 1.23
+                rest[f"xcore.xrow{w}.xc{b}.qb"] = 0.0
+        text = fr.start_lines(rest, {(3, 5): 1, (3, 6): 0}, 1.08)
+        self.assertTrue(text.startswith(".ic "))
+        got = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
+        self.assertEqual(len(got), 513)
+        self.assertEqual((got["xcore.xrow3.xc5.q"], got["xcore.xrow3.xc5.qb"]), ("1.08", "0"))
+        self.assertEqual((got["xcore.xrow3.xc6.q"], got["xcore.xrow3.xc6.qb"]), ("0", "1.08"))
+        # a cell nothing has written starts at 0, whatever the rest solution held
+        self.assertEqual((got["xcore.xrow0.xc0.q"], got["xcore.xrow0.xc0.qb"]), ("0", "1.08"))
+        self.assertEqual(got["vdd"], "1.2")
+
+    def test_start_without_a_cell_fails(self):
+        with self.assertRaises(fr.PartError):
+            fr.start_lines({"vdd": 1.2}, {}, 1.2)
+
+
+class Keys(unittest.TestCase):
+    def pins(self, key, vdd=1.2):
+        return {f"key_1_{b}": (vdd if (key >> b) & 1 else 0.0) for b in range(16)}
+
+    def test_right_key(self):
+        self.assertEqual(fr.key_errors({1: 0xA5C3}, self.pins(0xA5C3), 1.2), 0)
+
+    def test_wrong_bits_counted(self):
+        self.assertEqual(fr.key_errors({1: 0xA5C3}, self.pins(0xA5C2), 1.2), 1)
+        self.assertEqual(fr.key_errors({1: 0xA5C3}, self.pins(0x5A3C), 1.2), 16)
+        self.assertEqual(fr.key_errors({1: 0x0000}, self.pins(0xA5C3), 1.2), 8)
+
+    def test_missing_pin_fails(self):
+        pins = self.pins(0xA5C3)
+        del pins["key_1_7"]
+        with self.assertRaises(fr.PartError):
+            fr.key_errors({1: 0xA5C3}, pins, 1.2)
+
+
+class Margin(unittest.TestCase):
+    def test_held_and_missed_words(self):
+        # word 0 must match (its line held at 1.19 V), the rest miss (0.40 V); REF 0.66 V
+        fig = sense(1, [1.19] + [0.40] * 15, 0.66)
+        self.assertAlmostEqual(fr.margin_mv({1: 0x0001}, fig), 260.0, places=6)
+
+    def test_drooped_held_line_is_negative(self):
+        # a held line that drooped below REF points the amplifier the wrong way
+        fig = sense(1, [0.30] + [0.40] * 15, 0.635)
+        self.assertAlmostEqual(fr.margin_mv({1: 0x0001}, fig), -335.0, places=6)
+
+    def test_sign_follows_the_expected_flag(self):
+        fig = sense(1, [0.90] * 16, 0.66)
+        self.assertAlmostEqual(fr.margin_mv({1: 0xFFFF}, fig), 240.0, places=6)
+        self.assertAlmostEqual(fr.margin_mv({1: 0x0000}, fig), -240.0, places=6)
+
+    def test_worst_over_searches_in_both_orders(self):
+        fig = sense(1, [0.40] * 16, 0.66)
+        fig.update(sense(2, [0.50] * 16, 0.66))
+        self.assertAlmostEqual(fr.margin_mv({1: 0, 2: 0}, fig), 160.0, places=6)
+        fig = sense(1, [0.50] * 16, 0.66)
+        fig.update(sense(2, [0.40] * 16, 0.66))
+        self.assertAlmostEqual(fr.margin_mv({1: 0, 2: 0}, fig), 160.0, places=6)
+
+    def test_missing_word_fails(self):
+        fig = sense(1, [0.4] * 16, 0.66)
+        del fig["gm_1_9"]
+        with self.assertRaises(fr.PartError):
+            fr.margin_mv({1: 0}, fig)
+        with self.assertRaises(fr.PartError):
+            fr.margin_mv({}, fig)
+
+
+class RefRatio(unittest.TestCase):
+    def lines(self, ref_fall, line_fall):
+        fig = sense(1, [1.2 - line_fall] * 16, 1.2 - ref_fall)
+        fig["ref_se"] = 1.2
+        fig.update({f"ml_se_{w}": 1.2 for w in range(16)})
+        return fig
+
+    def test_half_as_far(self):
+        self.assertAlmostEqual(fr.ref_ratio(self.lines(0.30, 0.60)), 0.5)
+
+    def test_twice_as_far_is_not_half(self):
+        self.assertAlmostEqual(fr.ref_ratio(self.lines(0.60, 0.30)), 2.0)
+
+    def test_no_fall_or_missing_line_fails(self):
+        with self.assertRaises(fr.PartError):
+            fr.ref_ratio(self.lines(0.30, 0.0))
+        fig = self.lines(0.30, 0.60)
+        del fig["ml_se_4"]
+        with self.assertRaises(fr.PartError):
+            fr.ref_ratio(fig)
+
+
+class Bounce(unittest.TestCase):
+    def test_worst_offset_either_side(self):
+        fig = {"tsae_1": 25.00e-9, "tbounce_1": 25.02e-9, "tsae_2": 35.0e-9, "tbounce_2": 34.95e-9}
+        self.assertAlmostEqual(fr.bounce_offset_ps(2, fig), 50.0, places=3)
+        fig = {"tsae_1": 25.00e-9, "tbounce_1": 24.95e-9, "tsae_2": 35.0e-9, "tbounce_2": 35.02e-9}
+        self.assertAlmostEqual(fr.bounce_offset_ps(2, fig), 50.0, places=3)
+
+    def test_missing_edge_fails(self):
+        with self.assertRaises(fr.PartError):
+            fr.bounce_offset_ps(2, {"tsae_1": 1e-9, "tbounce_1": 1e-9, "tsae_2": 2e-9})
 
 
 class Combine(unittest.TestCase):
@@ -53,10 +198,12 @@ class Combine(unittest.TestCase):
         self.assertEqual(tot["errors"], 4)
         self.assertEqual(tot["searches"], 17)
 
-    def test_worst_margin_in_both_orders(self):
-        a, b = part(0, 1, 250.0, 0.5), part(0, 8, 230.0, 0.9)
+    def test_worst_margin_and_bounce_in_both_orders(self):
+        a, b = part(0, 1, 250.0, 0.5, bounce=3.0), part(0, 8, 230.0, 0.9, bounce=9.0)
         self.assertEqual(fr.combine([a, b])["margin_mv"], 230.0)
         self.assertEqual(fr.combine([b, a], ref_part=1)["margin_mv"], 230.0)
+        self.assertEqual(fr.combine([a, b])["bounce_offset_ps"], 9.0)
+        self.assertEqual(fr.combine([b, a], ref_part=1)["bounce_offset_ps"], 9.0)
 
     def test_ratio_from_the_reference_part_only(self):
         tot = fr.combine([part(0, 1, 250, 0.48), part(0, 8, 240, 0.91)])
@@ -64,7 +211,7 @@ class Combine(unittest.TestCase):
 
     def test_missing_figure_fails(self):
         with self.assertRaises(fr.PartError):
-            fr.combine([part(0, 1, 250, 0.5), {"errors": 0, "margin_mv": 240}])
+            fr.combine([part(0, 1, 250, 0.5), {"errors": 0, "margin_mv": 240, "bounce_offset_ps": 0}])
         with self.assertRaises(fr.PartError):
             fr.combine([part(0, 1, 250)])          # no ref_ratio in the reference part
         with self.assertRaises(fr.PartError):

@@ -1,0 +1,63 @@
+apacam function bench, the state at rest
+* ----------------------------------------------------------------------------
+* function_rest.sp  operating point at rest, start of every part
+* ----------------------------------------------------------------------------
+* The core and its fixture with every chip-side pin at 0, as the bridges start. Solved
+* once a corner by scripts/function_run.py, with KLU (no bridges here), and written out
+* whole: each part then starts from it by uic, with its own stored words laid over it.
+
+.include $ROOT/benches/common.inc
+.include $ROOT/spice/replica_full.sp
+.include $ROOT/spice/replica_ref.sp
+.include $ROOT/spice/word_row.sp
+.include $ROOT/spice/apacam_core.sp
+.include $ROOT/benches/function_fixture.inc
+
+* chip-side pins at rest
+VSE  ses  0 0
+VWS  wsts 0 0
+VK0  k0s  0 0
+VK1  k1s  0 0
+VK2  k2s  0 0
+VK3  k3s  0 0
+VK4  k4s  0 0
+VK5  k5s  0 0
+VK6  k6s  0 0
+VK7  k7s  0 0
+VK8  k8s  0 0
+VK9  k9s  0 0
+VK10 k10s 0 0
+VK11 k11s 0 0
+VK12 k12s 0 0
+VK13 k13s 0 0
+VK14 k14s 0 0
+VK15 k15s 0 0
+VWA0 wa0s 0 0
+VWA1 wa1s 0 0
+VWA2 wa2s 0 0
+VWA3 wa3s 0 0
+VWD0 wd0s 0 0
+VWD1 wd1s 0 0
+VWD2 wd2s 0 0
+VWD3 wd3s 0 0
+VWD4 wd4s 0 0
+VWD5 wd5s 0 0
+VWD6 wd6s 0 0
+VWD7 wd7s 0 0
+VWD8 wd8s 0 0
+VWD9 wd9s 0 0
+VWD10 wd10s 0 0
+VWD11 wd11s 0 0
+VWD12 wd12s 0 0
+VWD13 wd13s 0 0
+VWD14 wd14s 0 0
+VWD15 wd15s 0 0
+
+.control
+set num_threads=1
+option klu noopiter
+op
+set filetype=ascii
+write rest.raw
+.endc
+.end
