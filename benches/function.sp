@@ -61,6 +61,20 @@ option reltol=5e-4
 tran 100p $&tstop 0 500p uic
 let vh = v(vdd)[0]/2
 
+* ---- every cell at the first time point, for the runner's start check ---------
+let w = 0
+while w < 16
+  set ws = $&w
+  let b = 0
+  while b < 16
+    set bs = $&b
+    let vq = v(xcore.xrow{$ws}.xc{$bs}.q)[0]
+    echo "qs_{$ws}_{$bs} = $&vq"
+    let b = b + 1
+  end
+  let w = w + 1
+end
+
 * ---- every sense edge: its time, the bounce's step, the key, each amplifier ----
 let k = 1
 while k <= nsearch
@@ -97,15 +111,15 @@ while k <= nsearch
   while w < 16
     set ws = $&w
     let trel = -1
-    meas tran trel when v(xcore.xrow$&w.xsa.rel)=$&vh rise=$&k
+    meas tran trel when v(xcore.xrow{$ws}.xsa.rel)=$&vh rise=$&k
     if trel < 0
       echo "error: the amplifier of word $&w was not released at sense edge $&k"
       quit 1
     end
     let vgm = -100
     let vgr = -100
-    meas tran vgm find v(xcore.xrow$&w.xsa.gm) at=$&trel
-    meas tran vgr find v(xcore.xrow$&w.xsa.gr) at=$&trel
+    meas tran vgm find v(xcore.xrow{$ws}.xsa.gm) at=$&trel
+    meas tran vgr find v(xcore.xrow{$ws}.xsa.gr) at=$&trel
     if vgm < -10 or vgr < -10
       echo "error: word $&w's inputs not found at sense edge $&k"
       quit 1
@@ -145,7 +159,7 @@ if refratio > 0
   while w < 16
     set ws = $&w
     let vml0 = -100
-    meas tran vml0 find v(xcore.xrow$&w.ml) at=$&tse1
+    meas tran vml0 find v(xcore.xrow{$ws}.ml) at=$&tse1
     if vml0 < -10
       echo "error: word $&w's line not found at the first search"
       quit 1

@@ -285,11 +285,10 @@ def prepare(root, rundir, part, header, netlist, rest, vdd):
         f.write(f".csparam tstop={tstop_ns}e-9\n")
         f.write(f".csparam nsearch={nsearch}\n")
         f.write(f".csparam refratio={1 if part == REF_PART else 0}\n")
-        f.write("* every cell's Q at the first time point and 1 ns before the end\n")
+        f.write("* every cell's Q: the deck prints it at the first time point, and 1 ns before the end\n")
         for w in range(WORDS):
             for b in range(BITS):
                 f.write(f".save v(xcore.xrow{w}.xc{b}.q)\n")
-                f.write(f".meas tran qs_{w}_{b} find v(xcore.xrow{w}.xc{b}.q) at=0\n")
         for (w, b) in sorted(final):
             f.write(f".meas tran q_{w}_{b} find v(xcore.xrow{w}.xc{b}.q) at={tstop_ns - 1}e-9\n")
     with open(os.path.join(pdir, "run.sp"), "w") as f:

@@ -223,3 +223,42 @@ changes before each search, and its key pins read ~BASE).
   be too short or the latched data too late within WSTB's half cycle.
 - **Fix.** Not made; write_errors is on signoff/pending for slow. Next: the write bench alone at
   slow with WL, BL and Q saved.
+
+## 13. Function bench: where its CPU time went, and the levers taken
+
+- **Seen.** CI's run on 07d3ae1 (2026-12-25) spent ~80 CPU-minutes a corner on the function
+  bench at tt (six parts of 697-915 s). Part 0 alone (16 writes and the base-key search, 225 ns)
+  ran 725 s of analysis here with the deck as it was (`option reltol=1e-3 noopiter`, `tran 10p
+  tstop 0 50p`, operating point from .ic; tt, schematic, 2026-12-25).
+- **Cause.** Read from copies of part 0 that changed one thing at a time: the operating point
+  was not the cost (a copy started by uic from a solved rest state took 724 s, the same). Two
+  things were: ngspice cuts trtol from 7 to 1 for the whole circuit when XSPICE 'A' devices are
+  present ("Reducing trtol to 1 for xspice 'A' devices"), so the d_cosim bridges made every
+  analog step seven times stricter; and the 50 ps step cap. Without any cap the run was slower,
+  because `tran 10p` then caps steps at its own 10 ps.
+- **Levers**, part 0 at tt, schematic, 2026-12-25, all against a reference copy at reltol 1e-4
+  (the configuration's), trtol 1 and a 50 ps cap: margin_mv and ref_ratio of the deck of that
+  date (|ML - REF| at SAE), and analysis seconds.
+
+  | copy | margin_mv | ref_ratio | analysis s |
+  |---|---|---|---|
+  | reference: reltol 1e-4, trtol 1, cap 50 ps, uic | 414.07 | 0.5155 | 1123 |
+  | deck as it was: reltol 1e-3, trtol 1, cap 50 ps, operating point | 407.10 | 0.5190 | 726 |
+  | reltol 1e-3, trtol 1, cap 50 ps, uic from rest | 415.01 | 0.5152 | 724 |
+  | reltol 1e-3, trtol 1, cap 500 ps, uic | 414.75 | 0.5158 | 579 |
+  | reltol 1e-3, trtol 1, cap 2 ns, uic | 414.74 | 0.5158 | 586 |
+  | reltol 1e-3, trtol 7, cap 500 ps, uic | 423.41 | 0.5084 | 354 |
+  | reltol 1e-3, trtol 7, cap 200 ps, uic | 423.82 | 0.5086 | 348 |
+  | reltol 1e-3, trtol 3, cap 500 ps, uic | 417.73 | 0.5135 | 389 |
+  | **reltol 5e-4, trtol 7, cap 500 ps, uic (taken)** | 413.22 | 0.5143 | 383 |
+
+  The deck as it was sat 7 mV from the reference itself; trtol 7 at reltol 1e-3 moved margin by
+  9 mV and the ratio by 0.007, outside the 5 mV and 0.005 that a lever may move them; at reltol
+  5e-4 it is within 0.9 mV and 0.0012, at a third of the reference's time.
+- **Fix.** benches/function.sp: `set xtrtol=7` (the control variable that overrides the cut),
+  `option reltol=5e-4`, `tran 100p tstop 0 500p uic`. scripts/function_run.py solves the state at
+  rest once a corner (benches/function_rest.sp, the fixture with every chip-side pin at 0, KLU,
+  no bridges: 20 s at tt) and starts every part from it by uic with the part's stored words laid
+  over it, so no part solves an operating point and none can fall back to a transient one. Each
+  part begins with one reset cycle instead of two resets and an idle cycle (88 cycles for the
+  pattern's parts in all, from 98).
