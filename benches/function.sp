@@ -51,14 +51,15 @@ set num_threads=1
 
 * ---- run ------------------------------------------------------------------
 * Sparse, not KLU: with KLU and the XSPICE bridges the first nanosecond never ends.
-* uic: the runner gives every circuit node its starting value, so no operating point
-* is solved and none can fall back to a transient one that drops the stored state.
+* The runner gives every node its value at rest as a .nodeset and every cell its stored bit
+* as a .ic, so the operating point converges in a few Newton steps; one that fell back to a
+* transient operating point would drop the .ic, which the runner's start check catches.
 * xtrtol 7 keeps the analog default that the bridges would cut to 1; reltol 5e-4 with it
 * gave the margin and ratio of a reltol 1e-4 run within 1 mV and 0.002, in a third of its
 * time. Steps up to 500 ps where nothing moves.
 set xtrtol=7
 option reltol=5e-4
-tran 100p $&tstop 0 500p uic
+tran 100p $&tstop 0 500p
 let vh = v(vdd)[0]/2
 
 * ---- every cell at the first time point, for the runner's start check ---------

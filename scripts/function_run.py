@@ -5,8 +5,8 @@
 """Run by signoff as the command of bench "function", from the project's root, once a corner.
 
 The state at rest is solved once (benches/function_rest.sp, KLU, no bridges). Each part of
-benches/function_tb.sv then starts from it by uic, with its own stored words laid over it, so
-no part solves an operating point. The deck prints raw values; this script checks them against
+benches/function_tb.sv then takes it as a .nodeset, with its own stored words as a .ic, so its
+operating point converges in a few Newton steps. The deck prints raw values; this script checks them against
 the chip side's record of the part (its keys and the flags each search must give) and prints
 errors, searches, margin_mv, ref_ratio and bounce_offset_ps for the whole pattern.
 """
@@ -238,19 +238,24 @@ def solve_rest(root, rundir, header, netlist):
 
 
 def start_lines(rest, start, vdd):
-    """The .ic of a part: every node at rest, each cell's Q and QB at its stored bit. A cell
-    that nothing has written yet starts at 0."""
-    state = dict(rest)
+    """A part's start: a .nodeset of every node at rest and a .ic of each cell's Q and QB at its
+    stored bit (a cell that nothing has written yet starts at 0). From that guess the part's
+    operating point converges in a few Newton steps."""
+    cells = {}
     for w in range(WORDS):
         for b in range(BITS):
             bit = start.get((w, b), 0)
             q, qb = f"xcore.xrow{w}.xc{b}.q", f"xcore.xrow{w}.xc{b}.qb"
-            if q not in state or qb not in state:
+            if q not in rest or qb not in rest:
                 raise PartError(f"the state at rest has no {q} or {qb}")
-            state[q], state[qb] = (vdd, 0.0) if bit else (0.0, vdd)
-    items = [f"v({n})={v:.6g}" for n, v in sorted(state.items())]
-    return "\n".join((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6])
-                     for i in range(0, len(items), 6)) + "\n"
+            cells[q], cells[qb] = (vdd, 0.0) if bit else (0.0, vdd)
+    guess = {n: v for n, v in rest.items() if n not in cells}
+
+    def block(card, state):
+        items = [f"v({n})={v:.6g}" for n, v in sorted(state.items())]
+        return "\n".join((f"{card} " if i == 0 else "+ ") + " ".join(items[i:i + 6])
+                         for i in range(0, len(items), 6)) + "\n"
+    return block(".nodeset", guess) + block(".ic", cells)
 
 
 def prepare(root, rundir, part, header, netlist, rest, vdd):

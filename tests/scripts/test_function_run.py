@@ -86,20 +86,22 @@ class RestState(unittest.TestCase):
                 fr.parse_rest(text)
 
     def test_start_lays_the_words_over_the_rest(self):
-        rest = {"vdd": 1.2}
+        rest = {"vdd": 1.2, "xcore.sae": 0.001}
         for w in range(16):
             for b in range(16):
                 rest[f"xcore.xrow{w}.xc{b}.q"] = 1.23
                 rest[f"xcore.xrow{w}.xc{b}.qb"] = 0.0
         text = fr.start_lines(rest, {(3, 5): 1, (3, 6): 0}, 1.08)
-        self.assertTrue(text.startswith(".ic "))
-        got = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
-        self.assertEqual(len(got), 513)
-        self.assertEqual((got["xcore.xrow3.xc5.q"], got["xcore.xrow3.xc5.qb"]), ("1.08", "0"))
-        self.assertEqual((got["xcore.xrow3.xc6.q"], got["xcore.xrow3.xc6.qb"]), ("0", "1.08"))
+        guess_text, _, ic_text = text.partition(".ic ")
+        self.assertTrue(guess_text.startswith(".nodeset "))
+        guess = dict(re.findall(r"v\(([^)]+)\)=(\S+)", guess_text))
+        ic = dict(re.findall(r"v\(([^)]+)\)=(\S+)", ic_text))
+        self.assertEqual(guess, {"vdd": "1.2", "xcore.sae": "0.001"})
+        self.assertEqual(len(ic), 512)
+        self.assertEqual((ic["xcore.xrow3.xc5.q"], ic["xcore.xrow3.xc5.qb"]), ("1.08", "0"))
+        self.assertEqual((ic["xcore.xrow3.xc6.q"], ic["xcore.xrow3.xc6.qb"]), ("0", "1.08"))
         # a cell nothing has written starts at 0, whatever the rest solution held
-        self.assertEqual((got["xcore.xrow0.xc0.q"], got["xcore.xrow0.xc0.qb"]), ("0", "1.08"))
-        self.assertEqual(got["vdd"], "1.2")
+        self.assertEqual((ic["xcore.xrow0.xc0.q"], ic["xcore.xrow0.xc0.qb"]), ("0", "1.08"))
 
     def test_start_without_a_cell_fails(self):
         with self.assertRaises(fr.PartError):

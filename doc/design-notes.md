@@ -256,9 +256,16 @@ changes before each search, and its key pins read ~BASE).
   9 mV and the ratio by 0.007, outside the 5 mV and 0.005 that a lever may move them; at reltol
   5e-4 it is within 0.9 mV and 0.0012, at a third of the reference's time.
 - **Fix.** benches/function.sp: `set xtrtol=7` (the control variable that overrides the cut),
-  `option reltol=5e-4`, `tran 100p tstop 0 500p uic`. scripts/function_run.py solves the state at
-  rest once a corner (benches/function_rest.sp, the fixture with every chip-side pin at 0, KLU,
-  no bridges: 20 s at tt) and starts every part from it by uic with the part's stored words laid
-  over it, so no part solves an operating point and none can fall back to a transient one. Each
-  part begins with one reset cycle instead of two resets and an idle cycle (88 cycles for the
-  pattern's parts in all, from 98).
+  `option reltol=5e-4`, `tran 100p tstop 0 500p`. scripts/function_run.py solves the state at
+  rest once a corner (benches/function_rest.sp: the fixture with every chip-side pin at 0, KLU,
+  no bridges; 20 s at tt) and gives it to every part as a .nodeset, with the part's stored words
+  as a .ic: the part's operating point then converges by Newton in a few steps (part 1 at tt:
+  27 s for the deck, its operating point and 2 ns, against ~230 s of gmin stepping without the
+  guess). Each part begins with one reset cycle instead of two resets and an idle cycle (88
+  cycles for the parts in all, from 98).
+- **Tried and dropped: uic.** Started by uic from the rest state, every part ran, but the first
+  time point is not the .ic: the kit's PSP devices have internal nodes (#gp, #si, #noi) that uic
+  starts at 0, and a lone cell loaded Q = 1.2 V read 1.70 V at t = 0, QB 0.33 V (scratch deck,
+  tt, 2026-12-25); in the whole core half the cells read 0.56 V at t = 0 and recovered only
+  because the latch regenerated. A start that the check at the first time point cannot confirm
+  is not taken.
