@@ -1,38 +1,165 @@
-Design review: cases held against the plan
-==========================================
+Design review of apacam
+=======================
 
-Cases from the second review of the plan (issue 4). Each entry says what the case is, whether
-it held, and where the project now answers it. Figures name the run that made them.
+The plan and the first cut were reviewed before and after the first circuits. The table
+below lists every finding with its failing case, its severity, the fix (or the reason there is
+none) and the run or test that covers it. Runs are ``signoff sim signoff/apacam.toml BENCH
+--corner C`` on the schematic netlists (hand-written SPICE with estimated wire loads) unless
+named otherwise; figures and dates are in doc/design-notes.md under the section given.
+Severity: *high* fails a binding row or the function on silicon, *medium* hides such a
+failure from the benches, *low* costs margin, time or clarity.
 
-1. Sense margin had no row
---------------------------
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 7 30 27
 
-The plan (4.2) counts on at least 225 mV between a match line and REF at the sense edge and on
-REF falling 0.45 to 0.55 as far as a one-bit miss, but only printed both figures. A corner where
-REF falls too far, plus mismatch, would fail on silicon with every row met. The case held.
-signoff/apacam.toml now has two rows of its own, at every corner: ``margin`` (function.margin_mv
-at least 210 mV, the sum of section 4.2) and ``ref_ratio`` (function.ref_ratio from 0.45 to
-0.55). The ratio row found a real fault: with the plan's half-width reference stack REF had
-fallen 0.68 as far as a one-bit miss at SAE (access deck, tt, 2026-12-25); a stack of three
-cell-length devices gives 0.49 to 0.52 at the five corners (docs/design-notes.md 8). Rows not
-met are on signoff/pending with their figures.
-
-2. Result registers after reset and in cycles without a search
---------------------------------------------------------------
-
-The core's MATCH latches hold whatever they held until the first search, and the plan registered
-flags, hit and address at every rising edge. After reset, or after an idle or write-only cycle,
-the registers could load a stale or random MATCH. The case held for the plan. The controller
-(rtl/apacam_ctrl.sv) resets every output to 0, loads the result registers only at the edge that
-ends an accepted search, clears them on a dropped search (write with search) and otherwise holds
-them; tests/ctrl/tb_apacam_ctrl.sv checks reset, hold and drop, and the function bench checks the
-hold of an idle cycle and the clear of a dropped search through the transistors. The model that
-should start MATCH unknown is not built yet (pending key ``model``).
-
-3. Standby bench with write data left open
-------------------------------------------
-
-In standby the write latches are open and the bit lines are driven from the WD pins. With WD
-equal to the stored words the access devices see no voltage and hardly leak; with the complement
-all 512 see the full supply. The case held for the plan's bench. benches/standby.sp loads all
-words with 0xA5C3 and holds WD at 0x5A3C, so every access device leaks; the 2 uA limit stays.
+   * - ID
+     - failing case
+     - severity
+     - fix, or reason for none
+     - covered by
+   * - DR1
+     - REF carries 16 live inputs and an ML one: REF falls at a quarter of the miss rate, and
+       inputs drawing channel charge from the floating REF sag it 60-140 mV
+     - high
+     - every ML and MLR carries an ml_load equal to 15 amplifier inputs as they are before
+       SAE; the inputs keep their channels (sources at VSS) and are isolated at SAE
+     - function rows ``ref_ratio`` and ``margin`` at five corners; one miss among 15 matches
+       and the reverse in the function pattern
+   * - DR2
+     - replica lighter than the lines it times: SAE early, ~80 mV each side
+     - high
+     - MLR loaded exactly as an ML; the replica stacks at the far end of a dummy column
+     - ``margin`` at every corner; ``access`` at every corner
+   * - DR3
+     - write strobe ends on the edge where WA and WD change: the next data written, a decoder
+       hazard at ff, 1.32 V
+     - high
+     - WA and WD latched in the core, open only while WSTB and every word line are low
+     - ``write`` (32 back-to-back writes, every address and data bit changing) at five
+       corners; the function pattern's three write runs, every cell checked at each part's end
+   * - DR4
+     - MATCH preset on the capture edge: with clock-tree delay a preset 1 is captured
+     - high
+     - MATCH preset by a pulse after SE rises, held through the capture edge and the
+       precharge half
+     - ``function`` with the controller's registers clocked through a real buffer; the flow's
+       hold slack once the flow is built (pending ``flow``)
+   * - DR5
+     - 17 equalised latches at mid-rail for the whole SE-to-SAE time: ~1.5 pJ
+     - medium
+     - the latch is powered only from the SAEN tap, a short window before SAE
+     - ``energy`` at tt, with the amplifiers' share printed
+   * - DR6
+     - the sense margin left out per-word random terms (stack, reference, replica)
+     - high
+     - SAE where a one-bit miss has fallen 0.55 V; margin row 210 mV, ~4 sigma of the sum
+     - ``margin`` at five corners; ``make mismatch`` (20 seeds at tt and slow), recorded
+   * - DR7
+     - the controller's timing ignored the SE launch path: slack optimistic by ~0.5 ns
+     - medium
+     - MATCH's input delay counts t_SE
+     - the flow's setup slack (pending ``flow``)
+   * - DR8
+     - whole-core transients could take 35-60 min of CI
+     - medium
+     - only the function bench writes; the others load words; see FC8
+     - ``.ci/run`` wall time and the CPU table (design notes)
+   * - Case 1
+     - the sense margin had no row: a corner with REF centred wrong passes every row
+     - high
+     - own rows ``margin`` and ``ref_ratio`` at every corner; the ratio row found REF at 0.68
+       with the plan's stack (design notes 8)
+     - function bench at five corners
+   * - Case 2
+     - result registers load a stale MATCH after reset or an idle cycle
+     - high
+     - registers reset to 0, load only at the edge that ends an accepted search, clear on a
+       dropped search, hold otherwise
+     - tests/ctrl (reset, hold, drop); the function pattern's idle cycle and dropped search
+   * - Case 3
+     - standby bench with write data equal to the stored words: the access devices hardly
+       leak
+     - medium
+     - the standby bench holds the complement on the write-data pins
+     - ``standby`` at fast
+   * - FC1
+     - the first cut's amplifier cannot decide at slow (input pair in deep triode under the
+       latch, latch starved, DC hysteresis at REF's level)
+     - high
+     - two-stage amplifier: isolated saturated input pair integrating on precharged nodes,
+       latch equalised until the first stage's common-mode fall, miss decided from both
+       outputs through identical loads
+     - ``sense`` at five corners (keep_match, clear_miss, eq_hysteresis_mv); ``function`` at
+       slow and sf
+   * - FC2
+     - one reference line makes offset and energy pull against each other
+     - high
+     - input area set by the offset row (0.25 um^2), a second stage that loads no line,
+       evaluation ended after the decision
+     - ``energy`` at tt with its shares; ``offset`` (40 samples, tt)
+   * - FC3
+     - the offset bench measured at 0.95 V, a common mode the core never uses
+     - medium
+     - inputs at REF's level at the release, REF floating with 16 inputs, the core's window
+     - ``offset`` at tt (40 samples)
+   * - FC4
+     - a failed operating point silently drops every .ic (write bench at slow: 240 wrong
+       cells)
+     - medium
+     - every deck that loads state checks each stored node at its first time point and stops
+       on a mismatch; the function parts start from a .nodeset and .ic, checked the same way
+     - tests/faults/run_write_start.sh (a patched copy must stop with the start error);
+       ``write`` at slow: 0 errors
+   * - FC5
+     - access at slow left no room for extraction (2.86 ns schematic)
+     - high
+     - earlier SAE, faster amplifier, evaluation ended at the decision
+     - ``access`` at slow
+   * - FC6
+     - the bounce did not land on SAE
+     - medium
+     - the bounce's step follows SAE's own edge at every corner
+     - own row ``bounce_offset`` (at most 100 ps) at five corners
+   * - FC7
+     - margin unsigned; energy bench checked two flags with unset measures
+     - medium
+     - margin signed by the chip side's expected flags at each amplifier's release; all 16
+       flags checked, every measure preset to fail
+     - tests/scripts/test_function_run.py (a drooped held line gives -335 mV); ``energy``
+   * - FC8
+     - whole-core benches took 94 % of CI's limit
+     - high
+     - function bench: trtol kept at 7 under the bridges, reltol 5e-4, steps to 500 ps, each
+       part's operating point from a solved rest state; other decks without step caps
+     - the CPU table and ``.ci/run``'s wall time (design notes)
+   * - FC9
+     - sixteen amplifiers kick REF together (~50 mV knee)
+     - high
+     - inputs isolated before the first stage switches
+     - ``sense`` (ref_step_mv with 16 amplifiers on REF)
+   * - RP1
+     - the first stage's drain switch kicks REF 16 times
+     - high
+     - isolation opens before the drain switches close; margin and ratio at the release
+     - ``sense`` ref_step_mv; ``margin`` at the release
+   * - RP2
+     - margin counted on the wrong swing
+     - high
+     - SAE where a one-bit miss has fallen >= 0.55 V
+     - ``margin`` at five corners; ``make mismatch``
+   * - RP3
+     - a latch released at SAE gets no gain from the first stage
+     - high
+     - release by the first stage's common-mode fall (``rel``)
+     - ``offset`` at tt with the core's release timing
+   * - RP4
+     - the energy sum did not match the measured point
+     - medium
+     - budget anchored on the measured point; the bench prints the amplifiers' share
+     - ``energy`` at tt
+   * - RP5
+     - line capacitance was still the first cut's
+     - medium
+     - inputs as small as the offset row allows; budgets on ~90 fF lines
+     - ``access`` at slow
