@@ -13,18 +13,20 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist rtl test test-gen test-ctrl test-bench signoff check sim clean
+.PHONY: all netlist rtl test test-gen test-ctrl test-bench test-faults signoff check sim clean
 
 all: netlist rtl
 
 # --- generated netlists (committed; the test below checks they are up to date) ---------
-netlist: spice/apacam_core.sp benches/ic_onebit_a5c3.inc benches/ic_allequal_a5c3.inc
+netlist: spice/apacam_core.sp benches/ic_onebit_a5c3.inc benches/ic_allequal_a5c3.inc benches/write_stim.inc
 spice/apacam_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
 benches/ic_onebit_a5c3.inc: scripts/gen_ic.py
 	$(PYTHON) scripts/gen_ic.py A5C3 one-bit $@
 benches/ic_allequal_a5c3.inc: scripts/gen_ic.py
 	$(PYTHON) scripts/gen_ic.py A5C3 all-equal $@
+benches/write_stim.inc: scripts/gen_write.py scripts/gen_ic.py
+	$(PYTHON) scripts/gen_write.py benches
 
 # --- Icarus images ------------------------------------------------------------------------
 # the function bench's chip side, one image a part (scripts/function_run.py runs them)
@@ -36,7 +38,7 @@ $(BUILD):
 	mkdir -p $@
 
 # --- short tests --------------------------------------------------------------------------
-test: rtl test-gen test-ctrl test-bench
+test: rtl test-gen test-ctrl test-bench test-faults
 
 test-gen:
 	$(PYTHON) -m unittest discover -s tests/scripts -v
@@ -44,6 +46,10 @@ test-gen:
 test-ctrl: | $(BUILD)
 	$(IVERILOG) -g2012 -o $(BUILD)/tb_apacam_ctrl.vvp tests/ctrl/tb_apacam_ctrl.sv rtl/apacam_ctrl.sv
 	$(VVP) -n $(BUILD)/tb_apacam_ctrl.vvp
+
+# the write bench on a patched copy must stop at its start check (one operating point at tt)
+test-faults:
+	tests/faults/run_write_start.sh
 
 test-bench: | $(BUILD)
 	for f in 0 1 2; do \

@@ -1,35 +1,33 @@
-apacam access: search enable to match flag, 16 one-bit misses
-* Words loaded by .ic: word i = base key 0xA5C3 with bit i flipped; one search with
-* the base key makes all 16 words one-bit misses. Access = worst over the 16 MATCH
-* falls, from SE at the core pin (50 %) to MATCH (50 %). Prints access_ns.
+apacam access bench
+* ----------------------------------------------------------------------------
+* access.sp  search enable to match flag, 16 one-bit misses
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/replica_full.sp
 .include $ROOT/spice/replica_ref.sp
 .include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 .include $ROOT/benches/ic_onebit_a5c3.inc
-.param base=0xA5C3
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
-* key pins: the base key 0xA5C3, held, each through a 1 kOhm source impedance
-.param k0=1 k1=1 k2=0 k3=0 k4=0 k5=0 k6=1 k7=1 k8=1 k9=0 k10=1 k11=0 k12=0 k13=1 k14=0 k15=1
-VK0 k0s 0 {k0*vdd}
-VK1 k1s 0 {k1*vdd}
-VK2 k2s 0 {k2*vdd}
-VK3 k3s 0 {k3*vdd}
-VK4 k4s 0 {k4*vdd}
-VK5 k5s 0 {k5*vdd}
-VK6 k6s 0 {k6*vdd}
-VK7 k7s 0 {k7*vdd}
-VK8 k8s 0 {k8*vdd}
-VK9 k9s 0 {k9*vdd}
-VK10 k10s 0 {k10*vdd}
-VK11 k11s 0 {k11*vdd}
-VK12 k12s 0 {k12*vdd}
-VK13 k13s 0 {k13*vdd}
-VK14 k14s 0 {k14*vdd}
-VK15 k15s 0 {k15*vdd}
+* key pins: the base key (base0..base15, from the start state's file), held, through 1 kOhm
+VK0 k0s 0 {base0*vdd}
+VK1 k1s 0 {base1*vdd}
+VK2 k2s 0 {base2*vdd}
+VK3 k3s 0 {base3*vdd}
+VK4 k4s 0 {base4*vdd}
+VK5 k5s 0 {base5*vdd}
+VK6 k6s 0 {base6*vdd}
+VK7 k7s 0 {base7*vdd}
+VK8 k8s 0 {base8*vdd}
+VK9 k9s 0 {base9*vdd}
+VK10 k10s 0 {base10*vdd}
+VK11 k11s 0 {base11*vdd}
+VK12 k12s 0 {base12*vdd}
+VK13 k13s 0 {base13*vdd}
+VK14 k14s 0 {base14*vdd}
+VK15 k15s 0 {base15*vdd}
 RK0 k0s key0 1k
 RK1 k1s key1 1k
 RK2 k2s key2 1k
@@ -76,26 +74,40 @@ CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
 + v(xcore.sae) v(xcore.saen) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(vdd)
-.tran 5p 6n
 .control
 set num_threads=1
-run
+* noopiter: the plain Newton start fails at slow, and a failed operating point falls back to a
+* transient one that drops every .ic; KLU and reltol 1e-3 keep the run inside its budget
+option noopiter klu reltol=1e-3
+
+* ---- start check: the run pauses after its first step ----
+stop when time > 0
+tran 5p 6n
+.include $ROOT/benches/check_onebit_a5c3.inc
+delete all
+resume
+
 let vh = v(vdd)[0]/2
+let tse = -1
 meas tran tse when v(se)=$&vh rise=1
-let worst = 0
+if tse < 0
+  echo "error: SE never rose"
+  quit 1
+end
+
+* access: the latest of the 16 MATCH falls after SE
+let worst = -1
 let bad = 0
 let i = 0
 while i < 16
   let tm = -1
   meas tran tm when v(m$&i)=$&vh fall=1 td=2n
-  if tm < 0
-    echo "error: MATCH$&i never fell: word $&i was not read as a miss"
+  if tm < tse
+    echo "error: MATCH$&i never fell after SE: word $&i was not read as a miss"
     let bad = bad + 1
-  else
-    let acc = tm - tse
-    if acc > worst
-      let worst = acc
-    end
+  end
+  if tm - tse > worst
+    let worst = tm - tse
   end
   let i = i + 1
 end
@@ -105,7 +117,13 @@ if bad > 0
 end
 let access_ns = worst*1e9
 echo "access_ns = $&access_ns"
+
+let tsae = -1
 meas tran tsae when v(xcore.sae)=$&vh rise=1
+if tsae < tse
+  echo "error: SAE never rose after SE"
+  quit 1
+end
 let sae_ns = (tsae - tse)*1e9
 echo "sae_ns = $&sae_ns"
 .endc

@@ -1,40 +1,10 @@
-apacam write bench: WA/WD latches, word-line decoder, bit-line drivers, two columns of cells
-* benches/write.sp -- prints write_errors, writes, t_write_ns.
-* A slice of the core loaded like the core:
-*  - 4 WA latches -> wl_decoder -> 16 word lines; 2 WD latches -> 2 bl_drivers, each driving a
-*    column of 16 cam_cells (the 32 cells of columns 0 and 1, on all 16 word lines).
-*  - The other 14 columns on each word line: a named capacitor (14 cells x 0.9 fF, the WL pin
-*    charge of one cam_cell over its swing, measured at tt) plus the row wire (~40 um x 0.1 fF/um).
-*  - Bit lines: the 16 real cells plus the column wire (~30 um x 0.1 fF/um).
-*  - The other 14 WD latches on WSTB and WLANY: named capacitors (0.87 fF a pin, measured),
-*    plus the wires of those lines along the latch row (~50 um).
-*  - Cells: SL = SLB = 0 (no search); ML of each row precharged high by a PMOS held on, with the
-*    line's capacitance (67 fF) named.
-* Stimulus (100 MHz, no clock needed: its timing is used):
-*  - WSTB: a PULSE source, high for the low half of each cycle (5 ns .. 10 ns), through the
-*    two-inverter drv_buf of benches/common.inc, as the controller's real buffer.
-*  - WA[3:0], WD[1:0]: PWL sources through 1 kOhm with 100 ps edges, changing 0.2 ns after each
-*    rising edge (t = 10 ns * n + 0.2 ns). Writes back to back, one a cycle, 32 in all:
-*    pass 1 writes pairs (i, ~i) with i in Gray order 0 1 3 2 6 7 5 4, pass 2 pairs (i, ~i) with
-*    i = 12 13 15 14 10 11 9 8; every address bit changes inside a pair, three between pairs.
-*    Data alternate 01, 10 (both bits change every write); pass 2 writes each word the
-*    complement of pass 1, so every one of the 32 cells flips at least once (all start at Q = 0).
-*      write   n:  0  1  2  3  4  5  6  7  8  9 10 11 12 13 14 15
-*      address  :  0 15  1 14  3 12  2 13  6  9  7  8  5 10  4 11
-*      write   n: 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
-*      address  : 12  3 13  2 15  0 14  1 10  5 11  4  9  6  8  7
-*      WD1 WD0  : 01 at even n, 10 at odd n
-* Checks:
-*  - after each write n, at t = 10 ns * (n + 1) + 4.8 ns (the next write's address and data are
-*    in, the word line of write n is down, the next WSTB not yet up), every one of the 32 cells'
-*    Q against the expected memory; the last check is the state at the end.
-*    write_errors = wrong cells summed over the 32 checks.
-*  - t_write_ns: worst, over every cell that a write flips, of WSTB (at the core pin) 50 % rise
-*    to that cell's Q crossing 50 %.
-*  - Any missing measure fails the run (no figure).
-
+apacam write bench
+* ----------------------------------------------------------------------------
+* write.sp  32 back-to-back writes through latches, decoder and bit lines
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
-* the leaf blocks (cam_cell, wr_latch, wl_decoder, bl_driver) come from signoff's cell list
+* pins, start state and saves: scripts/gen_write.py
+.include $ROOT/benches/write_stim.inc
 
 VDD vdd 0 {vdd}
 
@@ -46,74 +16,7 @@ CWWSTB wstb 0 5f
 * the other 14 WD latches' WSTB pins (0.87 fF each)
 CLWSTB wstb 0 12.2f
 
-* ---- address and data pins: PWL sources, 1 kOhm, 100 ps edges ----
-VWA0 was0 0 PWL(
-+ 0n 0  10.15n 0  10.25n {vdd}  30.15n {vdd}  30.25n 0  40.15n 0
-+ 40.25n {vdd}  50.15n {vdd}  50.25n 0  70.15n 0  70.25n {vdd}  80.15n {vdd}
-+ 80.25n 0  90.15n 0  90.25n {vdd}  110.15n {vdd}  110.25n 0  120.15n 0
-+ 120.25n {vdd}  130.15n {vdd}  130.25n 0  150.15n 0  150.25n {vdd}  160.15n {vdd}
-+ 160.25n 0  170.15n 0  170.25n {vdd}  190.15n {vdd}  190.25n 0  200.15n 0
-+ 200.25n {vdd}  210.15n {vdd}  210.25n 0  230.15n 0  230.25n {vdd}  240.15n {vdd}
-+ 240.25n 0  250.15n 0  250.25n {vdd}  270.15n {vdd}  270.25n 0  280.15n 0
-+ 280.25n {vdd}  290.15n {vdd}  290.25n 0  310.15n 0  310.25n {vdd})
-VWA1 was1 0 PWL(
-+ 0n 0  10.15n 0  10.25n {vdd}  20.15n {vdd}  20.25n 0  30.15n 0
-+ 30.25n {vdd}  50.15n {vdd}  50.25n 0  60.15n 0  60.25n {vdd}  70.15n {vdd}
-+ 70.25n 0  80.15n 0  80.25n {vdd}  90.15n {vdd}  90.25n 0  100.15n 0
-+ 100.25n {vdd}  110.15n {vdd}  110.25n 0  130.15n 0  130.25n {vdd}  140.15n {vdd}
-+ 140.25n 0  150.15n 0  150.25n {vdd}  160.15n {vdd}  160.25n 0  170.15n 0
-+ 170.25n {vdd}  180.15n {vdd}  180.25n 0  190.15n 0  190.25n {vdd}  210.15n {vdd}
-+ 210.25n 0  220.15n 0  220.25n {vdd}  230.15n {vdd}  230.25n 0  240.15n 0
-+ 240.25n {vdd}  250.15n {vdd}  250.25n 0  260.15n 0  260.25n {vdd}  270.15n {vdd}
-+ 270.25n 0  290.15n 0  290.25n {vdd}  300.15n {vdd}  300.25n 0  310.15n 0
-+ 310.25n {vdd})
-VWA2 was2 0 PWL(
-+ 0n 0  10.15n 0  10.25n {vdd}  20.15n {vdd}  20.25n 0  30.15n 0
-+ 30.25n {vdd}  40.15n {vdd}  40.25n 0  50.15n 0  50.25n {vdd}  60.15n {vdd}
-+ 60.25n 0  70.15n 0  70.25n {vdd}  90.15n {vdd}  90.25n 0  100.15n 0
-+ 100.25n {vdd}  110.15n {vdd}  110.25n 0  120.15n 0  120.25n {vdd}  130.15n {vdd}
-+ 130.25n 0  140.15n 0  140.25n {vdd}  150.15n {vdd}  150.25n 0  160.15n 0
-+ 160.25n {vdd}  170.15n {vdd}  170.25n 0  180.15n 0  180.25n {vdd}  190.15n {vdd}
-+ 190.25n 0  200.15n 0  200.25n {vdd}  210.15n {vdd}  210.25n 0  220.15n 0
-+ 220.25n {vdd}  230.15n {vdd}  230.25n 0  250.15n 0  250.25n {vdd}  260.15n {vdd}
-+ 260.25n 0  270.15n 0  270.25n {vdd}  280.15n {vdd}  280.25n 0  290.15n 0
-+ 290.25n {vdd}  300.15n {vdd}  300.25n 0  310.15n 0  310.25n {vdd})
-VWA3 was3 0 PWL(
-+ 0n 0  10.15n 0  10.25n {vdd}  20.15n {vdd}  20.25n 0  30.15n 0
-+ 30.25n {vdd}  40.15n {vdd}  40.25n 0  50.15n 0  50.25n {vdd}  60.15n {vdd}
-+ 60.25n 0  70.15n 0  70.25n {vdd}  80.15n {vdd}  80.25n 0  90.15n 0
-+ 90.25n {vdd}  100.15n {vdd}  100.25n 0  110.15n 0  110.25n {vdd}  120.15n {vdd}
-+ 120.25n 0  130.15n 0  130.25n {vdd}  140.15n {vdd}  140.25n 0  150.15n 0
-+ 150.25n {vdd}  170.15n {vdd}  170.25n 0  180.15n 0  180.25n {vdd}  190.15n {vdd}
-+ 190.25n 0  200.15n 0  200.25n {vdd}  210.15n {vdd}  210.25n 0  220.15n 0
-+ 220.25n {vdd}  230.15n {vdd}  230.25n 0  240.15n 0  240.25n {vdd}  250.15n {vdd}
-+ 250.25n 0  260.15n 0  260.25n {vdd}  270.15n {vdd}  270.25n 0  280.15n 0
-+ 280.25n {vdd}  290.15n {vdd}  290.25n 0  300.15n 0  300.25n {vdd}  310.15n {vdd}
-+ 310.25n 0)
-VWD0 wds0 0 PWL(
-+ 0n {vdd}  10.15n {vdd}  10.25n 0  20.15n 0  20.25n {vdd}  30.15n {vdd}
-+ 30.25n 0  40.15n 0  40.25n {vdd}  50.15n {vdd}  50.25n 0  60.15n 0
-+ 60.25n {vdd}  70.15n {vdd}  70.25n 0  80.15n 0  80.25n {vdd}  90.15n {vdd}
-+ 90.25n 0  100.15n 0  100.25n {vdd}  110.15n {vdd}  110.25n 0  120.15n 0
-+ 120.25n {vdd}  130.15n {vdd}  130.25n 0  140.15n 0  140.25n {vdd}  150.15n {vdd}
-+ 150.25n 0  160.15n 0  160.25n {vdd}  170.15n {vdd}  170.25n 0  180.15n 0
-+ 180.25n {vdd}  190.15n {vdd}  190.25n 0  200.15n 0  200.25n {vdd}  210.15n {vdd}
-+ 210.25n 0  220.15n 0  220.25n {vdd}  230.15n {vdd}  230.25n 0  240.15n 0
-+ 240.25n {vdd}  250.15n {vdd}  250.25n 0  260.15n 0  260.25n {vdd}  270.15n {vdd}
-+ 270.25n 0  280.15n 0  280.25n {vdd}  290.15n {vdd}  290.25n 0  300.15n 0
-+ 300.25n {vdd}  310.15n {vdd}  310.25n 0)
-VWD1 wds1 0 PWL(
-+ 0n 0  10.15n 0  10.25n {vdd}  20.15n {vdd}  20.25n 0  30.15n 0
-+ 30.25n {vdd}  40.15n {vdd}  40.25n 0  50.15n 0  50.25n {vdd}  60.15n {vdd}
-+ 60.25n 0  70.15n 0  70.25n {vdd}  80.15n {vdd}  80.25n 0  90.15n 0
-+ 90.25n {vdd}  100.15n {vdd}  100.25n 0  110.15n 0  110.25n {vdd}  120.15n {vdd}
-+ 120.25n 0  130.15n 0  130.25n {vdd}  140.15n {vdd}  140.25n 0  150.15n 0
-+ 150.25n {vdd}  160.15n {vdd}  160.25n 0  170.15n 0  170.25n {vdd}  180.15n {vdd}
-+ 180.25n 0  190.15n 0  190.25n {vdd}  200.15n {vdd}  200.25n 0  210.15n 0
-+ 210.25n {vdd}  220.15n {vdd}  220.25n 0  230.15n 0  230.25n {vdd}  240.15n {vdd}
-+ 240.25n 0  250.15n 0  250.25n {vdd}  260.15n {vdd}  260.25n 0  270.15n 0
-+ 270.25n {vdd}  280.15n {vdd}  280.25n 0  290.15n 0  290.25n {vdd}  300.15n {vdd}
-+ 300.25n 0  310.15n 0  310.25n {vdd})
+* ---- address and data pins: through 1 kOhm; 100 ps edges, 0.2 ns after each rising edge ----
 RWA0 was0 wa0 1k
 RWA1 was1 wa1 1k
 RWA2 was2 wa2 1k
@@ -257,62 +160,45 @@ CML13 ml13 0 67f
 CML14 ml14 0 67f
 CML15 ml15 0 67f
 
-* ---- defined start: every cell holds Q = 0 ----
-.ic v(xc0_0.q)=0 v(xc0_0.qb)={vdd} v(xc0_1.q)=0 v(xc0_1.qb)={vdd}
-.ic v(xc1_0.q)=0 v(xc1_0.qb)={vdd} v(xc1_1.q)=0 v(xc1_1.qb)={vdd}
-.ic v(xc2_0.q)=0 v(xc2_0.qb)={vdd} v(xc2_1.q)=0 v(xc2_1.qb)={vdd}
-.ic v(xc3_0.q)=0 v(xc3_0.qb)={vdd} v(xc3_1.q)=0 v(xc3_1.qb)={vdd}
-.ic v(xc4_0.q)=0 v(xc4_0.qb)={vdd} v(xc4_1.q)=0 v(xc4_1.qb)={vdd}
-.ic v(xc5_0.q)=0 v(xc5_0.qb)={vdd} v(xc5_1.q)=0 v(xc5_1.qb)={vdd}
-.ic v(xc6_0.q)=0 v(xc6_0.qb)={vdd} v(xc6_1.q)=0 v(xc6_1.qb)={vdd}
-.ic v(xc7_0.q)=0 v(xc7_0.qb)={vdd} v(xc7_1.q)=0 v(xc7_1.qb)={vdd}
-.ic v(xc8_0.q)=0 v(xc8_0.qb)={vdd} v(xc8_1.q)=0 v(xc8_1.qb)={vdd}
-.ic v(xc9_0.q)=0 v(xc9_0.qb)={vdd} v(xc9_1.q)=0 v(xc9_1.qb)={vdd}
-.ic v(xc10_0.q)=0 v(xc10_0.qb)={vdd} v(xc10_1.q)=0 v(xc10_1.qb)={vdd}
-.ic v(xc11_0.q)=0 v(xc11_0.qb)={vdd} v(xc11_1.q)=0 v(xc11_1.qb)={vdd}
-.ic v(xc12_0.q)=0 v(xc12_0.qb)={vdd} v(xc12_1.q)=0 v(xc12_1.qb)={vdd}
-.ic v(xc13_0.q)=0 v(xc13_0.qb)={vdd} v(xc13_1.q)=0 v(xc13_1.qb)={vdd}
-.ic v(xc14_0.q)=0 v(xc14_0.qb)={vdd} v(xc14_1.q)=0 v(xc14_1.qb)={vdd}
-.ic v(xc15_0.q)=0 v(xc15_0.qb)={vdd} v(xc15_1.q)=0 v(xc15_1.qb)={vdd}
-
 .save v(vdd) v(wstb) v(wlany) v(wl0) v(wl1) v(wl2) v(wl3) v(wl4) v(wl5) v(wl6) v(wl7) v(wl8) v(wl9) v(wl10) v(wl11) v(wl12) v(wl13) v(wl14) v(wl15)
 .save v(bl0) v(blb0) v(bl1) v(blb1) v(a0) v(a1) v(a2) v(a3) v(d0) v(d1)
-.save v(xc0_0.q) v(xc0_1.q)
-.save v(xc1_0.q) v(xc1_1.q)
-.save v(xc2_0.q) v(xc2_1.q)
-.save v(xc3_0.q) v(xc3_1.q)
-.save v(xc4_0.q) v(xc4_1.q)
-.save v(xc5_0.q) v(xc5_1.q)
-.save v(xc6_0.q) v(xc6_1.q)
-.save v(xc7_0.q) v(xc7_1.q)
-.save v(xc8_0.q) v(xc8_1.q)
-.save v(xc9_0.q) v(xc9_1.q)
-.save v(xc10_0.q) v(xc10_1.q)
-.save v(xc11_0.q) v(xc11_1.q)
-.save v(xc12_0.q) v(xc12_1.q)
-.save v(xc13_0.q) v(xc13_1.q)
-.save v(xc14_0.q) v(xc14_1.q)
-.save v(xc15_0.q) v(xc15_1.q)
-
 .control
 set num_threads=1
+* noopiter: at slow the plain Newton start fails, and the fallback (a transient operating
+* point) drops every .ic; the start check below stops the run if the state is not the .ic's
+option noopiter
+
+* ---- start check: the run pauses after its first step ----
+stop when time > 0
 tran 50p 325n
+.include $ROOT/benches/write_check.inc
+delete all
+resume
+
+.include $ROOT/benches/write_seq.inc
 let vh = v(vdd)[0]/2
-* the write sequence (write n: address, data bit 0, data bit 1)
-compose addr values 0 15 1 14 3 12 2 13 6 9 7 8 5 10 4 11 12 3 13 2 15 0 14 1 10 5 11 4 9 6 8 7
-compose dat0 values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-compose dat1 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+set addrlist = ( $&addr )
+set dat0list = ( $&dat0 )
+set dat1list = ( $&dat1 )
+
+* ---- t_write: WSTB's rise to each flipped cell's Q, both inside the write's cycle ----
+* A flip that does not end inside its cycle counts as a write error.
 let mem = vector(32)*0
-let nerr = 0
-let nwrites = 0
-let nmissing = 0
-let twmax = 0
-* timing: every cell that a write flips, WSTB 50 % rise to its Q crossing 50 %
+let twmax = -1
+let nflips = 0
+let nlate = 0
 let n = 0
 while n < 32
   let a = addr[n]
   set aw = $&a
-  let tstart = n*10e-9 + 4.5e-9
+  let tcycle = n*10e-9
+  let tnext = tcycle + 10e-9
+  let tws = -1
+  meas tran tws when v(wstb)=$&vh rise=1 td=$&tcycle
+  if tws < tcycle or tws > tnext
+    echo "error: WSTB did not rise in the cycle of write $&n"
+    quit 1
+  end
   let c = 0
   while c < 2
     set cc = $&c
@@ -321,13 +207,20 @@ while n < 32
       let bit = dat1[n]
     end
     if bit <> mem[2*a + c]
-      let tw = -1
-      meas tran tw trig v(wstb) val=$&vh td=$&tstart rise=1 targ v(xc{$aw}_{$cc}.q) val=$&vh td=$&tstart cross=1
-      if tw < 0
-        let nmissing = nmissing + 1
+      let nflips = nflips + 1
+      let tq = -1
+      if bit > 0
+        meas tran tq when v(xc{$aw}_{$cc}.q)=$&vh rise=1 td=$&tcycle
+      else
+        meas tran tq when v(xc{$aw}_{$cc}.q)=$&vh fall=1 td=$&tcycle
       end
-      if tw > twmax
-        let twmax = tw
+      if tq < tws or tq > tnext
+        echo "late flip: write $&n, word $&a bit $&c, Q crossed at $&tq s"
+        let nlate = nlate + 1
+      else
+        if tq - tws > twmax
+          let twmax = tq - tws
+        end
       end
     end
     let mem[2*a + c] = bit
@@ -335,29 +228,30 @@ while n < 32
   end
   let n = n + 1
 end
-* contents: after each write n, at t = 10 ns * (n + 1) + 4.8 ns, on a 50 ps grid
-* (linearize opens a new plot: carry the figures so far over as variables)
 set twv = $&twmax
-set missv = $&nmissing
+set flipsv = $&nflips
+set latev = $&nlate
 set vhv = $&vh
+
+* ---- contents: every cell after each write n, at 10 ns * (n + 1) + 4.8 ns ----
+* There the next write's address and data are in, the word line of write n is down and the
+* next WSTB not yet up. linearize opens a plot of its own on a 50 ps grid.
 linearize v(xc0_0.q) v(xc0_1.q) v(xc1_0.q) v(xc1_1.q) v(xc2_0.q) v(xc2_1.q) v(xc3_0.q) v(xc3_1.q) v(xc4_0.q) v(xc4_1.q) v(xc5_0.q) v(xc5_1.q) v(xc6_0.q) v(xc6_1.q) v(xc7_0.q) v(xc7_1.q) v(xc8_0.q) v(xc8_1.q) v(xc9_0.q) v(xc9_1.q) v(xc10_0.q) v(xc10_1.q) v(xc11_0.q) v(xc11_1.q) v(xc12_0.q) v(xc12_1.q) v(xc13_0.q) v(xc13_1.q) v(xc14_0.q) v(xc14_1.q) v(xc15_0.q) v(xc15_1.q)
-let npts = length(time)
-compose addr values 0 15 1 14 3 12 2 13 6 9 7 8 5 10 4 11 12 3 13 2 15 0 14 1 10 5 11 4 9 6 8 7
-compose dat0 values 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0
-compose dat1 values 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1 0 1
+compose addr values $addrlist
+compose dat0 values $dat0list
+compose dat1 values $dat1list
 let vh = $vhv
-let twmax = $twv
-let nmissing = $missv
-let nerr = 0
+let npts = length(time)
+let nerr = $latev
 let nwrites = 0
+let nmissing = 0
 let mem = vector(32)*0
 let n = 0
 while n < 32
   let a = addr[n]
   let mem[2*a] = dat0[n]
   let mem[2*a + 1] = dat1[n]
-  let k = ((n + 1)*10e-9 + 4.8e-9)/50e-12
-  let k = floor(k + 0.5)
+  let k = floor(((n + 1)*10e-9 + 4.8e-9)/50e-12 + 0.5)
   if k > npts - 1
     let nmissing = nmissing + 1
     let k = npts - 1
@@ -386,12 +280,23 @@ while n < 32
   let n = n + 1
 end
 if nmissing > 0
-  echo "error: $&nmissing measures missing"
+  echo "error: the run ended before $&nmissing of the checks"
+  quit 1
+end
+let nflips = $flipsv
+if nflips < 1
+  echo "error: the sequence flips no cell"
+  quit 1
+end
+let twmax = $twv
+if twmax < 0
+  echo "error: no flip ended inside its cycle, so t_write has no value"
   quit 1
 end
 let twns = twmax*1e9
 echo "write_errors = $&nerr"
 echo "writes = $&nwrites"
+echo "flips = $&nflips"
 echo "t_write_ns = $&twns"
 .endc
 .end
