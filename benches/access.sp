@@ -49,8 +49,10 @@ VWS wss 0 0
 XWS wss wstb vdd 0 drv_buf
 RWA wa 0 1k
 RWD wd 0 1k
-* SE: 100 ps edges into a real buffer; rises at 2 ns, held 5 ns (a search half cycle)
-VSE ses 0 PULSE(0 {vdd} 2n 100p 100p 4.9n 10n)
+* SE: 100 ps edges into a real buffer; rises at 1 ns, held 5 ns (a search half cycle). The
+* operating point is the idle state, so nothing settles before SE: 1 ns and 2 ns gave the same
+* access time at tt, and the earlier edge saves a fifth of the time points.
+VSE ses 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 XSE ses se vdd 0 drv_buf
 XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
 + wa wa wa wa wd wd wd wd wd wd wd wd wd wd wd wd wd wd wd wd
@@ -81,8 +83,9 @@ set num_threads=1
 option noopiter klu reltol=1e-3
 
 * ---- start check: the run pauses after its first step ----
-stop when time > 0
-tran 5p 6n
+* Steps stay at 5 ps (tstep caps them): with a 100 ps cap access_ns read 49 ps short at tt.
+stop when time > 1p
+tran 5p 5n
 .include $ROOT/benches/check_onebit_a5c3.inc
 delete all
 resume
@@ -101,7 +104,7 @@ let bad = 0
 let i = 0
 while i < 16
   let tm = -1
-  meas tran tm when v(m$&i)=$&vh fall=1 td=2n
+  meas tran tm when v(m$&i)=$&vh fall=1 td=$&tse
   if tm < tse
     echo "error: MATCH$&i never fell after SE: word $&i was not read as a miss"
     let bad = bad + 1

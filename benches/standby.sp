@@ -116,7 +116,7 @@ set num_threads=1
 option noopiter klu
 
 * ---- start check: the run pauses after its first step ----
-stop when time > 0
+stop when time > 1p
 tran 50p 50n
 .include $ROOT/benches/check_allequal_a5c3.inc
 delete all

@@ -165,12 +165,13 @@ CML15 ml15 0 67f
 .control
 set num_threads=1
 * noopiter: at slow the plain Newton start fails, and the fallback (a transient operating
-* point) drops every .ic; the start check below stops the run if the state is not the .ic's
-option noopiter
+* point) drops every .ic; the start check below stops the run if the state is not the .ic's.
+* No step cap: a 50 ps cap cost 25 % more CPU for t_write 0.3 ps apart at tt.
+option noopiter klu
 
 * ---- start check: the run pauses after its first step ----
-stop when time > 0
-tran 50p 325n
+stop when time > 1p
+tran 0.5n 325n
 .include $ROOT/benches/write_check.inc
 delete all
 resume
@@ -233,15 +234,16 @@ set flipsv = $&nflips
 set latev = $&nlate
 set vhv = $&vh
 
-* ---- contents: every cell after each write n, at 10 ns * (n + 1) + 4.8 ns ----
+* ---- contents: every cell after each write n, at 10 ns * (n + 1) + 4.5 ns ----
 * There the next write's address and data are in, the word line of write n is down and the
-* next WSTB not yet up. linearize opens a plot of its own on a 50 ps grid.
+* next WSTB not yet up. linearize opens a plot of its own, on the transient's 0.5 ns grid.
 linearize v(xc0_0.q) v(xc0_1.q) v(xc1_0.q) v(xc1_1.q) v(xc2_0.q) v(xc2_1.q) v(xc3_0.q) v(xc3_1.q) v(xc4_0.q) v(xc4_1.q) v(xc5_0.q) v(xc5_1.q) v(xc6_0.q) v(xc6_1.q) v(xc7_0.q) v(xc7_1.q) v(xc8_0.q) v(xc8_1.q) v(xc9_0.q) v(xc9_1.q) v(xc10_0.q) v(xc10_1.q) v(xc11_0.q) v(xc11_1.q) v(xc12_0.q) v(xc12_1.q) v(xc13_0.q) v(xc13_1.q) v(xc14_0.q) v(xc14_1.q) v(xc15_0.q) v(xc15_1.q)
 compose addr values $addrlist
 compose dat0 values $dat0list
 compose dat1 values $dat1list
 let vh = $vhv
 let npts = length(time)
+let tgrid = time[1] - time[0]
 let nerr = $latev
 let nwrites = 0
 let nmissing = 0
@@ -251,7 +253,7 @@ while n < 32
   let a = addr[n]
   let mem[2*a] = dat0[n]
   let mem[2*a + 1] = dat1[n]
-  let k = floor(((n + 1)*10e-9 + 4.8e-9)/50e-12 + 0.5)
+  let k = floor(((n + 1)*10e-9 + 4.5e-9)/tgrid + 0.5)
   if k > npts - 1
     let nmissing = nmissing + 1
     let k = npts - 1
