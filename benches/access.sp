@@ -7,6 +7,7 @@ apacam access bench
 .include $ROOT/spice/replica_ref.sp
 .include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
+* start state: word i is the base key with bit i flipped, so the base key misses every word by one bit
 .include $ROOT/benches/ic_onebit_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}

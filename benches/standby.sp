@@ -7,6 +7,7 @@ apacam standby bench
 .include $ROOT/spice/replica_ref.sp
 .include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
+* start state: every word holds the base key
 .include $ROOT/benches/ic_allequal_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
