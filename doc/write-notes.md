@@ -82,26 +82,37 @@ in 6.6 s of CPU (the operating point and one step).
 ## 4. Access and standby
 
 The access deck runs with `option noopiter klu reltol=1e-3` and 5 ps steps; the standby deck
-with `option noopiter klu` and the configuration's reltol (1e-4). At tt the access deck with the
-configuration's options alone (gear, reltol 1e-4, Sparse) and with the deck's gave:
+with `option noopiter klu`, the configuration's reltol (1e-4) and steps up to 1 ns. At tt the
+access deck with the configuration's options alone (gear, reltol 1e-4, Sparse) and with the
+deck's gave the figures below (copies of the deck with SE at 2 ns and a 6 ns run; the third line
+is the deck as committed, SE at 1 ns and a 5 ns run):
 
 | options | access_ns | sae_ns | CPU s |
 |---|---|---|---|
-| configuration's (gear, reltol 1e-4, Sparse) | 1.63902 | 0.99363 | 311 |
-| deck's (+ noopiter, KLU, reltol 1e-3) | 1.63900 | 0.99363 | 142 |
+| configuration's (gear, reltol 1e-4, Sparse), SE at 2 ns | 1.639022 | 0.993628 | 311 |
+| deck's (+ noopiter, KLU, reltol 1e-3), SE at 2 ns | 1.639004 | 0.993626 | 142 |
+| deck's, SE at 1 ns (committed) | 1.639004 | 0.993626 | 119 |
 
-Both runs are copies of the access deck with SE at 2 ns and a 6 ns run; the plain Newton start
-failed in the first one too (it went on to gmin stepping).
+The two option sets agree within 0.02 ps. In the first run too the plain Newton start failed
+and gmin stepping found the operating point.
 
-Access and standby at the five corners:
+Access and standby at the five corners, with the present sense amplifier (access_ns is the
+latest of the 16 MATCH falls after SE; idd_ua the mean current of VDD, VDDA and VDDS over
+40-50 ns):
 
-| corner | access_ns | CPU s | idd_ua | CPU s |
-|---|---|---|---|---|
-| tt | TBD | TBD | 0.0416 | 124 |
-| slow | TBD | TBD | 0.0028 | 116 |
-| fast | TBD | TBD | TBD | TBD |
-| sf | TBD | TBD | 0.0084 | 143 |
-| fs | TBD | TBD | TBD | TBD |
+| corner | access_ns | sae_ns | access CPU s | idd_ua | standby CPU s |
+|---|---|---|---|---|---|
+| tt | 1.6390 | 0.9936 | 119 | 0.0416 | 71 |
+| slow | 2.8615 | 1.6985 | 146 | 0.0028 | 67 |
+| fast | 1.2226 | 0.6773 | 89 | 1.9776 | 36 |
+| sf | 2.0186 | 1.3181 | 154 | 0.0084 | 89 |
+| fs | 2.2025 | 1.2988 | 171 | 0.4137 | 116 |
+
+Every run converged its operating point by dynamic gmin stepping and passed the start check
+(512 stored nodes). The whole-core decks stay under 3 CPU-minutes a corner, access at fs with
+the least room (171 s); at fs the operating point alone takes most of that (section 5).
+access_ns at slow, 2.86 ns, is the present amplifier's: it meets the 3.0 ns row on the
+schematic with 0.14 ns to spare, before any wiring from a drawn row.
 
 ## 5. Failures on the way
 
