@@ -80,7 +80,8 @@ CM15 m15 0 10f
 .control
 set num_threads=1
 * noopiter: the plain Newton start fails at slow, and a failed operating point falls back to a
-* transient one that drops every .ic; KLU and reltol 1e-3 keep the run inside its budget
+* transient one that drops every .ic. Gmin stepping, not source stepping: source stepping alone
+* failed at slow in the standby deck. KLU and reltol 1e-3 keep the run inside its budget.
 option noopiter klu reltol=1e-3
 
 * ---- start check: the run pauses after its first step ----

@@ -113,7 +113,8 @@ CM15 m15 0 10f
 .control
 set num_threads=1
 * noopiter: at slow the plain Newton start fails, and the fallback (a transient operating
-* point) drops every .ic
+* point) drops every .ic. Gmin stepping, not source stepping: source stepping alone failed at
+* slow and read 0.7 % more current at fs.
 option noopiter klu
 
 * ---- start check: the run pauses after its first step ----
