@@ -85,9 +85,10 @@ set num_threads=1
 option noopiter klu reltol=1e-3
 
 * ---- start check: the run pauses after its first step ----
-* Steps stay at 5 ps (tstep caps them): with a 100 ps cap access_ns read 49 ps short at tt.
+* tstep caps the steps: 10 ps read access_ns 0.4 ps later than 5 ps at fs for 16 % less CPU;
+* a 100 ps cap read it 49 ps short at tt.
 stop when time > 1p
-tran 5p 5n
+tran 10p 5n
 .include $ROOT/benches/check_onebit_a5c3.inc
 delete all
 resume

@@ -28,6 +28,10 @@ The check files are typed out by the generator of the start state:
 | benches/ic_allequal_a5c3.inc | benches/check_allequal_a5c3.inc | scripts/gen_ic.py A5C3 all-equal | standby |
 | benches/write_stim.inc | benches/write_check.inc | scripts/gen_write.py benches | write |
 
+The core's start state also presets the 17 MATCH latches (LM high, LMB low, as PRE leaves
+them), and the check covers them: 546 nodes. Left to the operating point, an exactly balanced
+latch can come out at its metastable point (section 5).
+
 Each ic file also holds the `.save` lines of the loaded nodes and v(vdd), which the check needs,
 and the base key's bits as parameters base0..base15; the access and standby decks take their key
 pins (and standby its write-data pins, the complement) from those parameters, so 0xA5C3 is
@@ -129,6 +133,16 @@ schematic with 0.14 ns to spare, before any wiring from a drawn row.
   4.8 ns to 4.5 ns into the next cycle, on the 0.5 ns grid that linearize now uses.
 - **The access deck at sf took 179 CPU s**, at the 3-minute budget, with SE at 2 ns and a 6 ns
   run (1221 points at 5 ps). Fix: SE at 1 ns and a 5 ns run.
+- **Source stepping left the MATCH latches metastable.** Seen: to shorten the operating point
+  (107 of the 171 CPU s of the access deck at fs), `option gminsteps=0` sent it straight to
+  source stepping: 39 s at fs, access_ns the same, but standby at fs read 83.98 uA against
+  0.414 uA. Cause: the 17 MATCH latches (LM, LMB of each sense amplifier and the replica's) came
+  out at their metastable point, 0.38 V on both sides, and each fed the output inverter ~5 uA
+  from VDDS; the latch has no reset in standby, and no noise tips it in a simulation. Fix: the
+  start state presets the MATCH latches and the start check covers them. Source stepping was
+  then still left out: with the latches preset it failed at slow (standby: "Transient op
+  failed, timestep too small", a failed run) and read 0.4165 uA at fs against 0.4137 uA from
+  gmin stepping, a difference not explained yet. Both decks stay on gmin stepping.
 - **A scratch run ended early.** The copy with the configuration's options stopped after its
   operating point without a time line or exit status, cause not found; it was rerun alone and
   ended (the figures above).
