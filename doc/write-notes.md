@@ -28,15 +28,26 @@ The check files are typed out by the generator of the start state:
 | benches/ic_allequal_a5c3.inc | benches/check_allequal_a5c3.inc | scripts/gen_ic.py A5C3 all-equal | standby |
 | benches/write_stim.inc | benches/write_check.inc | scripts/gen_write.py benches | write |
 
-The core's start state also presets the 17 MATCH latches (LM high, LMB low, as PRE leaves
-them), and the check covers them: 546 nodes. Left to the operating point, an exactly balanced
-latch can come out at its metastable point (section 5).
+The core's start state also presets the 17 MATCH latches (16 rows and the replica), and the
+check covers them: 546 nodes. The access deck's latches start high (LM high, LMB low, as PRE
+leaves them before a search); the standby deck's start low, every flag a miss, the state that
+leaks most (section 5). Left to the operating point, an exactly balanced latch can come out at
+either rail or at its metastable point.
 
 Each ic file also holds the `.save` lines of the loaded nodes and v(vdd), which the check needs,
 and the base key's bits as parameters base0..base15; the access and standby decks take their key
 pins (and standby its write-data pins, the complement) from those parameters, so 0xA5C3 is
 written once, on the generator's command line. ngspice 45 accepts `.include` inside `.control`,
 and signoff reads such an include in as it reads the others.
+
+A deck that loads ic_onebit_a5c3.inc takes the check in its control section so:
+
+    option noopiter
+    stop when time > 1p
+    tran ...
+    .include $ROOT/benches/check_onebit_a5c3.inc
+    delete all
+    resume
 
 ## 2. Write bench
 
@@ -85,36 +96,41 @@ in 6.6 s of CPU (the operating point and one step).
 
 ## 4. Access and standby
 
-The access deck runs with `option noopiter klu reltol=1e-3` and 5 ps steps; the standby deck
+The access deck runs with `option noopiter klu reltol=1e-3` and 10 ps steps; the standby deck
 with `option noopiter klu`, the configuration's reltol (1e-4) and steps up to 1 ns. At tt the
-access deck with the configuration's options alone (gear, reltol 1e-4, Sparse) and with the
-deck's gave the figures below (copies of the deck with SE at 2 ns and a 6 ns run; the third line
-is the deck as committed, SE at 1 ns and a 5 ns run):
+access deck gave, with the configuration's options alone (gear, reltol 1e-4, Sparse) and with
+the deck's (the first two lines are copies of the deck with SE at 2 ns, 5 ps steps and the start
+state of cells only; the last two have the 17 MATCH latches preset too):
 
 | options | access_ns | sae_ns | CPU s |
 |---|---|---|---|
-| configuration's (gear, reltol 1e-4, Sparse), SE at 2 ns | 1.639022 | 0.993628 | 311 |
-| deck's (+ noopiter, KLU, reltol 1e-3), SE at 2 ns | 1.639004 | 0.993626 | 142 |
-| deck's, SE at 1 ns (committed) | 1.639004 | 0.993626 | 119 |
+| configuration's (gear, reltol 1e-4, Sparse), SE at 2 ns, 5 ps | 1.639022 | 0.993628 | 311 |
+| deck's (+ noopiter, KLU, reltol 1e-3), SE at 2 ns, 5 ps | 1.639004 | 0.993626 | 142 |
+| deck's, SE at 1 ns, 5 ps | 1.639004 | 0.993626 | 119 |
+| deck's, SE at 1 ns, 10 ps (committed) | 1.63959 | 0.99570 | 106 |
 
-The two option sets agree within 0.02 ps. In the first run too the plain Newton start failed
-and gmin stepping found the operating point.
+The two option sets agree within 0.02 ps; in the first run too the plain Newton start failed
+and gmin stepping found the operating point. The 10 ps steps move access_ns by +0.57 ps at tt
+and sae_ns by +2.1 ps against the configuration's options; at the other corners access_ns moved
+by +0.27 (slow), +1.40 (fast), +0.33 (sf) and +0.39 ps (fs) from the 5 ps runs.
 
-Access and standby at the five corners, with the present sense amplifier (access_ns is the
-latest of the 16 MATCH falls after SE; idd_ua the mean current of VDD, VDDA and VDDS over
-40-50 ns):
+Access and standby at the five corners, as committed, with the present sense amplifier
+(access_ns is the latest of the 16 MATCH falls after SE; idd_ua the mean current of VDD, VDDA
+and VDDS over 40-50 ns, every word holding 0xA5C3, the bit lines opposing it, every MATCH flag
+low):
 
 | corner | access_ns | sae_ns | access CPU s | idd_ua | standby CPU s |
 |---|---|---|---|---|---|
-| tt | 1.6390 | 0.9936 | 119 | 0.0416 | 71 |
-| slow | 2.8615 | 1.6985 | 146 | 0.0028 | 67 |
-| fast | 1.2226 | 0.6773 | 89 | 1.9776 | 36 |
-| sf | 2.0186 | 1.3181 | 154 | 0.0084 | 89 |
-| fs | 2.2025 | 1.2988 | 171 | 0.4137 | 116 |
+| tt | 1.6396 | 0.9957 | 106 | 0.0422 | 79 |
+| slow | 2.8618 | 1.6996 | 127 | 0.0027 | 72 |
+| fast | 1.2240 | 0.6800 | 70 | 1.9776 | 37 |
+| sf | 2.0189 | 1.3196 | 145 | 0.0084 | 95 |
+| fs | 2.2029 | 1.3001 | 149 | 0.4145 | 122 |
 
-Every run converged its operating point by dynamic gmin stepping and passed the start check
-(512 stored nodes). The whole-core decks stay under 3 CPU-minutes a corner, access at fs with
-the least room (171 s); at fs the operating point alone takes most of that (section 5).
+Every run converged its operating point by dynamic gmin stepping (no transient operating point
+in any log) and passed the start check (546 stored nodes). The whole-core decks stay under 3
+CPU-minutes a corner, access at fs with the least room (149 s), of which the operating point
+takes about 105 s. Standby at fast is 1.978 uA against 2.0, 1 % of margin, as before.
 access_ns at slow, 2.86 ns, is the present amplifier's: it meets the 3.0 ns row on the
 schematic with 0.14 ns to spare, before any wiring from a drawn row.
 
@@ -143,6 +159,13 @@ schematic with 0.14 ns to spare, before any wiring from a drawn row.
   then still left out: with the latches preset it failed at slow (standby: "Transient op
   failed, timestep too small", a failed run) and read 0.4165 uA at fs against 0.4137 uA from
   gmin stepping, a difference not explained yet. Both decks stay on gmin stepping.
+- **Standby depended on the flags the operating point chose.** Seen: with the MATCH latches
+  preset high, standby at fast read 1.9104 uA, against 1.9776 uA before the preset. Cause: gmin
+  stepping had left the latches low at fast; with every flag low the output inverter's PMOS
+  (1.0/0.13) is off and leaks more than its NMOS. A copy with the latches preset low read
+  1.97764 uA. Fix: the standby deck starts every flag low, its worst state, on purpose.
+- **The access deck at fs took 176 CPU s** after the latch preset, against 180. Fix: steps of
+  10 ps instead of 5 ps: 149 s in a copy at fs, access_ns 2.20286 against 2.20247 ns.
 - **A scratch run ended early.** The copy with the configuration's options stopped after its
   operating point without a time line or exit status, cause not found; it was rerun alone and
   ended (the figures above).
