@@ -1,9 +1,6 @@
-# apacam: build, short tests and sign-off.
-#   make            build everything from source (netlists, Icarus images)
-#   make test       the project's own short tests
-#   make signoff    signoff run, whole, on each configuration in signoff/
-#   make check      all three (the README's test command)
-#   make sim BENCH=function CORNER=tt   one bench at one corner while designing
+# ----------------------------------------------------------------------------
+# Makefile  build, short tests, sign-off and longer runs of apacam
+# ----------------------------------------------------------------------------
 SHELL := /bin/bash
 PYTHON ?= python3
 IVERILOG ?= iverilog
@@ -18,13 +15,16 @@ CORNER ?= tt
 all: netlist rtl
 
 # --- generated netlists (committed; the test below checks they are up to date) ---------
-netlist: spice/apacam_core.sp benches/ic_onebit_a5c3.inc benches/ic_allequal_a5c3.inc benches/write_stim.inc
+netlist: spice/apacam_core.sp benches/ic_onebit_a5c3.inc benches/ic_allequal_a5c3.inc benches/ic_oneoff_a5c3.inc \
+         benches/write_stim.inc
 spice/apacam_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
 benches/ic_onebit_a5c3.inc: scripts/gen_ic.py
 	$(PYTHON) scripts/gen_ic.py A5C3 one-bit $@
 benches/ic_allequal_a5c3.inc: scripts/gen_ic.py
 	$(PYTHON) scripts/gen_ic.py A5C3 all-equal $@
+benches/ic_oneoff_a5c3.inc: scripts/gen_ic.py
+	$(PYTHON) scripts/gen_ic.py A5C3 one-off $@
 benches/write_stim.inc: scripts/gen_write.py scripts/gen_ic.py
 	$(PYTHON) scripts/gen_write.py benches
 
@@ -76,6 +76,14 @@ check: all test signoff
 
 sim: all
 	signoff sim signoff/apacam.toml $(BENCH) --corner $(CORNER)
+
+# --- longer runs outside CI, recorded in doc/design-notes.md -------------------------------
+mismatch: all
+	signoff sim signoff/apacam.toml mismatch --corner tt --samples 20
+	signoff sim signoff/apacam.toml mismatch --corner slow --samples 20
+
+crossings: all
+	signoff run signoff/crossings/apacam_crossings.toml
 
 clean:
 	rm -rf $(BUILD)

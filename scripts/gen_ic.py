@@ -2,7 +2,7 @@
 # ------------------------------------------------------------------------------
 # gen_ic.py  start state of the array and its start check
 # ------------------------------------------------------------------------------
-"""Usage: python3 scripts/gen_ic.py BASE_HEX PATTERN OUT   (PATTERN: one-bit or all-equal)
+"""Usage: python3 scripts/gen_ic.py BASE_HEX PATTERN OUT   (PATTERN: one-bit, all-equal or one-off)
 
 OUT (ic_NAME.inc) gets the .ic and .save lines and the base key's bits as parameters;
 check_NAME.inc beside it gets the control lines that check the start state."""
@@ -15,6 +15,8 @@ BITS = 16
 def words(base, pattern):
     if pattern == "one-bit":
         return [base ^ (1 << i) for i in range(BITS)]
+    if pattern == "one-off":
+        return [base] * (BITS - 1) + [base ^ (1 << (BITS - 1))]
     if pattern == "all-equal":
         return [base] * BITS
     raise SystemExit(f"unknown pattern {pattern}")
@@ -32,7 +34,7 @@ def core_levels(data, inst="xcore"):
 
 # MATCH latches: high (LM high, as PRE leaves them) before the access search; low in standby,
 # where the output's PMOS is off and leaks most (1.978 against 1.910 uA at fast).
-FLAGS = {"one-bit": 1, "all-equal": 0}
+FLAGS = {"one-bit": 1, "all-equal": 0, "one-off": 1}
 
 
 def flag_levels(flag, inst="xcore"):

@@ -38,6 +38,11 @@ class CoreNetlist(unittest.TestCase):
 
 
 class InitialState(unittest.TestCase):
+    def test_one_off_pattern(self):
+        words = gen_ic.words(0xA5C3, "one-off")
+        self.assertEqual(words[:15], [0xA5C3] * 15)
+        self.assertEqual(words[15], 0x25C3)
+
     def test_one_bit_pattern(self):
         words = gen_ic.words(0xA5C3, "one-bit")
         self.assertEqual(words[0], 0xA5C2)
@@ -51,7 +56,8 @@ class InitialState(unittest.TestCase):
         self.assertIn("v(xcore.xrow15.xc15.q)=0", text)
 
     def test_committed_files_are_up_to_date(self):
-        for pattern, name in (("one-bit", "ic_onebit_a5c3.inc"), ("all-equal", "ic_allequal_a5c3.inc")):
+        for pattern, name in (("one-bit", "ic_onebit_a5c3.inc"), ("all-equal", "ic_allequal_a5c3.inc"),
+                              ("one-off", "ic_oneoff_a5c3.inc")):
             with tempfile.TemporaryDirectory() as tmp:
                 out = Path(tmp) / name
                 subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_ic.py"), "A5C3", pattern, str(out)], check=True)

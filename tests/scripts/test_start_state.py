@@ -83,7 +83,7 @@ class StartCheckText(unittest.TestCase):
         self.assertIn("base14=0 base15=1", text)
 
     def test_committed_check_files_are_up_to_date(self):
-        for pattern, name in (("one-bit", "onebit_a5c3"), ("all-equal", "allequal_a5c3")):
+        for pattern, name in (("one-bit", "onebit_a5c3"), ("all-equal", "allequal_a5c3"), ("one-off", "oneoff_a5c3")):
             with tempfile.TemporaryDirectory() as tmp:
                 out = Path(tmp) / f"ic_{name}.inc"
                 subprocess.run([sys.executable, str(ROOT / "scripts" / "gen_ic.py"), "A5C3", pattern, str(out)], check=True)
