@@ -1,61 +1,95 @@
-* sense_amp: match-line sense amplifier and MATCH latch (hand-written).
-* sg13_lv devices only. Ports: ML REF SAEN SAE PRE MATCH VDD VSS
-*  SAEN  window enable (early tap of the replica): powers the latch and equalises it
-*  SAE   sense edge: releases the equalisation; ML - REF tips the latch
-*  PRE   preset pulse after SE rises: sets MATCH to 1 before every search
-* Structure: a cross-coupled latch (OP, ON) whose NMOS sources X1, X2 are the drains
-* of the input pair. The input devices have their sources at VSS and their gates on
-* ML and REF, so their channels stay formed through the whole cycle (they draw no
-* channel charge from a floating line, DR3); only the latch's current is switched,
-* at the drain side. During the window the latch is shorted at its metastable point
-* and carries the two input currents; at SAE the short opens and the side whose
-* input conducts less (a miss: ML below REF) rises. A decided miss (OP high past a
-* high-threshold inverter) clears the MATCH latch; the clear is armed only while SAE
-* is high. With SAEN low (standby, precharge half) the header is off and OP, ON are
-* held at VSS: no node at mid-rail feeds a gate, no static current.
+* ----------------------------------------------------------------------------
+* sense_amp.sp  match-line sense amplifier and MATCH latch
+* ----------------------------------------------------------------------------
 .subckt sense_amp ML REF SAEN SAE PRE MATCH VDD VSS
-* --- local inverters of the two timing lines (each SA loads SAEN, SAE with ~1 fF)
-XMI1 SAENB SAEN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMI2 SAENB SAEN VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-XMI3 SAEB  SAE  VSS VSS sg13_lv_nmos w=0.15u l=0.13u
-XMI4 SAEB  SAE  VDD VDD sg13_lv_pmos w=0.30u l=0.13u
-* --- input pair: W*L = 0.15 um^2 each (A_VT ~3.9 mV*um: ~10 mV sigma of the pair),
-* L = 0.25 for matching; sources at VSS, gates on the lines.
-XMN1 X1 ML  VSS VSS sg13_lv_nmos w=0.60u l=0.25u
-XMN2 X2 REF VSS VSS sg13_lv_nmos w=0.60u l=0.25u
-* --- latch: NMOS over the input pair, PMOS to the switched header
-XMN3 OP ON X1  VSS sg13_lv_nmos w=0.60u l=0.13u
-XMN4 ON OP X2  VSS sg13_lv_nmos w=0.60u l=0.13u
-XMP3 OP ON TOP VDD sg13_lv_pmos w=0.60u l=0.13u
-XMP4 ON OP TOP VDD sg13_lv_pmos w=0.60u l=0.13u
-* header: on while SAEN is high; sized so the equalised latch draws ~50-70 uA
-XMPH TOP SAENB VDD VDD sg13_lv_pmos w=0.80u l=0.13u
-* equalisation: a transmission gate OP-ON, on while SAE is low
-XMEN OP SAEB ON  VSS sg13_lv_nmos w=0.40u l=0.13u
-XMEP OP SAE  ON  VDD sg13_lv_pmos w=0.40u l=0.13u
-* reset: OP and ON to VSS while SAEN is low (a rail in standby, DR4)
-XMR1 OP SAENB VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-XMR2 ON SAENB VSS VSS sg13_lv_nmos w=0.20u l=0.13u
-* --- miss detector: high-threshold inverter on OP (strong P, weak long N: trips
-* near 0.8 V, so the equalised OP at mid-rail reads as no miss), then an inverter
-XMD1 MB OP VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMD2 MB OP VSS VSS sg13_lv_nmos w=0.15u l=0.50u
-XMD3 MISS MB VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XMD4 MISS MB VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* dummy on ON: the same gate load as the detector, so the latch stays balanced
-XMD5 DMB ON VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMD6 DMB ON VSS VSS sg13_lv_nmos w=0.15u l=0.50u
-* --- MATCH latch: weak cross-coupled pair LM/LMB (long devices, so both writes win)
-XML1 LM  LMB VSS VSS sg13_lv_nmos w=0.15u l=0.40u
-XML2 LM  LMB VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-XML3 LMB LM  VSS VSS sg13_lv_nmos w=0.15u l=0.40u
-XML4 LMB LM  VDD VDD sg13_lv_pmos w=0.15u l=0.40u
-* preset: PRE pulls LMB low (LM = 1: a match until a miss is decided)
-XMS1 LMB PRE VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-* clear: a decided miss while SAE is high pulls LM low
-XMC1 LM  MISS CLX VSS sg13_lv_nmos w=0.40u l=0.13u
-XMC2 CLX SAE  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
-* --- output: MATCH = not LMB, sized for ~10 fF of flag register and wire
-XMO1 MATCH LMB VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-XMO2 MATCH LMB VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+
+* local timing
+XMI1  saenb  SAEN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMI2  saenb  SAEN   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+XMI3  saeb   SAE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMI4  saeb   SAE    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMI5  saed   saeb   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMI6  saed   saeb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* input isolation, on while SAE is low
+* 0.60/0.13 pairs: gr within a few mV of REF at SAE at 1.08 V, -20 C (0.30: 19 mV)
+XMT1  ML     saeb   gm   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XMT2  ML     SAE    gm   VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMT3  REF    saeb   gr   VSS  sg13_lv_nmos w=0.60u l=0.13u
+XMT4  REF    SAE    gr   VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* input pair
+* 1.00/0.25: 0.25 um^2, ~10.6 mV sigma of the pair; saturated while D1, D2 > 0.3 V
+XMN1  x1     gm     VSS  VSS  sg13_lv_nmos w=1.00u l=0.25u
+XMN2  x2     gr     VSS  VSS  sg13_lv_nmos w=1.00u l=0.25u
+
+* drain switches and precharge of the integrating nodes
+XMS1  d1     saed   x1   VSS  sg13_lv_nmos w=0.50u l=0.13u
+XMS2  d2     saed   x2   VSS  sg13_lv_nmos w=0.50u l=0.13u
+XMP1  d1     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+XMP2  d2     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+
+* release: rel rises once D1 or D2 has fallen to the NAND's trip
+XMR1  rel    d1     rx   VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMR2  rx     d2     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMR3  rel    d1     VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+XMR4  rel    d2     VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+XMR5  relb   rel    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMR6  relb   rel    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+XL    d1 d2 rel relb saenb hit miss VDD VSS sense_latch
+
+* miss decision, identical loads on both sides
+* 0.40/0.13 over 0.20/0.13: trips near 0.6 V, above the released level
+XMO1  hitb   hit    VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
+XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XMO3  missb  miss   VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
+XMO4  missb  miss   VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XMO5  missd  missb  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMO6  missd  missb  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+
+* MATCH latch
+* long devices: both the preset and the clear overwrite it
+XML1  lm     lmb    VSS  VSS  sg13_lv_nmos w=0.15u l=0.40u
+XML2  lm     lmb    VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
+XML3  lmb    lm     VSS  VSS  sg13_lv_nmos w=0.15u l=0.40u
+XML4  lmb    lm     VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
+XMC1  lmb    PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+XMC2  lm     missd  cx   VSS  sg13_lv_nmos w=0.40u l=0.13u
+XMC3  cx     hitb   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+
+* output from LM, the side the clear pulls down; ~10 fF of flag register and wire
+XMQ1  mb     lm     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+XMQ2  mb     lm     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMQ3  MATCH  mb     VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
+XMQ4  MATCH  mb     VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
 .ends sense_amp
+
+* ----------------------------------------------------------------------------
+* second stage
+* ----------------------------------------------------------------------------
+.subckt sense_latch D1 D2 REL RELB SAENB HIT MISS VDD VSS
+
+* header, on while SAEN is high
+XMH   top    SAENB  VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
+
+* cross-coupled pair
+* L = 0.30: ~10 mV per device, divided by the first stage's gain; long, so the
+* equaliser beats the loop at 1.08 V, -20 C
+XMA1  HIT    MISS   top  VDD  sg13_lv_pmos w=0.60u l=0.30u
+XMA2  MISS   HIT    top  VDD  sg13_lv_pmos w=0.60u l=0.30u
+XMA3  HIT    MISS   VSS  VSS  sg13_lv_nmos w=0.40u l=0.30u
+XMA4  MISS   HIT    VSS  VSS  sg13_lv_nmos w=0.40u l=0.30u
+
+* first stage into the latch: the side whose D falls first lets go first
+XMB1  HIT    D1     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+XMB2  MISS   D2     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+
+* equaliser, stronger than the loop, on until REL
+XME1  HIT    RELB   MISS VSS  sg13_lv_nmos w=1.20u l=0.13u
+XME2  HIT    REL    MISS VDD  sg13_lv_pmos w=1.20u l=0.13u
+
+* reset to VSS while SAEN is low
+XMZ1  HIT    SAENB  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XMZ2  MISS   SAENB  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
+.ends sense_latch
