@@ -49,8 +49,12 @@ CWML MLR VSS 4.8f
 * then the SAEN driver: 17 SAs' enable inputs and ~50 um of wire.
 XME1 ENB SLRFAR VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XME2 ENB SLRFAR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMS1 SAEN ENB VSS VSS sg13_lv_nmos w=1.00u l=0.13u
-XMS2 SAEN ENB VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XME3 EN2 ENB VSS VSS sg13_lv_nmos w=0.15u l=0.50u
+XME4 EN2 ENB VDD VDD sg13_lv_pmos w=0.30u l=0.50u
+XME5 EN3 EN2 VSS VSS sg13_lv_nmos w=0.30u l=0.50u
+XME6 EN3 EN2 VDD VDD sg13_lv_pmos w=0.60u l=0.50u
+XMS1 SAEN EN3 VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XMS2 SAEN EN3 VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 CWSAEN SAEN VSS 5f
 * --- SAE: skewed detector on MLR ---------------------------------------------------
 * strong PMOS, weak long NMOS: trips when MLR has fallen 0.41-0.51 V over the five
