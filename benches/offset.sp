@@ -1,44 +1,68 @@
 apacam offset: sense amplifier input offset, one mismatch sample, signed
-* The SA of one word row with its real loads: ML carries the row's ml_load (15 MOS
-* capacitors) and its cells and wire (named, ~30 fF); REF carries the other 15 SA
-* inputs (an ml_load stands for them) and the reference's cells and wire. Both
-* lines fall from the precharge level to a common level VCM (REF's level at SAE in
-* the core, ~0.95 V at tt) through 2 kOhm sources, then the SA fires as in the core:
-* PRE presets MATCH, SAEN powers and equalises the latch, SAE releases it.
-* ML = VCM + dv. A miss (MATCH cleared) means the SA read ML below REF.
-* Bisection on dv (alter of the ML source, one run, this sample's mismatch kept):
-* offset_mv is the dv at which the decision flips (positive: ML must sit that far
-* above REF to read as a match). Prints offset_mv.
-.param vcm={vdd-0.25}
-VDD vdd 0 {vdd}
-VRF rfs 0 PWL(0 {vdd} 1n {vdd} 1.5n {vcm})
-* ML's source is REF's plus dv (the bisected input)
-VDV mls rfs DC 0
-RML mls ml 2k
-RRF rfs ref 2k
-XLDM ml 0 ml_load
-XLDR ref 0 ml_load
-CML ml 0 30f
-CRF ref 0 30f
-* timing lines through real buffers with 100 ps edges, as the replica's tree
-VPR prs 0 PULSE(0 {vdd} 0.5n 100p 100p 0.4n 20n)
-VSN sns 0 PULSE(0 {vdd} 2.5n 100p 100p 3n 20n)
-VSA sas 0 PULSE(0 {vdd} 2.8n 100p 100p 2.7n 20n)
-XBP prs pre vdd 0 drv_buf
-XBN sns saen vdd 0 drv_buf
-XBA sas sae vdd 0 drv_buf
-XSA ml ref saen sae pre match vdd 0 sense_amp
-CM match 0 10f
+* ----------------------------------------------------------------------------
+* offset.sp  sense amplifier input offset by bisection, one sample
+* ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
-.save v(match) v(ml) v(ref) v(vdd)
+
+* REF's level at the latch's release and the core's window, from a copy of the access
+* deck at tt with the lines saved (schematic, 2026-12-25)
+.param vcm=0.60
+.param tse=1n tpre=1.25n tsaen=1.75n tsae=2.05n tcyc=10n thigh=5n
+
+VDD   vdd   0 {vdd}
+
+* timing lines through real buffers, 100 ps edges
+VPR   prs   0 PULSE(0 {vdd} {tpre}  100p 100p 0.2n {tcyc})
+VSN   sns   0 PULSE(0 {vdd} {tsaen} 100p 100p {tse+thigh-tsaen} {tcyc})
+VSE   ses   0 PULSE(0 {vdd} {tsae}  100p 100p {tse+thigh-tsae} {tcyc})
+XBP   prs   pre   vdd 0 drv_buf
+XBN   sns   saen  vdd 0 drv_buf
+XBA   ses   sae   vdd 0 drv_buf
+
+* both lines fall to the common level; ML sits dv above REF (the bisected source)
+VRFS  rfs   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {vcm})
+VDV   mls   rfs   DC 0
+RML   mls   ml    1k
+XLDM  ml    0     ml_load
+CCML  ml    0     25f
+CWML  ml    0     4.8f
+
+* REF floats from 0.1 ns before SAE with the 16 live inputs on it
+VRFC  rfc   0 PULSE(1 0 {tsae-0.1n} 1p 1p 10n 20n)
+SRF   rfs   ref   rfc 0 hold
+.model hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
+CCRF  ref   0     25f
+CWRF  ref   0     4.8f
+
+XSA0  ml  ref saen sae pre match vdd 0 sense_amp
+CM    match 0 10f
+XSA1  rfs ref saen sae pre m1  vdd 0 sense_amp
+XSA2  rfs ref saen sae pre m2  vdd 0 sense_amp
+XSA3  rfs ref saen sae pre m3  vdd 0 sense_amp
+XSA4  rfs ref saen sae pre m4  vdd 0 sense_amp
+XSA5  rfs ref saen sae pre m5  vdd 0 sense_amp
+XSA6  rfs ref saen sae pre m6  vdd 0 sense_amp
+XSA7  rfs ref saen sae pre m7  vdd 0 sense_amp
+XSA8  rfs ref saen sae pre m8  vdd 0 sense_amp
+XSA9  rfs ref saen sae pre m9  vdd 0 sense_amp
+XSA10 rfs ref saen sae pre m10 vdd 0 sense_amp
+XSA11 rfs ref saen sae pre m11 vdd 0 sense_amp
+XSA12 rfs ref saen sae pre m12 vdd 0 sense_amp
+XSA13 rfs ref saen sae pre m13 vdd 0 sense_amp
+XSA14 rfs ref saen sae pre m14 vdd 0 sense_amp
+XSA15 rfs ref saen sae pre m15 vdd 0 sense_amp
+
+.save v(match) v(vdd)
+
 .control
 set num_threads=1
 let lo = -0.1
 let hi = 0.1
-let it = 0
-* end points first: -100 mV must read as a miss and +100 mV as a match
 let ok = 1
-while it < 14
+let it = 0
+
+* end points first: 100 mV below REF must miss, 100 mV above must match
+while it < 10
   let dv = (lo + hi)/2
   if it = 0
     let dv = lo
@@ -47,24 +71,25 @@ while it < 14
     let dv = hi
   end
   alter VDV dc = $&dv
-  tran 5p 6n
-  let mend = v(match)[length(v(match)) - 1]
+  tran 5p 3.6n
+  let mend = -1
+  meas tran mend find v(match) at=3.5n
   let vh = v(vdd)[0]/2
+  if mend < 0
+    echo "error: MATCH not measured at dv = $&dv"
+    let ok = 0
+  end
   let miss = 0
   if mend < vh
     let miss = 1
   end
-  if it = 0
-    if miss = 0
-      echo "error: ML 100 mV below REF was not read as a miss"
-      let ok = 0
-    end
+  if it = 0 and miss = 0
+    echo "error: ML 100 mV below REF was not read as a miss"
+    let ok = 0
   end
-  if it = 1
-    if miss = 1
-      echo "error: ML 100 mV above REF was not read as a match"
-      let ok = 0
-    end
+  if it = 1 and miss = 1
+    echo "error: ML 100 mV above REF was not read as a match"
+    let ok = 0
   end
   if it > 1
     if miss = 1

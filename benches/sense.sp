@@ -170,11 +170,17 @@ let sa_energy_fj = qsa*v(vdd)[0]*1e15
 echo "sa_energy_fj = $&sa_energy_fj"
 destroy all
 
-* equaliser against the loop: both sweep directions must give one curve
+* equaliser against the loop, from D1 = D2 = VDD down past the release level:
+* both sweep directions must give one curve
+op
+let vddop = v(vdd)
+set vddnow = "$&vddop"
+destroy all
 let hyst = 0
 let swept = 0
-foreach level 0.4 0.6 0.8 1.0
-  alter VDCM dc = $level
+foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 0.9 1.0
+  let vlevel = $level*$vddnow
+  alter VDCM dc = $&vlevel
   let n = 0
   dc vdif -0.3 0.3 0.005
   set upplot = $curplot
@@ -195,11 +201,11 @@ foreach level 0.4 0.6 0.8 1.0
   end
   destroy all
 end
-if swept = 4
+if swept = 11
   let eq_hysteresis_mv = hyst*1000
   echo "eq_hysteresis_mv = $&eq_hysteresis_mv"
 else
-  echo "error: $&swept of 4 equaliser sweeps ran"
+  echo "error: $&swept of 11 equaliser sweeps ran"
   let fails = fails + 1
 end
 

@@ -19,9 +19,10 @@ XMT3  REF    saeb   gr   VSS  sg13_lv_nmos w=0.60u l=0.13u
 XMT4  REF    SAE    gr   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * input pair
-* 1.00/0.25: 0.25 um^2, ~10.6 mV sigma of the pair; saturated while D1, D2 > 0.3 V
-XMN1  x1     gm     VSS  VSS  sg13_lv_nmos w=1.00u l=0.25u
-XMN2  x2     gr     VSS  VSS  sg13_lv_nmos w=1.00u l=0.25u
+* 0.70/0.36: 0.25 um^2, ~10.6 mV sigma of the pair; W/L ~2 sets a fall that the
+* release can follow
+XMN1  x1     gm     VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
+XMN2  x2     gr     VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
 
 * drain switches and precharge of the integrating nodes
 XMS1  d1     saed   x1   VSS  sg13_lv_nmos w=0.50u l=0.13u
@@ -30,39 +31,40 @@ XMP1  d1     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMP2  d2     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * release: rel rises once D1 or D2 has fallen to the NAND's trip
-XMR1  rel    d1     rx   VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMR2  rx     d2     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMR3  rel    d1     VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
-XMR4  rel    d2     VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+* strong P over weak series N: trips high, while the input pair is still saturated
+XMR1  rel    d1     rx   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMR2  rx     d2     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMR3  rel    d1     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMR4  rel    d2     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 XMR5  relb   rel    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMR6  relb   rel    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 XL    d1 d2 rel relb saenb hit miss VDD VSS sense_latch
 
 * miss decision, identical loads on both sides
-* 0.40/0.13 over 0.20/0.13: trips near 0.6 V, above the released level
+* 0.40/0.13 over 0.20/0.13: trips near 0.6 V, above the equalised level
 XMO1  hitb   hit    VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
 XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XMO3  missb  miss   VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
 XMO4  missb  miss   VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
-XMO5  missd  missb  VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMO6  missd  missb  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+* dummy: the gate load that the clear puts on HIT
+XMO5  VDD    miss   VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
 
 * MATCH latch
 * long devices: both the preset and the clear overwrite it
 XML1  lm     lmb    VSS  VSS  sg13_lv_nmos w=0.15u l=0.40u
 XML2  lm     lmb    VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
-XML3  lmb    lm     VSS  VSS  sg13_lv_nmos w=0.15u l=0.40u
+XML3  lmb    lm     VSS  VSS  sg13_lv_nmos w=0.15u l=0.60u
 XML4  lmb    lm     VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
 XMC1  lmb    PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
-XMC2  lm     missd  cx   VSS  sg13_lv_nmos w=0.40u l=0.13u
-XMC3  cx     hitb   VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 
-* output from LM, the side the clear pulls down; ~10 fF of flag register and wire
-XMQ1  mb     lm     VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMQ2  mb     lm     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
-XMQ3  MATCH  mb     VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
-XMQ4  MATCH  mb     VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
+* clear: a decided miss (MISS high, HIT low) pulls LMB up
+XMC2  cx     missb  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
+XMC3  lmb    hit    cx   VDD  sg13_lv_pmos w=1.00u l=0.13u
+
+* output, ~10 fF of flag register and wire
+XMQ1  MATCH  lmb    VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
+XMQ2  MATCH  lmb    VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
 .ends sense_amp
 
 * ----------------------------------------------------------------------------
@@ -70,14 +72,17 @@ XMQ4  MATCH  mb     VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
 * ----------------------------------------------------------------------------
 .subckt sense_latch D1 D2 REL RELB SAENB HIT MISS VDD VSS
 
-* header, on while SAEN is high
-XMH   top    SAENB  VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
+* headers: a weak one holds the equalised latch from SAEN; the first stage's
+* fall turns the strong ones on, so the latch draws little before it integrates
+XMH1  top    SAENB  VDD  VDD  sg13_lv_pmos w=0.15u l=0.50u
+XMH2  top    D1     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMH3  top    D2     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * cross-coupled pair
 * L = 0.30: ~10 mV per device, divided by the first stage's gain; long, so the
 * equaliser beats the loop at 1.08 V, -20 C
-XMA1  HIT    MISS   top  VDD  sg13_lv_pmos w=0.60u l=0.30u
-XMA2  MISS   HIT    top  VDD  sg13_lv_pmos w=0.60u l=0.30u
+XMA1  HIT    MISS   top  VDD  sg13_lv_pmos w=0.80u l=0.15u
+XMA2  MISS   HIT    top  VDD  sg13_lv_pmos w=0.80u l=0.15u
 XMA3  HIT    MISS   VSS  VSS  sg13_lv_nmos w=0.40u l=0.30u
 XMA4  MISS   HIT    VSS  VSS  sg13_lv_nmos w=0.40u l=0.30u
 
@@ -86,8 +91,8 @@ XMB1  HIT    D1     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 XMB2  MISS   D2     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 
 * equaliser, stronger than the loop, on until REL
-XME1  HIT    RELB   MISS VSS  sg13_lv_nmos w=1.20u l=0.13u
-XME2  HIT    REL    MISS VDD  sg13_lv_pmos w=1.20u l=0.13u
+XME1  HIT    RELB   MISS VSS  sg13_lv_nmos w=1.50u l=0.13u
+XME2  HIT    REL    MISS VDD  sg13_lv_pmos w=1.00u l=0.13u
 
 * reset to VSS while SAEN is low
 XMZ1  HIT    SAENB  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
