@@ -172,13 +172,15 @@ compose basebits values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1
 let wrong = 0
 let w = 0
 while w < 16
+  set wname = "$&w"
   let b = 0
   while b < 16
+    set bname = "$&b"
     let want = basebits[b]
     if b = w
       let want = 1 - want
     end
-    let q0 = v(xcore.xrow$&w.xc$&b.q)[0]
+    let q0 = v(xcore.xrow{$wname}.xc{$bname}.q)[0]
     if want > 0.5 and q0 < vh
       let wrong = wrong + 1
     end

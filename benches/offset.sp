@@ -23,7 +23,7 @@ XBA   ses   sae   vdd 0 drv_buf
 VRFS  rfs   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {vcm})
 VDV   mls   rfs   DC 0
 RML   mls   ml    1k
-XLDM  ml    0     ml_load
+XLDM  ml    vdd   0     ml_load
 CCML  ml    0     25f
 CWML  ml    0     4.8f
 

@@ -28,7 +28,7 @@ VMLS  mls   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {mlkeep} {tse+thigh} {mlk
 +                 {tcyc+tse+0.3n} {vdd} {tcyc+tsae-0.4n} {mlclear} {tcyc+tsae+0.3n} {mlclear}
 +                 {tcyc+tsae+0.66n} 0 {tcyc+tse+thigh} 0 {tcyc+tse+thigh+0.5n} {vdd})
 RML   mls   ml    1k
-XLDM  ml    0     ml_load
+XLDM  ml    vdd   0     ml_load
 * cells (~25 fF of drains) and ~48 um of wire
 CCML  ml    0     25f
 CWML  ml    0     4.8f

@@ -1,21 +1,12 @@
 * ----------------------------------------------------------------------------
 * ml_load.sp  line load equal to 15 sense-amplifier inputs
 * ----------------------------------------------------------------------------
-.subckt ml_load ML VSS
-* the input device of sense_amp, source and drain at VSS: in inversion as it is
-XMC0   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC1   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC2   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC3   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC4   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC5   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC6   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC7   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC8   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC9   VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC10  VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC11  VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC12  VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC13  VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
-XMC14  VSS  ML  VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
+.subckt ml_load ML VDD VSS
+
+* what a line sees of 15 amplifiers before SAE: their isolation gates, always on
+* here, and behind them the input devices in inversion (source and drain at VSS).
+* One device a kind at 15 times the width: no mismatch to keep here.
+XMTN  ML   VDD  gate VSS  sg13_lv_nmos w=9.00u  l=0.13u
+XMTP  ML   VSS  gate VDD  sg13_lv_pmos w=9.00u  l=0.13u
+XMC   VSS  gate VSS  VSS  sg13_lv_nmos w=10.50u l=0.36u
 .ends ml_load
