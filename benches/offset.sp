@@ -4,10 +4,11 @@ apacam offset: sense amplifier input offset, one mismatch sample, signed
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 
-* REF's level at the latch's release and the core's window, from a copy of the access
-* deck at tt with the lines saved (schematic, 2026-12-25)
-.param vcm=0.60
-.param tse=1n tpre=1.25n tsaen=1.75n tsae=2.05n tcyc=10n thigh=5n
+* the level the inputs hold at the latch's release (gr at SAE, 0.945 V) and the
+* window (SAEN 0.645 ns before SAE): a copy of the access deck at tt that saves
+* the lines, schematic, 2026-12-25
+.param vcm=0.945
+.param tse=1n tpre=1.25n tsaen=1.405n tsae=2.05n tcyc=10n thigh=5n
 
 VDD   vdd   0 {vdd}
 
