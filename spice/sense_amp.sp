@@ -41,14 +41,13 @@ XMR6  relb   rel    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 XL    d1 d2 rel relb saenb hit miss VDD VSS sense_latch
 
-* miss decision, identical loads on both sides
-* 0.40/0.13 over 0.20/0.13: trips near 0.6 V, above the equalised level
+* miss decision, identical loads on both sides; HITB drives an equal dummy
+* 0.40/0.13 over 0.15/0.20: trips near 0.65 V, above the released level
 XMO1  hitb   hit    VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
-XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
+XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u
 XMO3  missb  miss   VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
-XMO4  missb  miss   VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
-* dummy: the gate load that the clear puts on HIT
-XMO5  VDD    miss   VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
+XMO4  missb  miss   VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u
+XMO5  VDD    hitb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * MATCH latch
 * long devices: both the preset and the clear overwrite it
@@ -58,9 +57,8 @@ XML3  lmb    lm     VSS  VSS  sg13_lv_nmos w=0.15u l=0.60u
 XML4  lmb    lm     VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
 XMC1  lmb    PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 
-* clear: a decided miss (MISS high, HIT low) pulls LMB up
-XMC2  cx     missb  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
-XMC3  lmb    hit    cx   VDD  sg13_lv_pmos w=1.00u l=0.13u
+* clear: a decided miss pulls LMB up
+XMC2  lmb    missb  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * output, ~10 fF of flag register and wire
 XMQ1  MATCH  lmb    VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
