@@ -2,9 +2,7 @@ apacam energy: search energy, every word missing, every key bit toggling
 * ----------------------------------------------------------------------------
 * energy.sp  search energy and its shares, all words missing
 * ----------------------------------------------------------------------------
-* The key alternates between 0xA5C3 and its complement, so every word misses in
-* every search and every key bit toggles. The bench's drivers have a supply of
-* their own; the core's three supplies are counted over whole cycles.
+* the bench's drivers have a supply of their own
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/replica_full.sp
 .include $ROOT/spice/replica_ref.sp
