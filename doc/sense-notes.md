@@ -33,11 +33,15 @@ subcircuit `sense_latch` so that the equaliser can be swept alone.
 
 | corner | keep_match | clear_miss | eq_hysteresis_mv | ref_step_mv | sae_to_match_ps | sa_energy_fj |
 |---|---|---|---|---|---|---|
-| tt | | | | | | |
-| slow | | | | | | |
-| fast | | | | | | |
-| sf | | | | | | |
-| fs | | | | | | |
+| tt | 1 | 1 | 0.015 | -32.0 | 545 | 88.1 |
+| slow | 1 | 1 | 0.030 | -17.2 | 886 | 64.0 |
+| fast | 1 | 1 | 0.008 | -54.2 | 381 | 114.8 |
+| sf | 1 | 1 | 0.019 | -16.0 | 664 | 67.3 |
+| fs | 1 | 1 | 0.012 | -25.1 | 680 | 70.8 |
+
+The hysteresis figures are the residue of the DC solutions (tens of uV): each curve is single
+valued. SAE to the latch's release in the same runs: 235, 383, 165, 294, 279 ps. Not met here:
+SAE to MATCH <= 850 ps at slow (886), and <= 60 fJ an amplifier at tt (88) and fast (115).
 
 The equaliser sweep drives the second stage alone from D1 and D2 (the only path by which ML - REF
 reaches the latch), with the equaliser on and the weak header powered, at eleven common levels
@@ -49,26 +53,56 @@ longer reaches any amplifier.
 
 ## 3. Core figures
 
-Access copy, schematic, commit f8d2ee2 (the amplifier of 3bc7054 before its last change, the
-clear of 4.5), 2026-12-25:
+Access copy, schematic, commit 3bc7054, 2026-12-25 (the tt figures of commit f8d2ee2, before the
+clear of 4.5, in brackets where they differ):
 
 | figure | tt | slow |
 |---|---|---|
-| access_ns (SE at the pin to the last MATCH) | 2.228 | 3.380 |
+| access_ns (SE at the pin to the last MATCH) | 1.966 (2.228) | 3.254 (3.380) |
 | SE to SAE, ns | 1.389 | 2.440 |
-| SAE to MATCH0, ns | 0.821 | 0.940 |
+| SAE to MATCH0, ns | 0.576 (0.821) | 0.815 (0.940) |
 | SAEN to SAE, ns | 0.645 | 1.404 |
-| SAE to release (row 0), ns | 0.192 | 0.317 |
+| SAE to release (row 0), ns | 0.191 | 0.317 |
 | F, a one-bit miss's fall at SAE, V | 0.631 | 0.650 |
 | REF's fall over F at SAE | 0.40 | 0.40 |
 | the same from row 0's gates gr, gm at SAE | 0.44 | 0.47 |
 | REF's fall over F at the release | 0.75 | 0.71 |
 | REF at SAE (gr), V | 0.947 (0.945) | 0.821 (0.822) |
 
+Every one-bit miss was flagged at both corners. Not met: access <= 3.0 ns at slow (3.254), SE
+to SAE <= 1.4 ns at slow (2.44), REF's ratio 0.45-0.55 at SAE (0.40; 0.44-0.47 on the gates).
 `signoff sim signoff/apacam.toml access --corner tt` on commit d34cc6e (ml_load without the
 isolation gates, 2026-12-25): access_ns 1.905, sae_ns 1.209.
 
-Energy: see 5.
+## 4a. Offset
+
+benches/offset.sp holds both inputs at 0.945 V (row 0's gr at SAE in the access copy at tt
+above) with the core's window (SAEN 0.645 ns before SAE), REF floating from 0.1 ns before SAE
+with 16 live amplifiers on it, and bisects ML - REF by `alter` of one source in one run.
+Scratch, tt, no mismatch, commit 3bc7054, 2026-12-25: **offset_mv = +62.9** (ML must sit 63 mV
+above REF to read as a match); both +-100 mV end points read right. The cause is 4.6: the latch
+is released after the first stage has run down and decides largely on its own imbalance. The
+40-sample row was not run (each sample takes ~80 s of CPU: ~30 min on two processes).
+`signoff sim signoff/apacam.toml offset --corner tt --samples 4` (commit 3bc7054, 2026-12-25):
+all 4 samples fail the bench's end points (three read ML 100 mV above REF as a miss, one read
+ML 100 mV below REF as a match), so no sigma can be taken: the offset row is far from met.
+
+A scratch trial, not committed (tt and slow, 2026-12-25): the equaliser's NMOS replaced by two
+1.50/0.13 in series gated by D1 and D2, so that it lets go as the first stage falls with no
+gate delay: nominal offset_mv +25.4 (against +62.9); the sense bench at slow still keeps the
+match and clears the miss, SAE to MATCH 883 ps, 61 fJ. Its equaliser sweep must then stop at
+the level where D1, D2 open the equaliser (below it the sweep reads 668 mV, the latch being
+released there by design); that and the five corners were not done.
+
+## 5. Energy
+
+A copy of benches/energy.sp run with `method=gear reltol=1e-3 klu noopiter` (tt, schematic,
+commit 3bc7054, 2026-12-25; the bench's start check and all 32 flag checks passed):
+**energy_pj = 5.537** (limit 5.0: not met), sa_share_pj 1.797 (17 amplifiers, ~106 fJ each with
+their MATCH output), lines_share_pj 3.740, eq_window_ns 0.625. The run of the same bench through
+`signoff sim` (configuration options) had not ended after 35 min and was stopped to free its
+process. With the first cut: 3.68 pJ (0.15 um^2 inputs); the lines' share rose with the 0.25 um^2
+inputs and their isolation gates (4.7), the amplifiers' with their reset and decision (4.4).
 
 ## 4. Failures on the way (seen, cause, fix)
 
