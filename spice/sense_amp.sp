@@ -19,8 +19,7 @@ XMT3  REF    saeb   gr   VSS  sg13_lv_nmos w=0.60u l=0.13u
 XMT4  REF    SAE    gr   VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * input pair
-* 0.70/0.36: 0.25 um^2, ~10.6 mV sigma of the pair; W/L ~2 sets a fall that the
-* release can follow
+* 0.70/0.36: 0.25 um^2, ~10.6 mV sigma of the pair
 XMN1  x1     gm     VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
 XMN2  x2     gr     VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
 
@@ -31,7 +30,8 @@ XMP1  d1     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMP2  d2     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * release: rel rises once D1 or D2 has fallen to the NAND's trip
-* strong P over weak series N: trips high, while the input pair is still saturated
+* strong P over weak series N, so that it trips early; at tt, REF ~0.95 V, D1 and D2
+* have still fallen to ~0.2 V by then, and the latch decides on its own imbalance
 XMR1  rel    d1     rx   VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMR2  rx     d2     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMR3  rel    d1     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
@@ -42,7 +42,7 @@ XMR6  relb   rel    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 XL    d1 d2 rel relb saenb hit miss VDD VSS sense_latch
 
 * miss decision, identical loads on both sides; HITB drives an equal dummy
-* 0.40/0.13 over 0.15/0.20: trips near 0.65 V, above the released level
+* 0.40/0.13 over 0.15/0.20: skewed high, so the equalised level (< 0.5 V) is no miss
 XMO1  hitb   hit    VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
 XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u
 XMO3  missb  miss   VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
@@ -77,8 +77,8 @@ XMH2  top    D1     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 XMH3  top    D2     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * cross-coupled pair
-* L = 0.30: ~10 mV per device, divided by the first stage's gain; long, so the
-* equaliser beats the loop at 1.08 V, -20 C
+* 0.12 um^2 each: ~11 mV per device, divided by the first stage's gain; NMOS
+* long, so that the equaliser beats the loop at 1.08 V, -20 C
 XMA1  HIT    MISS   top  VDD  sg13_lv_pmos w=0.80u l=0.15u
 XMA2  MISS   HIT    top  VDD  sg13_lv_pmos w=0.80u l=0.15u
 XMA3  HIT    MISS   VSS  VSS  sg13_lv_nmos w=0.40u l=0.30u
