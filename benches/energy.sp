@@ -93,106 +93,21 @@ CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13)
-+ v(m14) v(m15) i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.saen) v(xcore.sae) v(xcore.xrow0.xc0.q)
-+ v(xcore.xrow0.xc1.q) v(xcore.xrow0.xc2.q) v(xcore.xrow0.xc3.q) v(xcore.xrow0.xc4.q)
-+ v(xcore.xrow0.xc5.q) v(xcore.xrow0.xc6.q) v(xcore.xrow0.xc7.q) v(xcore.xrow0.xc8.q)
-+ v(xcore.xrow0.xc9.q) v(xcore.xrow0.xc10.q) v(xcore.xrow0.xc11.q) v(xcore.xrow0.xc12.q)
-+ v(xcore.xrow0.xc13.q) v(xcore.xrow0.xc14.q) v(xcore.xrow0.xc15.q) v(xcore.xrow1.xc0.q)
-+ v(xcore.xrow1.xc1.q) v(xcore.xrow1.xc2.q) v(xcore.xrow1.xc3.q) v(xcore.xrow1.xc4.q)
-+ v(xcore.xrow1.xc5.q) v(xcore.xrow1.xc6.q) v(xcore.xrow1.xc7.q) v(xcore.xrow1.xc8.q)
-+ v(xcore.xrow1.xc9.q) v(xcore.xrow1.xc10.q) v(xcore.xrow1.xc11.q) v(xcore.xrow1.xc12.q)
-+ v(xcore.xrow1.xc13.q) v(xcore.xrow1.xc14.q) v(xcore.xrow1.xc15.q) v(xcore.xrow2.xc0.q)
-+ v(xcore.xrow2.xc1.q) v(xcore.xrow2.xc2.q) v(xcore.xrow2.xc3.q) v(xcore.xrow2.xc4.q)
-+ v(xcore.xrow2.xc5.q) v(xcore.xrow2.xc6.q) v(xcore.xrow2.xc7.q) v(xcore.xrow2.xc8.q)
-+ v(xcore.xrow2.xc9.q) v(xcore.xrow2.xc10.q) v(xcore.xrow2.xc11.q) v(xcore.xrow2.xc12.q)
-+ v(xcore.xrow2.xc13.q) v(xcore.xrow2.xc14.q) v(xcore.xrow2.xc15.q) v(xcore.xrow3.xc0.q)
-+ v(xcore.xrow3.xc1.q) v(xcore.xrow3.xc2.q) v(xcore.xrow3.xc3.q) v(xcore.xrow3.xc4.q)
-+ v(xcore.xrow3.xc5.q) v(xcore.xrow3.xc6.q) v(xcore.xrow3.xc7.q) v(xcore.xrow3.xc8.q)
-+ v(xcore.xrow3.xc9.q) v(xcore.xrow3.xc10.q) v(xcore.xrow3.xc11.q) v(xcore.xrow3.xc12.q)
-+ v(xcore.xrow3.xc13.q) v(xcore.xrow3.xc14.q) v(xcore.xrow3.xc15.q) v(xcore.xrow4.xc0.q)
-+ v(xcore.xrow4.xc1.q) v(xcore.xrow4.xc2.q) v(xcore.xrow4.xc3.q) v(xcore.xrow4.xc4.q)
-+ v(xcore.xrow4.xc5.q) v(xcore.xrow4.xc6.q) v(xcore.xrow4.xc7.q) v(xcore.xrow4.xc8.q)
-+ v(xcore.xrow4.xc9.q) v(xcore.xrow4.xc10.q) v(xcore.xrow4.xc11.q) v(xcore.xrow4.xc12.q)
-+ v(xcore.xrow4.xc13.q) v(xcore.xrow4.xc14.q) v(xcore.xrow4.xc15.q) v(xcore.xrow5.xc0.q)
-+ v(xcore.xrow5.xc1.q) v(xcore.xrow5.xc2.q) v(xcore.xrow5.xc3.q) v(xcore.xrow5.xc4.q)
-+ v(xcore.xrow5.xc5.q) v(xcore.xrow5.xc6.q) v(xcore.xrow5.xc7.q) v(xcore.xrow5.xc8.q)
-+ v(xcore.xrow5.xc9.q) v(xcore.xrow5.xc10.q) v(xcore.xrow5.xc11.q) v(xcore.xrow5.xc12.q)
-+ v(xcore.xrow5.xc13.q) v(xcore.xrow5.xc14.q) v(xcore.xrow5.xc15.q) v(xcore.xrow6.xc0.q)
-+ v(xcore.xrow6.xc1.q) v(xcore.xrow6.xc2.q) v(xcore.xrow6.xc3.q) v(xcore.xrow6.xc4.q)
-+ v(xcore.xrow6.xc5.q) v(xcore.xrow6.xc6.q) v(xcore.xrow6.xc7.q) v(xcore.xrow6.xc8.q)
-+ v(xcore.xrow6.xc9.q) v(xcore.xrow6.xc10.q) v(xcore.xrow6.xc11.q) v(xcore.xrow6.xc12.q)
-+ v(xcore.xrow6.xc13.q) v(xcore.xrow6.xc14.q) v(xcore.xrow6.xc15.q) v(xcore.xrow7.xc0.q)
-+ v(xcore.xrow7.xc1.q) v(xcore.xrow7.xc2.q) v(xcore.xrow7.xc3.q) v(xcore.xrow7.xc4.q)
-+ v(xcore.xrow7.xc5.q) v(xcore.xrow7.xc6.q) v(xcore.xrow7.xc7.q) v(xcore.xrow7.xc8.q)
-+ v(xcore.xrow7.xc9.q) v(xcore.xrow7.xc10.q) v(xcore.xrow7.xc11.q) v(xcore.xrow7.xc12.q)
-+ v(xcore.xrow7.xc13.q) v(xcore.xrow7.xc14.q) v(xcore.xrow7.xc15.q) v(xcore.xrow8.xc0.q)
-+ v(xcore.xrow8.xc1.q) v(xcore.xrow8.xc2.q) v(xcore.xrow8.xc3.q) v(xcore.xrow8.xc4.q)
-+ v(xcore.xrow8.xc5.q) v(xcore.xrow8.xc6.q) v(xcore.xrow8.xc7.q) v(xcore.xrow8.xc8.q)
-+ v(xcore.xrow8.xc9.q) v(xcore.xrow8.xc10.q) v(xcore.xrow8.xc11.q) v(xcore.xrow8.xc12.q)
-+ v(xcore.xrow8.xc13.q) v(xcore.xrow8.xc14.q) v(xcore.xrow8.xc15.q) v(xcore.xrow9.xc0.q)
-+ v(xcore.xrow9.xc1.q) v(xcore.xrow9.xc2.q) v(xcore.xrow9.xc3.q) v(xcore.xrow9.xc4.q)
-+ v(xcore.xrow9.xc5.q) v(xcore.xrow9.xc6.q) v(xcore.xrow9.xc7.q) v(xcore.xrow9.xc8.q)
-+ v(xcore.xrow9.xc9.q) v(xcore.xrow9.xc10.q) v(xcore.xrow9.xc11.q) v(xcore.xrow9.xc12.q)
-+ v(xcore.xrow9.xc13.q) v(xcore.xrow9.xc14.q) v(xcore.xrow9.xc15.q) v(xcore.xrow10.xc0.q)
-+ v(xcore.xrow10.xc1.q) v(xcore.xrow10.xc2.q) v(xcore.xrow10.xc3.q) v(xcore.xrow10.xc4.q)
-+ v(xcore.xrow10.xc5.q) v(xcore.xrow10.xc6.q) v(xcore.xrow10.xc7.q) v(xcore.xrow10.xc8.q)
-+ v(xcore.xrow10.xc9.q) v(xcore.xrow10.xc10.q) v(xcore.xrow10.xc11.q) v(xcore.xrow10.xc12.q)
-+ v(xcore.xrow10.xc13.q) v(xcore.xrow10.xc14.q) v(xcore.xrow10.xc15.q) v(xcore.xrow11.xc0.q)
-+ v(xcore.xrow11.xc1.q) v(xcore.xrow11.xc2.q) v(xcore.xrow11.xc3.q) v(xcore.xrow11.xc4.q)
-+ v(xcore.xrow11.xc5.q) v(xcore.xrow11.xc6.q) v(xcore.xrow11.xc7.q) v(xcore.xrow11.xc8.q)
-+ v(xcore.xrow11.xc9.q) v(xcore.xrow11.xc10.q) v(xcore.xrow11.xc11.q) v(xcore.xrow11.xc12.q)
-+ v(xcore.xrow11.xc13.q) v(xcore.xrow11.xc14.q) v(xcore.xrow11.xc15.q) v(xcore.xrow12.xc0.q)
-+ v(xcore.xrow12.xc1.q) v(xcore.xrow12.xc2.q) v(xcore.xrow12.xc3.q) v(xcore.xrow12.xc4.q)
-+ v(xcore.xrow12.xc5.q) v(xcore.xrow12.xc6.q) v(xcore.xrow12.xc7.q) v(xcore.xrow12.xc8.q)
-+ v(xcore.xrow12.xc9.q) v(xcore.xrow12.xc10.q) v(xcore.xrow12.xc11.q) v(xcore.xrow12.xc12.q)
-+ v(xcore.xrow12.xc13.q) v(xcore.xrow12.xc14.q) v(xcore.xrow12.xc15.q) v(xcore.xrow13.xc0.q)
-+ v(xcore.xrow13.xc1.q) v(xcore.xrow13.xc2.q) v(xcore.xrow13.xc3.q) v(xcore.xrow13.xc4.q)
-+ v(xcore.xrow13.xc5.q) v(xcore.xrow13.xc6.q) v(xcore.xrow13.xc7.q) v(xcore.xrow13.xc8.q)
-+ v(xcore.xrow13.xc9.q) v(xcore.xrow13.xc10.q) v(xcore.xrow13.xc11.q) v(xcore.xrow13.xc12.q)
-+ v(xcore.xrow13.xc13.q) v(xcore.xrow13.xc14.q) v(xcore.xrow13.xc15.q) v(xcore.xrow14.xc0.q)
-+ v(xcore.xrow14.xc1.q) v(xcore.xrow14.xc2.q) v(xcore.xrow14.xc3.q) v(xcore.xrow14.xc4.q)
-+ v(xcore.xrow14.xc5.q) v(xcore.xrow14.xc6.q) v(xcore.xrow14.xc7.q) v(xcore.xrow14.xc8.q)
-+ v(xcore.xrow14.xc9.q) v(xcore.xrow14.xc10.q) v(xcore.xrow14.xc11.q) v(xcore.xrow14.xc12.q)
-+ v(xcore.xrow14.xc13.q) v(xcore.xrow14.xc14.q) v(xcore.xrow14.xc15.q) v(xcore.xrow15.xc0.q)
-+ v(xcore.xrow15.xc1.q) v(xcore.xrow15.xc2.q) v(xcore.xrow15.xc3.q) v(xcore.xrow15.xc4.q)
-+ v(xcore.xrow15.xc5.q) v(xcore.xrow15.xc6.q) v(xcore.xrow15.xc7.q) v(xcore.xrow15.xc8.q)
-+ v(xcore.xrow15.xc9.q) v(xcore.xrow15.xc10.q) v(xcore.xrow15.xc11.q) v(xcore.xrow15.xc12.q)
-+ v(xcore.xrow15.xc13.q) v(xcore.xrow15.xc14.q) v(xcore.xrow15.xc15.q)
-.tran 10p 40n
++ v(m14) v(m15) i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.saen) v(xcore.sae)
 
 .control
 set num_threads=1
-run
-let vh = v(vdd)[0]/2
+* noopiter: a failed operating point would fall back to a transient one that drops every
+* .ic; KLU and reltol 1e-3 as in the access deck; steps up to 200 ps between the edges
+option noopiter klu reltol=1e-3
 
-* start check: every stored bit as loaded, or the .ic was dropped
-compose basebits values 1 1 0 0 0 0 1 1 1 0 1 0 0 1 0 1
-let wrong = 0
-let w = 0
-while w < 16
-  set wname = "$&w"
-  let b = 0
-  while b < 16
-    set bname = "$&b"
-    let want = basebits[b]
-    if b = w
-      let want = 1 - want
-    end
-    let q0 = v(xcore.xrow{$wname}.xc{$bname}.q)[0]
-    if want > 0.5 and q0 < vh
-      let wrong = wrong + 1
-    end
-    if want < 0.5 and q0 > vh
-      let wrong = wrong + 1
-    end
-    let b = b + 1
-  end
-  let w = w + 1
-end
-if wrong > 0
-  echo "error: $&wrong cells do not hold the loaded pattern at the start"
-  quit 1
-end
+* ---- start check: the run pauses after its first step ----
+stop when time > 1p
+tran 10p 40n 0 200p
+.include $ROOT/benches/check_onebit_a5c3.inc
+delete all
+resume
+let vh = v(vdd)[0]/2
 
 * every word misses in both measured searches
 let missed = 0
