@@ -441,3 +441,28 @@ schematic with 0.14 ns to spare, before any wiring from a drawn row.
 - **A scratch run ended early.** The copy with the configuration's options stopped after its
   operating point without a time line or exit status, cause not found; it was rerun alone and
   ended (the figures above).
+
+## 15. Function bench: the bounce on the sense edge, the margin at the release
+
+- **Seen.** The bounce of the first cut was a PULSE placed 0.5 ns after SE, 0.9 ns before SAE at
+  tt and further from it at slow; the margin was |ML - REF| at SAE, unsigned, so a held line
+  drooped below REF counted as margin; the base key was typed in the deck a second time.
+- **Cause.** A fixed-time source cannot follow each corner's SE-to-SAE time, and the deck did
+  not know which words should match.
+- **Fix.** The array supply is VDD + 30 mV - 60 mV x (a tanh step of SAE itself), so its step
+  lands on every sense edge at every corner; the deck prints each step's time beside SAE's and
+  the runner prints the worst offset (own row bounce_offset, at most 100 ps; 10.8 ps at tt with
+  the two-stage amplifier, schematic, 2026-12-25). The chip side prints, for each search of a
+  part, its key and the flags it must give; the deck prints each amplifier's isolated inputs
+  (gm, gr) at its own release and the key pins at SAE; scripts/function_run.py signs each
+  word's gm - gr by the expected flag and takes the worst (tests/scripts/test_function_run.py:
+  a held line drooped to 0.30 V against REF at 0.635 V gives -335 mV), and stops the part with
+  an error on a key pin that is not the chip side's key. The ratio is REF's fall from SE to the
+  release over the mean fall of the 16 lines in the base-key search.
+- **Found with it.** With the two-stage amplifier of commit f8d2ee2 the function bench at tt gave
+  errors 36: the base-key search read all 16 one-bit misses as matches (cycle 19 of part 0) and
+  so did the searches after the all-equal rewrite, though each amplifier held gm 0.65 V against
+  gr 0.93 V at its release. The clear stack's gate loaded one latch node more than the other
+  (sense notes 4.5); after that fix (commit 3bc7054) the same bench gave errors 0 at tt, margin
+  274 mV, ratio 0.511 (`signoff sim signoff/apacam.toml function --corner tt`, schematic,
+  2026-12-25).
