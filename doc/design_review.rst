@@ -24,37 +24,37 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - every ML and MLR carries an ml_load equal to 15 amplifier inputs as they are before
        SAE; the inputs keep their channels (sources at VSS) and are isolated at SAE
-     - function rows ``ref_ratio`` and ``margin`` at five corners; one miss among 15 matches
-       and the reverse in the function pattern
+     - function rows ``ref_ratio`` 0.454-0.516 and ``margin`` 235.7-274.1 mV at five corners,
+       met; one miss among 15 matches and the reverse in the pattern, errors 0 (notes 16.9)
    * - DR2
      - replica lighter than the lines it times: SAE early, ~80 mV each side
      - high
      - MLR loaded exactly as an ML; the replica stacks at the far end of a dummy column
-     - ``margin`` at every corner; ``access`` at every corner
+     - ``margin`` met at every corner; ``access`` met at four corners, 3.257 ns at slow (open)
    * - DR3
      - write strobe ends on the edge where WA and WD change: the next data written, a decoder
        hazard at ff, 1.32 V
      - high
      - WA and WD latched in the core, open only while WSTB and every word line are low
-     - ``write`` (32 back-to-back writes, every address and data bit changing) at five
-       corners; the function pattern's three write runs, every cell checked at each part's end
+     - ``write``: 0 errors at five corners, t_write 0.29-0.66 ns; the function pattern's three
+       write runs, every cell checked at each part's end: 0 stored errors (notes 14.2, 16.9)
    * - DR4
      - MATCH preset on the capture edge: with clock-tree delay a preset 1 is captured
      - high
      - MATCH preset by a pulse after SE rises, held through the capture edge and the
        precharge half
-     - ``function`` with the controller's registers clocked through a real buffer; the flow's
-       hold slack once the flow is built (pending ``flow``)
+     - ``function``, controller clocked through a real buffer: errors 0 at five corners; the
+       flow's hold slack is open (pending ``flow``)
    * - DR5
      - 17 equalised latches at mid-rail for the whole SE-to-SAE time: ~1.5 pJ
      - medium
      - the latch is powered only from the SAEN tap, a short window before SAE
-     - ``energy`` at tt, with the amplifiers' share printed
+     - ``energy`` at tt: 5.52 pJ, amplifiers 1.79 pJ, window 0.61 ns: the row is open (notes 16)
    * - DR6
      - the sense margin left out per-word random terms (stack, reference, replica)
      - high
      - SAE where a one-bit miss has fallen 0.55 V; margin row 210 mV, ~4 sigma of the sum
-     - ``margin`` at five corners; ``make mismatch`` (20 seeds at tt and slow), recorded
+     - ``margin`` met at five corners; ``make mismatch`` built, its 40 runs not made (open)
    * - DR7
      - the controller's timing ignored the SE launch path: slack optimistic by ~0.5 ns
      - medium
@@ -64,13 +64,13 @@ failure from the benches, *low* costs margin, time or clarity.
      - whole-core transients could take 35-60 min of CI
      - medium
      - only the function bench writes; the others load words; see FC8
-     - ``.ci/run`` wall time and the CPU table (design notes)
+     - the CPU table (notes 18); ``.ci/run``'s wall time in notes 18
    * - Case 1
      - the sense margin had no row: a corner with REF centred wrong passes every row
      - high
      - own rows ``margin`` and ``ref_ratio`` at every corner; the ratio row found REF at 0.68
        with the plan's stack (design notes 8)
-     - function bench at five corners
+     - function bench at five corners: both rows met (notes 16.9)
    * - Case 2
      - result registers load a stale MATCH after reset or an idle cycle
      - high
@@ -82,7 +82,7 @@ failure from the benches, *low* costs margin, time or clarity.
        leak
      - medium
      - the standby bench holds the complement on the write-data pins
-     - ``standby`` at fast
+     - ``standby`` at fast: 2.257 uA, over its row since the two-stage amplifier (open, notes 17)
    * - FC1
      - the first cut's amplifier cannot decide at slow (input pair in deep triode under the
        latch, latch starved, DC hysteresis at REF's level)
@@ -90,76 +90,77 @@ failure from the benches, *low* costs margin, time or clarity.
      - two-stage amplifier: isolated saturated input pair integrating on precharged nodes,
        latch equalised until the first stage's common-mode fall, miss decided from both
        outputs through identical loads
-     - ``sense`` at five corners (keep_match, clear_miss, eq_hysteresis_mv); ``function`` at
-       slow and sf
+     - ``sense`` at five corners: keep 1, clear 1, hysteresis <= 0.03 mV; ``function`` at slow
+       and sf: errors 0
    * - FC2
      - one reference line makes offset and energy pull against each other
      - high
      - input area set by the offset row (0.25 um^2), a second stage that loads no line,
        evaluation ended after the decision
-     - ``energy`` at tt with its shares; ``offset`` (40 samples, tt)
+     - ``energy`` 5.52 pJ and ``offset`` (36 of 40 samples past +-100 mV): both open
    * - FC3
      - the offset bench measured at 0.95 V, a common mode the core never uses
      - medium
      - inputs at REF's level at the release, REF floating with 16 inputs, the core's window
-     - ``offset`` at tt (40 samples)
+     - ``offset`` at tt, 40 samples at REF's level (0.945 V): open, notes 16.4a
    * - FC4
      - a failed operating point silently drops every .ic (write bench at slow: 240 wrong
        cells)
      - medium
      - every deck that loads state checks each stored node at its first time point and stops
        on a mismatch; the function parts start from a .nodeset and .ic, checked the same way
-     - tests/faults/run_write_start.sh (a patched copy must stop with the start error);
-       ``write`` at slow: 0 errors
+     - tests/faults/run_write_start.sh: the patched copy stops with the start error;
+       ``write`` at slow: 0 errors (was 240)
    * - FC5
      - access at slow left no room for extraction (2.86 ns schematic)
      - high
      - earlier SAE, faster amplifier, evaluation ended at the decision
-     - ``access`` at slow
+     - ``access`` at slow: 3.257 ns, open
    * - FC6
      - the bounce did not land on SAE
      - medium
      - the bounce's step follows SAE's own edge at every corner
-     - own row ``bounce_offset`` (at most 100 ps) at five corners
+     - own row ``bounce_offset``: 9.3-17.0 ps at five corners, met
    * - FC7
      - margin unsigned; energy bench checked two flags with unset measures
      - medium
      - margin signed by the chip side's expected flags at each amplifier's release; all 16
        flags checked, every measure preset to fail
      - tests/scripts/test_function_run.py (a drooped held line gives -335 mV); ``energy``
+       checks all 32 flags of its two measured searches
    * - FC8
      - whole-core benches took 94 % of CI's limit
      - high
      - function bench: trtol kept at 7 under the bridges, reltol 5e-4, steps to 500 ps, each
        part's operating point from a solved rest state; other decks without step caps
-     - the CPU table and ``.ci/run``'s wall time (design notes)
+     - the CPU table (notes 18): function 41-48 CPU-min a corner, over its 25
    * - FC9
      - sixteen amplifiers kick REF together (~50 mV knee)
      - high
      - inputs isolated before the first stage switches
-     - ``sense`` (ref_step_mv with 16 amplifiers on REF)
+     - ``sense``: REF's step -16 to -54 mV with 16 amplifiers on it, after isolation
    * - RP1
      - the first stage's drain switch kicks REF 16 times
      - high
      - isolation opens before the drain switches close; margin and ratio at the release
-     - ``sense`` ref_step_mv; ``margin`` at the release
+     - ``sense`` ref_step_mv; ``margin`` at the release, met at five corners
    * - RP2
      - margin counted on the wrong swing
      - high
      - SAE where a one-bit miss has fallen >= 0.55 V
-     - ``margin`` at five corners; ``make mismatch``
+     - ``margin`` met at five corners (F 0.63-0.65 V at SAE, tt and slow); ``make mismatch``
    * - RP3
      - a latch released at SAE gets no gain from the first stage
      - high
      - release by the first stage's common-mode fall (``rel``)
-     - ``offset`` at tt with the core's release timing
+     - ``offset`` at tt with the core's release timing: open (the release comes late)
    * - RP4
      - the energy sum did not match the measured point
      - medium
      - budget anchored on the measured point; the bench prints the amplifiers' share
-     - ``energy`` at tt
+     - ``energy`` at tt: 5.52 pJ with its shares, open
    * - RP5
      - line capacitance was still the first cut's
      - medium
      - inputs as small as the offset row allows; budgets on ~90 fF lines
-     - ``access`` at slow
+     - ``access`` at slow: 3.257 ns, open

@@ -1,18 +1,9 @@
-* bl_driver: bit-line driver of one column of the apacam core (hand-written).
-* sg13_lv devices only. 16 of them in the core.
-* Ports: D BL BLB VDD VSS
-*  - Full-rail static inverters: BL = D, BLB = ~D. The bit lines are driven
-*    to the rails always (there is no read port); in standby they follow WD.
-*  - Load per bit line: 16 access-device drains (0.30 um wide, ~0.5 fF each)
-*    plus ~30 um of column wire (~3 fF): ~11 fF. D is set 5 ns before the
-*    word line rises, so speed is no concern; what sizes the NMOS is the
-*    write itself: the low bit line must stay near 0 V while it sinks the
-*    written cell's pull-up (0.15/0.13 PMOS) through the access device.
-*  - Standby budget with the latches: 0.2 uA for 36 blocks, ~5 nA each.
-*    NMOS at minimum L (least leakage in this kit), PMOS at L = 0.18 um
-*    (a third of the leakage of 0.13 um). Measured ~2 nA a driver
-*    (ff, 1.32 V, 85 C).
-* Junction areas: the kit's sg13_lv subcircuit computes as/ad/ps/pd.
+* ----------------------------------------------------------------------------
+* bl_driver.sp  full-rail bit-line driver of one column
+* ----------------------------------------------------------------------------
+* D settles 5 ns before the word line rises: the NMOS is sized for the write, the low bit
+* line held near 0 V while it sinks the written cell's pull-up. PMOS at 0.18 um for
+* leakage.
 .subckt bl_driver D BL BLB VDD VSS
 * first inverter D -> DB: minimum, it drives only the BL inverter.
 XMN1 DB D  VSS VSS sg13_lv_nmos w=0.15u l=0.13u

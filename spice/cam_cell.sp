@@ -1,13 +1,9 @@
-* cam_cell: 10T binary NOR CAM cell (hand-written). sg13_lv devices only.
-* Ports: WL BL BLB SL SLB ML VDD VSS
-*  - 6T store: cross-coupled inverters Q/QB, NMOS access devices to BL/BLB on WL.
-*    There is no read port: the bit lines are always driven to the rails, so only
-*    writability sets the store's ratios (pull-up against access device).
-*  - Compare stacks (NOR match line): ML - [Q] - [SLB] - VSS and ML - [QB] - [SL] - VSS.
-*    The data-gated device sits at ML: on a held (matching) word the stack whose
-*    search line rises has its data device off, so ML shares no charge when SL rises.
-* Junction areas, perimeters: the kit's sg13_lv subcircuit computes as/ad/ps/pd
-* from w and its diffusion extensions (z1, z2) when they are not given (pre_layout=1).
+* ----------------------------------------------------------------------------
+* cam_cell.sp  10T binary NOR CAM cell
+* ----------------------------------------------------------------------------
+* No read port: the bit lines sit at the rails, so only writability sets the store's
+* ratios. The data-gated compare device sits at ML, so a held line shares no charge
+* when its search line rises.
 .subckt cam_cell WL BL BLB SL SLB ML VDD VSS
 * store: pull-up is the minimum device; beside a 0.30/0.13 access device its
 * pull-up ratio (W/L)pu/(W/L)ax = 0.5 keeps the cell writable at sf, 1.08 V, -20 C

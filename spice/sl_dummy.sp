@@ -1,13 +1,9 @@
-* sl_dummy: the replica search line, loaded like an array search-line column
-* (hand-written). sg13_lv only.
-* Ports: SLR SLRFAR VSS
-* SLR is driven by the replica's sl_driver; the replica compare stacks (the full
-* replica's and the reference's weak one) hang at SLRFAR, the far end, so they see
-* the same edge as the last cell of a real column (DR2: a replica lighter than the
-* lines it times fires early).
-* 16 compare-stack gates 0.40/0.13, as on an array SL (one stack of each cell of the
-* column), source and drain at VSS. The column wire: ~48 um of Metal2 over 16 cells
-* (~3 um a cell), estimated as 0.1 fF/um and ~0.4 ohm/um, in two halves.
+* ----------------------------------------------------------------------------
+* sl_dummy.sp  replica search line loaded as an array column
+* ----------------------------------------------------------------------------
+* The replica stacks hang at SLRFAR, the far end, so they see the edge of a column's last
+* cell: a replica lighter than the lines it times fires early. Column wire ~48 um of
+* Metal2 at 0.1 fF/um and ~0.4 ohm/um, in two halves.
 .subckt sl_dummy SLR SLRFAR VSS
 XMG0  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XMG1  VSS SLR    VSS VSS sg13_lv_nmos w=0.40u l=0.13u

@@ -1,27 +1,10 @@
-* wl_decoder: word-line decoder of the apacam core (hand-written).
-* sg13_lv devices only. One in the core.
-* Ports: A0 A1 A2 A3 WSTB WL0 .. WL15 WLANY VDD VSS
-*  - A[3:0]: true address bits from the wr_latch outputs; the complements are
-*    made here. WSTB: the write strobe (high for the low half of a write cycle).
-*  - Two 2-to-4 predecoders of static NAND2 gates, active-low outputs:
-*    PAB[j] low when A1A0 = j, PBB[k] low when A3A2 = k.
-*  - Row i = 4k + j: NOR3(PAB[j], PBB[k], WSTBB) is high only while WSTB is high
-*    and A = i; an inverter and the word-line driver follow (WL = NOR3 output).
-*  - WLANY = OR of the 16 word lines: four NOR4 into a NAND4. It keeps the
-*    write latches closed until every word line has fallen (DR3).
-*  - Load per word line (outside, in the bench or the core): 16 cells x 2
-*    access gates 0.30/0.13 (~1.1 fF a cell, measured) plus ~40 um of row wire
-*    (~4 fF): ~22 fF. WLANY drives 20 latches' NOR2 inputs (~0.8 fF each) plus
-*    the wire along the latch row.
-*  - Speed (ss and sf, 1.08 V, -20 C): WSTB 50 % to WL 50 % ~0.25 ns; the
-*    budget is WL up and the cell flipped within ~1.5 ns of WSTB rising.
-*  - Standby (ff, 1.32 V, 85 C, WSTB low, every WL low): budget 0.1 uA. NMOS
-*    at minimum L (least leakage in this kit), PMOS that are off in standby at
-*    L = 0.18 um (a third of the leakage at 0.13 um); the word-line driver's
-*    PMOS is the main leaker (16 of them, off in standby).
-*  - Internal lines running the height of the decoder (~30 um, 16 rows) carry
-*    named wire capacitors of ~0.1 fF/um.
-* Junction areas: the kit's sg13_lv subcircuit computes as/ad/ps/pd.
+* ----------------------------------------------------------------------------
+* wl_decoder.sp  static NAND-NOR word-line decoder
+* ----------------------------------------------------------------------------
+* WLANY (any word line high) keeps the write latches closed until every word line has
+* fallen. NMOS at minimum L and PMOS that are off in standby at 0.18 um, for leakage;
+* the 16 word-line drivers' PMOS leak most. Lines running the decoder's height carry
+* named wire capacitors of ~0.1 fF/um.
 .subckt wl_decoder A0 A1 A2 A3 WSTB WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 WLANY VDD VSS
 * address complements: minimum inverters, each drives two NAND2 inputs.
 * Not timing-critical (the address is set 5 ns before WSTB rises).

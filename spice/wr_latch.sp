@@ -1,24 +1,11 @@
-* wr_latch: write-address / write-data latch of the apacam core (hand-written).
-* sg13_lv devices only. 20 of them in the core: WA[3:0] and WD[15:0].
-* Ports: D WSTB WLANY Q VDD VSS
-*  - Transparent (Q follows D) while WSTB and WLANY are both low; closed and
-*    holding while either is high. WSTB rises at the start of a write and
-*    closes the latch; after WSTB falls the latch stays closed until every
-*    word line has fallen (WLANY low), so neither the decoder nor a bit line
-*    can move while a word line is still high (DR3).
-*  - Static CMOS: EN = NOR(WSTB, WLANY), ENB = ~EN; a clocked inverter writes
-*    the storage node X (= ~D) while EN is high; a clocked feedback inverter
-*    (the keeper) holds X from Q while EN is low; an output inverter gives
-*    the full-rail Q (= D) that drives a decoder input or a bl_driver.
-*  - Standby (ff, 1.32 V, 85 C): WSTB and WLANY low, the latch transparent.
-*    Budget with the bit-line drivers 0.2 uA for 36 blocks, ~5 nA each.
-*    In this kit an lv NMOS leaks least at minimum L (reverse short-channel
-*    effect: 0.15/0.13 ~0.5 nA, 0.15/0.26 ~2.8 nA), a PMOS leaks less at
-*    longer L (0.30/0.13 ~1.6 nA, 0.30/0.18 ~0.6 nA): so the NMOS are at
-*    0.13 um and the PMOS that are off in one of the standby states at 0.18 um
-*    or longer. Nothing here is speed-critical: D is set 5 ns before WSTB.
-*    Measured: ~2 nA a latch (ff, 1.32 V, 85 C).
-* Junction areas: the kit's sg13_lv subcircuit computes as/ad/ps/pd.
+* ----------------------------------------------------------------------------
+* wr_latch.sp  write-address and write-data latch
+* ----------------------------------------------------------------------------
+* Open while WSTB and WLANY are both low: after WSTB falls it stays closed until every
+* word line has fallen, so neither the decoder nor a bit line moves under a high word
+* line. In this kit an lv NMOS leaks least at minimum L (0.15/0.13 ~0.5 nA, 0.15/0.26
+* ~2.8 nA at ff, 1.32 V, 85 C) and a PMOS less at longer L (0.30/0.13 ~1.6 nA, 0.30/0.18
+* ~0.6 nA): NMOS at 0.13 um, PMOS that are off in standby at 0.18 um or longer.
 .subckt wr_latch D WSTB WLANY Q VDD VSS
 * enable EN = NOR(WSTB, WLANY): minimum devices, it drives four gates.
 * Its NMOS are off in standby (two in parallel, ~1 nA).

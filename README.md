@@ -37,7 +37,30 @@ list, the crossings configuration), doc/ (design notes, design review), tests/.
 
 ## Results
 
-RESULTS_TABLE
+Schematic netlists (hand-written SPICE with estimated wire loads; nothing is drawn yet). Figures
+come from `signoff run signoff/apacam.toml` on commit f586e5a (2026-12-25) unless a line names
+another run; doc/design-notes.md 16.9 has the corner table.
+
+| row | limit | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|---|
+| function errors (searches 28) | 0 | 0 | 0 | 0 | 0 | 0 |
+| margin_mv, signed, at the release (own row) | >= 210 | 274.1 | 254.9 | 246.6 | 235.7 | 243.9 |
+| ref_ratio at the release (own row) | 0.45-0.55 | 0.511 | 0.500 | 0.454 | 0.490 | 0.516 |
+| bounce_offset_ps (own row) | <= 100 | 10.8 | 17.0 | 9.3 | 13.3 | 14.4 |
+| access_ns, SE to MATCH, one-bit miss | <= 3.0 | 1.970 | **3.257** | 1.355 | 2.532 | 2.495 |
+| write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
+| amplifier alone: keep_match / clear_miss (own rows) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+
+The rows judged at one corner:
+
+| row | limit | value | run |
+|---|---|---|---|
+| search energy (tt) | <= 5.0 pJ | **5.52 pJ** (amplifiers 1.79, lines 3.73) | `signoff sim ... energy --corner tt`, commit 17e9d32 |
+| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | **2.257 uA** | standby, fast |
+| offset sigma (tt, 40 samples) | <= 15 mV | **not measurable**: 36 of 40 samples past +-100 mV | offset, tt |
+
+Bold figures miss their row and stand in signoff/pending with their reasons and attempts
+(design notes 16 and 17); so do the model, logic and flow rows, which are not built yet.
 
 ## Commands
 
