@@ -748,6 +748,7 @@ declared as printed.
 `signoff sim signoff/apacam.toml mismatch --corner tt --samples 4` (same tree, schematic,
 2026-12-25; words 0-14 the base key and word 15 one bit off, searched with the base key and
 with word 15's value): errors 11 to 14 of the 32 decisions in every sample, while the worst
-signed margin at the release stayed 225 to 255 mV. The amplifier's mismatch flips decisions
+signed margin at the release stayed 225 to 255 mV; the same deck without mismatch gave errors 0
+and 271 mV. The amplifier's mismatch flips decisions
 with 225 mV at its inputs: the offset row's failure seen on the whole core. The 20 seeds at tt
 and at slow of `make mismatch` were not run.
