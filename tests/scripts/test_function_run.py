@@ -1,7 +1,6 @@
 # ----------------------------------------------------------------------------
 # test_function_run.py  short tests of the function bench's runner
 # ----------------------------------------------------------------------------
-import importlib.util
 import os
 import re
 import subprocess
@@ -9,10 +8,9 @@ import sys
 import unittest
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-spec = importlib.util.spec_from_file_location("function_run", ROOT / "scripts" / "function_run.py")
-fr = importlib.util.module_from_spec(spec)
-spec.loader.exec_module(fr)
+from project import ROOT, load
+
+fr = load("function_run")
 
 LOG0 = """Note: No compatibility mode selected!
 errors = 2

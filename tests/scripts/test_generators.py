@@ -1,19 +1,13 @@
-"""Short tests of the netlist generators in scripts/ (run: python3 -m unittest discover -s tests/scripts)."""
-import importlib.util
+# ----------------------------------------------------------------------------
+# test_generators.py  short tests of the netlist and start-state generators
+# ----------------------------------------------------------------------------
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from project import ROOT, load
 
 
 gen_core = load("gen_core")

@@ -1,21 +1,13 @@
 # ------------------------------------------------------------------------------
 # test_start_state.py  start checks and the write bench's sequence
 # ------------------------------------------------------------------------------
-import importlib.util
 import subprocess
 import sys
 import tempfile
 import unittest
 from pathlib import Path
 
-ROOT = Path(__file__).resolve().parents[2]
-
-
-def load(name):
-    spec = importlib.util.spec_from_file_location(name, ROOT / "scripts" / f"{name}.py")
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+from project import ROOT, load
 
 
 gen_ic = load("gen_ic")
