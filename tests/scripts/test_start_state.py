@@ -18,22 +18,26 @@ def ngspice_available():
     return subprocess.run(["which", "ngspice"], capture_output=True).returncode == 0
 
 
-def run_check(levels, node_values, vdd=1.2):
-    """Run a check file in ngspice on a resistor deck whose nodes sit at node_values."""
+def run_deck(check, sources):
+    """Run ngspice on a deck of the given source lines that includes a check file's text."""
     with tempfile.TemporaryDirectory() as tmp:
         folder = Path(tmp)
-        (folder / "check.inc").write_text(gen_ic.check_text(levels) + "\n")
-        sources = [f"V0 vdd 0 {vdd}"]
-        for i, (node, value) in enumerate(node_values.items()):
-            sources += [f"V{i + 1} n{i} 0 {value}", f"R{i + 1} n{i} 0 1k"]
-        text = gen_ic.check_text(levels)
-        for i, node in enumerate(node_values):
-            text = text.replace(f"v({node})", f"v(n{i})")
-        (folder / "check.inc").write_text(text + "\n")
+        (folder / "check.inc").write_text(check + "\n")
         deck = "\n".join(["start check test", *sources, ".control", "set num_threads=1", "tran 1n 2n",
                           ".include check.inc", "echo reached the end", ".endc", ".end"])
         (folder / "deck.sp").write_text(deck + "\n")
         return subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+
+
+def run_check(levels, node_values, vdd=1.2):
+    """Run a check file in ngspice on a resistor deck whose nodes sit at node_values."""
+    sources = [f"V0 vdd 0 {vdd}"]
+    for i, (node, value) in enumerate(node_values.items()):
+        sources += [f"V{i + 1} n{i} 0 {value}", f"R{i + 1} n{i} 0 1k"]
+    text = gen_ic.check_text(levels)
+    for i, node in enumerate(node_values):
+        text = text.replace(f"v({node})", f"v(n{i})")
+    return run_deck(text, sources)
 
 
 class StartCheckText(unittest.TestCase):
@@ -114,25 +118,15 @@ class StartCheckInNgspice(unittest.TestCase):
         self.assertNotIn("a.q is", run.stdout)
 
     def test_missing_node_stops(self):
-        with tempfile.TemporaryDirectory() as tmp:
-            folder = Path(tmp)
-            (folder / "check.inc").write_text(gen_ic.check_text([("nowhere", 1)]) + "\n")
-            (folder / "deck.sp").write_text("t\nV0 vdd 0 1.2\nR0 vdd 0 1k\n.control\ntran 1n 2n\n.include check.inc\n"
-                                             "echo reached the end\n.endc\n.end\n")
-            run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-            self.assertNotEqual(run.returncode, 0)
-            self.assertIn("error: start state: nowhere is -1 V", run.stdout)
-            self.assertNotIn("reached the end", run.stdout)
+        run = run_deck(gen_ic.check_text([("nowhere", 1)]), ["V0 vdd 0 1.2", "R0 vdd 0 1k"])
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("error: start state: nowhere is -1 V", run.stdout)
+        self.assertNotIn("reached the end", run.stdout)
 
     def test_missing_supply_stops(self):
-        with tempfile.TemporaryDirectory() as tmp:
-            folder = Path(tmp)
-            (folder / "check.inc").write_text(gen_ic.check_text([("a", 0)]) + "\n")
-            (folder / "deck.sp").write_text("t\nV0 a 0 0\nR0 a 0 1k\n.control\ntran 1n 2n\n.include check.inc\n"
-                                             "echo reached the end\n.endc\n.end\n")
-            run = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
-            self.assertNotEqual(run.returncode, 0)
-            self.assertIn("error: start state: a is", run.stdout)
+        run = run_deck(gen_ic.check_text([("a", 0)]), ["V0 a 0 0", "R0 a 0 1k"])
+        self.assertNotEqual(run.returncode, 0)
+        self.assertIn("error: start state: a is", run.stdout)
 
 
 class WriteSequence(unittest.TestCase):
