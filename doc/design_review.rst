@@ -64,7 +64,7 @@ failure from the benches, *low* costs margin, time or clarity.
      - whole-core transients could take 35-60 min of CI
      - medium
      - only the function bench writes; the others load words; see FC8
-     - the CPU table (notes 18); ``.ci/run``'s wall time in notes 18
+     - ``.ci/run`` on a clean clone: 2841 s, SIGNOFF OPEN (notes 18): over the 45-minute mark
    * - Case 1
      - the sense margin had no row: a corner with REF centred wrong passes every row
      - high
@@ -133,7 +133,8 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - function bench: trtol kept at 7 under the bridges, reltol 5e-4, steps to 500 ps, each
        part's operating point from a solved rest state; other decks without step caps
-     - the CPU table (notes 18): function 41-48 CPU-min a corner, over its 25
+     - the CPU table (notes 18): function 41-56 CPU-min a corner, over its 25; ``.ci/run``
+       2841 s
    * - FC9
      - sixteen amplifiers kick REF together (~50 mV knee)
      - high

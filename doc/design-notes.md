@@ -711,16 +711,20 @@ sim` on commit 17e9d32. Offset: one sample at tt, ~80 s, from the amplifier's ow
 | bench | tt | slow | fast | sf | fs | runs in CI |
 |---|---|---|---|---|---|---|
 | function (rest state and 6 parts) | 2798 | 2863 | 2485 | 2827 | 2549 | 5 |
+| function, in .ci/run on d10e76e | 3296 | 3360 | 2900 | 3212 | 3056 | |
 | access | 106 | 127 | 70 | 145 | 149 | 5 |
 | standby | | | 37 | | | 1 |
 | write | 83 | 86 | 80 | 82 | 74 | 5 |
 | energy | 197 | | | | | 1 |
 | offset (one sample) | ~80 | | | | | 40 |
 
-The function bench is over its budget of 25 CPU-minutes a corner (41-48 minutes here, under a
+The function bench is over its budget of 25 CPU-minutes a corner (41-56 minutes here, under a
 load of ~30 processes on 8 cores; part 0 alone ran 383 s in the lever table of note 13 with
-the first cut's amplifier on a quieter machine). The whole of CI is about 300 CPU-minutes, so
-~40 minutes on 8 cores if they stay busy; the wall time of .ci/run is in the review table.
+the first cut's amplifier on a quieter machine). `.ci/run` on a clean clone of d10e76e with an
+empty HOME (started 10:15, 2026-12-25, nothing else running on the 8 cores): `make check` took
+2841 s (47.4 min) and ended SIGNOFF OPEN. That is under the landing's 120 minutes and over the
+45-minute mark; the function bench's five corners, ~260 CPU-minutes of the run, are the lever
+left (the replicas' held cells as their compare devices alone, fewer device-internal nodes).
 
 ## 19. Crossings and a first mismatch run
 
