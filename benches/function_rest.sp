@@ -4,7 +4,7 @@ apacam function bench, the state at rest
 * ----------------------------------------------------------------------------
 * The core and its fixture with every chip-side pin at 0, as the bridges start. Solved
 * once a corner by scripts/function_run.py, with KLU (no bridges here), and written out
-* whole: each part then starts from it by uic, with its own stored words laid over it.
+* whole: each part takes it as a .nodeset, with its own stored words as a .ic.
 
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/replica_full.sp

@@ -250,9 +250,11 @@ changes before each search, and its key pins read ~BASE).
   | reltol 1e-3, trtol 7, cap 500 ps, uic | 423.41 | 0.5084 | 354 |
   | reltol 1e-3, trtol 7, cap 200 ps, uic | 423.82 | 0.5086 | 348 |
   | reltol 1e-3, trtol 3, cap 500 ps, uic | 417.73 | 0.5135 | 389 |
-  | **reltol 5e-4, trtol 7, cap 500 ps, uic (taken)** | 413.22 | 0.5143 | 383 |
+  | **reltol 5e-4, trtol 7, cap 500 ps, uic (options taken)** | 413.22 | 0.5143 | 383 |
 
-  The deck as it was sat 7 mV from the reference itself; trtol 7 at reltol 1e-3 moved margin by
+  These copies started by uic; the deck as taken starts each part from an operating point
+  (see Fix below), whose part 0 was not rerun with this amplifier. The deck as it was sat 7 mV
+  from the reference itself; trtol 7 at reltol 1e-3 moved margin by
   9 mV and the ratio by 0.007, outside the 5 mV and 0.005 that a lever may move them; at reltol
   5e-4 it is within 0.9 mV and 0.0012, at a third of the reference's time.
 - **Fix.** benches/function.sp: `set xtrtol=7` (the control variable that overrides the cut),
