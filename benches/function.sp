@@ -60,7 +60,8 @@ set num_threads=1
 set xtrtol=7
 option reltol=5e-4
 tran 100p $&tstop 0 500p
-let vh = v(vdd)[0]/2
+let vsup = v(vdd)[0]
+let vh = vsup/2
 
 * ---- every cell at the first time point, for the runner's start check ---------
 let w = 0
@@ -69,6 +70,8 @@ while w < 16
   let b = 0
   while b < 16
     set bs = $&b
+    * a node that is not there leaves vq as it was: start from a value the runner refuses
+    let vq = -100
     let vq = v(xcore.xrow{$ws}.xc{$bs}.q)[0]
     echo "qs_{$ws}_{$bs} = $&vq"
     let b = b + 1
@@ -89,7 +92,6 @@ while k <= nsearch
   echo "tsae_{$ks} = $&tsae"
   let tbnc = -1
   let tlook = tsae - 0.5e-9
-  let vsup = v(vdd)[0]
   meas tran tbnc when v(vdda)=$&vsup fall=1 td=$&tlook
   if tbnc < 0
     echo "error: no bounce step near sense edge $&k"

@@ -110,11 +110,12 @@ def read_start_state(path):
 
 def wrong_cells(expected, figures, vdd, prefix):
     """Cells whose Q (figure PREFIX_W_B, volts) is on the wrong side of vdd/2.
-    A cell of the expected state without its figure raises PartError."""
+    A cell of the expected state without its figure, or with the deck's preset -100 V,
+    raises PartError."""
     wrong = 0
     for (w, b), bit in expected.items():
         name = f"{prefix}_{w}_{b}"
-        if name not in figures:
+        if name not in figures or figures[name] < -10:
             raise PartError(f"no {name} (the Q of word {w} bit {b})")
         if (figures[name] > vdd / 2) != bool(bit):
             wrong += 1

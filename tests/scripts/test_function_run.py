@@ -251,6 +251,11 @@ class EndState(unittest.TestCase):
         with self.assertRaises(fr.PartError):
             fr.stored_errors({(0, 0): 0, (2, 5): 1}, {"q_0_0": 0.0}, 1.2)
 
+    def test_preset_start_value_fails(self):
+        # the deck presets each start value to -100 V: a node it could not read
+        with self.assertRaises(fr.PartError):
+            fr.wrong_cells({(0, 0): 0}, {"qs_0_0": -100.0}, 1.2, "qs")
+
     def test_garbled_or_empty_file_fails(self):
         for text in ("0 0\n", "0 0 2\n", "16 0 1\n", "a b c\n", ""):
             with self.assertRaises(fr.PartError, msg=repr(text)):
