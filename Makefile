@@ -87,3 +87,11 @@ crossings: all
 
 clean:
 	rm -rf $(BUILD)
+
+# --- own measure of LU.b and wide-metal spacing on the drawn word unit ----------------------
+# layout/word_row.py writes the GDS; a missing one stops here with exit 2
+PYTHON_EXE ?= $(PYTHON)
+WORD_GDS   := $(BUILD)/gds/word_unit.gds
+.PHONY: rules
+rules:
+	$(PYTHON_EXE) layout/rules.py $(WORD_GDS) --top word_unit
