@@ -272,6 +272,32 @@ changes before each search, and its key pins read ~BASE).
   because the latch regenerated. A start that the check at the first time point cannot confirm
   is not taken.
 
+### 13.1 A second look: the run is bound by device evaluation
+
+Copies of part 5 (105 ns, the pair searches; the deck of commit 0a350d2 at tt with the cells of
+that landing's CI run, schematic, 2026-12-25), run alone with `rusage`:
+
+- A 30 ns copy: analysis 67.4 s, of which matrix load (the devices' evaluation) 58.5 s, factor
+  5.6 s, solve 1.2 s. A 1 ns copy: 32.8 s of CPU, the fixed cost of a part (reading the deck and
+  the kit's models for ~4,000 PSP devices, and the operating point: 31 Newton iterations).
+- The whole part: 1,343 accepted and 392 rejected time points, 6,710 Newton iterations, 271 s of
+  CPU: ~40 ms an iteration, ~85 % of it in the devices.
+
+| copy of part 5 | max change of gm - gr at a release | CPU s |
+|---|---|---|
+| the deck (reltol 5e-4, xtrtol 7, gear, sparse) | reference | 271 |
+| + vntol 1e-5, abstol 1e-10 | 0.63 mV | 259 |
+| + vntol 1e-4, abstol 1e-9 | 4.42 mV | 281 (another run's load) |
+| + vntol 1e-5, abstol 1e-10, method trap | 78.8 mV | 210 |
+| + KLU | (stopped after 8.5 CPU-min, before the first sense edge) | > 510 |
+
+None is taken: trap rings at the sense edges (79 mV on the margin), KLU cannot help a run whose
+factor and solve are 10 % of its time and again did not get through the start with the bridges,
+and the tolerances give 4 %. The function bench costs what ~4,000 PSP devices cost over ~13
+accepted points a ns; its 25 CPU-minute budget would need about half of them gone, and every
+device in it is one that the specification asks to be simulated (the whole array, the drivers,
+the 17 amplifiers, the two replica lines). It stays over budget (signoff/pending ci_time).
+
 ## 14. Loaded decks that cannot pass on a wrong start; the write bench at slow
 
 Figures below come from `signoff sim signoff/apacam.toml BENCH --corner C -j 1` on the schematic
