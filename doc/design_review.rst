@@ -102,7 +102,7 @@ failure from the benches, *low* costs margin, time or clarity.
      - the offset bench measured at 0.95 V, a common mode the core never uses
      - medium
      - inputs at REF's level at the release, REF floating with 16 inputs, the core's window
-     - ``offset`` at tt, 40 samples at REF's level (0.945 V): open, notes 16.4a
+     - ``offset`` at tt, 40 samples at REF's level (0.945 V): open, notes 16.4
    * - FC4
      - a failed operating point silently drops every .ic (write bench at slow: 240 wrong
        cells)

@@ -491,7 +491,7 @@ schematic with 0.14 ns to spare, before any wiring from a drawn row.
   errors 36: the base-key search read all 16 one-bit misses as matches (cycle 19 of part 0) and
   so did the searches after the all-equal rewrite, though each amplifier held gm 0.65 V against
   gr 0.93 V at its release. The clear stack's gate loaded one latch node more than the other
-  (sense notes 4.5); after that fix (commit 3bc7054) the same bench gave errors 0 at tt, margin
+  (16.6.5); after that fix (commit 3bc7054) the same bench gave errors 0 at tt, margin
   274 mV, ratio 0.511 (`signoff sim signoff/apacam.toml function --corner tt`, schematic,
   2026-12-25).
 
@@ -505,7 +505,7 @@ corner models without mismatch (same header as signoff's, options `method=gear r
 MLR and row 0's gate nodes, run at the corner's models with `method=gear reltol=1e-3 klu
 noopiter` as the copies of design notes 8 were.
 
-#### 16.16.1 The amplifier as built
+### 16.1 The amplifier as built
 
 One block, spice/sense_amp.sp (port list unchanged), with its second stage as an inner
 subcircuit `sense_latch` so that the equaliser can be swept alone.
@@ -524,7 +524,7 @@ subcircuit `sense_latch` so that the equaliser can be swept alone.
 - ml_load (every ML and MLR): what a line sees of 15 amplifiers before SAE: their isolation gates
   (on) and behind them input devices in inversion, one device a kind at 15 times the width.
 
-#### 16.16.2 Sense bench at five corners
+### 16.2 Sense bench at five corners
 
 `signoff sim signoff/apacam.toml sense --corner C`, schematic, commit 3bc7054, 2026-12-25:
 
@@ -548,7 +548,7 @@ ref_step_mv is REF's move from 0.1 ns before SAE, when the bench leaves REF floa
 inputs, to 1 ns after SAE: it includes the isolation gates' own injection, after which REF no
 longer reaches any amplifier.
 
-#### 16.16.3 Core figures
+### 16.3 Core figures
 
 Access copy, schematic, commit 3bc7054, 2026-12-25 (the tt figures of commit f8d2ee2, before the
 clear of 4.5, in brackets where they differ):
@@ -571,7 +571,7 @@ to SAE <= 1.4 ns at slow (2.44), REF's ratio 0.45-0.55 at SAE (0.40; 0.44-0.47 o
 `signoff sim signoff/apacam.toml access --corner tt` on commit d34cc6e (ml_load without the
 isolation gates, 2026-12-25): access_ns 1.905, sae_ns 1.209.
 
-### 16.4a Offset
+### 16.4 Offset
 
 benches/offset.sp holds both inputs at 0.945 V (row 0's gr at SAE in the access copy at tt
 above) with the core's window (SAEN 0.645 ns before SAE), REF floating from 0.1 ns before SAE
@@ -591,7 +591,7 @@ match and clears the miss, SAE to MATCH 883 ps, 61 fJ. Its equaliser sweep must 
 the level where D1, D2 open the equaliser (below it the sweep reads 668 mV, the latch being
 released there by design); that and the five corners were not done.
 
-#### 16.16.5 Energy
+### 16.5 Energy
 
 A copy of benches/energy.sp run with `method=gear reltol=1e-3 klu noopiter` (tt, schematic,
 commit 3bc7054, 2026-12-25; the bench's start check and all 32 flag checks passed):
@@ -599,11 +599,11 @@ commit 3bc7054, 2026-12-25; the bench's start check and all 32 flag checks passe
 their MATCH output), lines_share_pj 3.740, eq_window_ns 0.625. The run of the same bench through
 `signoff sim` (configuration options) had not ended after 35 min and was stopped to free its
 process. With the first cut: 3.68 pJ (0.15 um^2 inputs); the lines' share rose with the 0.25 um^2
-inputs and their isolation gates (4.7), the amplifiers' with their reset and decision (4.4).
+inputs and their isolation gates (16.6.7), the amplifiers' with their reset and decision (16.6.4).
 
-#### 16.16.4 Failures on the way (seen, cause, fix)
+### 16.6 Failures on the way (seen, cause, fix)
 
-#### 16.4.1 The inputs' lag behind the lines at slow
+#### 16.6.1 The inputs' lag behind the lines at slow
 - **Seen.** Sense bench, scratch, slow, first version (isolation pairs 0.30/0.13): with the lines
   still falling into SAE, gm sat 140 mV above ML at SAE; with the lines held flat for 0.4 ns
   before SAE, gr sat 19 mV above REF.
@@ -613,7 +613,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
   lines flat from 0.4 ns before SAE, so it judges the decision at the stated levels; the lag in
   the core is judged by the access copy (row 0's gr equals REF within 2 mV at SAE, tt and slow).
 
-#### 16.4.2 A bistable equalised latch
+#### 16.6.2 A bistable equalised latch
 - **Seen.** Equaliser sweep, scratch, slow: 120 mV between the up and down sweeps at a D level
   of 0.4 V (latch 0.60/0.20, equaliser 0.80/0.13, one header 0.40/0.13 on SAEN); at sf 105 mV at
   0.5 VDD with the D-gated headers and a 0.60 um equaliser; 68 mV at 0.4 VDD with 1.0 um.
@@ -622,7 +622,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
 - **Fix.** Weak header on SAEN, the strong headers only as D1, D2 fall, equaliser N 1.50 / P
   1.00: single-valued from 0.25 VDD to VDD at every corner (table in 2).
 
-#### 16.4.3 Slow decision at slow
+#### 16.6.3 Slow decision at slow
 - **Seen.** Sense bench, scratch, slow: SAE to MATCH 1.12 ns (first version); 1.39 ns when the
   clear first became a two-PMOS stack against a 0.15/0.40 latch.
 - **Cause.** The long-L latch PMOS with a header 0.40/0.13 in series, and a MATCH latch whose
@@ -631,7 +631,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
   stage), clear by one PMOS 0.60/0.13 on LMB, MATCH latch N 0.15/0.60: 0.89 ns (scratch, slow;
   the row's limit is 0.85 ns: not met).
 
-#### 16.4.4 The window's crowbar
+#### 16.6.4 The window's crowbar
 - **Seen.** Sense bench, scratch, tt: 106 fJ for one amplifier and one search, ~60 uA through
   the equalised latch from SAEN.
 - **Cause.** The latch's header sized for its decision also fed it through the whole window.
@@ -640,7 +640,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
   is left: the reset at SE's fall (~33 fJ: the strong headers stay on until D1, D2 are
   precharged, against the reset devices) and the decision (~45 fJ).
 
-#### 16.4.5 The clear's gate biased the latch toward a match
+#### 16.6.5 The clear's gate biased the latch toward a match
 - **Seen.** Scratch, tt, the offset deck's circuit at REF = 0.945 V: ML 30 mV below REF read as a
   match.
 - **Cause.** The clear stack's PMOS had its gate on HIT, with a dummy PMOS on MISS whose channel
@@ -649,7 +649,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
 - **Fix.** The clear from MISSB alone; the dummy on HITB. Then both +-30 mV read as a miss: see
   4.6.
 
-#### 16.4.6 The release comes after the first stage has run down (open)
+#### 16.6.6 The release comes after the first stage has run down (open)
 - **Seen.** Scratch, tt, offset deck at REF = 0.945 V: D1, D2 fall from 0.8 V to 0.05 V in
   80 ps; `rel` crosses VDD/2 when both are at 0.05-0.3 V; both latch nodes then rise together and
   the latch decides on its own imbalance. ML 100 mV below REF was read as a match (the offset
@@ -661,7 +661,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
   a lower common level (REF re-centred to fall half as far as a miss), or a slower first stage
   (more capacitance on D1, D2, which costs energy).
 
-#### 16.4.7 Lines heavier than the budget
+#### 16.6.7 Lines heavier than the budget
 - **Seen.** Access copy, tt, ml_load of 15 input devices only: REF had fallen 0.24 as far as a
   one-bit miss at SAE (0.54 at the release); REF then fell fast once the amplifiers isolated
   their inputs.
@@ -672,7 +672,7 @@ inputs and their isolation gates (4.7), the amplifiers' with their reset and dec
   (slow), access 3.38 ns at slow against the 3.0 ns limit. An isolation pair of N 0.15 / P 0.50
   left gr 60 mV above REF at SAE at slow (16 PMOS-only kicks on REF) and was not kept.
 
-#### 16.4.8 Energy bench: the start check's names
+#### 16.6.8 Energy bench: the start check's names
 - **Seen.** `signoff sim ... energy --corner tt` stopped with "&w.xc: no such variable".
 - **Cause.** `$&w.xc...` reads the dot as part of the variable's name.
 - **Fix.** The row and cell indices go through `set` and `{$name}`.
@@ -734,7 +734,7 @@ CPU seconds of one run at each corner, schematic, 2026-12-25, on 8 cores shared 
 (user time; runs side by side take longer than alone). Function: the runner's own sum over its
 rest state and six parts in `signoff run` on commit f586e5a. Access, standby and write:
 `/usr/bin/time` of `signoff sim` with the first cut's amplifier (note 14.4). Energy: `signoff
-sim` on commit 17e9d32. Offset: one sample at tt, ~80 s, from the amplifier's own runs (16.4a).
+sim` on commit 17e9d32. Offset: one sample at tt, ~80 s, from the amplifier's own runs (16.4).
 
 | bench | tt | slow | fast | sf | fs | runs in CI |
 |---|---|---|---|---|---|---|
