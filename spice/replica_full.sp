@@ -47,13 +47,14 @@ CWSAEN SAEN VSS 5f
 XMD1 DET  MLR  VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 XMD2 DET  MLR  VSS VSS sg13_lv_nmos w=0.15u l=1.00u
 
-* armed by SE, then the tree to 17 amplifiers and ~50 um of wire (~45 fF)
-XMQ1 SAEB DET  SQX VSS sg13_lv_nmos w=1.20u l=0.13u
-XMQ2 SQX  SE   VSS VSS sg13_lv_nmos w=1.20u l=0.13u
-XMQ3 SAEB DET  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+* armed by SE, then the tree to 17 amplifiers and ~50 um of wire (~110 fF)
+* N stack 2.00 over P 0.50: the NAND trips low on the slow rise of DET
+XMQ1 SAEB DET  SQX VSS sg13_lv_nmos w=2.00u l=0.13u
+XMQ2 SQX  SE   VSS VSS sg13_lv_nmos w=2.00u l=0.13u
+XMQ3 SAEB DET  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XMQ4 SAEB SE   VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-XMQ5 SAE  SAEB VSS VSS sg13_lv_nmos w=2.50u l=0.13u
-XMQ6 SAE  SAEB VDD VDD sg13_lv_pmos w=5.00u l=0.13u
+XMQ5 SAE  SAEB VSS VSS sg13_lv_nmos w=3.50u l=0.13u
+XMQ6 SAE  SAEB VDD VDD sg13_lv_pmos w=7.00u l=0.13u
 CWSAE SAE VSS 5f
 
 * preset pulse: PRE = SE and not SE three slow inverters later

@@ -8,8 +8,6 @@ XMI1  saenb  SAEN   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMI2  saenb  SAEN   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMI3  saeb   SAE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMI4  saeb   SAE    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
-XMI5  saed   saeb   VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMI6  saed   saeb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * input isolation, on while SAE is low
 * 0.60/0.13 pairs: gr within a few mV of REF at SAE at 1.08 V, -20 C (0.30: 19 mV)
@@ -24,10 +22,12 @@ XMN1  x1     gm     VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
 XMN2  x2     gr     VSS  VSS  sg13_lv_nmos w=0.70u l=0.36u
 
 * drain switches and precharge of the integrating nodes
-XMS1  d1     saed   x1   VSS  sg13_lv_nmos w=0.50u l=0.13u
-XMS2  d2     saed   x2   VSS  sg13_lv_nmos w=0.50u l=0.13u
-XMP1  d1     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
-XMP2  d2     saed   VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+* on SAE itself: the isolation PMOS is off by SAE ~0.35 V, before the switch
+* turns on; two inverters here cost 0.11 ns of SAE to MATCH at slow
+XMS1  d1     SAE    x1   VSS  sg13_lv_nmos w=0.50u l=0.13u
+XMS2  d2     SAE    x2   VSS  sg13_lv_nmos w=0.50u l=0.13u
+XMP1  d1     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+XMP2  d2     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * release: rel rises once D1 or D2 has fallen to the NAND's trip
 * strong P over weak series N, so that it trips early; at tt, REF ~0.95 V, D1 and D2
