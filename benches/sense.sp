@@ -67,19 +67,19 @@ XSA13 mlo ref saen sae pre m13 vdd 0 sense_amp
 XSA14 mlo ref saen sae pre m14 vdd 0 sense_amp
 XSA15 mlo ref saen sae pre m15 vdd 0 sense_amp
 
-* second stage alone for the equaliser sweep: powered, equalised, driven from D1, D2
+* second stage alone for the equaliser sweep: powered and driven from D1, D2, with
+* its release from them as in the amplifier
 .param vdcm=0.6
 VDCM  dcm   0 {vdcm}
 VDIF  dif   0 0
 EDP   dp    dcm   dif 0 0.5
 EDN   dn    dcm   dif 0 -0.5
-VRL   rl    0 0
-VRLB  rlb   0 {vdd}
 VSNB  snb   0 0
-XLT   dp dn rl rlb snb lthit ltmiss vdd 0 sense_latch
+XRLT  dp dn rl vdd 0 sense_release
+XLT   dp dn rl snb lthit ltmiss vdd 0 sense_latch
 
 .save v(match) v(ml) v(ref) v(sae) v(saen) v(vdd) i(vsa) v(xsa0.rel) v(xsa0.hit) v(xsa0.miss)
-+ v(xsa0.d1) v(xsa0.d2) v(xsa0.gm) v(xsa0.gr) v(lthit) v(xsa0.saed)
++ v(xsa0.d1) v(xsa0.d2) v(xsa0.gm) v(xsa0.gr) v(lthit) v(rl)
 .tran 5p 20n
 
 .control
@@ -170,42 +170,59 @@ let sa_energy_fj = qsa*v(vdd)[0]*1e15
 echo "sa_energy_fj = $&sa_energy_fj"
 destroy all
 
-* equaliser against the loop, from D1 = D2 = VDD down past the release level:
-* both sweep directions must give one curve
+* equaliser against the loop, from D1 = D2 = VDD down to the release: each level
+* whose whole sweep keeps REL low must give one curve in both directions. Below,
+* the first stage lets the latch go by design: the N half, gated by D1 and D2,
+* opens before the NAND's trip
 op
 let vddop = v(vdd)
 set vddnow = "$&vddop"
 destroy all
 let hyst = 0
 let swept = 0
+let held = 0
+let lowest_held = 2
 foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 0.9 1.0
   let vlevel = $level*$vddnow
   alter VDCM dc = $&vlevel
-  let n = 0
   dc vdif -0.3 0.3 0.005
   set upplot = $curplot
   dc vdif 0.3 -0.3 -0.005
   let up = {$upplot}.v(lthit)
+  let uprel = {$upplot}.v(rl)
   let down = v(lthit)
+  let downrel = v(rl)
   let n = length(up)
   if n = 121 and length(down) = 121
     let swept = swept + 1
-    let i = 0
-    while i < n
-      let d = abs(up[i] - down[n - 1 - i])
-      if d > hyst
-        let hyst = d
+    let relmax = vecmax(uprel)
+    if vecmax(downrel) > relmax
+      let relmax = vecmax(downrel)
+    end
+    if relmax < $vddnow/2
+      let held = held + 1
+      if vlevel < lowest_held
+        let lowest_held = vlevel
       end
-      let i = i + 1
+      let i = 0
+      while i < n
+        let d = abs(up[i] - down[n - 1 - i])
+        if d > hyst
+          let hyst = d
+        end
+        let i = i + 1
+      end
     end
   end
   destroy all
 end
-if swept = 11
+if swept = 11 and held > 0
   let eq_hysteresis_mv = hyst*1000
   echo "eq_hysteresis_mv = $&eq_hysteresis_mv"
+  let eq_lowest_held_v = lowest_held
+  echo "eq_lowest_held_v = $&eq_lowest_held_v"
 else
-  echo "error: $&swept of 11 equaliser sweeps ran"
+  echo "error: $&swept of 11 equaliser sweeps ran, $&held levels held"
   let fails = fails + 1
 end
 

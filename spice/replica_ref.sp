@@ -12,11 +12,12 @@ XHAX1 VDD  VDD  HQ  VSS sg13_lv_nmos w=0.30u l=0.13u
 XHAX2 VSS  VDD  HQB VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * weak miss stack REF - HQ - HQ - SLRFAR - VSS
-* three of the cell's length keep its I-V shape over corners (REF's fall over a
-* one-bit miss's 0.49-0.52 with the first cut's amplifier; two at half width: 0.68)
-XHC1  REF  HQ     HCA VSS sg13_lv_nmos w=0.24u l=0.13u
-XHC5  HCA  HQ     HCC VSS sg13_lv_nmos w=0.24u l=0.13u
-XHC2  HCC  SLRFAR VSS VSS sg13_lv_nmos w=0.24u l=0.13u
+* three of the cell's length keep its I-V shape over corners (two at half width
+* fell 0.68 as far as a one-bit miss); 0.25: 0.24 left REF's fall at row 0's
+* gates 0.45 of a miss's at fast
+XHC1  REF  HQ     HCA VSS sg13_lv_nmos w=0.25u l=0.13u
+XHC5  HCA  HQ     HCC VSS sg13_lv_nmos w=0.25u l=0.13u
+XHC2  HCC  SLRFAR VSS VSS sg13_lv_nmos w=0.25u l=0.13u
 
 * the other stack, held off as in a cell
 XHC3  REF  HQB  HCB VSS sg13_lv_nmos w=0.20u l=0.13u

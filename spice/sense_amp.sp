@@ -10,11 +10,12 @@ XMI3  saeb   SAE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 XMI4  saeb   SAE    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * input isolation, on while SAE is low
-* 0.60/0.13 pairs: gr within a few mV of REF at SAE at 1.08 V, -20 C (0.30: 19 mV)
-XMT1  ML     saeb   gm   VSS  sg13_lv_nmos w=0.60u l=0.13u
-XMT2  ML     SAE    gm   VDD  sg13_lv_pmos w=0.60u l=0.13u
-XMT3  REF    saeb   gr   VSS  sg13_lv_nmos w=0.60u l=0.13u
-XMT4  REF    SAE    gr   VDD  sg13_lv_pmos w=0.60u l=0.13u
+* 0.50/0.13 pairs: every line carries 16 of them; 0.60 cost 0.11 ns of SE to SAE
+* at slow, 0.40 lost more in the decision than it gained (gm 142 mV above ML)
+XMT1  ML     saeb   gm   VSS  sg13_lv_nmos w=0.50u l=0.13u
+XMT2  ML     SAE    gm   VDD  sg13_lv_pmos w=0.50u l=0.13u
+XMT3  REF    saeb   gr   VSS  sg13_lv_nmos w=0.50u l=0.13u
+XMT4  REF    SAE    gr   VDD  sg13_lv_pmos w=0.50u l=0.13u
 
 * input pair
 * 0.70/0.36: 0.25 um^2, ~10.6 mV sigma of the pair
@@ -30,16 +31,9 @@ XMP1  d1     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMP2  d2     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * release: rel rises once D1 or D2 has fallen to the NAND's trip
-* strong P over weak series N, so that it trips early; at tt, REF ~0.95 V, D1 and D2
-* have still fallen to ~0.2 V by then, and the latch decides on its own imbalance
-XMR1  rel    d1     rx   VSS  sg13_lv_nmos w=0.15u l=0.13u
-XMR2  rx     d2     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XMR3  rel    d1     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
-XMR4  rel    d2     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
-XMR5  relb   rel    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMR6  relb   rel    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XR    d1     d2     rel  VDD  VSS  sense_release
 
-XL    d1 d2 rel relb saenb hit miss VDD VSS sense_latch
+XL    d1 d2 rel saenb hit miss VDD VSS sense_latch
 
 * miss decision, identical loads on both sides; HITB drives an equal dummy
 * 0.40/0.13 over 0.15/0.20: skewed high, so the equalised level (< 0.5 V) is no miss
@@ -58,17 +52,17 @@ XML4  lmb    lm     VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
 XMC1  lmb    PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 
 * clear: a decided miss pulls LMB up
-XMC2  lmb    missb  VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMC2  lmb    missb  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
 
 * output, ~10 fF of flag register and wire
-XMQ1  MATCH  lmb    VSS  VSS  sg13_lv_nmos w=0.80u l=0.13u
-XMQ2  MATCH  lmb    VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
+XMQ1  MATCH  lmb    VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u
+XMQ2  MATCH  lmb    VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
 .ends sense_amp
 
 * ----------------------------------------------------------------------------
 * second stage
 * ----------------------------------------------------------------------------
-.subckt sense_latch D1 D2 REL RELB SAENB HIT MISS VDD VSS
+.subckt sense_latch D1 D2 REL SAENB HIT MISS VDD VSS
 
 * headers: a weak one holds the equalised latch from SAEN; the first stage's
 * fall turns the strong ones on, so the latch draws little before it integrates
@@ -88,11 +82,26 @@ XMA4  MISS   HIT    VSS  VSS  sg13_lv_nmos w=0.40u l=0.30u
 XMB1  HIT    D1     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 XMB2  MISS   D2     VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 
-* equaliser, stronger than the loop, on until REL
-XME1  HIT    RELB   MISS VSS  sg13_lv_nmos w=1.50u l=0.13u
+* equaliser, stronger than the loop
+* N gated by D1 and D2 in series: it lets go as the first stage falls, with no
+* gate delay (on REL's inverse the latch was let go after D1, D2 had run down)
+XME1  HIT    D1     eqn  VSS  sg13_lv_nmos w=1.50u l=0.13u
+XME3  eqn    D2     MISS VSS  sg13_lv_nmos w=1.50u l=0.13u
 XME2  HIT    REL    MISS VDD  sg13_lv_pmos w=1.00u l=0.13u
 
 * reset to VSS while SAEN is low
 XMZ1  HIT    SAENB  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
 XMZ2  MISS   SAENB  VSS  VSS  sg13_lv_nmos w=0.20u l=0.13u
 .ends sense_latch
+
+* ----------------------------------------------------------------------------
+* release
+* ----------------------------------------------------------------------------
+.subckt sense_release D1 D2 REL VDD VSS
+
+* strong P over weak series N, so that it trips early
+XMR1  REL    D1     rx   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMR2  rx     D2     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMR3  REL    D1     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMR4  REL    D2     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+.ends sense_release
