@@ -353,7 +353,14 @@ A copy of benches/energy.sp with `method=gear reltol=1e-3 klu noopiter`, tt, sch
 5.0: not met; 5.537 on the first cut), sa_share_pj 1.598 (1.797), lines_share_pj 3.699
 (3.740), eq_window_ns 0.574. The amplifiers saved 0.20 pJ and the lines 0.04 pJ.
 
-### 6.11 Still open after this pass
+### 6.11 Standby
+
+`signoff sim signoff/apacam.toml standby --corner fast -j 1`, commit 99e8f67, schematic,
+2026-12-25: idd_ua 2.241 (limit 2.0: not met). The same deck, scratch at fast on this pass's
+starting commit 4f10374, reads 2.257. This pass did not add leakage; it took off 16 nA. The
+1.978 uA of an earlier run is not what the tree this pass started from gives.
+
+### 6.12 Still open after this pass
 
 - Access at slow: 2.979 ns on the schematic meets 3.0 ns but misses the 2.6 ns aim. What is
   left on the schematic: the detector needs ~0.61 V of MLR's fall at slow (1.99 ns after SE),
@@ -365,5 +372,6 @@ A copy of benches/energy.sp with `method=gear reltol=1e-3 klu noopiter`, tt, sch
   the first stage slowed.
 - The equaliser row as read in 6.4 needs a review's agreement.
 - Energy: 5.296 pJ at tt against 5.0 pJ; the amplifier alone is 74 fJ against 60 fJ.
-- Not run in this pass: the function bench (errors, margin, ref_ratio), standby, mismatch,
-  and energy through signoff.
+- Standby (6.11): 2.241 uA at fast against 2.0 uA, as it was (2.257) before this pass.
+- Not run in this pass: the function bench (errors, margin, ref_ratio), mismatch, energy
+  through signoff, and the 40-sample offset row.
