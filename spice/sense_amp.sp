@@ -31,32 +31,43 @@ XMP1  d1     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMP2  d2     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * release: rel rises once D1 or D2 has fallen to the NAND's trip
-XR    d1     d2     rel  VDD  VSS  sense_release
+XR    d1     d2     rel  vl   VSS  sense_release
 
-XL    d1 d2 rel saenb hit miss VDD VSS sense_latch
+* latch and release supply, off while SAEN is low: in standby their off devices
+* sit in series with it (7.5 nA less at fast); 3.00: 2.00 cost 12 ps at slow
+XMG   vl     saenb  VDD  VDD  sg13_lv_pmos w=3.00u l=0.13u
+XL    d1 d2 rel saenb hit miss vl VSS sense_latch
 
 * miss decision, identical loads on both sides; HITB drives an equal dummy
-* 0.40/0.13 over 0.15/0.20: skewed high, so the equalised level (< 0.5 V) is no miss
+* 0.40/0.13 over 0.15/0.13: skewed high, so the equalised level (< 0.5 V) is no miss.
+* NMOS that are off in standby stay at L = 0.13: the kit's NMOS leaks more as L
+* grows (0.15/0.20: 1.6 nA, 0.15/0.13: 0.5 nA at fast)
 XMO1  hitb   hit    VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
-XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u
+XMO2  hitb   hit    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMO3  missb  miss   VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
-XMO4  missb  miss   VSS  VSS  sg13_lv_nmos w=0.15u l=0.20u
+XMO4  missb  miss   VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMO5  VDD    hitb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 
 * MATCH latch
-* long devices: both the preset and the clear overwrite it
-XML1  lm     lmb    VSS  VSS  sg13_lv_nmos w=0.15u l=0.40u
+* weak: both the preset and the clear overwrite it. The hold of LMB low is four
+* 0.15/0.13 in series, as weak as one 0.15/0.60 that leaked 7 nA at fast
+XML1  lm     lmb    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XML2  lm     lmb    VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
-XML3  lmb    lm     VSS  VSS  sg13_lv_nmos w=0.15u l=0.60u
-XML4  lmb    lm     VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
+XML3  lmb    lm     hold1 VSS sg13_lv_nmos w=0.15u l=0.13u
+XML4  hold1  lm     hold2 VSS sg13_lv_nmos w=0.15u l=0.13u
+XML5  hold2  lm     hold3 VSS sg13_lv_nmos w=0.15u l=0.13u
+XML6  hold3  lm     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+XML7  lmb    lm     VDD  VDD  sg13_lv_pmos w=0.15u l=0.40u
 XMC1  lmb    PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 
 * clear: a decided miss pulls LMB up
 XMC2  lmb    missb  VDD  VDD  sg13_lv_pmos w=1.00u l=0.13u
 
 * output, ~10 fF of flag register and wire
+* P 1.00/0.20: MATCH rises at the preset, off the access path. 1.50/0.13 leaked
+* 6 nA at fast; 1.50/0.20 loaded LMB and cost 13 ps of the clear at slow
 XMQ1  MATCH  lmb    VSS  VSS  sg13_lv_nmos w=1.20u l=0.13u
-XMQ2  MATCH  lmb    VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
+XMQ2  MATCH  lmb    VDD  VDD  sg13_lv_pmos w=1.00u l=0.20u
 .ends sense_amp
 
 * ----------------------------------------------------------------------------

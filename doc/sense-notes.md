@@ -375,3 +375,167 @@ starting commit 4f10374, reads 2.257. This pass did not add leakage; it took off
 - Standby (6.11): 2.241 uA at fast against 2.0 uA, as it was (2.257) before this pass.
 - Not run in this pass: the function bench (errors, margin, ref_ratio), mismatch, energy
   through signoff, and the 40-sample offset row.
+
+## 7. Third pass: offset, standby, energy, access
+
+### 7.1 How these runs were made
+
+Scratch decks as in 6.1 (schematic, 2026-12-25, `method=gear reltol=1e-4`, the kit's corner
+sections as signoff writes them). Three scratch decks were added beside the committed benches:
+
+- Gain deck: benches/offset.sp's circuit with ML 10 mV above REF in one run. It reports the
+  first stage's gain at the release, (D2 - D1) over (gm - gr) when `rel` crosses VDD/2, and the
+  levels of D1, D2 and the gates there. gm - gr is 5-8 mV below the 10 mV applied, because REF
+  floats with 16 inputs on it and takes their isolation kick while ML is driven through 1 kOhm.
+- Kick deck: the gain deck with the lines settled 0.4 ns after SE and REF left floating from
+  0.1 ns before SAEN. It reports REF's move from then to 50 ps before SAE.
+- Standby deck: one amplifier at fast (ff, 1.32 V, 85 C) with SE, SAEN, SAE and PRE low and ML =
+  REF = VDD. It solves the operating point with the MATCH latch set either way and reports the
+  current from the amplifier's own supply.
+
+Mismatch in scratch uses the kit's `mos_tt_mismatch` section with `.option seed=N`, one sample a
+run, as signoff does.
+
+### 7.2 The first stage's gain at the release
+
+The gain deck on the amplifier of A7, which is unchanged in its first stage by this pass:
+
+| corner | gain at release | D1, D2 at release, V | gm, gr at release, V | SAE to release, ps |
+|---|---|---|---|---|
+| tt | 1.40 | 0.395, 0.381 | 0.982, 0.992 | 154 |
+| slow | 1.48 | 0.247, 0.234 | 0.962, 0.970 | 254 |
+
+These runs confirm the cause given in 4.6. The release comes once D1 and D2 are at 0.23-0.40 V,
+with a gain of 1.4-1.5 there.
+
+### 7.3 Where the latch's offset comes from
+
+Each device's gate was moved by a source in series (`dvt`), one device a run. The runs used
+benches/offset.sp at tt, without mismatch. The shift is offset_mv with the source less
+offset_mv without it.
+
+| amplifier | device | gate moved, mV | offset shift, mV |
+|---|---|---|---|
+| A7 (nominal +34.8) | input XMN1 | +20 | -21.1 |
+| A7 | latch pull-down XMB1 | +20 | -10.2 |
+| A7 | latch N XMA3 | +20 | +10.2 |
+| A7 | latch P XMA1 | -20 | beyond -135 (end point failed) |
+| A7 | equaliser N XME1 | +20 | beyond +65 (end point failed) |
+| S1 (nominal +38.7, +-150 mV deck) | XMA1 | +15 | +25.8 |
+| S1 | header on D1, XMH2 | +15 | +23.4 |
+| S1 | XMA3 | +15 | +7.0 |
+| S1 | XMB1, release N XMR1, decision P XMO1 | +15 | 0 |
+| S1 | release P XMR3 | +15 | -2.3 |
+
+S1 splits the latch's supply into two halves: D1's header feeds the HIT side and D2's the MISS
+side, so that the first stage reaches the P half directly. On A7, the P pair XMA1/2 (0.12 um^2,
+~15 mV each) and the equaliser (0.195 um^2, ~12 mV) move the offset six and three times over.
+The latch therefore decides after D1 and D2 have run down, on its own P half and equaliser;
+the XMB pull-downs no longer conduct by then (XMB1's shift is 0 on S1). S1 cuts those factors
+to 1.5-1.7, but the input still reaches the latch with a gain below 1.
+
+### 7.4 Attempts on the first stage (not kept)
+
+Gain deck at tt unless named; all runs 2026-12-25, schematic, scratch.
+
+| attempt | change from A7 | gain at release | SAE to release, ps | gates at release, V | other |
+|---|---|---|---|---|---|
+| T1 | tail 0.30/0.13 on SAE delayed (two inverters) at the pair's common source; drain switches removed | 9.9 | 545 | 0.50 | tail 0.30/0.50: 10.5, 661 ps |
+| T2 | tail on SAEN; drain switches on SAE delayed; tail 0.30/0.13 | 1.64 | 258 | 1.15 | |
+| T2 | tail 0.30/0.60 | 2.01 | 329 | 1.22 | |
+| T2 | tail 0.30/1.00 | (gm - gr reversed) | 389 | 1.26 | |
+| T3 | T1 with tail 0.50/0.13 and S1 | 8.4 | 519 | 0.49 | slow: 11.1, 796 ps |
+| T4 | T3 with a 0.15/1.00 pull-down on the common source from SAEN | 7.8 | 271 | 0.63 | slow: 11.1, 390 ps; REF kick -68.0 mV (A7: +3.8) |
+| T5 | T2 with S1 and PMOS drain switches on SAEB | 0.70 | 409 | 0.98 | MATCH undecided (0.34 V); no release at slow |
+| F1 | S1 with the drain switches cut when `rel` rises (NOR of SAEB, REL) | 1.75 | 235 | 0.99 | slow: 1.53, 376 ps |
+
+The input gates float once SAE has isolated them, so the common source node drags them along
+through C_gs (about half the gate's capacitance). A tail lowers the overdrive only by the part
+of the source's move that the gate does not follow:
+
+- In T2 the node starts at VSS and rises, and the gates rise with it to 1.15-1.26 V. The pair
+  keeps ~0.3 V of overdrive, and the gain stays at 1.6-2.0.
+- In T1 and T3 the node starts where leakage left it (~0.71 V at tt) and falls, and the gates
+  fall to ~0.5 V. The gain is high, but the release takes 0.52 ns at tt and 0.80 ns at slow.
+  The start level is set by leakage, not by the inputs: on the sense bench T3 left MATCH set
+  for ML 0.36 V against REF 0.635 V at tt, and found no release at slow.
+- T4 sets the node's level during the SAEN window, while the gates still hang on the lines.
+  Sixteen such moves pull REF down by 68 mV and ML by one sixteenth of that. That asymmetry is
+  far larger than the margin allows.
+
+So a tail-limited pair behind isolated gates either kicks the lines or rests on a leakage-set
+start level. Neither is acceptable as it stands.
+
+Mismatch on the attempts, benches/offset.sp at tt, scratch, one run a seed:
+
+| design | nominal offset_mv | seed 1 | seed 2 | seed 3 |
+|---|---|---|---|---|
+| S1 | +38.7 | ML 100 mV above REF read as a miss | - | - |
+| T2 (0.30/0.30) with S1 | +36.3 | -98.8 | -52.7 | ML 100 mV above REF read as a miss |
+| T3 | +45.7 | +62.1 | +31.6 | +58.2 |
+| F1 | +24.6 | +69.1 | ML 100 mV below REF read as a match | - |
+
+Only T3 kept its samples within the end points. Its spread (~15 mV from three samples) is the
+one sign in this pass that the offset row can be met with a gain near 10. It cannot be kept
+because of its speed and its failure at low common levels. No change to the first stage or the
+latch was kept for the offset. The 40-sample row was not run: the amplifier's offset path is
+that of section 6.9, where most samples fail the bench's end points.
+
+### 7.5 Standby
+
+The standby deck (7.1) splits the amplifier's standby current by device: one device is removed
+a run, and the current it took away is noted. On the amplifier of A7 at fast, 30.4 nA flows
+with MATCH set and 31.5 nA with MATCH clear. With MATCH set and the latch supply of this pass
+already in place, the largest shares were these:
+
+| device | off as | nA |
+|---|---|---|
+| XML1, MATCH latch N 0.15/0.40 | LM high | 4.8 |
+| XMC2, clear P 1.00/0.13 | LMB low | 4.3 |
+| XMG, latch supply P 3.00/0.13 (in series with the latch) | - | 2.4 |
+| XMQ1, output N 1.20/0.13 | MATCH high | 2.3 |
+| XMO2, XMO4, decision N 0.15/0.20 | HIT, MISS low | 1.6 each |
+
+The kit's NMOS leaks more as its length grows, because of its halo doping. The PMOS leaks less
+as its length grows. The off currents below are for one device with 1.32 V across it at fast
+(ff, 85 C, scratch operating point, 2026-12-25):
+
+| device | 0.15/0.13 | 0.15/0.20 | 0.15/0.40 | 0.30/0.13 | 1.00/0.13 | 1.00/0.20 | 1.00/0.30 |
+|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos, nA | 0.53 | 1.57 | 4.78 | 0.53 | 1.88 | - | 9.91 |
+| sg13_lv_pmos, nA | 0.71 | - | 0.16 | - | 4.26 | 1.01 | 0.55 |
+
+Changes kept (spice/sense_amp.sp):
+
+- A header XMG 3.00/0.13 on SAENB supplies the latch and the release NAND. In standby it is
+  off, and the latch's headers and the NAND's PMOS sit in series with it. It saves 7.5 nA an
+  amplifier (23.5 to 15.9 nA with MATCH set). Its node rests at 1.26 V and feeds no gate;
+  D1, D2 stay at VDD, HIT and MISS at VSS, REL at VSS. With XMG at 2.00, SAE to MATCH at slow
+  was 12 ps longer.
+- Every NMOS that is off in standby is at L = 0.13. This covers the decision inverters'
+  0.15/0.20 NMOS and the MATCH latch's LM pull-down (was 0.15/0.40). The latch's hold of LMB low
+  (was 0.15/0.60) is now four 0.15/0.13 in series.
+- The MATCH output's PMOS is 1.50/0.20 (was 0.13): it only pulls MATCH up at the preset.
+
+The clear PMOS stays 1.00/0.13 on VDD. Moving its source behind XMG, or making it 1.20/0.18,
+took 3.5-4.5 nA off but added 35-80 ps of SAE to MATCH at slow (table in 7.7).
+
+Result, standby deck at fast: 15.9 nA with MATCH set, 11.1 nA with MATCH clear (was 30.4 and
+31.5).
+
+`signoff sim signoff/apacam.toml standby --corner fast -j 1`, schematic, 2026-12-25:
+**idd_ua = 1.892** (limit 2.0: met; 2.241 before this pass). At the run's operating point the
+branch currents are VDDS 0.170 uA, VDDA 0.878 uA and VDD 0.574 uA. The amplifiers' VDDS share
+was 0.558 uA.
+
+Fault check: tests/faults/sa_powered_in_standby.patch ties XMG's gate and the latch's SAENB
+input to VSS. In standby the latch is then powered and equalised, and its weak header feeds
+the pull-downs that D1 and D2 hold on. The patch was applied with `patch -p1` to a copy of the
+tree (/work/scratch, outside the project), and `signoff sim signoff/apacam.toml standby --corner
+fast -j 1` was run there: idd_ua = 213.7, the row missed, as intended. The entry proposed for
+signoff/apacam.toml (not edited here):
+
+    [[fault]]
+    name = "sa_powered_in_standby"
+    patch = "tests/faults/sa_powered_in_standby.patch"
+    fails = "spec:standby"
