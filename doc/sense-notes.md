@@ -385,9 +385,10 @@ sections as signoff writes them). Three scratch decks were added beside the comm
 
 - Gain deck: benches/offset.sp's circuit with ML 10 mV above REF in one run. It reports the
   first stage's gain at the release, (D2 - D1) over (gm - gr) when `rel` crosses VDD/2, and the
-  levels of D1, D2 and the gates there. gm - gr is 5-8 mV below the 10 mV applied, because REF
-  floats with 16 inputs on it and takes their isolation kick while ML is driven through 1 kOhm.
-- Kick deck: the gain deck with the lines settled 0.4 ns after SE and REF left floating from
+  levels of D1, D2 and the gates there. On A7, gm - gr at the release is -8 to -10 mV, 18-20 mV
+  below the +10 mV applied. REF floats with 16 inputs on it and keeps their isolation kick,
+  while ML is driven through 1 kOhm; that shift has the sign of the bench's nominal offset.
+- Kick deck: the gain deck with the lines settled 0.25 ns after SE and REF left floating from
   0.1 ns before SAEN. It reports REF's move from then to 50 ps before SAE.
 - Standby deck: one amplifier at fast (ff, 1.32 V, 85 C) with SE, SAEN, SAE and PRE low and ML =
   REF = VDD. It solves the operating point with the MATCH latch set either way and reports the
@@ -466,6 +467,26 @@ of the source's move that the gate does not follow:
 So a tail-limited pair behind isolated gates either kicks the lines or rests on a leakage-set
 start level. Neither is acceptable as it stands.
 
+T6 starts the common source node at a level that follows the inputs. A small current (a
+0.15/0.13 switch over a long 0.15 NMOS) flows through the pair from PRE, when the lines are
+still near VDD, until SAE. A latch of two 0.15 inverters, set by PRE and reset by SAE, holds
+the switch on, and the T3 tail then takes over. The node thus moves little while the gates
+hang on the lines. On the kick deck REF moved -2.1 mV (A7: +3.8, T4: -68.0).
+
+| T6 follower | corner | gain at release | SAE to release, ps (gain deck) | sense bench at tt: release, SAE to MATCH, energy |
+|---|---|---|---|---|
+| 0.15/3.00 | tt | 8.4 | 346 | 841 ps, 1349 ps, 118.8 fJ |
+| 0.15/3.00 | slow | 11.5 | 506 | - |
+| 0.15/0.60 | tt | 7.6 | 259 | 529 ps, 899 ps, 109.2 fJ |
+| 0.15/0.60 | slow | 10.9 | 390 | - |
+
+T6 keeps the match and clears the miss on the sense bench at tt, with a gain near 10. At the
+sense bench's low levels (REF 0.635-0.666 V) the pair starts with little overdrive, so T6 is
+slow there, and the follower's current costs energy. Its mismatch, the other corners and the
+core were not run. A follower also bootstraps each input's C_gs while the lines fall, so REF
+(16 live inputs) would become lighter than an ML. REF's centring and ml_load would have to
+follow. T6 is the lead for the next pass; it is not in the committed amplifier.
+
 Mismatch on the attempts, benches/offset.sp at tt, scratch, one run a seed:
 
 | design | nominal offset_mv | seed 1 | seed 2 | seed 3 |
@@ -480,6 +501,11 @@ one sign in this pass that the offset row can be met with a gain near 10. It can
 because of its speed and its failure at low common levels. No change to the first stage or the
 latch was kept for the offset. The 40-sample row was not run: the amplifier's offset path is
 that of section 6.9, where most samples fail the bench's end points.
+
+`signoff sim signoff/apacam.toml offset --corner C --samples 0 -j 1`, schematic, commit e63d034,
+2026-12-25 (the inputs at 0.945 V at every corner): **offset_mv = +1.95** at slow and **+39.45**
+at fs. A run at fs left with its default samples was stopped after its first sample, which
+read ML 100 mV above REF as a miss.
 
 ### 7.5 Standby
 
@@ -515,27 +541,106 @@ Changes kept (spice/sense_amp.sp):
 - Every NMOS that is off in standby is at L = 0.13. This covers the decision inverters'
   0.15/0.20 NMOS and the MATCH latch's LM pull-down (was 0.15/0.40). The latch's hold of LMB low
   (was 0.15/0.60) is now four 0.15/0.13 in series.
-- The MATCH output's PMOS is 1.50/0.20 (was 0.13): it only pulls MATCH up at the preset.
+- The MATCH output's PMOS is 1.00/0.20 (was 1.50/0.13): it only pulls MATCH up at the
+  preset. At 1.50/0.20 its gate loaded LMB and cost 13 ps of the clear at slow.
 
 The clear PMOS stays 1.00/0.13 on VDD. Moving its source behind XMG, or making it 1.20/0.18,
 took 3.5-4.5 nA off but added 35-80 ps of SAE to MATCH at slow (table in 7.7).
 
-Result, standby deck at fast: 15.9 nA with MATCH set, 11.1 nA with MATCH clear (was 30.4 and
+Result, standby deck at fast: 15.8 nA with MATCH set, 10.7 nA with MATCH clear (was 30.4 and
 31.5).
 
-`signoff sim signoff/apacam.toml standby --corner fast -j 1`, schematic, 2026-12-25:
-**idd_ua = 1.892** (limit 2.0: met; 2.241 before this pass). At the run's operating point the
-branch currents are VDDS 0.170 uA, VDDA 0.878 uA and VDD 0.574 uA. The amplifiers' VDDS share
-was 0.558 uA.
+`signoff sim signoff/apacam.toml standby --corner fast -j 1`, schematic, commit e63d034,
+2026-12-25: **idd_ua = 1.886** (limit 2.0: met; 2.241 before this pass). With the output PMOS at
+1.50/0.20 the same run read 1.892. At that run's operating point the branch currents were VDDS
+0.170 uA, VDDA 0.878 uA and VDD 0.574 uA; the amplifiers' VDDS share had been 0.558 uA.
 
 Fault check: tests/faults/sa_powered_in_standby.patch ties XMG's gate and the latch's SAENB
 input to VSS. In standby the latch is then powered and equalised, and its weak header feeds
-the pull-downs that D1 and D2 hold on. The patch was applied with `patch -p1` to a copy of the
-tree (/work/scratch, outside the project), and `signoff sim signoff/apacam.toml standby --corner
-fast -j 1` was run there: idd_ua = 213.7, the row missed, as intended. The entry proposed for
+the pull-downs that D1 and D2 hold on. The patch was applied with `patch -p1` to copies of the
+tree outside the project, and `signoff sim signoff/apacam.toml standby --corner fast -j 1` was
+run there: idd_ua = 213.7 on a copy of commit e63d034 (and on the tree before the output
+PMOS change), the row missed, as intended. The entry proposed for
 signoff/apacam.toml (not edited here):
 
     [[fault]]
     name = "sa_powered_in_standby"
     patch = "tests/faults/sa_powered_in_standby.patch"
     fails = "spec:standby"
+
+### 7.6 Sense bench on the amplifier of this pass
+
+`signoff sim signoff/apacam.toml sense --corner C -j 1`, schematic, commit e63d034, 2026-12-25:
+
+| corner | keep_match | clear_miss | ref_step_mv | sae_to_release_ps | sae_to_match_ps | sa_energy_fj | eq_hysteresis_mv | eq_lowest_held_v |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1 | 1 | -26.0 | 216 | 460 | 72.5 | 0.0003 | 0.840 |
+| slow | 1 | 1 | -13.3 | 348 | 736 | 50.5 | 0.0069 | 0.756 |
+| fast | 1 | 1 | -32.2 | 153 | 333 | 103.3 | 0.0002 | 0.924 |
+| sf | 1 | 1 | -13.8 | 266 | 559 | 53.8 | 0.0038 | 0.756 |
+| fs | 1 | 1 | -21.1 | 250 | 567 | 60.6 | 0.0003 | 0.756 |
+
+The header adds 7 ps to the release at slow; SAE to MATCH is within 3 ps of section 6.7 at
+every corner, and within 850 ps at slow. The gain deck on this amplifier gives 1.40 at tt (D1,
+D2 at 0.333, 0.319 V, 159 ps after SAE) and 1.42 at slow (0.199, 0.187 V, 261 ps).
+
+### 7.7 What the standby changes cost in time
+
+Sense bench at slow (scratch, SAE to MATCH) and the standby deck at fast (MATCH set / clear),
+2026-12-25. XMG is the latch supply header and "hold" is the MATCH latch's LMB pull-down; the
+rows are the variants tried on the way to the committed amplifier.
+
+| variant | SAE to MATCH, ps | standby, nA |
+|---|---|---|
+| A7 | 733.0 | 30.4 / 31.5 |
+| XMG 2.00; clear from XMG's node; hold two in series; output P 1.50/0.20 | 855.7 | 11.0 / 11.4 |
+| the same with the clear on VDD | 775.4 | - |
+| hold three in series, clear from XMG's node | 829.9 | 11.0 / 11.4 |
+| the same with XMG 3.00 | 796.0 | - |
+| hold three in series, clear on VDD, XMG 2.00 | 765.1 | 15.1 / 10.3 |
+| the same with XMG 3.00 | 753.4 | 15.9 / 11.1 |
+| clear 1.20/0.18 (XMG 2.00) | 799.4 | 12.4 / - |
+| hold four in series, XMG 3.00 | 748.3 | 15.9 / 11.1 |
+| the same with output P 1.00/0.20 (committed) | 735.7 | 15.8 / 10.7 |
+| the same with clear 1.20/0.13 (not kept) | 732.5 | - |
+
+The standby bench starts every MATCH latch clear (LM low), the 10.7 nA case.
+
+### 7.8 Access and energy through signoff
+
+`signoff sim signoff/apacam.toml access --corner slow -j 1`, schematic, 2026-12-25: **access_ns
+= 2.986** on commit e63d034 (limit 3.0: met by 14 ps; 2.979 in 6.8), sae_ns 2.338. With the
+output PMOS at 1.50/0.20 it read 2.998. The aim of 2.4 ns on the schematic is not met.
+
+`signoff sim signoff/apacam.toml energy --corner tt -j 1`, schematic, commit e63d034,
+2026-12-25: **energy_pj = 5.316** (limit 5.0: not met; 5.296 in 6.10), sa_share_pj 1.631,
+lines_share_pj 3.685, eq_window_ns 0.560. The amplifiers' share rose by 0.033 pJ, about 2 fJ
+each, for XMG.
+
+The sense bench's miss search at tt (scratch) splits the amplifier's 72.5 fJ as follows:
+
+| span | fJ |
+|---|---|
+| to 0.75 ns before SAE | 0.8 |
+| the last 0.75 ns before SAE (the SAEN window) | 11.6 |
+| SAE to 0.6 ns after it (decision, clear) | 31.2 |
+| then to SE's fall | 1.3 |
+| SE's fall to the end of the cycle (reset, D1 and D2 recharged) | 27.6 |
+
+Even with no amplifier energy at all the core would need 0.32 pJ less to meet 5.0 pJ. 17
+amplifiers at 60 fJ would save 0.21 pJ, so the lines' share (3.69 pJ) has to fall as well.
+
+### 7.9 Still open after this pass
+
+- Offset: unchanged and far from the row (6.9). The first stage's gain at the release is 1.4
+  at tt and slow. The latch decides on its P pair and equaliser (7.3). A tail behind isolated
+  gates either kicks the lines or rests on a leakage-set level (7.4). T6, a follower started by
+  PRE, reaches a gain of 8-11 with a -2 mV kick. It is too slow at the sense bench's low levels
+  and costs 35-45 fJ, and it needs REF and ml_load to follow the bootstrapped inputs. Neither
+  its mismatch nor the core was run. The 40-sample row was not run.
+- Energy: 72.5 fJ an amplifier at tt (60), 5.316 pJ for the core (5.0).
+- Access at slow: 2.986 ns against 3.0 ns; the 2.4 ns aim is not met.
+- Met: standby 1.886 uA at fast; SAE to MATCH 736 ps at slow; the sense bench at five
+  corners.
+- Not run in this pass: the function bench (by the lead), the offset bench's 40 samples, the
+  mismatch bench.
