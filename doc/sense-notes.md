@@ -412,8 +412,9 @@ with a gain of 1.4-1.5 there.
 ### 7.3 Where the latch's offset comes from
 
 Each device's gate was moved by a source in series (`dvt`), one device a run. The runs used
-benches/offset.sp at tt, without mismatch. The shift is offset_mv with the source less
-offset_mv without it.
+benches/offset.sp at tt, without mismatch; the rows marked "+-150 mV copy" used a copy with
+end points at +-150 mV and nine runs. The shift is offset_mv with the source less offset_mv
+without it.
 
 | amplifier | device | gate moved, mV | offset shift, mV |
 |---|---|---|---|
@@ -422,7 +423,9 @@ offset_mv without it.
 | A7 | latch N XMA3 | +20 | +10.2 |
 | A7 | latch P XMA1 | -20 | beyond -135 (end point failed) |
 | A7 | equaliser N XME1 | +20 | beyond +65 (end point failed) |
-| S1 (nominal +38.7, +-150 mV deck) | XMA1 | +15 | +25.8 |
+| S1 (nominal +37.9) | XMA1 | -20 | -31.3 |
+| S1 | XME1 | +20 | +28.9 |
+| S1 (nominal +38.7, +-150 mV copy) | XMA1 | +15 | +25.8 |
 | S1 | header on D1, XMH2 | +15 | +23.4 |
 | S1 | XMA3 | +15 | +7.0 |
 | S1 | XMB1, release N XMR1, decision P XMO1 | +15 | 0 |
