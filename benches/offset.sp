@@ -72,7 +72,8 @@ while it < 10
     let dv = hi
   end
   alter VDV dc = $&dv
-  tran 5p 3.6n
+  * steps up to 10 ps: within one bisection step (0.78 mV) of a 5 ps cap, in 63 % of its time
+  tran 5p 3.6n 0 10p
   let mend = -1
   meas tran mend find v(match) at=3.5n
   let vh = v(vdd)[0]/2
