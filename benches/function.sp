@@ -33,18 +33,18 @@ adac [sed wstbd kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 kd9 kd10 kd11 kd12 kd13 kd14
 .save v(xcore.xrow4.ml)  v(xcore.xrow5.ml)  v(xcore.xrow6.ml)  v(xcore.xrow7.ml)
 .save v(xcore.xrow8.ml)  v(xcore.xrow9.ml)  v(xcore.xrow10.ml) v(xcore.xrow11.ml)
 .save v(xcore.xrow12.ml) v(xcore.xrow13.ml) v(xcore.xrow14.ml) v(xcore.xrow15.ml)
-.save v(xcore.xrow0.xsa.gm)  v(xcore.xrow1.xsa.gm)  v(xcore.xrow2.xsa.gm)  v(xcore.xrow3.xsa.gm)
-.save v(xcore.xrow4.xsa.gm)  v(xcore.xrow5.xsa.gm)  v(xcore.xrow6.xsa.gm)  v(xcore.xrow7.xsa.gm)
-.save v(xcore.xrow8.xsa.gm)  v(xcore.xrow9.xsa.gm)  v(xcore.xrow10.xsa.gm) v(xcore.xrow11.xsa.gm)
-.save v(xcore.xrow12.xsa.gm) v(xcore.xrow13.xsa.gm) v(xcore.xrow14.xsa.gm) v(xcore.xrow15.xsa.gm)
-.save v(xcore.xrow0.xsa.gr)  v(xcore.xrow1.xsa.gr)  v(xcore.xrow2.xsa.gr)  v(xcore.xrow3.xsa.gr)
-.save v(xcore.xrow4.xsa.gr)  v(xcore.xrow5.xsa.gr)  v(xcore.xrow6.xsa.gr)  v(xcore.xrow7.xsa.gr)
-.save v(xcore.xrow8.xsa.gr)  v(xcore.xrow9.xsa.gr)  v(xcore.xrow10.xsa.gr) v(xcore.xrow11.xsa.gr)
-.save v(xcore.xrow12.xsa.gr) v(xcore.xrow13.xsa.gr) v(xcore.xrow14.xsa.gr) v(xcore.xrow15.xsa.gr)
-.save v(xcore.xrow0.xsa.rel)  v(xcore.xrow1.xsa.rel)  v(xcore.xrow2.xsa.rel)  v(xcore.xrow3.xsa.rel)
-.save v(xcore.xrow4.xsa.rel)  v(xcore.xrow5.xsa.rel)  v(xcore.xrow6.xsa.rel)  v(xcore.xrow7.xsa.rel)
-.save v(xcore.xrow8.xsa.rel)  v(xcore.xrow9.xsa.rel)  v(xcore.xrow10.xsa.rel) v(xcore.xrow11.xsa.rel)
-.save v(xcore.xrow12.xsa.rel) v(xcore.xrow13.xsa.rel) v(xcore.xrow14.xsa.rel) v(xcore.xrow15.xsa.rel)
+.save v(xcore.xrow0.xsa_gm)  v(xcore.xrow1.xsa_gm)  v(xcore.xrow2.xsa_gm)  v(xcore.xrow3.xsa_gm)
+.save v(xcore.xrow4.xsa_gm)  v(xcore.xrow5.xsa_gm)  v(xcore.xrow6.xsa_gm)  v(xcore.xrow7.xsa_gm)
+.save v(xcore.xrow8.xsa_gm)  v(xcore.xrow9.xsa_gm)  v(xcore.xrow10.xsa_gm) v(xcore.xrow11.xsa_gm)
+.save v(xcore.xrow12.xsa_gm) v(xcore.xrow13.xsa_gm) v(xcore.xrow14.xsa_gm) v(xcore.xrow15.xsa_gm)
+.save v(xcore.xrow0.xsa_gr)  v(xcore.xrow1.xsa_gr)  v(xcore.xrow2.xsa_gr)  v(xcore.xrow3.xsa_gr)
+.save v(xcore.xrow4.xsa_gr)  v(xcore.xrow5.xsa_gr)  v(xcore.xrow6.xsa_gr)  v(xcore.xrow7.xsa_gr)
+.save v(xcore.xrow8.xsa_gr)  v(xcore.xrow9.xsa_gr)  v(xcore.xrow10.xsa_gr) v(xcore.xrow11.xsa_gr)
+.save v(xcore.xrow12.xsa_gr) v(xcore.xrow13.xsa_gr) v(xcore.xrow14.xsa_gr) v(xcore.xrow15.xsa_gr)
+.save v(xcore.xrow0.xsa_rel)  v(xcore.xrow1.xsa_rel)  v(xcore.xrow2.xsa_rel)  v(xcore.xrow3.xsa_rel)
+.save v(xcore.xrow4.xsa_rel)  v(xcore.xrow5.xsa_rel)  v(xcore.xrow6.xsa_rel)  v(xcore.xrow7.xsa_rel)
+.save v(xcore.xrow8.xsa_rel)  v(xcore.xrow9.xsa_rel)  v(xcore.xrow10.xsa_rel) v(xcore.xrow11.xsa_rel)
+.save v(xcore.xrow12.xsa_rel) v(xcore.xrow13.xsa_rel) v(xcore.xrow14.xsa_rel) v(xcore.xrow15.xsa_rel)
 
 .control
 set num_threads=1
@@ -72,7 +72,7 @@ while w < 16
     set bs = $&b
     * a node that is not there leaves vq as it was: start from a value the runner refuses
     let vq = -100
-    let vq = v(xcore.xrow{$ws}.xc{$bs}.q)[0]
+    let vq = v(xcore.xrow{$ws}.xc{$bs}_q)[0]
     echo "qs_{$ws}_{$bs} = $&vq"
     let b = b + 1
   end
@@ -114,15 +114,15 @@ while k <= nsearch
   while w < 16
     set ws = $&w
     let trel = -1
-    meas tran trel when v(xcore.xrow{$ws}.xsa.rel)=$&vh rise=$&k
+    meas tran trel when v(xcore.xrow{$ws}.xsa_rel)=$&vh rise=$&k
     if trel < 0
       echo "error: the amplifier of word $&w was not released at sense edge $&k"
       quit 1
     end
     let vgm = -100
     let vgr = -100
-    meas tran vgm find v(xcore.xrow{$ws}.xsa.gm) at=$&trel
-    meas tran vgr find v(xcore.xrow{$ws}.xsa.gr) at=$&trel
+    meas tran vgm find v(xcore.xrow{$ws}.xsa_gm) at=$&trel
+    meas tran vgr find v(xcore.xrow{$ws}.xsa_gr) at=$&trel
     if vgm < -10 or vgr < -10
       echo "error: word $&w's inputs not found at sense edge $&k"
       quit 1

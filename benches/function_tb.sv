@@ -132,7 +132,7 @@ module function_tb #(
         hi = "{vdd}";
         lo = "0";
         if (!mem[w][b]) begin hi = "0"; lo = "{vdd}"; end
-        $fdisplay(fd, "%0s v(xcore.xrow%0d.xc%0d.q)=%0s v(xcore.xrow%0d.xc%0d.qb)=%0s",
+        $fdisplay(fd, "%0s v(xcore.xrow%0d.xc%0d_q)=%0s v(xcore.xrow%0d.xc%0d_qb)=%0s",
                   lead, w, b, hi, w, b, lo);
         first = 1'b0;
       end

@@ -76,18 +76,18 @@ CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(xcore.sae) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
-.save v(xcore.xrow0.xsa.gm)  v(xcore.xrow1.xsa.gm)  v(xcore.xrow2.xsa.gm)  v(xcore.xrow3.xsa.gm)
-.save v(xcore.xrow4.xsa.gm)  v(xcore.xrow5.xsa.gm)  v(xcore.xrow6.xsa.gm)  v(xcore.xrow7.xsa.gm)
-.save v(xcore.xrow8.xsa.gm)  v(xcore.xrow9.xsa.gm)  v(xcore.xrow10.xsa.gm) v(xcore.xrow11.xsa.gm)
-.save v(xcore.xrow12.xsa.gm) v(xcore.xrow13.xsa.gm) v(xcore.xrow14.xsa.gm) v(xcore.xrow15.xsa.gm)
-.save v(xcore.xrow0.xsa.gr)  v(xcore.xrow1.xsa.gr)  v(xcore.xrow2.xsa.gr)  v(xcore.xrow3.xsa.gr)
-.save v(xcore.xrow4.xsa.gr)  v(xcore.xrow5.xsa.gr)  v(xcore.xrow6.xsa.gr)  v(xcore.xrow7.xsa.gr)
-.save v(xcore.xrow8.xsa.gr)  v(xcore.xrow9.xsa.gr)  v(xcore.xrow10.xsa.gr) v(xcore.xrow11.xsa.gr)
-.save v(xcore.xrow12.xsa.gr) v(xcore.xrow13.xsa.gr) v(xcore.xrow14.xsa.gr) v(xcore.xrow15.xsa.gr)
-.save v(xcore.xrow0.xsa.rel)  v(xcore.xrow1.xsa.rel)  v(xcore.xrow2.xsa.rel)  v(xcore.xrow3.xsa.rel)
-.save v(xcore.xrow4.xsa.rel)  v(xcore.xrow5.xsa.rel)  v(xcore.xrow6.xsa.rel)  v(xcore.xrow7.xsa.rel)
-.save v(xcore.xrow8.xsa.rel)  v(xcore.xrow9.xsa.rel)  v(xcore.xrow10.xsa.rel) v(xcore.xrow11.xsa.rel)
-.save v(xcore.xrow12.xsa.rel) v(xcore.xrow13.xsa.rel) v(xcore.xrow14.xsa.rel) v(xcore.xrow15.xsa.rel)
+.save v(xcore.xrow0.xsa_gm)  v(xcore.xrow1.xsa_gm)  v(xcore.xrow2.xsa_gm)  v(xcore.xrow3.xsa_gm)
+.save v(xcore.xrow4.xsa_gm)  v(xcore.xrow5.xsa_gm)  v(xcore.xrow6.xsa_gm)  v(xcore.xrow7.xsa_gm)
+.save v(xcore.xrow8.xsa_gm)  v(xcore.xrow9.xsa_gm)  v(xcore.xrow10.xsa_gm) v(xcore.xrow11.xsa_gm)
+.save v(xcore.xrow12.xsa_gm) v(xcore.xrow13.xsa_gm) v(xcore.xrow14.xsa_gm) v(xcore.xrow15.xsa_gm)
+.save v(xcore.xrow0.xsa_gr)  v(xcore.xrow1.xsa_gr)  v(xcore.xrow2.xsa_gr)  v(xcore.xrow3.xsa_gr)
+.save v(xcore.xrow4.xsa_gr)  v(xcore.xrow5.xsa_gr)  v(xcore.xrow6.xsa_gr)  v(xcore.xrow7.xsa_gr)
+.save v(xcore.xrow8.xsa_gr)  v(xcore.xrow9.xsa_gr)  v(xcore.xrow10.xsa_gr) v(xcore.xrow11.xsa_gr)
+.save v(xcore.xrow12.xsa_gr) v(xcore.xrow13.xsa_gr) v(xcore.xrow14.xsa_gr) v(xcore.xrow15.xsa_gr)
+.save v(xcore.xrow0.xsa_rel)  v(xcore.xrow1.xsa_rel)  v(xcore.xrow2.xsa_rel)  v(xcore.xrow3.xsa_rel)
+.save v(xcore.xrow4.xsa_rel)  v(xcore.xrow5.xsa_rel)  v(xcore.xrow6.xsa_rel)  v(xcore.xrow7.xsa_rel)
+.save v(xcore.xrow8.xsa_rel)  v(xcore.xrow9.xsa_rel)  v(xcore.xrow10.xsa_rel) v(xcore.xrow11.xsa_rel)
+.save v(xcore.xrow12.xsa_rel) v(xcore.xrow13.xsa_rel) v(xcore.xrow14.xsa_rel) v(xcore.xrow15.xsa_rel)
 
 .control
 set num_threads=1
@@ -130,15 +130,15 @@ while k <= 2
     set ws = $&w
     let trel = -1
     let tfrom = (k - 1)*10e-9
-    meas tran trel when v(xcore.xrow{$ws}.xsa.rel)=$&vh rise=1 td=$&tfrom
+    meas tran trel when v(xcore.xrow{$ws}.xsa_rel)=$&vh rise=1 td=$&tfrom
     if trel < tfrom
       echo "error: the amplifier of word $&w was not released in search $&k"
       quit 1
     end
     let vgm = -100
     let vgr = -100
-    meas tran vgm find v(xcore.xrow{$ws}.xsa.gm) at=$&trel
-    meas tran vgr find v(xcore.xrow{$ws}.xsa.gr) at=$&trel
+    meas tran vgm find v(xcore.xrow{$ws}.xsa_gm) at=$&trel
+    meas tran vgr find v(xcore.xrow{$ws}.xsa_gr) at=$&trel
     if vgm < -10 or vgr < -10
       echo "error: word $&w's inputs not found in search $&k"
       quit 1

@@ -109,7 +109,7 @@ CM12 m12 0 10f
 CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
-.save i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.xrow0.ml) v(xcore.sl0) v(xcore.xrow0.xc0.q)
+.save i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.xrow0.ml) v(xcore.sl0) v(xcore.xrow0.xc0_q)
 .control
 set num_threads=1
 * noopiter: at slow the plain Newton start fails, and the fallback (a transient operating

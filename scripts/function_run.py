@@ -99,7 +99,7 @@ def read_start_state(path):
     state = {}
     with open(path) as f:
         text = f.read()
-    for w, b, v in re.findall(r"xrow(\d+)\.xc(\d+)\.q\)=(\S+)", text):
+    for w, b, v in re.findall(r"xrow(\d+)\.xc(\d+)_q\)=(\S+)", text):
         if v not in ("0", "{vdd}"):
             raise PartError(f"{path}: cell {w}/{b} starts at {v!r}")
         state[(int(w), int(b))] = 0 if v == "0" else 1
@@ -246,7 +246,7 @@ def start_lines(rest, start, vdd):
     for w in range(WORDS):
         for b in range(BITS):
             bit = start.get((w, b), 0)
-            q, qb = f"xcore.xrow{w}.xc{b}.q", f"xcore.xrow{w}.xc{b}.qb"
+            q, qb = f"xcore.xrow{w}.xc{b}_q", f"xcore.xrow{w}.xc{b}_qb"
             if q not in rest or qb not in rest:
                 raise PartError(f"the state at rest has no {q} or {qb}")
             cells[q], cells[qb] = (vdd, 0.0) if bit else (0.0, vdd)
@@ -294,9 +294,9 @@ def prepare(root, rundir, part, header, netlist, rest, vdd):
         f.write("* every cell's Q: the deck prints it at the first time point, and 1 ns before the end\n")
         for w in range(WORDS):
             for b in range(BITS):
-                f.write(f".save v(xcore.xrow{w}.xc{b}.q)\n")
+                f.write(f".save v(xcore.xrow{w}.xc{b}_q)\n")
         for (w, b) in sorted(final):
-            f.write(f".meas tran q_{w}_{b} find v(xcore.xrow{w}.xc{b}.q) at={tstop_ns - 1}e-9\n")
+            f.write(f".meas tran q_{w}_{b} find v(xcore.xrow{w}.xc{b}_q) at={tstop_ns - 1}e-9\n")
     with open(os.path.join(pdir, "run.sp"), "w") as f:
         f.write(deck(root, f"apacam function bench, part {part}", "function.sp", header, netlist))
     full_start = {(w, b): start.get((w, b), 0) for w in range(WORDS) for b in range(BITS)}

@@ -8,7 +8,7 @@ from pathlib import Path
 WORDS = 16
 BITS = 16
 ABITS = 4
-# column wire: ~48 um of Metal2 over 16 cells at 0.1 fF/um
+# the replica's unused complement line: ~48 um of Metal2 at 0.1 fF/um
 COLUMN_WIRE_FF = 4.8
 
 
@@ -69,12 +69,11 @@ def core():
     out.append("* word-line decoder")
     out.append(f"XDEC {bus('A', ABITS)} WSTBI {bus('WL', WORDS)} WLANY VDD VSS wl_decoder")
     out.append("")
-    out.append("* bit-line and search-line drivers, column wires")
+    # the columns' wires are drawn in each row and come with its extraction
+    out.append("* bit-line and search-line drivers")
     for i in range(BITS):
         out.append(f"XBL{i} D{i} BL{i} BLB{i} VDD VSS bl_driver")
         out.append(f"XSL{i} KEY{i} SLEN SL{i} SLB{i} VDD VSS sl_driver")
-        for net in ("BL", "BLB", "SL", "SLB"):
-            out.append(f"CW{net}{i} {net}{i} VSS {COLUMN_WIRE_FF}f")
     out += [
         "",
         "* replica search line, key held at 1, on SE for the whole search: SAEN and",

@@ -28,7 +28,7 @@ def core_levels(data, inst="xcore"):
     for w, word in enumerate(data):
         for b in range(BITS):
             bit = (word >> b) & 1
-            levels += [(f"{inst}.xrow{w}.xc{b}.q", bit), (f"{inst}.xrow{w}.xc{b}.qb", 1 - bit)]
+            levels += [(f"{inst}.xrow{w}.xc{b}_q", bit), (f"{inst}.xrow{w}.xc{b}_qb", 1 - bit)]
     return levels
 
 
@@ -44,7 +44,7 @@ def flag_levels(flag, inst="xcore"):
     latches = [f"{inst}.xrow{w}.xsa" for w in range(BITS)] + [f"{inst}.xrf.xsa"]
     levels = []
     for latch in latches:
-        levels += [(f"{latch}.lm", flag), (f"{latch}.lmb", 1 - flag)]
+        levels += [(f"{latch}_lm", flag), (f"{latch}_lmb", 1 - flag)]
     return levels
 
 

@@ -28,9 +28,9 @@ No. Variables: 5
 No. Points: 1
 Variables:
 \t0\tv(vdd)\tvoltage
-\t1\tv(xcore.xrow0.xc0.q)\tvoltage
+\t1\tv(xcore.xrow0.xc0_q)\tvoltage
 \t2\tv(n.xcore.xrow0.xc0.xmpu1.nsg13_lv_pmos#gp)\tvoltage
-\t3\tv(xcore.xrow0.xc0.qb)\tvoltage
+\t3\tv(xcore.xrow0.xc0_qb)\tvoltage
 \t4\ti(vdd)\tcurrent
 Values:
  0\t1.200000000000000e+00
@@ -75,7 +75,7 @@ class ParseFigures(unittest.TestCase):
 class RestState(unittest.TestCase):
     def test_circuit_nodes_only(self):
         st = fr.parse_rest(RAW)
-        self.assertEqual(st, {"vdd": 1.2, "xcore.xrow0.xc0.q": 1.23, "xcore.xrow0.xc0.qb": 0.002})
+        self.assertEqual(st, {"vdd": 1.2, "xcore.xrow0.xc0_q": 1.23, "xcore.xrow0.xc0_qb": 0.002})
 
     def test_garbled_raw_fails(self):
         for text in ("", RAW.replace("No. Points: 1", "No. Points: 3"),
@@ -87,8 +87,8 @@ class RestState(unittest.TestCase):
         rest = {"vdd": 1.2, "xcore.sae": 0.001}
         for w in range(16):
             for b in range(16):
-                rest[f"xcore.xrow{w}.xc{b}.q"] = 1.23
-                rest[f"xcore.xrow{w}.xc{b}.qb"] = 0.0
+                rest[f"xcore.xrow{w}.xc{b}_q"] = 1.23
+                rest[f"xcore.xrow{w}.xc{b}_qb"] = 0.0
         text = fr.start_lines(rest, {(3, 5): 1, (3, 6): 0}, 1.08)
         guess_text, _, ic_text = text.partition(".ic ")
         self.assertTrue(guess_text.startswith(".nodeset "))
@@ -96,10 +96,10 @@ class RestState(unittest.TestCase):
         ic = dict(re.findall(r"v\(([^)]+)\)=(\S+)", ic_text))
         self.assertEqual(guess, {"vdd": "1.2", "xcore.sae": "0.001"})
         self.assertEqual(len(ic), 512)
-        self.assertEqual((ic["xcore.xrow3.xc5.q"], ic["xcore.xrow3.xc5.qb"]), ("1.08", "0"))
-        self.assertEqual((ic["xcore.xrow3.xc6.q"], ic["xcore.xrow3.xc6.qb"]), ("0", "1.08"))
+        self.assertEqual((ic["xcore.xrow3.xc5_q"], ic["xcore.xrow3.xc5_qb"]), ("1.08", "0"))
+        self.assertEqual((ic["xcore.xrow3.xc6_q"], ic["xcore.xrow3.xc6_qb"]), ("0", "1.08"))
         # a cell nothing has written starts at 0, whatever the rest solution held
-        self.assertEqual((ic["xcore.xrow0.xc0.q"], ic["xcore.xrow0.xc0.qb"]), ("0", "1.08"))
+        self.assertEqual((ic["xcore.xrow0.xc0_q"], ic["xcore.xrow0.xc0_qb"]), ("0", "1.08"))
 
     def test_start_without_a_cell_fails(self):
         with self.assertRaises(fr.PartError):
@@ -276,7 +276,7 @@ class PartsJoin(unittest.TestCase):
                              capture_output=True, text=True)
         self.assertEqual(res.returncode, 0, res.stdout + res.stderr)
         start = {}
-        for w, b, v in re.findall(r"xrow(\d+)\.xc(\d+)\.q\)=(\S+)", ic.read_text()):
+        for w, b, v in re.findall(r"xrow(\d+)\.xc(\d+)_q\)=(\S+)", ic.read_text()):
             start[(int(w), int(b))] = 0 if v == "0" else 1
         return start, fr.read_end_state(str(end))
 

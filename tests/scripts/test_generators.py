@@ -45,9 +45,9 @@ class InitialState(unittest.TestCase):
 
     def test_ic_levels_follow_the_bits(self):
         text = gen_ic.ic_lines([0x0001] + [0] * 15)
-        self.assertIn("v(xcore.xrow0.xc0.q)={vdd} v(xcore.xrow0.xc0.qb)=0", text)
-        self.assertIn("v(xcore.xrow0.xc1.q)=0 v(xcore.xrow0.xc1.qb)={vdd}", text)
-        self.assertIn("v(xcore.xrow15.xc15.q)=0", text)
+        self.assertIn("v(xcore.xrow0.xc0_q)={vdd} v(xcore.xrow0.xc0_qb)=0", text)
+        self.assertIn("v(xcore.xrow0.xc1_q)=0 v(xcore.xrow0.xc1_qb)={vdd}", text)
+        self.assertIn("v(xcore.xrow15.xc15_q)=0", text)
 
     def test_committed_files_are_up_to_date(self):
         for pattern, name in (("one-bit", "ic_onebit_a5c3.inc"), ("all-equal", "ic_allequal_a5c3.inc"),

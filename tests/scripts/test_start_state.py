@@ -49,24 +49,24 @@ class StartCheckText(unittest.TestCase):
 
     def test_core_levels_pair_q_and_qb(self):
         levels = dict(gen_ic.core_levels([0x0002] + [0] * 15))
-        self.assertEqual(levels["xcore.xrow0.xc1.q"], 1)
-        self.assertEqual(levels["xcore.xrow0.xc1.qb"], 0)
-        self.assertEqual(levels["xcore.xrow0.xc0.q"], 0)
+        self.assertEqual(levels["xcore.xrow0.xc1_q"], 1)
+        self.assertEqual(levels["xcore.xrow0.xc1_qb"], 0)
+        self.assertEqual(levels["xcore.xrow0.xc0_q"], 0)
         self.assertEqual(len(levels), 512)
 
     def test_match_latches_preset(self):
         levels = dict(gen_ic.flag_levels(1))
         self.assertEqual(len(levels), 34)
-        self.assertEqual(levels["xcore.xrow15.xsa.lm"], 1)
-        self.assertEqual(levels["xcore.xrow15.xsa.lmb"], 0)
-        self.assertEqual(levels["xcore.xrf.xsa.lm"], 1)
-        self.assertEqual(dict(gen_ic.flag_levels(0))["xcore.xrow0.xsa.lm"], 0)
+        self.assertEqual(levels["xcore.xrow15.xsa_lm"], 1)
+        self.assertEqual(levels["xcore.xrow15.xsa_lmb"], 0)
+        self.assertEqual(levels["xcore.xrf.xsa_lm"], 1)
+        self.assertEqual(dict(gen_ic.flag_levels(0))["xcore.xrow0.xsa_lm"], 0)
         access = (ROOT / "benches" / "check_onebit_a5c3.inc").read_text()
-        self.assertIn("let start_v = v(xcore.xrf.xsa.lmb)[0]\nif start_v > start_low", access)
+        self.assertIn("let start_v = v(xcore.xrf.xsa_lmb)[0]\nif start_v > start_low", access)
         self.assertIn("start check: 546 stored nodes", access)
         standby = (ROOT / "benches" / "check_allequal_a5c3.inc").read_text()
-        self.assertIn("let start_v = v(xcore.xrf.xsa.lm)[0]\nif start_v > start_low", standby)
-        self.assertIn("let start_v = v(xcore.xrow7.xsa.lmb)[0]\nif start_v < start_high", standby)
+        self.assertIn("let start_v = v(xcore.xrf.xsa_lm)[0]\nif start_v > start_low", standby)
+        self.assertIn("let start_v = v(xcore.xrow7.xsa_lmb)[0]\nif start_v < start_high", standby)
 
     def test_check_file_beside_the_ic_file(self):
         self.assertEqual(gen_ic.check_path("benches/ic_onebit_a5c3.inc").name, "check_onebit_a5c3.inc")
