@@ -90,7 +90,7 @@ class Placed:
     """Where a placed PCell's contacts and gates fall, in its parent's um."""
 
     def __init__(self, drawing, variant, trans):
-        self.contacts = self._boxes(drawing, variant, trans, "Cont")
+        self.contacts = self._columns(self._boxes(drawing, variant, trans, "Cont"))
         self.gates = self._boxes(drawing, variant, trans, "GatPoly")
         self.activ = self._boxes(drawing, variant, trans, "Activ")
 
@@ -99,6 +99,17 @@ class Placed:
         region = db.Region(variant.begin_shapes_rec(drawing.layers[layer])).merged()
         found = [trans * poly.bbox().to_dtype(drawing.layout.dbu) for poly in region.each()]
         return sorted(found, key=lambda box: (box.left, box.bottom))
+
+    @staticmethod
+    def _columns(boxes):
+        """Contacts stacked in one source or drain merge into one box."""
+        found = []
+        for box in boxes:
+            if found and abs(found[-1].center().x - box.center().x) < 0.01:
+                found[-1] = found[-1] + box
+            else:
+                found.append(box)
+        return found
 
     def contact(self, n):
         return self.contacts[n].center()
@@ -233,13 +244,350 @@ def draw_cam_cell(d):
     return c
 
 
-def label_cell(d, cell):
-    d.label(cell, "Metal1", "WL", 1.23, sum(Y_WL) / 2)
-    d.label(cell, "Metal1", "VSS", 1.23 + 0.5, sum(Y_VSS) / 2)
-    d.label(cell, "Metal1", "VDD", 0.3, sum(Y_VDD) / 2)
-    d.label(cell, "Metal3", "ML", 0.3, sum(Y_ML) / 2)
-    for name in ("BL", "SL", "SLB", "BLB"):
-        d.label(cell, "Metal2", name, TRACK[name], CELL_H - 0.3)
+
+# ----------------------------------------------------------------------------
+# periphery blocks: an n row, a channel of Metal3 tracks, a p row
+# ----------------------------------------------------------------------------
+# Every net but the rails has one horizontal Metal3 track, drawn between its
+# outermost taps. n terminals reach their track on a Metal2 stub, p terminals on
+# a Metal4 stub, so the two rows never meet. Terminals on a row's own rail drop
+# to it on Metal1.
+PITCH = 0.42
+N_ACTIV = 0.65      # n Activ above the VSS rail's bottom: pSD 0.30 from the gates
+LINK = 0.33         # gate link's centre beyond the tallest Activ
+
+
+class Block:
+    def __init__(self, d, cell, x0, y0, tracks, n_height, p_height):
+        self.d, self.c, self.x0, self.y0 = d, cell, x0, y0
+        self.tracks = tracks
+        self.rail_n = (y0, y0 + 0.30)
+        self.yn = y0 + N_ACTIV
+        self.n_link = self.yn + n_height + LINK
+        self.track_y0 = self.n_link + 0.45
+        self.track_top = self.track_y0 + PITCH * (len(tracks) - 1)
+        self.p_link = self.track_top + 0.45
+        self.yp = self.p_link + LINK
+        self.yp_top = self.yp + p_height
+        self.rail_p = (self.yp_top + 0.36, self.yp_top + 0.66)
+        self.taps = {}
+        self.islands = []
+        self.x = {"n": x0, "p": x0}
+        self.columns = {"n": [], "p": []}
+
+    def track(self, net):
+        return self.track_y0 + PITCH * self.tracks.index(net)
+
+    def tap(self, net, x, y):
+        self.taps.setdefault(net, []).append((x, y))
+
+    # terminals
+    def stub(self, side, net, x, y, pad=True):
+        d, c = self.d, self.c
+        ty = self.track(net)
+        if side == "n":
+            d.via(c, 1, x, y)
+            if pad:
+                d.box(c, "Metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
+            d.box(c, "Metal2", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
+            d.via(c, 2, x, ty, along="x", below=False)
+        else:
+            d.via(c, 1, x, y)
+            d.via(c, 2, x, y, below=False)
+            d.via(c, 3, x, y, below=False)
+            if pad:
+                d.box(c, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
+            for layer in ("Metal2", "Metal3"):
+                d.box(c, layer, x - 0.1, y - 0.145, x + 0.1, y + 0.60)
+            d.box(c, "Metal4", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
+            d.via(c, 3, x, ty, along="x", above=False)
+        self.tap(net, x, ty)
+        self.columns[side].append(x)
+
+    def mos(self, side, w, l, ng, s, g, dr, rail, gap=0.0):
+        """One PCell in its row with its gate link and stubs; returns it."""
+        d, c = self.d, self.c
+        kind = "nmos" if side == "n" else "pmos"
+        x = self.x[side] + gap
+        if self.columns[side]:
+            x = max(x, self.columns[side][-1] + 0.50 - 0.15)
+        y = self.yn if side == "n" else self.yp
+        dev = d.device(c, kind, w, l, x, y, ng=ng)
+        nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
+        for box, net in zip(dev.contacts, nets):
+            cx, cy = box.center().x, box.center().y
+            if net != rail:
+                self.stub(side, net, cx, cy)
+            elif side == "n":
+                d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
+            else:
+                d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
+        self.gate(side, dev, g, nets, rail)
+        right = max(box.right for box in dev.activ)
+        self.x[side] = right + 0.25
+        return dev
+
+    def gate(self, side, dev, net, nets, rail):
+        d, c = self.d, self.c
+        ly = self.n_link if side == "n" else self.p_link
+        activ = dev.activ[0]
+        xs = []
+        for g in dev.gates:
+            gx = g.center().x
+            if side == "n":
+                d.box(c, "GatPoly", g.left, activ.top, g.right, ly)
+            else:
+                d.box(c, "GatPoly", g.left, ly, g.right, activ.bottom)
+            d.poly_contact(c, gx, ly, along="x")
+            xs.append(gx)
+        contacts = [box.center().x for box in dev.contacts]
+        if nets[0] == rail:
+            sx = contacts[0]
+        elif nets[-1] == rail:
+            sx = contacts[-1]
+        else:
+            sx = contacts[-1] + 0.51
+        lo, hi = min(xs + [sx]), max(xs + [sx])
+        d.box(c, "Metal1", lo - 0.145, ly - 0.1, hi + 0.145, ly + 0.1)
+        self.stub(side, net, sx, ly, pad=False)
+
+    def pair(self, w, l, a, b, a_gate, b_gate):
+        """D A B B A D on one strip: sources on VSS, each dummy shorted to A's drain."""
+        d, c = self.d, self.c
+        x = self.x["n"]
+        if self.columns["n"]:
+            x = max(x, self.columns["n"][-1] + 0.50 - 0.15)
+        first = d.device(c, "nmos", w, l, x, self.yn)
+        pitch = first.contacts[1].left - first.contacts[0].left
+        devs = [first] + [d.device(c, "nmos", w, l, x + k * pitch, self.yn) for k in range(1, 6)]
+        nodes = [dev.contacts[0].center() for dev in devs] + [devs[-1].contacts[1].center()]
+        gates = [dev.gates[0] for dev in devs]
+        nets = [a, a, "VSS", b, "VSS", a, a]
+        for k in (2, 4):
+            p = nodes[k]
+            d.box(c, "Metal1", p.x - 0.08, self.rail_n[1] - 0.01, p.x + 0.08, p.y)
+        for k in (1, 3, 5):
+            self.stub("n", nets[k], nodes[k].x, nodes[k].y)
+        for k0, k1 in ((0, 1), (5, 6)):
+            y = nodes[k0].y
+            d.box(c, "Metal1", nodes[k0].x - 0.08, y - 0.08, nodes[k1].x + 0.08, y + 0.08)
+        row1, row2 = self.n_link, self.n_link + 0.42
+        top = devs[0].activ[0].top
+        for k, row in ((0, row2), (1, row1), (2, row2), (3, row2), (4, row1), (5, row2)):
+            g = gates[k]
+            d.box(c, "GatPoly", g.left, top, g.right, row)
+            d.poly_contact(c, g.center().x, row, along="x")
+        gx = [g.center().x for g in gates]
+        # A's gates, out at the first source
+        d.box(c, "Metal1", gx[1] - 0.145, row1 - 0.08, gx[4] + 0.145, row1 + 0.08)
+        self.stub("n", a_gate, nodes[2].x, row1, pad=False)
+        # B's gates, out at the second source; dummies onto A's drain stubs
+        d.box(c, "Metal1", gx[2] - 0.145, row2 - 0.08, nodes[4].x + 0.145, row2 + 0.08)
+        self.stub("n", b_gate, nodes[4].x, row2, pad=False)
+        d.box(c, "Metal1", gx[0] - 0.145, row2 - 0.08, nodes[1].x + 0.145, row2 + 0.08)
+        d.via(c, 1, nodes[1].x, row2, along="x")
+        d.box(c, "Metal1", nodes[5].x - 0.145, row2 - 0.08, gx[5] + 0.145, row2 + 0.08)
+        d.via(c, 1, nodes[5].x, row2, along="x")
+        self.x["n"] = devs[-1].activ[0].right + 0.25
+        return devs
+
+    def finish_tracks(self):
+        for net, points in self.taps.items():
+            xs = [x for x, _ in points]
+            ty = self.track(net)
+            x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)
+            self.d.box(self.c, "Metal3", x1, ty - 0.1, x2, ty + 0.1)
+
+    def finish(self, x_end):
+        d, c = self.d, self.c
+        # VSS rail over a substrate tie
+        d.box(c, "Metal1", self.x0, self.rail_n[0], x_end, self.rail_n[1])
+        d.device(c, "ptap1", x_end - self.x0 - 0.2, 0.30, self.x0 + 0.1, self.rail_n[0])
+
+    def island(self, net, x1, x2):
+        """A p row's NWell from x1 to x2, its rail and tie on net."""
+        d, c = self.d, self.c
+        r0, r1 = self.rail_p
+        d.box(c, "Metal1", x1, r0, x2, r1)
+        d.box(c, "Activ", x1 + 0.3, r0, x2 - 0.3, r1)
+        n = int((x2 - x1 - 0.91) / 0.5)
+        for k in range(n + 1):
+            d.box(c, "Cont", x1 + 0.38 + 0.5 * k, r0 + 0.07, x1 + 0.54 + 0.5 * k, r0 + 0.23)
+        d.box(c, "NWell", x1, self.yp - 0.31, x2, r1 + 0.24)
+        d.box(c, "pSD", x1 + 0.31, self.yp - 0.30, x2 - 0.31, self.yp_top + 0.30)
+        self.islands.append((net, x1, x2))
+
+
+# ----------------------------------------------------------------------------
+# ml_precharge and ml_load
+# ----------------------------------------------------------------------------
+def draw_line_end(b):
+    """Precharge and the load of 15 amplifier inputs, on the array's VDD."""
+    x_start = b.x["p"]
+    b.mos("p", 9.00, 0.13, 6, "gate", "VSS", "ML", rail="VDD")
+    b.mos("p", 0.30, 0.13, 1, "VDD", "PREB", "ML", rail="VDD")
+    x_end = b.x["p"] + 0.1
+    b.mos("n", 9.00, 0.13, 6, "gate", "VDD", "ML", rail="VSS")
+    b.mos("n", 10.50, 0.36, 7, "VSS", "gate", "VSS", rail="VSS")
+    return x_start - 0.4, x_end + 0.2
+
+
+# ----------------------------------------------------------------------------
+# sense_amp
+# ----------------------------------------------------------------------------
+# Drawn last and alone, so that it can be redrawn from a new sense_amp.sp.
+def draw_sense_amp(b, net=lambda name: name):
+    """The amplifier and its latch on VDDS; net maps its ports to the row's nets."""
+    n = lambda *args, **kw: b.mos("n", *args, rail="VSS", **kw)
+    p = lambda *args, **kw: b.mos("p", *args, rail="VDDS", **kw)
+    ml, ref, match = net("ML"), net("REF"), net("MATCH")
+    x_start = b.x["p"]
+
+    # local timing
+    n(0.15, 0.13, 1, "VSS", "SAEN", "saenb")
+    n(0.30, 0.13, 1, "VSS", "SAE", "saeb")
+    n(0.30, 0.13, 1, "VSS", "saeb", "saed")
+    p(0.30, 0.13, 1, "VDDS", "SAEN", "saenb")
+    p(0.60, 0.13, 1, "VDDS", "SAE", "saeb")
+    p(0.60, 0.13, 1, "VDDS", "saeb", "saed")
+
+    # input isolation
+    n(0.60, 0.13, 1, ml, "saeb", "gm")
+    n(0.60, 0.13, 1, ref, "saeb", "gr")
+    p(0.60, 0.13, 1, ml, "SAE", "gm")
+    p(0.60, 0.13, 1, ref, "SAE", "gr")
+
+    # input pair, fingers of 0.35 in D A B B A D
+    b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
+
+    # drain switches and precharge
+    n(0.50, 0.13, 1, "x1", "saed", "d1")
+    n(0.50, 0.13, 1, "x2", "saed", "d2")
+    p(0.30, 0.13, 1, "VDDS", "saed", "d1")
+    p(0.30, 0.13, 1, "VDDS", "saed", "d2")
+
+    # release
+    n(0.15, 0.13, 1, "rx", "d1", "rel")
+    n(0.15, 0.13, 1, "VSS", "d2", "rx")
+    n(0.30, 0.13, 1, "VSS", "rel", "relb")
+    p(0.60, 0.13, 1, "VDDS", "d1", "rel")
+    p(0.60, 0.13, 1, "VDDS", "d2", "rel")
+    p(0.60, 0.13, 1, "VDDS", "rel", "relb")
+
+    # second stage
+    p(0.15, 0.50, 1, "VDDS", "saenb", "top")
+    p(0.60, 0.13, 1, "VDDS", "d1", "top")
+    p(0.60, 0.13, 1, "VDDS", "d2", "top")
+    p(0.80, 0.15, 1, "top", "miss", "hit")
+    p(0.80, 0.15, 1, "top", "hit", "miss")
+    p(1.00, 0.13, 1, "miss", "rel", "hit")
+    n(0.40, 0.30, 1, "VSS", "miss", "hit")
+    n(0.40, 0.30, 1, "VSS", "hit", "miss")
+    n(0.40, 0.13, 1, "VSS", "d1", "hit")
+    n(0.40, 0.13, 1, "VSS", "d2", "miss")
+    n(1.50, 0.13, 1, "miss", "relb", "hit")
+    n(0.20, 0.13, 1, "VSS", "saenb", "hit")
+    n(0.20, 0.13, 1, "VSS", "saenb", "miss")
+
+    # miss decision and its dummy load
+    p(0.40, 0.13, 1, "VDDS", "hit", "hitb")
+    p(0.40, 0.13, 1, "VDDS", "miss", "missb")
+    p(0.60, 0.13, 1, "VDDS", "hitb", "VDDS")
+    n(0.15, 0.20, 1, "VSS", "hit", "hitb")
+    n(0.15, 0.20, 1, "VSS", "miss", "missb")
+
+    # MATCH latch, its clear and the output
+    n(0.15, 0.40, 1, "VSS", "lmb", "lm")
+    n(0.15, 0.60, 1, "VSS", "lm", "lmb")
+    n(0.40, 0.13, 1, "VSS", net("PRE"), "lmb")
+    n(0.80, 0.13, 1, "VSS", "lmb", match)
+    p(0.15, 0.40, 1, "VDDS", "lmb", "lm")
+    p(0.15, 0.40, 1, "VDDS", "lm", "lmb")
+    p(0.60, 0.13, 1, "VDDS", "missb", "lmb")
+    p(1.00, 0.13, 1, "VDDS", "lmb", match)
+    return x_start - 0.4, b.x["p"] + 0.1
+
+
+# ----------------------------------------------------------------------------
+# the word row
+# ----------------------------------------------------------------------------
+BITS = 16
+ROW_TRACKS = ["VSS", "VDD", "gate", "PREB", "ML", "REF", "gm", "gr", "x1", "x2", "saed", "d1", "d2",
+              "rx", "rel", "relb", "SAEN", "saenb", "SAE", "saeb", "top", "hit", "miss", "hitb",
+              "missb", "PRE", "lm", "lmb", "MATCH"]
+
+
+def place_cells(d, top, cell, y, names):
+    """16 cells by abutment, every other one mirrored; names(i) labels its columns."""
+    for i in range(BITS):
+        left = CELL_X0 + i * CELL_W
+        if i % 2 == 0:
+            trans = db.DTrans(db.DVector(left - CELL_X0, y))
+            xs = {k: left - CELL_X0 + v for k, v in TRACK.items()}
+        else:
+            trans = db.DTrans(db.DTrans.M90, db.DVector(left + CELL_W + CELL_X0, y))
+            xs = {k: left + CELL_W + CELL_X0 - v for k, v in TRACK.items()}
+        top.insert(db.DCellInstArray(cell.cell_index(), trans))
+        for column, name in names(i).items():
+            d.label(top, "Metal2", name, xs[column], y + CELL_H - 0.3)
+    return CELL_X0 + BITS * CELL_W
+
+
+def draw_word_row(d, cell):
+    top = d.cell("word_unit")
+    names = lambda i: {"BL": f"BL{i}", "BLB": f"BLB{i}", "SL": f"SL{i}", "SLB": f"SLB{i}"}
+    row_end = place_cells(d, top, cell, 0.0, names)
+
+    b = Block(d, top, row_end + 2.5, Y_VSS[0], ROW_TRACKS, n_height=1.5, p_height=1.5)
+    load = draw_line_end(b)
+    b.island("VDD", *load)
+    b.x["p"] = load[1] + 0.62 + 0.4
+    amp = draw_sense_amp(b)
+    b.island("VDDS", *amp)
+    x_end = max(b.x["n"], b.x["p"]) + 0.3
+    b.finish(x_end)
+
+    # VSS: the row's rail runs on into the block's
+    d.box(top, "Metal1", row_end, Y_VSS[0], b.x0, Y_VSS[1])
+
+    # ML: Metal3 of the row, up to its track on Metal4
+    xj = b.x0 - 0.5
+    ml_y, ml_t = sum(Y_ML) / 2, b.track("ML")
+    d.box(top, "Metal3", row_end, Y_ML[0], xj + 0.145, Y_ML[1])
+    d.via(top, 3, xj, ml_y)
+    d.via(top, 3, xj, ml_t, along="x")
+    d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
+    b.tap("ML", xj, ml_t)
+
+    # VDD: the row's rail to the load's rail and track on Metal2
+    xv = b.x0 - 1.0
+    vdd_y, rail_y = sum(Y_VDD) / 2, sum(b.rail_p) / 2
+    d.box(top, "Metal1", row_end, Y_VDD[0], xv + 0.145, Y_VDD[1])
+    d.via(top, 1, xv, vdd_y)
+    d.via(top, 1, xv, rail_y)
+    d.box(top, "Metal1", xv - 0.145, b.rail_p[0], load[0] + 0.01, b.rail_p[1])
+    d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
+    d.via(top, 2, xv, b.track("VDD"), along="x")
+    b.tap("VDD", xv, b.track("VDD"))
+
+    # VSS track for the load's p gate
+    xs = b.x0 - 1.5
+    d.box(top, "Metal1", xs - 0.145, Y_VSS[0], b.x0, Y_VSS[1])
+    d.via(top, 1, xs, sum(Y_VSS) / 2)
+    d.box(top, "Metal2", xs - 0.1, sum(Y_VSS) / 2, xs + 0.1, b.track("VSS"))
+    d.via(top, 2, xs, b.track("VSS"), along="x")
+    b.tap("VSS", xs, b.track("VSS"))
+    b.finish_tracks()
+
+    # ports
+    d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
+    d.label(top, "Metal1", "VSS", CELL_X0 + 0.3 + CELL_W, sum(Y_VSS) / 2)
+    d.label(top, "Metal1", "VDD", CELL_X0 + 0.3, sum(Y_VDD) / 2)
+    d.label(top, "Metal1", "VDDS", amp[0] + 0.5, rail_y)
+    for name in ("REF", "SAEN", "SAE", "PRE", "PREB", "MATCH"):
+        x = min(x for x, _ in b.taps[name])
+        d.label(top, "Metal3", name, x, b.track(name))
+    return top
 
 
 def main():
@@ -247,14 +595,23 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     d = Drawing()
     cell = draw_cam_cell(d)
-    top = d.cell("cam_cell_top")
-    top.insert(db.DCellInstArray(cell.cell_index(), db.DTrans()))
-    d.layout.write(str(out / "scratch.gds"))
-    # the cell alone, labelled
+    draw_word_row(d, cell)
+    d.layout.write(str(out / "word_unit.gds"))
+
+    # the cell alone, labelled, for its own check
     alone = Drawing()
     c = draw_cam_cell(alone)
     label_cell(alone, c)
     alone.layout.write(str(out / "cam_cell.gds"))
+
+
+def label_cell(d, cell):
+    d.label(cell, "Metal1", "WL", 1.23, sum(Y_WL) / 2)
+    d.label(cell, "Metal1", "VSS", 1.23 + 0.5, sum(Y_VSS) / 2)
+    d.label(cell, "Metal1", "VDD", 0.3, sum(Y_VDD) / 2)
+    d.label(cell, "Metal3", "ML", 0.3, sum(Y_ML) / 2)
+    for name in ("BL", "SL", "SLB", "BLB"):
+        d.label(cell, "Metal2", name, TRACK[name], CELL_H - 0.3)
 
 
 if __name__ == "__main__":
