@@ -132,12 +132,12 @@ TRACK = {"BL": 0.15, "SL": 0.69, "VSSHOP": 1.23, "SLB": 1.77, "BLB": 2.31}
 
 Y_COMPARE = 0.55
 Y_VSS = (1.21, 1.51)
-Y_WL = (1.69, 1.95)
+Y_WL = (1.74, 1.90)
 Y_STORE = 2.13
 Y_CROSS = (2.74, 3.18)
 Y_PULLUP = 3.49
 Y_VDD = (3.95, 4.25)
-Y_ML = (0.60, 0.90)
+Y_ML = (0.65, 0.85)
 Y_NWELL = 3.18
 
 
@@ -182,7 +182,7 @@ def draw_cam_cell(d):
         g = ax.gate(0)
         gx = g.center().x
         d.box(c, "GatPoly", g.left, wl_y, g.right, g.bottom + 0.01)
-        d.poly_contact(c, gx, wl_y)
+        d.poly_contact(c, gx, wl_y, along="x")
     d.box(c, "Metal1", CELL_X0, Y_WL[0], CELL_X0 + CELL_W, Y_WL[1])
 
     # rails
@@ -204,7 +204,7 @@ def draw_cam_cell(d):
     # ML: compare middle up to Metal3
     mx, my = compare[1].contact(1).x, compare[1].contact(1).y
     d.via(c, 1, mx, my)
-    d.via(c, 2, mx, my, below=False)
+    d.via(c, 2, mx, my, below=False, along="x")
     d.box(c, "Metal2", mx - 0.2, my - 0.2, mx + 0.2, my + 0.2)
     d.box(c, "Metal3", CELL_X0, Y_ML[0], CELL_X0 + CELL_W, Y_ML[1])
 
@@ -260,7 +260,7 @@ LINK = 0.33         # gate link's centre beyond the tallest Activ
 class Block:
     def __init__(self, d, cell, x0, y0, tracks, n_height, p_height):
         self.d, self.c, self.x0, self.y0 = d, cell, x0, y0
-        self.tracks = tracks
+        self.row_of = {net: k for k, row in enumerate(tracks) for net in row.split()}
         self.rail_n = (y0, y0 + 0.30)
         self.yn = y0 + N_ACTIV
         self.n_link = self.yn + n_height + LINK
@@ -276,7 +276,10 @@ class Block:
         self.columns = {"n": [], "p": []}
 
     def track(self, net):
-        return self.track_y0 + PITCH * self.tracks.index(net)
+        return self.track_y0 + PITCH * self.row_of[net]
+
+    def align(self):
+        self.x["n"] = self.x["p"] = max(self.x.values())
 
     def tap(self, net, x, y):
         self.taps.setdefault(net, []).append((x, y))
@@ -392,11 +395,16 @@ class Block:
         return devs
 
     def finish_tracks(self):
+        spans = {}
         for net, points in self.taps.items():
             xs = [x for x, _ in points]
             ty = self.track(net)
             x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)
             self.d.box(self.c, "Metal3", x1, ty - 0.1, x2, ty + 0.1)
+            for other, (o1, o2) in spans.items():
+                if self.row_of[other] == self.row_of[net] and x1 < o2 + 0.21 and o1 < x2 + 0.21:
+                    raise SystemExit(f"tracks {net} and {other} overlap on row {self.row_of[net]}")
+            spans[net] = (x1, x2)
 
     def finish(self, x_end):
         d, c = self.d, self.c
@@ -437,74 +445,84 @@ def draw_line_end(b):
 # ----------------------------------------------------------------------------
 # Drawn last and alone, so that it can be redrawn from a new sense_amp.sp.
 def draw_sense_amp(b, net=lambda name: name):
-    """The amplifier and its latch on VDDS; net maps its ports to the row's nets."""
-    n = lambda *args, **kw: b.mos("n", *args, rail="VSS", **kw)
-    p = lambda *args, **kw: b.mos("p", *args, rail="VDDS", **kw)
+    """The amplifier and its latch on VDDS; net maps its ports to the row's nets.
+
+    Each side of the amplifier mirrors the other about the input pair, so that
+    D1 and D2, GM and GR, HIT and MISS see alike wires."""
     ml, ref, match = net("ML"), net("REF"), net("MATCH")
+    b.align()
     x_start = b.x["p"]
 
-    # local timing
-    n(0.15, 0.13, 1, "VSS", "SAEN", "saenb")
-    n(0.30, 0.13, 1, "VSS", "SAE", "saeb")
-    n(0.30, 0.13, 1, "VSS", "saeb", "saed")
-    p(0.30, 0.13, 1, "VDDS", "SAEN", "saenb")
-    p(0.60, 0.13, 1, "VDDS", "SAE", "saeb")
-    p(0.60, 0.13, 1, "VDDS", "saeb", "saed")
+    def n(w, l, s, g, dr):
+        b.mos("n", w, l, 1, s, g, dr, rail="VSS")
 
-    # input isolation
-    n(0.60, 0.13, 1, ml, "saeb", "gm")
-    n(0.60, 0.13, 1, ref, "saeb", "gr")
-    p(0.60, 0.13, 1, ml, "SAE", "gm")
-    p(0.60, 0.13, 1, ref, "SAE", "gr")
+    def p(w, l, s, g, dr):
+        b.mos("p", w, l, 1, s, g, dr, rail="VDDS")
+
+    # side of ML, outside in: isolation, latch, miss decision, release, drain switch
+    n(0.60, 0.13, ml, "saeb", "gm")
+    n(0.40, 0.13, "VSS", "d1", "hit")
+    n(0.20, 0.13, "VSS", "saenb", "hit")
+    n(0.40, 0.30, "VSS", "miss", "hit")
+    n(0.15, 0.20, "VSS", "hit", "hitb")
+    n(0.15, 0.13, "rx", "d1", "rel")
+    n(0.50, 0.13, "d1", "saed", "x1")
+    p(0.60, 0.13, ml, "SAE", "gm")
+    p(0.40, 0.13, "VDDS", "hit", "hitb")
+    # HITB's dummy load, equal to MISSB's clear device
+    p(0.60, 0.13, "VDDS", "hitb", "VDDS")
+    p(0.80, 0.15, "hit", "miss", "top")
+    p(0.60, 0.13, "VDDS", "d1", "top")
+    p(0.60, 0.13, "VDDS", "d1", "rel")
+    p(0.30, 0.13, "VDDS", "saed", "d1")
+    b.align()
 
     # input pair, fingers of 0.35 in D A B B A D
     b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
+    b.align()
 
-    # drain switches and precharge
-    n(0.50, 0.13, 1, "x1", "saed", "d1")
-    n(0.50, 0.13, 1, "x2", "saed", "d2")
-    p(0.30, 0.13, 1, "VDDS", "saed", "d1")
-    p(0.30, 0.13, 1, "VDDS", "saed", "d2")
+    # side of REF, inside out
+    n(0.50, 0.13, "x2", "saed", "d2")
+    n(0.15, 0.13, "rx", "d2", "VSS")
+    n(0.15, 0.20, "missb", "miss", "VSS")
+    n(0.40, 0.30, "miss", "hit", "VSS")
+    n(0.20, 0.13, "miss", "saenb", "VSS")
+    n(0.40, 0.13, "miss", "d2", "VSS")
+    n(0.60, 0.13, "gr", "saeb", ref)
+    p(0.30, 0.13, "d2", "saed", "VDDS")
+    p(0.60, 0.13, "rel", "d2", "VDDS")
+    p(0.60, 0.13, "top", "d2", "VDDS")
+    p(0.80, 0.15, "top", "hit", "miss")
+    p(0.40, 0.13, "missb", "miss", "VDDS")
+    p(0.60, 0.13, "gr", "SAE", ref)
+    b.align()
 
-    # release
-    n(0.15, 0.13, 1, "rx", "d1", "rel")
-    n(0.15, 0.13, 1, "VSS", "d2", "rx")
-    n(0.30, 0.13, 1, "VSS", "rel", "relb")
-    p(0.60, 0.13, 1, "VDDS", "d1", "rel")
-    p(0.60, 0.13, 1, "VDDS", "d2", "rel")
-    p(0.60, 0.13, 1, "VDDS", "rel", "relb")
+    # equaliser, release buffer, latch header
+    n(1.50, 0.13, "miss", "relb", "hit")
+    n(0.30, 0.13, "VSS", "rel", "relb")
+    p(1.00, 0.13, "miss", "rel", "hit")
+    p(0.60, 0.13, "VDDS", "rel", "relb")
+    p(0.15, 0.50, "VDDS", "saenb", "top")
+    b.align()
 
-    # second stage
-    p(0.15, 0.50, 1, "VDDS", "saenb", "top")
-    p(0.60, 0.13, 1, "VDDS", "d1", "top")
-    p(0.60, 0.13, 1, "VDDS", "d2", "top")
-    p(0.80, 0.15, 1, "top", "miss", "hit")
-    p(0.80, 0.15, 1, "top", "hit", "miss")
-    p(1.00, 0.13, 1, "miss", "rel", "hit")
-    n(0.40, 0.30, 1, "VSS", "miss", "hit")
-    n(0.40, 0.30, 1, "VSS", "hit", "miss")
-    n(0.40, 0.13, 1, "VSS", "d1", "hit")
-    n(0.40, 0.13, 1, "VSS", "d2", "miss")
-    n(1.50, 0.13, 1, "miss", "relb", "hit")
-    n(0.20, 0.13, 1, "VSS", "saenb", "hit")
-    n(0.20, 0.13, 1, "VSS", "saenb", "miss")
+    # local timing
+    n(0.15, 0.13, "VSS", "SAEN", "saenb")
+    n(0.30, 0.13, "VSS", "SAE", "saeb")
+    n(0.30, 0.13, "VSS", "saeb", "saed")
+    p(0.30, 0.13, "VDDS", "SAEN", "saenb")
+    p(0.60, 0.13, "VDDS", "SAE", "saeb")
+    p(0.60, 0.13, "VDDS", "saeb", "saed")
+    b.align()
 
-    # miss decision and its dummy load
-    p(0.40, 0.13, 1, "VDDS", "hit", "hitb")
-    p(0.40, 0.13, 1, "VDDS", "miss", "missb")
-    p(0.60, 0.13, 1, "VDDS", "hitb", "VDDS")
-    n(0.15, 0.20, 1, "VSS", "hit", "hitb")
-    n(0.15, 0.20, 1, "VSS", "miss", "missb")
-
-    # MATCH latch, its clear and the output
-    n(0.15, 0.40, 1, "VSS", "lmb", "lm")
-    n(0.15, 0.60, 1, "VSS", "lm", "lmb")
-    n(0.40, 0.13, 1, "VSS", net("PRE"), "lmb")
-    n(0.80, 0.13, 1, "VSS", "lmb", match)
-    p(0.15, 0.40, 1, "VDDS", "lmb", "lm")
-    p(0.15, 0.40, 1, "VDDS", "lm", "lmb")
-    p(0.60, 0.13, 1, "VDDS", "missb", "lmb")
-    p(1.00, 0.13, 1, "VDDS", "lmb", match)
+    # MATCH latch, its preset and clear, the output
+    n(0.15, 0.40, "VSS", "lmb", "lm")
+    n(0.15, 0.60, "VSS", "lm", "lmb")
+    n(0.40, 0.13, "VSS", net("PRE"), "lmb")
+    n(0.80, 0.13, "VSS", "lmb", match)
+    p(0.15, 0.40, "VDDS", "lmb", "lm")
+    p(0.15, 0.40, "VDDS", "lm", "lmb")
+    p(0.60, 0.13, "VDDS", "missb", "lmb")
+    p(1.00, 0.13, "VDDS", "lmb", match)
     return x_start - 0.4, b.x["p"] + 0.1
 
 
@@ -512,9 +530,10 @@ def draw_sense_amp(b, net=lambda name: name):
 # the word row
 # ----------------------------------------------------------------------------
 BITS = 16
-ROW_TRACKS = ["VSS", "VDD", "gate", "PREB", "ML", "REF", "gm", "gr", "x1", "x2", "saed", "d1", "d2",
-              "rx", "rel", "relb", "SAEN", "saenb", "SAE", "saeb", "top", "hit", "miss", "hitb",
-              "missb", "PRE", "lm", "lmb", "MATCH"]
+# track rows, bottom to top; nets on one row lie side by side
+ROW_TRACKS = ["gate x1", "VDD x2", "hitb rx missb", "VSS gm gr", "d1 d2", "ML REF", "PREB", "saeb",
+              "hit", "saed", "miss", "saenb", "SAEN", "SAE", "rel", "relb", "top", "PRE", "lm", "lmb",
+              "MATCH"]
 
 
 def place_cells(d, top, cell, y, names):
