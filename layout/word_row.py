@@ -21,7 +21,7 @@ import sg13g2_pycell_lib  # noqa: E402,F401  registers SG13_dev
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "nSD": (7, 0), "Metal1": (8, 0),
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
-    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "prBoundary": (189, 4),
+    "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
 }
 TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
 
@@ -128,7 +128,9 @@ CELL_H = 4.51
 CELL_X0 = -0.12
 
 # vertical Metal2 tracks
-TRACK = {"BL": 0.15, "SL": 0.69, "VSSHOP": 1.23, "SLB": 1.77, "BLB": 2.31}
+TRACK = {"BL": 0.15, "SL": 0.69, "SLB": 1.77, "BLB": 2.31}
+REF_TRACK = {"BL": 0.15, "SLRFAR": 1.77, "BLB": 2.31}
+REF_W = 3.33
 
 Y_COMPARE = 0.55
 Y_VSS = (1.21, 1.51)
@@ -141,13 +143,22 @@ Y_ML = (0.65, 0.85)
 Y_NWELL = 3.18
 
 
-def draw_cam_cell(d):
-    c = d.cell("cam_cell")
+def draw_cam_cell(d, ref=False):
+    """cam_cell, or with ref the reference cell of replica_ref.sp on a wider pitch."""
+    c = d.cell("ref_cell" if ref else "cam_cell")
+    width = REF_W if ref else CELL_W
 
-    # compare strip: VSS |SL| CB |QB| ML |Q| CA |SLB| VSS, 0.40/0.13 each
-    xc = 0.06
-    compare = [d.device(c, "nmos", 0.40, 0.13, xc + 0.51 * k, Y_COMPARE) for k in range(4)]
-
+    if ref:
+        # VSS |VSS| HCB |HQB| REF |HQ| HCA |HQ| HCC |SLRFAR| VSS
+        compare, x = [], -0.06
+        for w in (0.20, 0.20, 0.24, 0.24, 0.24):
+            dev = d.device(c, "nmos", w, 0.13, x, Y_COMPARE)
+            compare.append(dev)
+            x += dev.contacts[1].left - dev.contacts[0].left
+    else:
+        # VSS |SL| CB |QB| ML |Q| CA |SLB| VSS, 0.40/0.13 each
+        xc = 0.06
+        compare = [d.device(c, "nmos", 0.40, 0.13, xc + 0.51 * k, Y_COMPARE) for k in range(4)]
     # store n strip: BL |WL| Q |QB| VSS |Q| QB |WL| BLB
     ax1 = d.device(c, "nmos", 0.30, 0.13, 0.00, Y_STORE)
     pd1 = d.device(c, "nmos", 0.20, 0.13, 0.51, Y_STORE)
@@ -183,14 +194,14 @@ def draw_cam_cell(d):
         gx = g.center().x
         d.box(c, "GatPoly", g.left, wl_y, g.right, g.bottom + 0.01)
         d.poly_contact(c, gx, wl_y, along="x")
-    d.box(c, "Metal1", CELL_X0, Y_WL[0], CELL_X0 + CELL_W, Y_WL[1])
+    d.box(c, "Metal1", CELL_X0, Y_WL[0], CELL_X0 + width, Y_WL[1])
 
     # rails
-    d.box(c, "Metal1", CELL_X0, Y_VSS[0], CELL_X0 + CELL_W, Y_VSS[1])
-    d.box(c, "Metal1", CELL_X0, Y_VDD[0], CELL_X0 + CELL_W, Y_VDD[1])
+    d.box(c, "Metal1", CELL_X0, Y_VSS[0], CELL_X0 + width, Y_VSS[1])
+    d.box(c, "Metal1", CELL_X0, Y_VDD[0], CELL_X0 + width, Y_VDD[1])
 
     # compare ends to VSS, pull-up source to VDD
-    for x in (compare[0].contact(0).x, compare[3].contact(1).x):
+    for x in (compare[0].contact(0).x, compare[-1].contact(1).x):
         d.box(c, "Metal1", x - 0.08, Y_COMPARE + 0.2, x + 0.08, Y_VSS[1])
     vdd_x = pu1.contact(1).x
     d.box(c, "Metal1", vdd_x - 0.08, Y_PULLUP + 0.1, vdd_x + 0.08, Y_VDD[1])
@@ -206,7 +217,7 @@ def draw_cam_cell(d):
     d.via(c, 1, mx, my)
     d.via(c, 2, mx, my, below=False, along="x")
     d.box(c, "Metal2", mx - 0.2, my - 0.2, mx + 0.2, my + 0.2)
-    d.box(c, "Metal3", CELL_X0, Y_ML[0], CELL_X0 + CELL_W, Y_ML[1])
+    d.box(c, "Metal3", CELL_X0, Y_ML[0], CELL_X0 + width, Y_ML[1])
 
     # bit lines
     for name, node in (("BL", ax1.contact(0)), ("BLB", ax2.contact(1))):
@@ -215,11 +226,30 @@ def draw_cam_cell(d):
     # Metal1 pads grown to the minimum area
     for node in (ax1.contact(0), ax2.contact(1), pd1.contact(1)):
         d.box(c, "Metal1", node.x - 0.16, node.y - 0.15, node.x + 0.16, node.y + 0.15)
+    if ref:
+        draw_ref_gates(d, c, compare)
+    else:
+        draw_search_gates(d, c, compare)
+
+    # ties on the cell's edges, shared with the mirrored neighbour
+    # pSD grown to its minimum area, 0.24 um from the compare gates
+    tap = 0.30
+    d.device(c, "ptap1", 0.50, tap, CELL_X0 - 0.25, Y_VSS[0])
+    d.box(c, "pSD", CELL_X0 - 0.28, Y_VSS[0] - 0.06, CELL_X0 + 0.28, Y_VSS[0] + 0.41)
+    x_right = CELL_X0 + width
+    d.box(c, "Activ", x_right - 0.21, Y_VDD[0], x_right + 0.21, Y_VDD[1])
+    d.diff_contact(c, x_right, sum(Y_VDD) / 2)
+    d.box(c, "NWell", CELL_X0, Y_NWELL, x_right + 0.45, CELL_H)
+
+    return c
+
+
+def draw_search_gates(d, c, compare):
     for node in (compare[0].contact(1), compare[1].contact(1), compare[2].contact(1)):
         d.box(c, "Metal1", node.x - 0.12, Y_COMPARE, node.x + 0.12, Y_COMPARE + 0.40)
     # search-line gates, contacted below the strip
     sl_y = Y_COMPARE - 0.31
-    for name, k, cx in (("SL", 0, None), ("SLB", 3, None)):
+    for name, k in (("SL", 0), ("SLB", 3)):
         g = compare[k].gate(0)
         gx = g.center().x
         d.box(c, "GatPoly", g.left, sl_y, g.right, g.bottom + 0.01)
@@ -231,17 +261,31 @@ def draw_cam_cell(d):
         x = TRACK[name]
         d.box(c, "Metal2", x - 0.1, 0.0, x + 0.1, CELL_H)
 
-    # ties on the cell's edges, shared with the mirrored neighbour
-    # pSD grown to its minimum area, 0.24 um from the compare gates
-    tap = 0.30
-    d.device(c, "ptap1", 0.50, tap, CELL_X0 - 0.25, Y_VSS[0])
-    d.box(c, "pSD", CELL_X0 - 0.28, Y_VSS[0] - 0.06, CELL_X0 + 0.28, Y_VSS[0] + 0.41)
-    x_right = CELL_X0 + CELL_W
-    d.box(c, "Activ", x_right - 0.21, Y_VDD[0], x_right + 0.21, Y_VDD[1])
-    d.diff_contact(c, x_right, sum(Y_VDD) / 2)
-    d.box(c, "NWell", CELL_X0, Y_NWELL, x_right + 0.45, CELL_H)
 
-    return c
+def draw_ref_gates(d, c, compare):
+    """The weak stack's second HQ gate, its SLRFAR gate and the held-off stack's VSS gate."""
+    for k in (0, 1, 2, 3):
+        node = compare[k].contact(1)
+        d.box(c, "Metal1", node.x - 0.12, Y_COMPARE, node.x + 0.12, Y_COMPARE + 0.38)
+    y = Y_COMPARE - 0.31
+    gates = [dev.gate(0) for dev in compare]
+    for g in gates[::2]:
+        d.box(c, "GatPoly", g.left, y, g.right, g.bottom + 0.01)
+    d.box(c, "GatPoly", gates[2].left, y - 0.08, gates[3].right, y + 0.08)
+    d.box(c, "GatPoly", gates[3].left, y, gates[3].right, gates[3].bottom + 0.01)
+    # VSS gate to the strip's VSS end
+    vss = compare[0].contact(0)
+    d.poly_contact(c, gates[0].center().x, y, along="x")
+    d.box(c, "Metal1", vss.x - 0.08, y - 0.08, gates[0].center().x + 0.13, y + 0.08)
+    d.box(c, "Metal1", vss.x - 0.08, y - 0.08, vss.x + 0.08, Y_COMPARE + 0.2)
+    # SLRFAR gate to its column
+    gx = gates[4].center().x
+    d.poly_contact(c, gx, y, along="x")
+    tx = REF_TRACK["SLRFAR"]
+    d.box(c, "Metal1", tx - 0.145, y - 0.105, gx + 0.13, y + 0.105)
+    d.via(c, 1, tx, y, along="x", below=False)
+    for x in REF_TRACK.values():
+        d.box(c, "Metal2", x - 0.1, 0.0, x + 0.1, CELL_H)
 
 
 
@@ -266,7 +310,7 @@ class Block:
         self.n_link = self.yn + n_height + LINK
         self.track_y0 = self.n_link + 0.45
         self.track_top = self.track_y0 + PITCH * (len(tracks) - 1)
-        self.p_link = self.track_top + 0.45
+        self.p_link = self.track_top + 0.50
         self.yp = self.p_link + LINK
         self.yp_top = self.yp + p_height
         self.rail_p = (self.yp_top + 0.36, self.yp_top + 0.66)
@@ -429,13 +473,13 @@ class Block:
 # ----------------------------------------------------------------------------
 # ml_precharge and ml_load
 # ----------------------------------------------------------------------------
-def draw_line_end(b):
+def draw_line_end(b, line="ML"):
     """Precharge and the load of 15 amplifier inputs, on the array's VDD."""
     x_start = b.x["p"]
-    b.mos("p", 9.00, 0.13, 6, "gate", "VSS", "ML", rail="VDD")
-    b.mos("p", 0.30, 0.13, 1, "VDD", "PREB", "ML", rail="VDD")
+    b.mos("p", 9.00, 0.13, 6, "gate", "VSS", line, rail="VDD")
+    b.mos("p", 0.30, 0.13, 1, "VDD", "PREB", line, rail="VDD")
     x_end = b.x["p"] + 0.1
-    b.mos("n", 9.00, 0.13, 6, "gate", "VDD", "ML", rail="VSS")
+    b.mos("n", 9.00, 0.13, 6, "gate", "VDD", line, rail="VSS")
     b.mos("n", 10.50, 0.36, 7, "VSS", "gate", "VSS", rail="VSS")
     return x_start - 0.4, x_end + 0.2
 
@@ -536,52 +580,73 @@ ROW_TRACKS = ["gate x1", "VDD x2", "hitb rx missb", "VSS gm gr", "d1 d2", "ML RE
               "MATCH"]
 
 
-def place_cells(d, top, cell, y, names):
-    """16 cells by abutment, every other one mirrored; names(i) labels its columns."""
+def place_line(d, top, y, cells, ref=None):
+    """16 cells of one line at height y by abutment, every other one mirrored.
+
+    With ref, the reference cell takes the first place. Returns the line's right
+    edge and each place's Metal2 columns."""
+    columns, left = [], CELL_X0
     for i in range(BITS):
-        left = CELL_X0 + i * CELL_W
+        cell, track, width = (ref, REF_TRACK, REF_W) if (ref and i == 0) else (cells, TRACK, CELL_W)
         if i % 2 == 0:
             trans = db.DTrans(db.DVector(left - CELL_X0, y))
-            xs = {k: left - CELL_X0 + v for k, v in TRACK.items()}
+            columns.append({k: left - CELL_X0 + v for k, v in track.items()})
         else:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(left + CELL_W + CELL_X0, y))
-            xs = {k: left + CELL_W + CELL_X0 - v for k, v in TRACK.items()}
+            trans = db.DTrans(db.DTrans.M90, db.DVector(left + width + CELL_X0, y))
+            columns.append({k: left + width + CELL_X0 - v for k, v in track.items()})
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        for column, name in names(i).items():
-            d.label(top, "Metal2", name, xs[column], y + CELL_H - 0.3)
-    return CELL_X0 + BITS * CELL_W
+        left += width
+    return left, columns
 
 
-def draw_word_row(d, cell):
-    top = d.cell("word_unit")
-    names = lambda i: {"BL": f"BL{i}", "BLB": f"BLB{i}", "SL": f"SL{i}", "SLB": f"SLB{i}"}
-    row_end = place_cells(d, top, cell, 0.0, names)
+def tie_columns(d, top, y, columns, keep=()):
+    """A replica line's columns tied as a held match: BL to VDD, the rest to VSS."""
+    for i, column in enumerate(columns):
+        for name, x in column.items():
+            if (i, name) in keep:
+                continue
+            rail = Y_VDD if name == "BL" else Y_VSS
+            d.via(top, 1, x, y + sum(rail) / 2, along="x")
+    # WL to VDD at the line's start
+    x = CELL_X0 - 0.8
+    d.box(top, "Metal1", x - 0.08, y + Y_WL[0], CELL_X0, y + Y_WL[1])
+    d.box(top, "Metal1", x - 0.08, y + Y_WL[0], x + 0.08, y + Y_VDD[1])
+    d.box(top, "Metal1", x - 0.08, y + Y_VDD[0], CELL_X0, y + Y_VDD[1])
 
-    b = Block(d, top, row_end + 2.5, Y_VSS[0], ROW_TRACKS, n_height=1.5, p_height=1.5)
-    load = draw_line_end(b)
+
+def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None):
+    """The block at a line's end: load, amplifier and, for the full replica, its
+    timing; joined to the line's rails and its match line."""
+    b = Block(d, top, x0, y + Y_VSS[0], rows, n_height=1.5, p_height=1.5)
+    load = draw_line_end(b, line)
     b.island("VDD", *load)
     b.x["p"] = load[1] + 0.62 + 0.4
-    amp = draw_sense_amp(b)
+    b.x["n"] = max(b.x["n"], load[1] - 1.0)
+    amp = draw_sense_amp(b, amp_net)
     b.island("VDDS", *amp)
-    x_end = max(b.x["n"], b.x["p"]) + 0.3
-    b.finish(x_end)
+    islands = [load, amp]
+    if timing:
+        b.x["p"] = amp[1] + 1.5 + 0.4
+        islands.append(timing(b))
+        b.island("VDD", *islands[-1])
+    b.finish(max(b.x["n"], b.x["p"]) + 0.3)
 
-    # VSS: the row's rail runs on into the block's
-    d.box(top, "Metal1", row_end, Y_VSS[0], b.x0, Y_VSS[1])
+    # VSS: the line's rail runs on into the block's
+    d.box(top, "Metal1", line_end, y + Y_VSS[0], b.x0, y + Y_VSS[1])
 
-    # ML: Metal3 of the row, up to its track on Metal4
+    # the match line: Metal3 of the line, up to its track on Metal4
     xj = b.x0 - 0.5
-    ml_y, ml_t = sum(Y_ML) / 2, b.track("ML")
-    d.box(top, "Metal3", row_end, Y_ML[0], xj + 0.145, Y_ML[1])
+    ml_y, ml_t = y + sum(Y_ML) / 2, b.track(line)
+    d.box(top, "Metal3", line_end, y + Y_ML[0], xj + 0.145, y + Y_ML[1])
     d.via(top, 3, xj, ml_y)
     d.via(top, 3, xj, ml_t, along="x")
     d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
-    b.tap("ML", xj, ml_t)
+    b.tap(line, xj, ml_t)
 
-    # VDD: the row's rail to the load's rail and track on Metal2
+    # VDD: the line's rail to the load's rail and track on Metal2
     xv = b.x0 - 1.0
-    vdd_y, rail_y = sum(Y_VDD) / 2, sum(b.rail_p) / 2
-    d.box(top, "Metal1", row_end, Y_VDD[0], xv + 0.145, Y_VDD[1])
+    vdd_y, rail_y = y + sum(Y_VDD) / 2, sum(b.rail_p) / 2
+    d.box(top, "Metal1", line_end, y + Y_VDD[0], xv + 0.145, y + Y_VDD[1])
     d.via(top, 1, xv, vdd_y)
     d.via(top, 1, xv, rail_y)
     d.box(top, "Metal1", xv - 0.145, b.rail_p[0], load[0] + 0.01, b.rail_p[1])
@@ -591,21 +656,217 @@ def draw_word_row(d, cell):
 
     # VSS track for the load's p gate
     xs = b.x0 - 1.5
-    d.box(top, "Metal1", xs - 0.145, Y_VSS[0], b.x0, Y_VSS[1])
-    d.via(top, 1, xs, sum(Y_VSS) / 2)
-    d.box(top, "Metal2", xs - 0.1, sum(Y_VSS) / 2, xs + 0.1, b.track("VSS"))
+    d.box(top, "Metal1", xs - 0.145, y + Y_VSS[0], b.x0, y + Y_VSS[1])
+    d.via(top, 1, xs, y + sum(Y_VSS) / 2)
+    d.box(top, "Metal2", xs - 0.1, y + sum(Y_VSS) / 2, xs + 0.1, b.track("VSS"))
     d.via(top, 2, xs, b.track("VSS"), along="x")
     b.tap("VSS", xs, b.track("VSS"))
-    b.finish_tracks()
+    b.islands_at = islands
+    return b
+
+
+def stack(d, top, x, y, low, high, along="y"):
+    """Vias from Metal low to Metal high at (x, y), with pads of the minimum area between."""
+    for number in range(low, high):
+        d.via(top, number, x, y, along=along)
+    for number in range(low + 1, high):
+        if along == "y":
+            d.box(top, f"Metal{number}", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        else:
+            d.box(top, f"Metal{number}", x - 0.36, y - 0.1, x + 0.36, y + 0.1)
+
+
+def vertical(d, top, layer, x, y1, y2):
+    d.box(top, layer, x - 0.1, min(y1, y2) - 0.145, x + 0.1, max(y1, y2) + 0.145)
+
+
+def horizontal(d, top, layer, y, x1, x2):
+    d.box(top, layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
+
+
+# ----------------------------------------------------------------------------
+# replica timing
+# ----------------------------------------------------------------------------
+def draw_replica_timing(b):
+    """SAEN from the replica search line's far end, the detector and SAE tree, the PRE pulse."""
+    b.align()
+    x_start = b.x["p"]
+
+    def n(w, l, s, g, dr, ng=1):
+        b.mos("n", w, l, ng, s, g, dr, rail="VSS")
+
+    def p(w, l, s, g, dr, ng=1):
+        b.mos("p", w, l, ng, s, g, dr, rail="VDD")
+
+    # SAEN
+    n(0.30, 0.13, "VSS", "SLRFAR", "enb")
+    n(0.15, 0.50, "VSS", "enb", "en2")
+    n(0.30, 0.50, "VSS", "en2", "en3")
+    n(1.00, 0.13, "VSS", "en3", "SAEN")
+    p(0.60, 0.13, "VDD", "SLRFAR", "enb")
+    p(0.30, 0.50, "VDD", "enb", "en2")
+    p(0.60, 0.50, "VDD", "en2", "en3")
+    p(2.00, 0.13, "VDD", "en3", "SAEN", ng=2)
+    b.align()
+
+    # detector, armed by SE, and the SAE tree
+    n(0.15, 1.00, "VSS", "MLR", "det")
+    n(1.20, 0.13, "sqx", "det", "saet")
+    n(1.20, 0.13, "VSS", "SE", "sqx")
+    n(2.50, 0.13, "VSS", "saet", "SAE", ng=2)
+    p(2.00, 0.13, "VDD", "MLR", "det", ng=2)
+    p(1.00, 0.13, "VDD", "det", "saet")
+    p(1.00, 0.13, "VDD", "SE", "saet")
+    p(5.00, 0.13, "VDD", "saet", "SAE", ng=4)
+    b.align()
+
+    # PRE pulse
+    n(0.15, 0.30, "VSS", "SE", "p1")
+    n(0.15, 0.30, "VSS", "p1", "p2")
+    n(0.15, 0.30, "VSS", "p2", "p3")
+    n(0.50, 0.13, "prx", "SE", "prebn")
+    n(0.50, 0.13, "VSS", "p3", "prx")
+    n(0.60, 0.13, "VSS", "prebn", "PRE")
+    p(0.30, 0.30, "VDD", "SE", "p1")
+    p(0.30, 0.30, "VDD", "p1", "p2")
+    p(0.30, 0.30, "VDD", "p2", "p3")
+    p(0.40, 0.13, "VDD", "SE", "prebn")
+    p(0.40, 0.13, "VDD", "p3", "prebn")
+    p(1.20, 0.13, "VDD", "prebn", "PRE")
+    return x_start - 0.4, b.x["p"] + 0.1
+
+
+# ----------------------------------------------------------------------------
+# the unit: word row, reference line below it, full replica line below that
+# ----------------------------------------------------------------------------
+Y_REF = -5.80
+Y_FULL = -11.60
+FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
+FULL_TRACKS = [row.replace("ML REF", "MLR") for row in ROW_TRACKS[:-1]] + [
+    "MATCHR", "VDDS", "SE", "SLRFAR", "enb", "en2", "en3", "det", "saet", "sqx", "p1", "p2", "p3", "prebn", "prx"]
+
+
+def draw_unit(d):
+    top = d.cell("word_unit")
+    cell, ref = draw_cam_cell(d), draw_cam_cell(d, ref=True)
+
+    # word row
+    row_end, columns = place_line(d, top, 0.0, cell)
+    for i, column in enumerate(columns):
+        for name, x in column.items():
+            d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
+    w = line_block(d, top, 0.0, row_end, row_end + 2.5, ROW_TRACKS, "ML", lambda name: name)
+    w_end = max(w.x.values())
+
+    # reference line: the held-off search gates tied, its precharge at the end
+    ref_end, ref_columns = place_line(d, top, Y_REF, cell, ref=ref)
+    tie_columns(d, top, Y_REF, ref_columns, keep={(0, "SLRFAR")})
+    d.label(top, "Metal2", "SLRFAR", ref_columns[0]["SLRFAR"], Y_REF + CELL_H - 0.3)
+    prech = d.device(top, "pmos", 0.30, 0.13, ref_end + 0.6, Y_REF + Y_PULLUP)
+    s, dr = prech.contact(0), prech.contact(1)
+    d.box(top, "Metal1", ref_end, Y_REF + Y_VDD[0], s.x + 0.08, Y_REF + Y_VDD[1])
+    d.box(top, "Metal1", s.x - 0.08, s.y, s.x + 0.08, Y_REF + Y_VDD[0] + 0.01)
+    d.box(top, "NWell", ref_end, Y_REF + Y_NWELL, dr.x + 0.5, Y_REF + CELL_H)
+    ref_y = Y_REF + sum(Y_ML) / 2
+    d.via(top, 1, dr.x, dr.y)
+    d.box(top, "Metal1", dr.x - 0.105, dr.y - 0.13, dr.x + 0.105, dr.y + 0.3)
+    vertical(d, top, "Metal2", dr.x, ref_y, dr.y)
+    d.via(top, 2, dr.x, ref_y, along="x", below=False)
+    g = prech.gate(0)
+    preb_y = Y_REF + Y_CROSS[1]
+    d.box(top, "GatPoly", g.left, preb_y, g.right, g.bottom + 0.01)
+    d.poly_contact(top, g.center().x, preb_y, along="x")
+    preb_x = g.center().x - 0.6
+    d.box(top, "Metal1", preb_x - 0.145, preb_y - 0.1, g.center().x + 0.13, preb_y + 0.1)
+    stack(d, top, preb_x, preb_y, 1, 3, along="x")
+
+    # full replica line: a permanent one-bit miss in its first cell
+    full_end, full_columns = place_line(d, top, Y_FULL, cell)
+    tie_columns(d, top, Y_FULL, full_columns, keep={(0, "SLB")})
+    slr = full_columns[0]["SLB"]
+    vertical(d, top, "Metal2", slr, Y_FULL + CELL_H - 0.145, Y_REF + 0.145)
+
+    # strap columns between the two blocks
+    cols = {net: w_end + 0.6 + 0.6 * k for k, net in enumerate(["REF", "SAEN", "SAE", "PRE", "PREB", "SLRFAR", "VDDS"])}
+    f = line_block(d, top, Y_FULL, full_end, cols["VDDS"] + 4.0, FULL_TRACKS, "MLR",
+                   lambda name: FULL_MAP.get(name, name), timing=draw_replica_timing)
+
+    # REF: the reference line's Metal3 on to its column, up to the row's track
+    horizontal(d, top, "Metal3", ref_y, ref_end, cols["REF"])
+    d.box(top, "Metal3", ref_end - 0.2, Y_REF + Y_ML[0], ref_end + 0.2, Y_REF + Y_ML[1])
+    w.tap("REF", cols["REF"], w.track("REF"))
+    d.via(top, 3, cols["REF"], ref_y, along="x")
+    d.via(top, 3, cols["REF"], w.track("REF"), along="x")
+    vertical(d, top, "Metal4", cols["REF"], ref_y, w.track("REF"))
+
+    # timing from the replica's block to the row's
+    for net in ("SAEN", "SAE", "PRE", "PREB"):
+        x = cols[net]
+        w.tap(net, x, w.track(net))
+        f.tap(net, x, f.track(net))
+        d.via(top, 3, x, w.track(net), along="x")
+        d.via(top, 3, x, f.track(net), along="x")
+        vertical(d, top, "Metal4", x, w.track(net), f.track(net))
+    # PREB of the reference precharge, clear of the timing columns' vias
+    x, y = cols["PREB"], Y_REF + 2.5
+    vertical(d, top, "Metal3", preb_x, preb_y, y)
+    horizontal(d, top, "Metal3", y, preb_x, x)
+    d.via(top, 3, x, y, along="x")
+
+    # SLRFAR: below the replica line on Metal5 to the timing's track
+    x, y = cols["SLRFAR"], Y_FULL - 0.8
+    vertical(d, top, "Metal2", slr, y, Y_FULL + 0.145)
+    stack(d, top, slr, y, 2, 5, along="x")
+    horizontal(d, top, "Metal5", y, slr, x)
+    stack(d, top, x, y, 4, 5, along="x")
+    vertical(d, top, "Metal4", x, y, f.track("SLRFAR"))
+    d.via(top, 3, x, f.track("SLRFAR"), along="x")
+    f.tap("SLRFAR", x, f.track("SLRFAR"))
+
+    # VDDS: the row's rail to the replica amplifier's rail and track on Metal5
+    x, amp = cols["VDDS"], f.islands_at[1]
+    w_rail, f_rail = sum(w.rail_p) / 2, sum(f.rail_p) / 2
+    d.box(top, "Metal1", w.islands_at[1][1] - 0.1, w.rail_p[0], x + 0.145, w.rail_p[1])
+    stack(d, top, x, w_rail, 1, 5)
+    xg = amp[1] + 0.5
+    d.box(top, "Metal1", amp[1] - 0.1, f.rail_p[0], xg + 0.145, f.rail_p[1])
+    stack(d, top, xg, f_rail, 1, 5)
+    y_h = f.rail_p[1] + 2.0
+    vertical(d, top, "Metal5", x, w_rail, y_h)
+    horizontal(d, top, "Metal5", y_h, x, xg)
+    vertical(d, top, "Metal5", xg, y_h, f.track("VDDS"))
+    stack(d, top, xg, f.track("VDDS"), 3, 5, along="x")
+    f.tap("VDDS", xg, f.track("VDDS"))
+
+    # VDD of the replica timing: over the amplifier on Metal4
+    load, timing = f.islands_at[0], f.islands_at[2]
+    x1, x2 = load[1] - 0.3, timing[0] + 0.3
+    y_j = f.rail_p[1] + 1.0
+    for x in (x1, x2):
+        stack(d, top, x, f_rail, 1, 4)
+        vertical(d, top, "Metal4", x, f_rail, y_j)
+    horizontal(d, top, "Metal4", y_j, x1, x2)
+
+    # the three lines' rails joined at their start
+    for rail, x in ((Y_VDD, CELL_X0 - 1.6), (Y_VSS, CELL_X0 - 2.1)):
+        ys = [y + sum(rail) / 2 for y in (0.0, Y_REF, Y_FULL)]
+        for y in (0.0, Y_REF, Y_FULL):
+            d.box(top, "Metal1", x - 0.145, y + rail[0], CELL_X0, y + rail[1])
+            d.via(top, 1, x, y + sum(rail) / 2)
+        vertical(d, top, "Metal2", x, min(ys), max(ys))
+
+    w.finish_tracks()
+    f.finish_tracks()
 
     # ports
     d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
     d.label(top, "Metal1", "VSS", CELL_X0 + 0.3 + CELL_W, sum(Y_VSS) / 2)
     d.label(top, "Metal1", "VDD", CELL_X0 + 0.3, sum(Y_VDD) / 2)
-    d.label(top, "Metal1", "VDDS", amp[0] + 0.5, rail_y)
+    d.label(top, "Metal1", "VDDS", w.islands_at[1][0] + 0.5, w_rail)
     for name in ("REF", "SAEN", "SAE", "PRE", "PREB", "MATCH"):
-        x = min(x for x, _ in b.taps[name])
-        d.label(top, "Metal3", name, x, b.track(name))
+        x = min(x for x, _ in w.taps[name])
+        d.label(top, "Metal3", name, x, w.track(name))
+    d.label(top, "Metal3", "SE", min(x for x, _ in f.taps["SE"]), f.track("SE"))
     return top
 
 
@@ -613,8 +874,7 @@ def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
     d = Drawing()
-    cell = draw_cam_cell(d)
-    draw_word_row(d, cell)
+    draw_unit(d)
     d.layout.write(str(out / "word_unit.gds"))
 
     # the cell alone, labelled, for its own check
