@@ -318,6 +318,7 @@ class Block:
         self.islands = []
         self.x = {"n": x0, "p": x0}
         self.columns = {"n": [], "p": []}
+        self.stubs = []
 
     def track(self, net):
         return self.track_y0 + PITCH * self.row_of[net]
@@ -350,6 +351,7 @@ class Block:
             d.via(c, 3, x, ty, along="x", above=False)
         self.tap(net, x, ty)
         self.columns[side].append(x)
+        self.stubs.append((net, side, x))
 
     def mos(self, side, w, l, ng, s, g, dr, rail, gap=0.0):
         """One PCell in its row with its gate link and stubs; returns it."""
@@ -473,14 +475,19 @@ class Block:
 # ----------------------------------------------------------------------------
 # ml_precharge and ml_load
 # ----------------------------------------------------------------------------
-def draw_line_end(b, line="ML"):
-    """Precharge and the load of 15 amplifier inputs, on the array's VDD."""
+def draw_line_end(b, line="ML", detector=False):
+    """Precharge and the load of 15 amplifier inputs, on the array's VDD; on the
+    full replica line also its detector, 2.00/0.13 over 0.15/1.00."""
     x_start = b.x["p"]
     b.mos("p", 9.00, 0.13, 6, "gate", "VSS", line, rail="VDD")
     b.mos("p", 0.30, 0.13, 1, "VDD", "PREB", line, rail="VDD")
+    if detector:
+        b.mos("p", 2.00, 0.13, 2, "VDD", line, "det", rail="VDD")
     x_end = b.x["p"] + 0.1
     b.mos("n", 9.00, 0.13, 6, "gate", "VDD", line, rail="VSS")
     b.mos("n", 10.50, 0.36, 7, "VSS", "gate", "VSS", rail="VSS")
+    if detector:
+        b.mos("n", 0.15, 1.00, 1, "VSS", line, "det", rail="VSS")
     return x_start - 0.4, x_end + 0.2
 
 
@@ -574,9 +581,11 @@ def draw_sense_amp(b, net=lambda name: name):
 # the word row
 # ----------------------------------------------------------------------------
 BITS = 16
-# track rows, bottom to top; nets on one row lie side by side
-ROW_TRACKS = ["gate x1", "VDD x2", "hitb rx missb", "VSS gm gr", "d1 d2", "ML REF", "PREB", "saeb",
-              "hit", "saed", "miss", "saenb", "SAEN", "SAE", "rel", "relb", "top", "PRE", "lm", "lmb",
+# track rows, bottom to top; nets on one row lie side by side. HIT and MISS lie
+# between nets that hold still while the latch decides (PREB, SAENB, SAEN): SAEB
+# beside one of them alone turned a held word into a miss (doc/layout-notes.md)
+ROW_TRACKS = ["gate x1", "VDD x2", "hitb rx missb", "VSS gm gr", "saeb", "d1 d2", "ML REF", "saed",
+              "PREB", "hit", "saenb", "miss", "SAEN", "PRE", "SAE", "rel", "relb", "top", "lm", "lmb",
               "MATCH"]
 
 
@@ -614,11 +623,11 @@ def tie_columns(d, top, y, columns, keep=()):
     d.box(top, "Metal1", x - 0.08, y + Y_VDD[0], CELL_X0, y + Y_VDD[1])
 
 
-def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None):
+def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None, rail_strap=True):
     """The block at a line's end: load, amplifier and, for the full replica, its
     timing; joined to the line's rails and its match line."""
     b = Block(d, top, x0, y + Y_VSS[0], rows, n_height=1.5, p_height=1.5)
-    load = draw_line_end(b, line)
+    load = draw_line_end(b, line, detector=bool(timing))
     b.island("VDD", *load)
     b.x["p"] = load[1] + 0.62 + 0.4
     b.x["n"] = max(b.x["n"], load[1] - 1.0)
@@ -643,14 +652,18 @@ def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None):
     d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
     b.tap(line, xj, ml_t)
 
-    # VDD: the line's rail to the load's rail and track on Metal2
+    # VDD: the line's rail to the load's track and, unless the caller joins it
+    # elsewhere, to the load's rail on Metal2
     xv = b.x0 - 1.0
     vdd_y, rail_y = y + sum(Y_VDD) / 2, sum(b.rail_p) / 2
     d.box(top, "Metal1", line_end, y + Y_VDD[0], xv + 0.145, y + Y_VDD[1])
     d.via(top, 1, xv, vdd_y)
-    d.via(top, 1, xv, rail_y)
     d.box(top, "Metal1", xv - 0.145, b.rail_p[0], load[0] + 0.01, b.rail_p[1])
-    d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
+    if rail_strap:
+        d.via(top, 1, xv, rail_y)
+        d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
+    else:
+        vertical(d, top, "Metal2", xv, vdd_y, b.track("VDD"))
     d.via(top, 2, xv, b.track("VDD"), along="x")
     b.tap("VDD", xv, b.track("VDD"))
 
@@ -688,7 +701,7 @@ def horizontal(d, top, layer, y, x1, x2):
 # replica timing
 # ----------------------------------------------------------------------------
 def draw_replica_timing(b):
-    """SAEN from the replica search line's far end, the detector and SAE tree, the PRE pulse."""
+    """SAEN from the replica search line's far end, the SAE tree, the PRE pulse."""
     b.align()
     x_start = b.x["p"]
 
@@ -709,12 +722,10 @@ def draw_replica_timing(b):
     p(2.00, 0.13, "VDD", "en3", "SAEN", ng=2)
     b.align()
 
-    # detector, armed by SE, and the SAE tree
-    n(0.15, 1.00, "VSS", "MLR", "det")
+    # the SAE tree, armed by SE; its detector sits beside the line's load
     n(1.20, 0.13, "sqx", "det", "saet")
     n(1.20, 0.13, "VSS", "SE", "sqx")
     n(2.50, 0.13, "VSS", "saet", "SAE", ng=2)
-    p(2.00, 0.13, "VDD", "MLR", "det", ng=2)
     p(1.00, 0.13, "VDD", "det", "saet")
     p(1.00, 0.13, "VDD", "SE", "saet")
     p(5.00, 0.13, "VDD", "saet", "SAE", ng=4)
@@ -737,13 +748,15 @@ def draw_replica_timing(b):
 
 
 # ----------------------------------------------------------------------------
-# the unit: word row, reference line below it, full replica line below that
+# the unit: word row and its block; above the block's side, the reference line
+# and the full replica line, whose block sits on top of the row's
 # ----------------------------------------------------------------------------
-Y_REF = -5.80
-Y_FULL = -11.60
 FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
-FULL_TRACKS = [row.replace("ML REF", "MLR") for row in ROW_TRACKS[:-1]] + [
-    "MATCHR", "VDDS", "SE", "SLRFAR", "enb", "en2", "en3", "det", "saet", "sqx", "p1", "p2", "p3", "prebn", "prx"]
+# the replica's own nets share the row's track rows beyond the amplifier, so that
+# its block is as tall as the row's and MLR's stubs as long as ML's
+FULL_TRACKS = ["gate x1 SE", "VDD x2 enb", "hitb rx missb en2", "VSS gm gr en3", "saeb saet",
+               "d1 d2 sqx", "MLR VDDS", "saed p1", "PREB p2", "hit p3", "saenb prebn", "miss prx",
+               "SAEN", "PRE", "SAE", "rel", "relb SLRFAR", "top", "lm", "lmb", "MATCHR", "det"]
 
 
 def draw_unit(d):
@@ -755,67 +768,71 @@ def draw_unit(d):
     for i, column in enumerate(columns):
         for name, x in column.items():
             d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
-    w = line_block(d, top, 0.0, row_end, row_end + 2.5, ROW_TRACKS, "ML", lambda name: name)
-    w_end = max(w.x.values())
+    w = line_block(d, top, 0.0, row_end, row_end + 2.5, ROW_TRACKS, "ML", lambda name: name,
+                   rail_strap=False)
 
-    # reference line: the held-off search gates tied, its precharge at the end
-    ref_end, ref_columns = place_line(d, top, Y_REF, cell, ref=ref)
-    tie_columns(d, top, Y_REF, ref_columns, keep={(0, "SLRFAR")})
-    d.label(top, "Metal2", "SLRFAR", ref_columns[0]["SLRFAR"], Y_REF + CELL_H - 0.3)
-    prech = d.device(top, "pmos", 0.30, 0.13, ref_end + 0.6, Y_REF + Y_PULLUP)
+    # full replica line on top of the row's block, a permanent one-bit miss in its first cell
+    y_full = w.rail_p[1] + 0.24 + 1.0 - Y_VSS[0]
+    full_end, full_columns = place_line(d, top, y_full, cell)
+    tie_columns(d, top, y_full, full_columns, keep={(0, "SLB")})
+    f = line_block(d, top, y_full, full_end, row_end + 2.5, FULL_TRACKS, "MLR",
+                   lambda name: FULL_MAP.get(name, name), timing=draw_replica_timing)
+
+    # reference line just below it, the held-off search gates tied, its precharge at the end
+    y_ref = y_full - CELL_H - 1.29
+    ref_end, ref_columns = place_line(d, top, y_ref, cell, ref=ref)
+    tie_columns(d, top, y_ref, ref_columns, keep={(0, "SLRFAR")})
+    slr = ref_columns[0]["SLRFAR"]
+    d.label(top, "Metal2", "SLRFAR", slr, y_ref + CELL_H - 0.3)
+    vertical(d, top, "Metal2", slr, y_ref + CELL_H - 0.145, y_full + 0.145)
+    prech = d.device(top, "pmos", 0.30, 0.13, ref_end + 0.35, y_ref + Y_PULLUP)
     s, dr = prech.contact(0), prech.contact(1)
-    d.box(top, "Metal1", ref_end, Y_REF + Y_VDD[0], s.x + 0.08, Y_REF + Y_VDD[1])
-    d.box(top, "Metal1", s.x - 0.08, s.y, s.x + 0.08, Y_REF + Y_VDD[0] + 0.01)
-    d.box(top, "NWell", ref_end, Y_REF + Y_NWELL, dr.x + 0.5, Y_REF + CELL_H)
-    ref_y = Y_REF + sum(Y_ML) / 2
+    d.box(top, "Metal1", ref_end, y_ref + Y_VDD[0], s.x + 0.08, y_ref + Y_VDD[1])
+    d.box(top, "Metal1", s.x - 0.08, s.y, s.x + 0.08, y_ref + Y_VDD[0] + 0.01)
+    d.box(top, "NWell", ref_end, y_ref + Y_NWELL, dr.x + 0.5, y_ref + CELL_H)
+    ref_y = y_ref + sum(Y_ML) / 2
     d.via(top, 1, dr.x, dr.y)
     d.box(top, "Metal1", dr.x - 0.105, dr.y - 0.13, dr.x + 0.105, dr.y + 0.3)
     vertical(d, top, "Metal2", dr.x, ref_y, dr.y)
     d.via(top, 2, dr.x, ref_y, along="x", below=False)
+    d.box(top, "Metal3", ref_end - 0.2, y_ref + Y_ML[0], dr.x + 0.145, y_ref + Y_ML[1])
     g = prech.gate(0)
-    preb_y = Y_REF + Y_CROSS[1]
+    preb_y = y_ref + Y_CROSS[1]
     d.box(top, "GatPoly", g.left, preb_y, g.right, g.bottom + 0.01)
     d.poly_contact(top, g.center().x, preb_y, along="x")
     preb_x = g.center().x - 0.6
-    d.box(top, "Metal1", preb_x - 0.145, preb_y - 0.1, g.center().x + 0.13, preb_y + 0.1)
-    stack(d, top, preb_x, preb_y, 1, 3, along="x")
+    d.box(top, "Metal1", preb_x - 0.105, preb_y - 0.1, g.center().x + 0.13, preb_y + 0.1)
+    stack(d, top, preb_x, preb_y, 1, 4)
 
-    # full replica line: a permanent one-bit miss in its first cell
-    full_end, full_columns = place_line(d, top, Y_FULL, cell)
-    tie_columns(d, top, Y_FULL, full_columns, keep={(0, "SLB")})
-    slr = full_columns[0]["SLB"]
-    vertical(d, top, "Metal2", slr, Y_FULL + CELL_H - 0.145, Y_REF + 0.145)
+    # the row's load rail: up past the reference line to the replica line's VDD
+    xv = w.x0 - 1.0
+    d.via(top, 1, xv, sum(w.rail_p) / 2)
+    vertical(d, top, "Metal2", xv, sum(w.rail_p) / 2, y_full + sum(Y_VDD) / 2)
 
-    # strap columns between the two blocks
-    cols = {net: w_end + 0.6 + 0.6 * k for k, net in enumerate(["REF", "SAEN", "SAE", "PRE", "PREB", "SLRFAR", "VDDS"])}
-    f = line_block(d, top, Y_FULL, full_end, cols["VDDS"] + 4.0, FULL_TRACKS, "MLR",
-                   lambda name: FULL_MAP.get(name, name), timing=draw_replica_timing)
+    # REF: over the row's block on Metal5 onto the Metal4 stub of its amplifier's input
+    ref_x = max(x for net, side, x in w.stubs if net == "REF" and side == "p")
+    stack(d, top, ref_end - 0.8, ref_y, 3, 5, along="x")
+    horizontal(d, top, "Metal5", ref_y, ref_end - 0.8, ref_x)
+    d.via(top, 4, ref_x, ref_y)
 
-    # REF: the reference line's Metal3 on to its column, up to the row's track
-    horizontal(d, top, "Metal3", ref_y, ref_end, cols["REF"])
-    d.box(top, "Metal3", ref_end - 0.2, Y_REF + Y_ML[0], ref_end + 0.2, Y_REF + Y_ML[1])
-    w.tap("REF", cols["REF"], w.track("REF"))
-    d.via(top, 3, cols["REF"], ref_y, along="x")
-    d.via(top, 3, cols["REF"], w.track("REF"), along="x")
-    vertical(d, top, "Metal4", cols["REF"], ref_y, w.track("REF"))
-
-    # timing from the replica's block to the row's
-    for net in ("SAEN", "SAE", "PRE", "PREB"):
+    # timing from the replica's block down to the row's, in columns beyond both
+    x0 = max(max(w.x.values()), max(f.x.values())) + 1.0
+    cols = {net: x0 + 1.2 * k for k, net in enumerate(["SAEN", "PRE", "SAE", "SLRFAR", "VDDS"])}
+    for net in ("SAEN", "SAE", "PRE"):
         x = cols[net]
         w.tap(net, x, w.track(net))
         f.tap(net, x, f.track(net))
         d.via(top, 3, x, w.track(net), along="x")
         d.via(top, 3, x, f.track(net), along="x")
         vertical(d, top, "Metal4", x, w.track(net), f.track(net))
-    # PREB of the reference precharge, clear of the timing columns' vias
-    x, y = cols["PREB"], Y_REF + 2.5
-    vertical(d, top, "Metal3", preb_x, preb_y, y)
-    horizontal(d, top, "Metal3", y, preb_x, x)
-    d.via(top, 3, x, y, along="x")
+    # PREB: the two loads' precharge gates and the reference's, on Metal4 beside the lines' ends
+    for b in (w, f):
+        d.via(top, 3, preb_x, b.track("PREB"), along="x")
+        b.tap("PREB", preb_x, b.track("PREB"))
+    vertical(d, top, "Metal4", preb_x, w.track("PREB"), f.track("PREB"))
 
-    # SLRFAR: below the replica line on Metal5 to the timing's track
-    x, y = cols["SLRFAR"], Y_FULL - 0.8
-    vertical(d, top, "Metal2", slr, y, Y_FULL + 0.145)
+    # SLRFAR: between the two replica lines on Metal5 to the timing's track
+    x, y = cols["SLRFAR"], y_full - 0.65
     stack(d, top, slr, y, 2, 5, along="x")
     horizontal(d, top, "Metal5", y, slr, x)
     stack(d, top, x, y, 4, 5, along="x")
@@ -823,7 +840,7 @@ def draw_unit(d):
     d.via(top, 3, x, f.track("SLRFAR"), along="x")
     f.tap("SLRFAR", x, f.track("SLRFAR"))
 
-    # VDDS: the row's rail to the replica amplifier's rail and track on Metal5
+    # VDDS: the row's amplifier rail up to the replica amplifier's rail and track on Metal5
     x, amp = cols["VDDS"], f.islands_at[1]
     w_rail, f_rail = sum(w.rail_p) / 2, sum(f.rail_p) / 2
     d.box(top, "Metal1", w.islands_at[1][1] - 0.1, w.rail_p[0], x + 0.145, w.rail_p[1])
@@ -849,8 +866,8 @@ def draw_unit(d):
 
     # the three lines' rails joined at their start
     for rail, x in ((Y_VDD, CELL_X0 - 1.6), (Y_VSS, CELL_X0 - 2.1)):
-        ys = [y + sum(rail) / 2 for y in (0.0, Y_REF, Y_FULL)]
-        for y in (0.0, Y_REF, Y_FULL):
+        ys = [y + sum(rail) / 2 for y in (0.0, y_ref, y_full)]
+        for y in (0.0, y_ref, y_full):
             d.box(top, "Metal1", x - 0.145, y + rail[0], CELL_X0, y + rail[1])
             d.via(top, 1, x, y + sum(rail) / 2)
         vertical(d, top, "Metal2", x, min(ys), max(ys))
