@@ -319,6 +319,7 @@ class Block:
         self.x = {"n": x0, "p": x0}
         self.columns = {"n": [], "p": []}
         self.stubs = []
+        self.left = x0
 
     def track(self, net):
         return self.track_y0 + PITCH * self.row_of[net]
@@ -353,13 +354,18 @@ class Block:
         self.columns[side].append(x)
         self.stubs.append((net, side, x))
 
-    def mos(self, side, w, l, ng, s, g, dr, rail, gap=0.0):
-        """One PCell in its row with its gate link and stubs; returns it."""
+    def mos(self, side, w, l, ng, s, g, dr, rail, at=None, mirror=False):
+        """One PCell in its row with its gate link and stubs; returns it.
+
+        at places it there rather than after the row's last device; mirror puts
+        a gate stub that has no rail to stand on at its left."""
         d, c = self.d, self.c
         kind = "nmos" if side == "n" else "pmos"
-        x = self.x[side] + gap
+        x = self.x[side]
         if self.columns[side]:
             x = max(x, self.columns[side][-1] + 0.50 - 0.15)
+        if at is not None:
+            x = at
         y = self.yn if side == "n" else self.yp
         dev = d.device(c, kind, w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
@@ -371,12 +377,13 @@ class Block:
                 d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
             else:
                 d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
-        self.gate(side, dev, g, nets, rail)
+        self.gate(side, dev, g, nets, rail, mirror)
         right = max(box.right for box in dev.activ)
-        self.x[side] = right + 0.25
+        self.x[side] = max(self.x[side], right + 0.25) if at is not None else right + 0.25
+        self.left = min(self.left, x)
         return dev
 
-    def gate(self, side, dev, net, nets, rail):
+    def gate(self, side, dev, net, nets, rail, mirror=False):
         d, c = self.d, self.c
         ly = self.n_link if side == "n" else self.p_link
         activ = dev.activ[0]
@@ -395,7 +402,7 @@ class Block:
         elif nets[-1] == rail:
             sx = contacts[-1]
         else:
-            sx = contacts[-1] + 0.51
+            sx = contacts[0] - 0.51 if mirror else contacts[-1] + 0.51
         lo, hi = min(xs + [sx]), max(xs + [sx])
         d.box(c, "Metal1", lo - 0.145, ly - 0.1, hi + 0.145, ly + 0.1)
         self.stub(side, net, sx, ly, pad=False)
@@ -496,10 +503,11 @@ def draw_line_end(b, line="ML", detector=False):
 # ----------------------------------------------------------------------------
 # Drawn last and alone, so that it can be redrawn from a new sense_amp.sp.
 def draw_sense_amp(b, net=lambda name: name):
-    """The amplifier and its latch on VDDS; net maps its ports to the row's nets.
+    """The amplifier on VDDS; net maps its ports to the line's nets.
 
-    Each side of the amplifier mirrors the other about the input pair, so that
-    D1 and D2, GM and GR, HIT and MISS see alike wires."""
+    The first stage, its timing and the MATCH latch sit in the line's block, each
+    side of the input pair mirroring the other. The second stage sits in a block
+    of its own above the pair, so that HIT and MISS stay short."""
     ml, ref, match = net("ML"), net("REF"), net("MATCH")
     b.align()
     x_start = b.x["p"]
@@ -510,50 +518,32 @@ def draw_sense_amp(b, net=lambda name: name):
     def p(w, l, s, g, dr):
         b.mos("p", w, l, 1, s, g, dr, rail="VDDS")
 
-    # side of ML, outside in: isolation, latch, miss decision, release, drain switch
+    # side of ML, outside in: isolation, release, drain switch
     n(0.60, 0.13, ml, "saeb", "gm")
-    n(0.40, 0.13, "VSS", "d1", "hit")
-    n(0.20, 0.13, "VSS", "saenb", "hit")
-    n(0.40, 0.30, "VSS", "miss", "hit")
-    n(0.15, 0.20, "VSS", "hit", "hitb")
     n(0.15, 0.13, "rx", "d1", "rel")
     n(0.50, 0.13, "d1", "saed", "x1")
     p(0.60, 0.13, ml, "SAE", "gm")
-    p(0.40, 0.13, "VDDS", "hit", "hitb")
-    # HITB's dummy load, equal to MISSB's clear device
-    p(0.60, 0.13, "VDDS", "hitb", "VDDS")
-    p(0.80, 0.15, "hit", "miss", "top")
-    p(0.60, 0.13, "VDDS", "d1", "top")
     p(0.60, 0.13, "VDDS", "d1", "rel")
     p(0.30, 0.13, "VDDS", "saed", "d1")
     b.align()
 
     # input pair, fingers of 0.35 in D A B B A D
-    b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
+    pair = b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
+    x_c = (pair[0].activ[0].left + pair[-1].activ[0].right) / 2
     b.align()
 
     # side of REF, inside out
     n(0.50, 0.13, "x2", "saed", "d2")
     n(0.15, 0.13, "rx", "d2", "VSS")
-    n(0.15, 0.20, "missb", "miss", "VSS")
-    n(0.40, 0.30, "miss", "hit", "VSS")
-    n(0.20, 0.13, "miss", "saenb", "VSS")
-    n(0.40, 0.13, "miss", "d2", "VSS")
     n(0.60, 0.13, "gr", "saeb", ref)
     p(0.30, 0.13, "d2", "saed", "VDDS")
     p(0.60, 0.13, "rel", "d2", "VDDS")
-    p(0.60, 0.13, "top", "d2", "VDDS")
-    p(0.80, 0.15, "top", "hit", "miss")
-    p(0.40, 0.13, "missb", "miss", "VDDS")
     p(0.60, 0.13, "gr", "SAE", ref)
     b.align()
 
-    # equaliser, release buffer, latch header
-    n(1.50, 0.13, "miss", "relb", "hit")
+    # release buffer
     n(0.30, 0.13, "VSS", "rel", "relb")
-    p(1.00, 0.13, "miss", "rel", "hit")
     p(0.60, 0.13, "VDDS", "rel", "relb")
-    p(0.15, 0.50, "VDDS", "saenb", "top")
     b.align()
 
     # local timing
@@ -574,19 +564,93 @@ def draw_sense_amp(b, net=lambda name: name):
     p(0.15, 0.40, "VDDS", "lm", "lmb")
     p(0.60, 0.13, "VDDS", "missb", "lmb")
     p(1.00, 0.13, "VDDS", "lmb", match)
+
+    b.latch = draw_latch(b, x_c)
     return x_start - 0.4, b.x["p"] + 0.1
+
+
+# the second stage's track rows; its nets from the first stage come up on Metal5
+# over the input pair, where the first stage's p row is empty
+LATCH_TRACKS = ["d1 d2", "rel", "relb", "saenb", "hit", "top", "miss", "VDDS", "hitb missb"]
+LATCH_JOINS = {"d1": -0.5, "rel": -1.5, "saenb": -2.0, "d2": 0.5, "relb": 1.5, "missb": 2.0}
+# D1's and D2's rises on Metal5 run between VDDS shields, one of them shared
+SHIELDS = (-1.0, 0.0, 1.0)
+MIRROR = {"miss": "hit", "hit": "miss", "d2": "d1", "missb": "hitb"}
+
+
+def draw_latch(b, x_c):
+    """The second stage and the miss decision above the input pair, mirrored about x_c."""
+    d, c = b.d, b.c
+    lb = Block(d, c, x_c, b.rail_p[1] + 0.24 + 1.0, LATCH_TRACKS, n_height=1.5, p_height=1.0)
+
+    def both(side, rail, w, l, s, g, dr, start):
+        """The MISS side's device from start outward, the HIT side's as its image."""
+        dev = lb.mos(side, w, l, 1, s, g, dr, rail=rail, at=start)
+        x, width = dev.activ[0].left, dev.activ[0].width()
+        name = lambda net: MIRROR.get(net, net)
+        lb.mos(side, w, l, 1, name(dr), name(g), name(s), rail=rail, at=2 * x_c - x - width, mirror=True)
+        return max(lb.x[side], max(lb.columns[side]) + 0.50 - 0.15)
+
+    # equaliser on the axis; HIT left of it, MISS right
+    eq = lb.mos("n", 1.50, 0.13, 1, "hit", "relb", "miss", rail="VSS", at=x_c - 0.405)
+    x = eq.contacts[-1].center().x + 0.51 + 0.35
+    for w, l, s, g, dr in ((0.40, 0.13, "miss", "d2", "VSS"), (0.40, 0.30, "miss", "hit", "VSS"),
+                           (0.20, 0.13, "miss", "saenb", "VSS"), (0.15, 0.20, "missb", "miss", "VSS")):
+        x = both("n", "VSS", w, l, s, g, dr, x)
+
+    # p row: the middle stays free for the joins
+    x = x_c + 2.6
+    for w, l, s, g, dr in ((0.80, 0.15, "top", "hit", "miss"), (0.60, 0.13, "top", "d2", "VDDS"),
+                           (0.40, 0.13, "missb", "miss", "VDDS")):
+        x = both("p", "VDDS", w, l, s, g, dr, x)
+    # HITB's dummy load, equal to MISSB's clear device, outside the HIT side
+    scratch = d.layout.create_cell("measure")
+    width = d.device(scratch, "pmos", 0.60, 0.13, 0, 0).activ[0].width()
+    d.layout.delete_cell(scratch.cell_index())
+    lb.mos("p", 0.60, 0.13, 1, "VDDS", "hitb", "VDDS", rail="VDDS", at=2 * x_c - (x + 0.35) - width)
+    # equaliser and weak header beyond the MISS side
+    lb.x["p"] = x
+    lb.mos("p", 1.00, 0.13, 1, "hit", "rel", "miss", rail="VDDS")
+    lb.mos("p", 0.15, 0.50, 1, "VDDS", "saenb", "top", rail="VDDS")
+
+    # joins from the first stage
+    for name, dx in LATCH_JOINS.items():
+        x = x_c + dx
+        for block in (b, lb):
+            block.tap(name, x, block.track(name))
+        for y in (b.track(name), lb.track(name)):
+            d.via(c, 3, x, y, along="x")
+            d.via(c, 4, x, y)
+            d.box(c, "Metal4", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
+        vertical(d, c, "Metal5", x, b.track(name), lb.track(name))
+    for dx in SHIELDS:
+        x = x_c + dx
+        stack(d, c, x, sum(lb.rail_p) / 2, 1, 5)
+        vertical(d, c, "Metal5", x, b.track("d1"), sum(lb.rail_p) / 2)
+    # a VDDS track between MISS and HITB, as SAENB lies between SAEB and HIT
+    d.via(c, 4, x_c, lb.track("VDDS"))
+    d.via(c, 3, x_c, lb.track("VDDS"), along="x")
+    d.box(c, "Metal4", x_c - 0.1, lb.track("VDDS") - 0.36, x_c + 0.1, lb.track("VDDS") + 0.36)
+    lb.tap("VDDS", lb.left, lb.track("VDDS"))
+    lb.tap("VDDS", max(lb.x.values()), lb.track("VDDS"))
+
+    lb.x0 = lb.left - 0.4
+    x_end = max(lb.x.values()) + 0.3
+    lb.island("VDDS", lb.x0, x_end)
+    lb.finish(x_end)
+    lb.finish_tracks()
+    lb.x_end = x_end
+    return lb
+
 
 
 # ----------------------------------------------------------------------------
 # the word row
 # ----------------------------------------------------------------------------
 BITS = 16
-# track rows, bottom to top; nets on one row lie side by side. HIT and MISS lie
-# between nets that hold still while the latch decides (PREB, SAENB, SAEN): SAEB
-# beside one of them alone turned a held word into a miss (doc/layout-notes.md)
-ROW_TRACKS = ["gate x1", "VDD x2", "hitb rx missb", "VSS gm gr", "saeb", "d1 d2", "ML REF", "saed",
-              "PREB", "hit", "saenb", "miss", "SAEN", "PRE", "SAE", "rel", "relb", "top", "lm", "lmb",
-              "MATCH"]
+# track rows, bottom to top; nets on one row lie side by side
+ROW_TRACKS = ["gate x1", "VDD x2", "rx", "VSS gm gr", "saeb", "d1 d2", "ML REF", "saed",
+              "PREB missb", "rel", "saenb", "SAEN", "PRE", "SAE", "relb", "lm", "lmb", "MATCH"]
 
 
 def place_line(d, top, y, cells, ref=None):
@@ -754,9 +818,9 @@ def draw_replica_timing(b):
 FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
 # the replica's own nets share the row's track rows beyond the amplifier, so that
 # its block is as tall as the row's and MLR's stubs as long as ML's
-FULL_TRACKS = ["gate x1 SE", "VDD x2 enb", "hitb rx missb en2", "VSS gm gr en3", "saeb saet",
-               "d1 d2 sqx", "MLR VDDS", "saed p1", "PREB p2", "hit p3", "saenb prebn", "miss prx",
-               "SAEN", "PRE", "SAE", "rel", "relb SLRFAR", "top", "lm", "lmb", "MATCHR", "det"]
+FULL_TRACKS = ["gate x1 SE", "VDD x2 enb", "rx en2", "VSS gm gr en3", "saeb saet", "d1 d2 sqx",
+               "MLR VDDS", "saed p1", "PREB missb", "rel p2", "saenb p3", "SAEN", "PRE", "SAE",
+               "relb SLRFAR", "lm prebn", "lmb prx", "MATCHR", "det"]
 
 
 def draw_unit(d):
@@ -768,11 +832,10 @@ def draw_unit(d):
     for i, column in enumerate(columns):
         for name, x in column.items():
             d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
-    w = line_block(d, top, 0.0, row_end, row_end + 2.5, ROW_TRACKS, "ML", lambda name: name,
-                   rail_strap=False)
+    w = line_block(d, top, 0.0, row_end, row_end + 2.5, ROW_TRACKS, "ML", lambda name: name)
 
     # full replica line on top of the row's block, a permanent one-bit miss in its first cell
-    y_full = w.rail_p[1] + 0.24 + 1.0 - Y_VSS[0]
+    y_full = w.latch.rail_p[1] + 0.24 + 1.0 - Y_VSS[0]
     full_end, full_columns = place_line(d, top, y_full, cell)
     tie_columns(d, top, y_full, full_columns, keep={(0, "SLB")})
     f = line_block(d, top, y_full, full_end, row_end + 2.5, FULL_TRACKS, "MLR",
@@ -804,19 +867,19 @@ def draw_unit(d):
     d.box(top, "Metal1", preb_x - 0.105, preb_y - 0.1, g.center().x + 0.13, preb_y + 0.1)
     stack(d, top, preb_x, preb_y, 1, 4)
 
-    # the row's load rail: up past the reference line to the replica line's VDD
-    xv = w.x0 - 1.0
-    d.via(top, 1, xv, sum(w.rail_p) / 2)
-    vertical(d, top, "Metal2", xv, sum(w.rail_p) / 2, y_full + sum(Y_VDD) / 2)
-
-    # REF: over the row's block on Metal5 onto the Metal4 stub of its amplifier's input
+    # REF: down on Metal5 and over PREB's column, then on Metal4 between the row's
+    # two tiers to the Metal4 stub of its amplifier's input, drawn on up from the p device
     ref_x = max(x for net, side, x in w.stubs if net == "REF" and side == "p")
-    stack(d, top, ref_end - 0.8, ref_y, 3, 5, along="x")
-    horizontal(d, top, "Metal5", ref_y, ref_end - 0.8, ref_x)
-    d.via(top, 4, ref_x, ref_y)
+    x, y_gap = ref_end - 0.8, w.rail_p[1] + 0.24 + 0.5
+    stack(d, top, x, ref_y, 3, 5, along="x")
+    vertical(d, top, "Metal5", x, ref_y, y_gap)
+    horizontal(d, top, "Metal5", y_gap, x, preb_x + 0.6)
+    d.via(top, 4, preb_x + 0.6, y_gap, along="x")
+    horizontal(d, top, "Metal4", y_gap, preb_x + 0.6, ref_x)
+    vertical(d, top, "Metal4", ref_x, w.yp, y_gap)
 
     # timing from the replica's block down to the row's, in columns beyond both
-    x0 = max(max(w.x.values()), max(f.x.values())) + 1.0
+    x0 = max(max(w.x.values()), max(f.x.values()), w.latch.x_end, f.latch.x_end) + 1.0
     cols = {net: x0 + 1.2 * k for k, net in enumerate(["SAEN", "PRE", "SAE", "SLRFAR", "VDDS"])}
     for net in ("SAEN", "SAE", "PRE"):
         x = cols[net]
@@ -831,8 +894,8 @@ def draw_unit(d):
         b.tap("PREB", preb_x, b.track("PREB"))
     vertical(d, top, "Metal4", preb_x, w.track("PREB"), f.track("PREB"))
 
-    # SLRFAR: between the two replica lines on Metal5 to the timing's track
-    x, y = cols["SLRFAR"], y_full - 0.65
+    # SLRFAR: over the replica line on Metal5 to the timing's track
+    x, y = cols["SLRFAR"], y_full + 2.0
     stack(d, top, slr, y, 2, 5, along="x")
     horizontal(d, top, "Metal5", y, slr, x)
     stack(d, top, x, y, 4, 5, along="x")
@@ -849,7 +912,11 @@ def draw_unit(d):
     d.box(top, "Metal1", amp[1] - 0.1, f.rail_p[0], xg + 0.145, f.rail_p[1])
     stack(d, top, xg, f_rail, 1, 5)
     y_h = f.rail_p[1] + 2.0
-    vertical(d, top, "Metal5", x, w_rail, y_h)
+    for lb in (w.latch, f.latch):
+        rail = sum(lb.rail_p) / 2
+        d.box(top, "Metal1", lb.x_end - 0.1, lb.rail_p[0], x + 0.145, lb.rail_p[1])
+        stack(d, top, x, rail, 1, 5)
+    vertical(d, top, "Metal5", x, w_rail, sum(f.latch.rail_p) / 2)
     horizontal(d, top, "Metal5", y_h, x, xg)
     vertical(d, top, "Metal5", xg, y_h, f.track("VDDS"))
     stack(d, top, xg, f.track("VDDS"), 3, 5, along="x")
@@ -863,6 +930,13 @@ def draw_unit(d):
         stack(d, top, x, f_rail, 1, 4)
         vertical(d, top, "Metal4", x, f_rail, y_j)
     horizontal(d, top, "Metal4", y_j, x1, x2)
+
+    # the second stages' VSS rails down to their first stages' VSS tracks
+    for blk in (w, f):
+        xs, lb = blk.x0 - 1.5, blk.latch
+        d.box(top, "Metal1", xs - 0.145, lb.rail_n[0], lb.x0, lb.rail_n[1])
+        d.via(top, 1, xs, sum(lb.rail_n) / 2)
+        vertical(d, top, "Metal2", xs, blk.track("VSS"), sum(lb.rail_n) / 2)
 
     # the three lines' rails joined at their start
     for rail, x in ((Y_VDD, CELL_X0 - 1.6), (Y_VSS, CELL_X0 - 2.1)):
