@@ -573,8 +573,8 @@ def draw_sense_amp(b, net=lambda name: name):
 # over the input pair, where the first stage's p row is empty
 LATCH_TRACKS = ["d1 d2", "rel", "relb", "saenb", "hit", "top", "miss", "VDDS", "hitb missb"]
 LATCH_JOINS = {"d1": -0.5, "rel": -1.5, "saenb": -2.0, "d2": 0.5, "relb": 1.5, "missb": 2.0}
-# D1's and D2's rises on Metal5 run between VDDS shields, one of them shared
-SHIELDS = (-1.0, 0.0, 1.0)
+# D1's and D2's rises on Metal5 lie 1.0 um from the switching REL and RELB, which
+# at 0.5 um coupled 3.5 fF into D1 alone
 MIRROR = {"miss": "hit", "hit": "miss", "d2": "d1", "missb": "hitb"}
 
 
@@ -623,11 +623,9 @@ def draw_latch(b, x_c):
             d.via(c, 4, x, y)
             d.box(c, "Metal4", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
         vertical(d, c, "Metal5", x, b.track(name), lb.track(name))
-    for dx in SHIELDS:
-        x = x_c + dx
-        stack(d, c, x, sum(lb.rail_p) / 2, 1, 5)
-        vertical(d, c, "Metal5", x, b.track("d1"), sum(lb.rail_p) / 2)
     # a VDDS track between MISS and HITB, as SAENB lies between SAEB and HIT
+    stack(d, c, x_c, sum(lb.rail_p) / 2, 1, 5)
+    vertical(d, c, "Metal5", x_c, lb.track("VDDS"), sum(lb.rail_p) / 2)
     d.via(c, 4, x_c, lb.track("VDDS"))
     d.via(c, 3, x_c, lb.track("VDDS"), along="x")
     d.box(c, "Metal4", x_c - 0.1, lb.track("VDDS") - 0.36, x_c + 0.1, lb.track("VDDS") + 0.36)
