@@ -4,6 +4,9 @@ apacam word unit: the drawn row and its replica lines in the array, a held word 
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/word_row.sp
+.include $ROOT/spice/ml_precharge.sp
+.include $ROOT/spice/ml_load.sp
+.include $ROOT/spice/sense_amp.sp
 .include $ROOT/spice/sl_driver.sp
 .include $ROOT/spice/sl_dummy.sp
 
@@ -150,6 +153,7 @@ XDUT 0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
 + sei slrfar preb ref saen sae pre match vdd vdds 0 word_unit
+* MATCH: the flag register's input and its wire, as in the core's decks
 CM   match 0 10f
 .ic v(xdut.xc0.q)={w0*vdd} v(xdut.xc0.qb)={(1-w0)*vdd} v(xdut.xc1.q)={w1*vdd} v(xdut.xc1.qb)={(1-w1)*vdd} v(xdut.xc2.q)={w2*vdd} v(xdut.xc2.qb)={(1-w2)*vdd} v(xdut.xc3.q)={w3*vdd} v(xdut.xc3.qb)={(1-w3)*vdd}
 + v(xdut.xc4.q)={w4*vdd} v(xdut.xc4.qb)={(1-w4)*vdd} v(xdut.xc5.q)={w5*vdd} v(xdut.xc5.qb)={(1-w5)*vdd} v(xdut.xc6.q)={w6*vdd} v(xdut.xc6.qb)={(1-w6)*vdd} v(xdut.xc7.q)={w7*vdd} v(xdut.xc7.qb)={(1-w7)*vdd}
@@ -281,11 +285,15 @@ let tse2 = -1
 meas tran tse2 when v(se)=$&vh rise=1 td=10n
 let tclear = -1
 meas tran tclear when v(match)=$&vh fall=1 td=11n
-let vmiss = -1
+let vmiss = 99
 meas tran vmiss find v(match) at=15.8n
 let clear_miss = 0
 if tsae2 < 11n
   echo "error: SAE did not rise in the second search"
+  quit 1
+end
+if tse2 < 10n
+  echo "error: SE did not rise for the second search"
   quit 1
 end
 if tclear > tse2

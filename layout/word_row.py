@@ -47,8 +47,8 @@ class Drawing:
     def label(self, cell, layer, name, x, y):
         cell.shapes(self.texts[layer]).insert(db.DText(name, db.DTrans(db.DVector(x, y))))
 
-    def device(self, cell, kind, w, l, x, y, ng=1, mirror=False):
-        """One kit PCell at (x, y): its Activ origin, mirrored about x = 0 first when asked."""
+    def device(self, cell, kind, w, l, x, y, ng=1):
+        """One kit PCell with its Activ's origin at (x, y)."""
         key = (kind, w, l, ng)
         if key not in self.variants:
             params = {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": ng}
@@ -56,7 +56,7 @@ class Drawing:
                 params = {"w": f"{w:.2f}u", "l": f"{l:.2f}u"}
             self.variants[key] = self.layout.create_cell(kind, "SG13_dev", params)
         variant = self.variants[key]
-        trans = db.DTrans(db.DTrans.M90 if mirror else db.DTrans.R0, db.DVector(x, y))
+        trans = db.DTrans(db.DVector(x, y))
         cell.insert(db.DCellInstArray(variant.cell_index(), trans))
         return Placed(self, variant, trans)
 
@@ -179,7 +179,6 @@ def draw_cam_cell(d, ref=False):
     # cross-coupling: QB gate to the QB node, Q gate to the Q node
     q_x, qb_x = pd1.contact(0).x, pd2.contact(1).x
     y1, y2 = Y_CROSS
-    gqb, gq = pd1.gate(0), pd2.gate(0)
     d.poly_contact(c, 1.00, y1)
     d.box(c, "Metal1", 0.92, y1 - 0.13, qb_x + 0.08, y1 + 0.13)
     d.poly_contact(c, 1.46, y2)
@@ -685,7 +684,7 @@ def tie_columns(d, top, y, columns, keep=()):
     d.box(top, "Metal1", x - 0.08, y + Y_VDD[0], CELL_X0, y + Y_VDD[1])
 
 
-def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None, rail_strap=True):
+def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None):
     """The block at a line's end: load, amplifier and, for the full replica, its
     timing; joined to the line's rails and its match line."""
     b = Block(d, top, x0, y + Y_VSS[0], rows, n_height=1.5, p_height=1.5)
@@ -714,18 +713,14 @@ def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None, rail_s
     d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
     b.tap(line, xj, ml_t)
 
-    # VDD: the line's rail to the load's track and, unless the caller joins it
-    # elsewhere, to the load's rail on Metal2
+    # VDD: the line's rail to the load's rail and track on Metal2
     xv = b.x0 - 1.0
     vdd_y, rail_y = y + sum(Y_VDD) / 2, sum(b.rail_p) / 2
     d.box(top, "Metal1", line_end, y + Y_VDD[0], xv + 0.145, y + Y_VDD[1])
     d.via(top, 1, xv, vdd_y)
+    d.via(top, 1, xv, rail_y)
     d.box(top, "Metal1", xv - 0.145, b.rail_p[0], load[0] + 0.01, b.rail_p[1])
-    if rail_strap:
-        d.via(top, 1, xv, rail_y)
-        d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
-    else:
-        vertical(d, top, "Metal2", xv, vdd_y, b.track("VDD"))
+    d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
     d.via(top, 2, xv, b.track("VDD"), along="x")
     b.tap("VDD", xv, b.track("VDD"))
 

@@ -5,6 +5,10 @@
 * replica_ref.sp carry estimated wire capacitors, which the drawn unit replaces
 * and LVS refuses, so the unit is built from their blocks, and the devices those
 * two replica files hold themselves are repeated here as they stand there.
+.include ml_precharge.sp
+.include ml_load.sp
+.include sense_amp.sp
+
 .subckt word_unit WL
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
