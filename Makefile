@@ -95,3 +95,11 @@ clean:
 layout: | $(BUILD)
 	$(PYTHON) layout/word_row.py $(BUILD)/gds
 signoff: layout
+
+# --- own measure of LU.b and wide-metal spacing on the drawn word unit ----------------------
+# layout/word_row.py writes the GDS; a missing one stops here with exit 2
+PYTHON_EXE ?= $(PYTHON)
+WORD_GDS   := $(BUILD)/gds/word_unit.gds
+.PHONY: rules
+rules: layout
+	$(PYTHON_EXE) layout/rules.py $(WORD_GDS) --top word_unit
