@@ -97,7 +97,7 @@ layout: | $(BUILD)
 signoff: layout
 
 # --- own measure of LU.b and wide-metal spacing on the drawn word unit ----------------------
-# layout/word_row.py writes the GDS; a missing one stops here with exit 2
+# on the unit that the layout target has just drawn
 PYTHON_EXE ?= $(PYTHON)
 WORD_GDS   := $(BUILD)/gds/word_unit.gds
 .PHONY: rules
