@@ -151,7 +151,7 @@ def draw_cam_cell(d, ref=False):
     if ref:
         # VSS |VSS| HCB |HQB| REF |HQ| HCA |HQ| HCC |SLRFAR| VSS
         compare, x = [], -0.06
-        for w in (0.20, 0.20, 0.24, 0.24, 0.24):
+        for w in (0.20, 0.20, 0.27, 0.27, 0.27):
             dev = d.device(c, "nmos", w, 0.13, x, Y_COMPARE)
             compare.append(dev)
             x += dev.contacts[1].left - dev.contacts[0].left
@@ -294,39 +294,46 @@ def draw_ref_gates(d, c, compare):
 # Every net but the rails has one horizontal Metal3 track, drawn between its
 # outermost taps. n terminals reach their track on a Metal2 stub, p terminals on
 # a Metal4 stub, so the two rows never meet. Terminals on a row's own rail drop
-# to it on Metal1.
+# to it on Metal1. A block is drawn twice: the first pass finds each net's span,
+# and nets whose spans do not meet share a track row in the second.
 PITCH = 0.42
 N_ACTIV = 0.65      # n Activ above the VSS rail's bottom: pSD 0.30 from the gates
 LINK = 0.33         # gate link's centre beyond the tallest Activ
+N_FINGER = 0.75
+P_FINGER = 0.80
+NWELL_SPACE = 0.62
+PLANS = {}
 
 
 class Block:
-    def __init__(self, d, cell, x0, y0, tracks, n_height, p_height):
-        self.d, self.c, self.x0, self.y0 = d, cell, x0, y0
-        self.row_of = {net: k for k, row in enumerate(tracks) for net in row.split()}
+    def __init__(self, d, cell, name, x0, y0):
+        self.d, self.c, self.name, self.x0, self.y0 = d, cell, name, x0, y0
+        self.row_of = PLANS.get(name, {})
+        rows = max(self.row_of.values(), default=0) + 1
         self.rail_n = (y0, y0 + 0.30)
         self.yn = y0 + N_ACTIV
-        self.n_link = self.yn + n_height + LINK
+        self.n_link = self.yn + N_FINGER + LINK
         self.track_y0 = self.n_link + 0.45
-        self.track_top = self.track_y0 + PITCH * (len(tracks) - 1)
+        self.track_top = self.track_y0 + PITCH * (rows - 1)
         self.p_link = self.track_top + 0.50
         self.yp = self.p_link + LINK
-        self.yp_top = self.yp + p_height
+        self.yp_top = self.yp + P_FINGER
         self.rail_p = (self.yp_top + 0.36, self.yp_top + 0.66)
         self.taps = {}
         self.islands = []
         self.x = {"n": x0, "p": x0}
         self.columns = {"n": [], "p": []}
         self.stubs = []
+        self.ports = []
         self.left = x0
 
     def track(self, net):
-        return self.track_y0 + PITCH * self.row_of[net]
+        return self.track_y0 + PITCH * self.row_of.get(net, 0)
 
     def align(self):
         self.x["n"] = self.x["p"] = max(self.x.values())
 
-    def tap(self, net, x, y):
+    def tap(self, net, x, y=None):
         self.taps.setdefault(net, []).append((x, y))
 
     # terminals
@@ -349,22 +356,22 @@ class Block:
                 d.box(c, layer, x - 0.1, y - 0.145, x + 0.1, y + 0.60)
             d.box(c, "Metal4", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
             d.via(c, 3, x, ty, along="x", above=False)
-        self.tap(net, x, ty)
+        self.tap(net, x)
         self.columns[side].append(x)
         self.stubs.append((net, side, x))
 
-    def mos(self, side, w, l, ng, s, g, dr, rail, at=None, mirror=False):
-        """One PCell in its row with its gate link and stubs; returns it.
-
-        at places it there rather than after the row's last device; mirror puts
-        a gate stub that has no rail to stand on at its left."""
+    def mos(self, side, w, l, s, g, dr, rail, ng=None):
+        """One PCell after the row's last device, in fingers no taller than the
+        row, with its gate link and stubs; returns it."""
         d, c = self.d, self.c
         kind = "nmos" if side == "n" else "pmos"
+        if ng is None:
+            ng = 1
+            while w / ng > (N_FINGER if side == "n" else P_FINGER) + 1e-9 or round(w / ng * 200, 6) % 1:
+                ng += 1
         x = self.x[side]
         if self.columns[side]:
             x = max(x, self.columns[side][-1] + 0.50 - 0.15)
-        if at is not None:
-            x = at
         y = self.yn if side == "n" else self.yp
         dev = d.device(c, kind, w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
@@ -376,13 +383,12 @@ class Block:
                 d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
             else:
                 d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
-        self.gate(side, dev, g, nets, rail, mirror)
-        right = max(box.right for box in dev.activ)
-        self.x[side] = max(self.x[side], right + 0.25) if at is not None else right + 0.25
+        self.gate(side, dev, g, nets, rail)
+        self.x[side] = max(box.right for box in dev.activ) + 0.25
         self.left = min(self.left, x)
         return dev
 
-    def gate(self, side, dev, net, nets, rail, mirror=False):
+    def gate(self, side, dev, net, nets, rail):
         d, c = self.d, self.c
         ly = self.n_link if side == "n" else self.p_link
         activ = dev.activ[0]
@@ -401,9 +407,11 @@ class Block:
         elif nets[-1] == rail:
             sx = contacts[-1]
         else:
-            sx = contacts[0] - 0.51 if mirror else contacts[-1] + 0.51
+            sx = contacts[-1] + 0.51
         lo, hi = min(xs + [sx]), max(xs + [sx])
         d.box(c, "Metal1", lo - 0.145, ly - 0.1, hi + 0.145, ly + 0.1)
+        if net == rail and side == "p":
+            return
         self.stub(side, net, sx, ly, pad=False)
 
     def pair(self, w, l, a, b, a_gate, b_gate):
@@ -446,23 +454,63 @@ class Block:
         self.x["n"] = devs[-1].activ[0].right + 0.25
         return devs
 
+    def well(self, net, place):
+        """A p island on net, from the row's next free place; place draws its devices."""
+        if self.islands:
+            self.x["p"] = max(self.x["p"], self.islands[-1][2] + NWELL_SPACE + 0.4)
+        x1 = self.x["p"] - 0.4
+        place()
+        x2 = self.x["p"] + 0.35
+        self.island(net, x1, x2)
+        return x1, x2
+
+    def rail_tap(self, net):
+        """The p rail of the island being drawn down to its net's track."""
+        x = self.x["p"]
+        if self.columns["p"]:
+            x = max(x, max(self.columns["p"]) + 0.50)
+        self.stub("p", net, x, sum(self.rail_p) / 2, pad=False)
+        self.x["p"] = x + 0.35
+
+    def port(self, *nets):
+        self.ports += nets
+
+    def finish(self):
+        d, c = self.d, self.c
+        x_end = max(max(self.x.values()), self.islands[-1][2] if self.islands else 0) + 0.3
+        # VSS rail over a substrate tie
+        d.box(c, "Metal1", self.x0, self.rail_n[0], x_end, self.rail_n[1])
+        d.device(c, "ptap1", x_end - self.x0 - 0.2, 0.30, self.x0 + 0.1, self.rail_n[0])
+        self.x_end = x_end
+        self.x_port = x_end + 0.3
+        for net in self.ports:
+            self.tap(net, self.x_port)
+            self.d.label(c, "Metal3", net, self.x_port, self.track(net))
+        self.finish_tracks()
+
     def finish_tracks(self):
         spans = {}
         for net, points in self.taps.items():
             xs = [x for x, _ in points]
-            ty = self.track(net)
             x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)
+            spans[net] = (x1, x2)
+        if self.name not in PLANS:
+            # left edge first: each net on the lowest row that it fits
+            ends, plan = [], {}
+            for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
+                row = next((k for k, end in enumerate(ends) if end + 0.21 < x1), len(ends))
+                if row == len(ends):
+                    ends.append(x2)
+                ends[row] = x2
+                plan[net] = row
+            PLANS[self.name] = plan
+            return
+        for net, (x1, x2) in spans.items():
+            ty = self.track(net)
             self.d.box(self.c, "Metal3", x1, ty - 0.1, x2, ty + 0.1)
             for other, (o1, o2) in spans.items():
-                if self.row_of[other] == self.row_of[net] and x1 < o2 + 0.21 and o1 < x2 + 0.21:
+                if other != net and self.row_of[other] == self.row_of[net] and x1 < o2 + 0.21 and o1 < x2 + 0.21:
                     raise SystemExit(f"tracks {net} and {other} overlap on row {self.row_of[net]}")
-            spans[net] = (x1, x2)
-
-    def finish(self, x_end):
-        d, c = self.d, self.c
-        # VSS rail over a substrate tie
-        d.box(c, "Metal1", self.x0, self.rail_n[0], x_end, self.rail_n[1])
-        d.device(c, "ptap1", x_end - self.x0 - 0.2, 0.30, self.x0 + 0.1, self.rail_n[0])
 
     def island(self, net, x1, x2):
         """A p row's NWell from x1 to x2, its rail and tie on net."""
@@ -481,173 +529,176 @@ class Block:
 # ----------------------------------------------------------------------------
 # ml_precharge and ml_load
 # ----------------------------------------------------------------------------
-def draw_line_end(b, line="ML", detector=False):
+def draw_line_end(b, line, detector=False):
     """Precharge and the load of 15 amplifier inputs, on the array's VDD; on the
-    full replica line also its detector, 2.00/0.13 over 0.15/1.00."""
-    x_start = b.x["p"]
-    b.mos("p", 9.00, 0.13, 6, "gate", "VSS", line, rail="VDD")
-    b.mos("p", 0.30, 0.13, 1, "VDD", "PREB", line, rail="VDD")
+    full replica line also its detector."""
+    def p():
+        b.mos("p", 7.50, 0.13, "gate", "VSS", line, rail="VDD")
+        b.mos("p", 0.30, 0.13, "VDD", "PREB", line, rail="VDD")
+        if detector:
+            b.mos("p", 2.00, 0.13, "VDD", line, "det", rail="VDD")
+    x1, x2 = b.well("VDD", p)
+    b.x["n"] = x1
+    b.mos("n", 7.50, 0.13, "gate", "VDD", line, rail="VSS")
+    b.mos("n", 10.50, 0.36, "VSS", "gate", "VSS", rail="VSS")
     if detector:
-        b.mos("p", 2.00, 0.13, 2, "VDD", line, "det", rail="VDD")
-    x_end = b.x["p"] + 0.1
-    b.mos("n", 9.00, 0.13, 6, "gate", "VDD", line, rail="VSS")
-    b.mos("n", 10.50, 0.36, 7, "VSS", "gate", "VSS", rail="VSS")
-    if detector:
-        b.mos("n", 0.15, 1.00, 1, "VSS", line, "det", rail="VSS")
-    return x_start - 0.4, x_end + 0.2
+        b.mos("n", 0.15, 1.00, "VSS", line, "det", rail="VSS")
+    b.align()
 
 
 # ----------------------------------------------------------------------------
 # sense_amp
 # ----------------------------------------------------------------------------
-# Drawn last and alone, so that it can be redrawn from a new sense_amp.sp.
+# One n row and one p row. The core mirrors about the input pair, ML's side left
+# and REF's right: isolation, drain switch, release, equaliser half, the latch's
+# input, its cross-coupled device and reset. The latch and release sit in an
+# NWell of their own on vl, the header's drain.
 def draw_sense_amp(b, net=lambda name: name):
-    """The amplifier on VDDS; net maps its ports to the line's nets.
-
-    The first stage, its timing and the MATCH latch sit in the line's block, each
-    side of the input pair mirroring the other. The second stage sits in a block
-    of its own above the pair, so that HIT and MISS stay short."""
-    ml, ref, match = net("ML"), net("REF"), net("MATCH")
-    b.align()
-    x_start = b.x["p"]
+    """The amplifier on VDDS; net maps its ports to the line's nets."""
+    ml, ref = net("ML"), net("REF")
 
     def n(w, l, s, g, dr):
-        b.mos("n", w, l, 1, s, g, dr, rail="VSS")
+        b.mos("n", w, l, s, g, dr, rail="VSS")
 
-    def p(w, l, s, g, dr):
-        b.mos("p", w, l, 1, s, g, dr, rail="VDDS")
+    def p(w, l, s, g, dr, rail="VDDS"):
+        b.mos("p", w, l, s, g, dr, rail=rail)
 
-    # side of ML, outside in: isolation, release, drain switch
-    n(0.60, 0.13, ml, "saeb", "gm")
-    n(0.15, 0.13, "rx", "d1", "rel")
-    n(0.50, 0.13, "d1", "saed", "x1")
-    p(0.60, 0.13, ml, "SAE", "gm")
-    p(0.60, 0.13, "VDDS", "d1", "rel")
-    p(0.30, 0.13, "VDDS", "saed", "d1")
     b.align()
+
+    # HIT side: decision, isolation, drain precharge
+    def left():
+        p(0.60, 0.13, "VDDS", "hitb", "VDDS")
+        p(0.40, 0.13, "VDDS", "hit", "hitb")
+        p(0.50, 0.13, ml, "SAE", "gm")
+        p(0.30, 0.13, "VDDS", "SAE", "d1")
+    left_well = b.well("VDDS", left)
+    n(0.15, 0.13, "VSS", "hit", "hitb")
+    n(0.20, 0.13, "VSS", "saenb", "hit")
+    n(0.40, 0.30, "VSS", "miss", "hit")
+    n(0.40, 0.13, "VSS", "d1", "hit")
+    n(1.50, 0.13, "hit", "d1", "eqn")
+    n(0.15, 0.13, "rx", "d1", "rel")
+    n(0.50, 0.13, "x1", "SAE", "d1")
+    n(0.50, 0.13, ml, "saeb", "gm")
 
     # input pair, fingers of 0.35 in D A B B A D
-    pair = b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
-    x_c = (pair[0].activ[0].left + pair[-1].activ[0].right) / 2
-    b.align()
+    x_pair = b.x["n"]
+    b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
 
-    # side of REF, inside out
-    n(0.50, 0.13, "x2", "saed", "d2")
-    n(0.15, 0.13, "rx", "d2", "VSS")
-    n(0.60, 0.13, "gr", "saeb", ref)
-    p(0.30, 0.13, "d2", "saed", "VDDS")
-    p(0.60, 0.13, "rel", "d2", "VDDS")
-    p(0.60, 0.13, "gr", "SAE", ref)
-    b.align()
+    # MISS side, the image of the HIT side
+    n(0.50, 0.13, "gr", "saeb", ref)
+    n(0.50, 0.13, "d2", "SAE", "x2")
+    n(0.15, 0.13, "VSS", "d2", "rx")
+    n(1.50, 0.13, "miss", "d2", "eqn")
+    n(0.40, 0.13, "miss", "d2", "VSS")
+    n(0.40, 0.30, "miss", "hit", "VSS")
+    n(0.20, 0.13, "miss", "saenb", "VSS")
+    n(0.15, 0.13, "VSS", "miss", "missb")
 
-    # release buffer
-    n(0.30, 0.13, "VSS", "rel", "relb")
-    p(0.60, 0.13, "VDDS", "rel", "relb")
-    b.align()
+    # latch and release over the pair, on vl
+    b.x["p"] = max(b.x["p"], x_pair - 4.5)
 
-    # local timing
+    def core():
+        p(0.80, 0.15, "top", "miss", "hit", rail="vl")
+        p(0.60, 0.13, "vl", "d1", "top", rail="vl")
+        p(0.60, 0.13, "vl", "d1", "rel", rail="vl")
+        p(1.00, 0.13, "hit", "rel", "miss", rail="vl")
+        p(0.60, 0.13, "rel", "d2", "vl", rail="vl")
+        p(0.60, 0.13, "top", "d2", "vl", rail="vl")
+        p(0.80, 0.15, "miss", "hit", "top", rail="vl")
+        p(0.15, 0.50, "vl", "saenb", "top", rail="vl")
+        b.rail_tap("vl")
+    b.well("vl", core)
+
+    def right():
+        p(0.30, 0.13, "d2", "SAE", "VDDS")
+        p(0.50, 0.13, "gr", "SAE", ref)
+        p(3.00, 0.13, "VDDS", "saenb", "vl")
+        p(0.40, 0.13, "VDDS", "miss", "missb")
+        # MATCH latch, its clear and the output
+        p(0.15, 0.40, "VDDS", "lmb", "lm")
+        p(0.15, 0.40, "VDDS", "lm", "lmb")
+        p(1.00, 0.13, "VDDS", "missb", "lmb")
+        p(1.00, 0.20, "VDDS", "lmb", net("MATCH"))
+        # local timing
+        p(0.30, 0.13, "VDDS", "SAEN", "saenb")
+        p(0.60, 0.13, "VDDS", "SAE", "saeb")
+        b.rail_tap("VDDS")
+    right_well = b.well("VDDS", right)
+
+    # the two VDDS wells' rails joined on Metal5 over the vl well
+    y = sum(b.rail_p) / 2
+    xa, xb = left_well[1] - 0.4, right_well[0] + 0.4
+    for x in (xa, xb):
+        stack(b.d, b.c, x, y, 1, 5, along="x")
+    horizontal(b.d, b.c, "Metal5", y, xa, xb)
+
+    # MATCH latch: the hold of LMB low is a four-device stack
+    b.x["n"] = max(b.x["n"], b.islands[-1][1] + 2.0)
+    n(0.15, 0.13, "VSS", "lmb", "lm")
+    n(0.15, 0.13, "lmb", "lm", "hold1")
+    n(0.15, 0.13, "hold1", "lm", "hold2")
+    n(0.15, 0.13, "hold2", "lm", "hold3")
+    n(0.15, 0.13, "hold3", "lm", "VSS")
+    n(0.40, 0.13, "VSS", net("PRE"), "lmb")
+    n(1.20, 0.13, "VSS", "lmb", net("MATCH"))
     n(0.15, 0.13, "VSS", "SAEN", "saenb")
     n(0.30, 0.13, "VSS", "SAE", "saeb")
-    n(0.30, 0.13, "VSS", "saeb", "saed")
-    p(0.30, 0.13, "VDDS", "SAEN", "saenb")
-    p(0.60, 0.13, "VDDS", "SAE", "saeb")
-    p(0.60, 0.13, "VDDS", "saeb", "saed")
     b.align()
 
-    # MATCH latch, its preset and clear, the output
-    n(0.15, 0.40, "VSS", "lmb", "lm")
-    n(0.15, 0.60, "VSS", "lm", "lmb")
-    n(0.40, 0.13, "VSS", net("PRE"), "lmb")
-    n(0.80, 0.13, "VSS", "lmb", match)
-    p(0.15, 0.40, "VDDS", "lmb", "lm")
-    p(0.15, 0.40, "VDDS", "lm", "lmb")
-    p(0.60, 0.13, "VDDS", "missb", "lmb")
-    p(1.00, 0.13, "VDDS", "lmb", match)
 
-    b.latch = draw_latch(b, x_c)
-    return x_start - 0.4, b.x["p"] + 0.1
+# ----------------------------------------------------------------------------
+# replica timing
+# ----------------------------------------------------------------------------
+def draw_replica_timing(b):
+    """SAEN from the replica search line's far end, the SAE tree, the PRE pulse."""
+    def n(w, l, s, g, dr):
+        b.mos("n", w, l, s, g, dr, rail="VSS")
 
+    def p(w, l, s, g, dr):
+        b.mos("p", w, l, s, g, dr, rail="VDD")
 
-# the second stage's track rows; its nets from the first stage come up on Metal5
-# over the input pair, where the first stage's p row is empty
-LATCH_TRACKS = ["d1 d2", "rel", "relb", "saenb", "hit", "top", "miss", "VDDS", "hitb missb"]
-LATCH_JOINS = {"d1": -0.5, "rel": -1.5, "saenb": -2.0, "d2": 0.5, "relb": 1.5, "missb": 2.0}
-# D1's and D2's rises on Metal5 lie 1.0 um from the switching REL and RELB, which
-# at 0.5 um coupled 3.5 fF into D1 alone
-MIRROR = {"miss": "hit", "hit": "miss", "d2": "d1", "missb": "hitb"}
-
-
-def draw_latch(b, x_c):
-    """The second stage and the miss decision above the input pair, mirrored about x_c."""
-    d, c = b.d, b.c
-    lb = Block(d, c, x_c, b.rail_p[1] + 0.24 + 1.0, LATCH_TRACKS, n_height=1.5, p_height=1.0)
-
-    def both(side, rail, w, l, s, g, dr, start):
-        """The MISS side's device from start outward, the HIT side's as its image."""
-        dev = lb.mos(side, w, l, 1, s, g, dr, rail=rail, at=start)
-        x, width = dev.activ[0].left, dev.activ[0].width()
-        name = lambda net: MIRROR.get(net, net)
-        lb.mos(side, w, l, 1, name(dr), name(g), name(s), rail=rail, at=2 * x_c - x - width, mirror=True)
-        return max(lb.x[side], max(lb.columns[side]) + 0.50 - 0.15)
-
-    # equaliser on the axis; HIT left of it, MISS right
-    eq = lb.mos("n", 1.50, 0.13, 1, "hit", "relb", "miss", rail="VSS", at=x_c - 0.405)
-    x = eq.contacts[-1].center().x + 0.51 + 0.35
-    for w, l, s, g, dr in ((0.40, 0.13, "miss", "d2", "VSS"), (0.40, 0.30, "miss", "hit", "VSS"),
-                           (0.20, 0.13, "miss", "saenb", "VSS"), (0.15, 0.20, "missb", "miss", "VSS")):
-        x = both("n", "VSS", w, l, s, g, dr, x)
-
-    # p row: the middle stays free for the joins
-    x = x_c + 2.6
-    for w, l, s, g, dr in ((0.80, 0.15, "top", "hit", "miss"), (0.60, 0.13, "top", "d2", "VDDS"),
-                           (0.40, 0.13, "missb", "miss", "VDDS")):
-        x = both("p", "VDDS", w, l, s, g, dr, x)
-    # HITB's dummy load, equal to MISSB's clear device, outside the HIT side
-    scratch = d.layout.create_cell("measure")
-    width = d.device(scratch, "pmos", 0.60, 0.13, 0, 0).activ[0].width()
-    d.layout.delete_cell(scratch.cell_index())
-    lb.mos("p", 0.60, 0.13, 1, "VDDS", "hitb", "VDDS", rail="VDDS", at=2 * x_c - (x + 0.35) - width)
-    # equaliser and weak header beyond the MISS side
-    lb.x["p"] = x
-    lb.mos("p", 1.00, 0.13, 1, "hit", "rel", "miss", rail="VDDS")
-    lb.mos("p", 0.15, 0.50, 1, "VDDS", "saenb", "top", rail="VDDS")
-
-    # joins from the first stage
-    for name, dx in LATCH_JOINS.items():
-        x = x_c + dx
-        for block in (b, lb):
-            block.tap(name, x, block.track(name))
-        for y in (b.track(name), lb.track(name)):
-            d.via(c, 3, x, y, along="x")
-            d.via(c, 4, x, y)
-            d.box(c, "Metal4", x - 0.1, y - 0.36, x + 0.1, y + 0.36)
-        vertical(d, c, "Metal5", x, b.track(name), lb.track(name))
-    # a VDDS track between MISS and HITB, as SAENB lies between SAEB and HIT
-    stack(d, c, x_c, sum(lb.rail_p) / 2, 1, 5)
-    vertical(d, c, "Metal5", x_c, lb.track("VDDS"), sum(lb.rail_p) / 2)
-    d.via(c, 4, x_c, lb.track("VDDS"))
-    d.via(c, 3, x_c, lb.track("VDDS"), along="x")
-    d.box(c, "Metal4", x_c - 0.1, lb.track("VDDS") - 0.36, x_c + 0.1, lb.track("VDDS") + 0.36)
-    lb.tap("VDDS", lb.left, lb.track("VDDS"))
-    lb.tap("VDDS", max(lb.x.values()), lb.track("VDDS"))
-
-    lb.x0 = lb.left - 0.4
-    x_end = max(lb.x.values()) + 0.3
-    lb.island("VDDS", lb.x0, x_end)
-    lb.finish(x_end)
-    lb.finish_tracks()
-    lb.x_end = x_end
-    return lb
-
+    def pmos():
+        # SAEN
+        p(0.60, 0.13, "VDD", "SLRFAR", "enb")
+        p(0.30, 0.50, "VDD", "enb", "en2")
+        p(0.60, 0.50, "VDD", "en2", "en3")
+        p(2.00, 0.13, "VDD", "en3", "SAEN")
+        # SAE tree
+        p(0.50, 0.13, "VDD", "det", "saet")
+        p(1.00, 0.13, "VDD", "SE", "saet")
+        p(7.00, 0.13, "VDD", "saet", "SAE")
+        # PRE pulse
+        p(0.30, 0.30, "VDD", "SE", "p1")
+        p(0.30, 0.30, "VDD", "p1", "p2")
+        p(0.30, 0.30, "VDD", "p2", "p3")
+        p(0.40, 0.13, "VDD", "SE", "prebn")
+        p(0.40, 0.13, "VDD", "p3", "prebn")
+        p(1.20, 0.13, "VDD", "prebn", "PRE")
+        b.rail_tap("VDD")
+    x1, _ = b.well("VDD", pmos)
+    b.x["n"] = max(b.x["n"], x1)
+    n(0.30, 0.13, "VSS", "SLRFAR", "enb")
+    n(0.15, 0.50, "VSS", "enb", "en2")
+    n(0.30, 0.50, "VSS", "en2", "en3")
+    n(1.00, 0.13, "VSS", "en3", "SAEN")
+    n(2.00, 0.13, "sqx", "det", "saet")
+    n(2.00, 0.13, "VSS", "SE", "sqx")
+    n(3.50, 0.13, "VSS", "saet", "SAE")
+    n(0.15, 0.30, "VSS", "SE", "p1")
+    n(0.15, 0.30, "VSS", "p1", "p2")
+    n(0.15, 0.30, "VSS", "p2", "p3")
+    n(0.50, 0.13, "prx", "SE", "prebn")
+    n(0.50, 0.13, "VSS", "p3", "prx")
+    n(0.60, 0.13, "VSS", "prebn", "PRE")
+    b.align()
 
 
 # ----------------------------------------------------------------------------
-# the word row
+# lines
 # ----------------------------------------------------------------------------
 BITS = 16
-# track rows, bottom to top; nets on one row lie side by side
-ROW_TRACKS = ["gate x1", "VDD x2", "rx", "VSS gm gr", "saeb", "d1 d2", "ML REF", "saed",
-              "PREB missb", "rel", "saenb", "SAEN", "PRE", "SAE", "relb", "lm", "lmb", "MATCH"]
+BLOCK_GAP = 2.5
 
 
 def place_line(d, top, y, cells, ref=None):
@@ -684,54 +735,49 @@ def tie_columns(d, top, y, columns, keep=()):
     d.box(top, "Metal1", x - 0.08, y + Y_VDD[0], CELL_X0, y + Y_VDD[1])
 
 
-def line_block(d, top, y, line_end, x0, rows, line, amp_net, timing=None):
+def line_block(d, top, name, line_end, line, amp_net, timing=None):
     """The block at a line's end: load, amplifier and, for the full replica, its
     timing; joined to the line's rails and its match line."""
-    b = Block(d, top, x0, y + Y_VSS[0], rows, n_height=1.5, p_height=1.5)
-    load = draw_line_end(b, line, detector=bool(timing))
-    b.island("VDD", *load)
-    b.x["p"] = load[1] + 0.62 + 0.4
-    b.x["n"] = max(b.x["n"], load[1] - 1.0)
-    amp = draw_sense_amp(b, amp_net)
-    b.island("VDDS", *amp)
-    islands = [load, amp]
+    b = Block(d, top, name, line_end + BLOCK_GAP, Y_VSS[0])
+    draw_line_end(b, line, detector=bool(timing))
+    draw_sense_amp(b, amp_net)
     if timing:
-        b.x["p"] = amp[1] + 1.5 + 0.4
-        islands.append(timing(b))
-        b.island("VDD", *islands[-1])
-    b.finish(max(b.x["n"], b.x["p"]) + 0.3)
+        timing(b)
 
     # VSS: the line's rail runs on into the block's
-    d.box(top, "Metal1", line_end, y + Y_VSS[0], b.x0, y + Y_VSS[1])
+    d.box(top, "Metal1", line_end, Y_VSS[0], b.x0, Y_VSS[1])
 
     # the match line: Metal3 of the line, up to its track on Metal4
     xj = b.x0 - 0.5
-    ml_y, ml_t = y + sum(Y_ML) / 2, b.track(line)
-    d.box(top, "Metal3", line_end, y + Y_ML[0], xj + 0.145, y + Y_ML[1])
+    ml_y, ml_t = sum(Y_ML) / 2, b.track(line)
+    d.box(top, "Metal3", line_end, Y_ML[0], xj + 0.145, Y_ML[1])
     d.via(top, 3, xj, ml_y)
     d.via(top, 3, xj, ml_t, along="x")
     d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
-    b.tap(line, xj, ml_t)
+    b.tap(line, xj)
 
-    # VDD: the line's rail to the load's rail and track on Metal2
+    # VDD: the line's rail to the load's rail on Metal2
     xv = b.x0 - 1.0
-    vdd_y, rail_y = y + sum(Y_VDD) / 2, sum(b.rail_p) / 2
-    d.box(top, "Metal1", line_end, y + Y_VDD[0], xv + 0.145, y + Y_VDD[1])
+    vdd_y, rail_y = sum(Y_VDD) / 2, sum(b.rail_p) / 2
+    d.box(top, "Metal1", line_end, Y_VDD[0], xv + 0.145, Y_VDD[1])
     d.via(top, 1, xv, vdd_y)
     d.via(top, 1, xv, rail_y)
-    d.box(top, "Metal1", xv - 0.145, b.rail_p[0], load[0] + 0.01, b.rail_p[1])
+    d.box(top, "Metal1", xv - 0.145, b.rail_p[0], b.islands[0][1] + 0.01, b.rail_p[1])
     d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
     d.via(top, 2, xv, b.track("VDD"), along="x")
-    b.tap("VDD", xv, b.track("VDD"))
+    b.tap("VDD", xv)
+
+    # PREB out at the line's end, where the three lines' precharge gates meet
+    b.tap("PREB", line_end)
+    d.label(top, "Metal3", "PREB", line_end, b.track("PREB"))
 
     # VSS track for the load's p gate
     xs = b.x0 - 1.5
-    d.box(top, "Metal1", xs - 0.145, y + Y_VSS[0], b.x0, y + Y_VSS[1])
-    d.via(top, 1, xs, y + sum(Y_VSS) / 2)
-    d.box(top, "Metal2", xs - 0.1, y + sum(Y_VSS) / 2, xs + 0.1, b.track("VSS"))
+    d.box(top, "Metal1", xs - 0.145, Y_VSS[0], b.x0, Y_VSS[1])
+    d.via(top, 1, xs, sum(Y_VSS) / 2)
+    d.box(top, "Metal2", xs - 0.1, sum(Y_VSS) / 2, xs + 0.1, b.track("VSS"))
     d.via(top, 2, xs, b.track("VSS"), along="x")
-    b.tap("VSS", xs, b.track("VSS"))
-    b.islands_at = islands
+    b.tap("VSS", xs)
     return b
 
 
@@ -754,182 +800,129 @@ def horizontal(d, top, layer, y, x1, x2):
     d.box(top, layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
 
 
-# ----------------------------------------------------------------------------
-# replica timing
-# ----------------------------------------------------------------------------
-def draw_replica_timing(b):
-    """SAEN from the replica search line's far end, the SAE tree, the PRE pulse."""
-    b.align()
-    x_start = b.x["p"]
-
-    def n(w, l, s, g, dr, ng=1):
-        b.mos("n", w, l, ng, s, g, dr, rail="VSS")
-
-    def p(w, l, s, g, dr, ng=1):
-        b.mos("p", w, l, ng, s, g, dr, rail="VDD")
-
-    # SAEN
-    n(0.30, 0.13, "VSS", "SLRFAR", "enb")
-    n(0.15, 0.50, "VSS", "enb", "en2")
-    n(0.30, 0.50, "VSS", "en2", "en3")
-    n(1.00, 0.13, "VSS", "en3", "SAEN")
-    p(0.60, 0.13, "VDD", "SLRFAR", "enb")
-    p(0.30, 0.50, "VDD", "enb", "en2")
-    p(0.60, 0.50, "VDD", "en2", "en3")
-    p(2.00, 0.13, "VDD", "en3", "SAEN", ng=2)
-    b.align()
-
-    # the SAE tree, armed by SE; its detector sits beside the line's load
-    n(1.20, 0.13, "sqx", "det", "saet")
-    n(1.20, 0.13, "VSS", "SE", "sqx")
-    n(2.50, 0.13, "VSS", "saet", "SAE", ng=2)
-    p(1.00, 0.13, "VDD", "det", "saet")
-    p(1.00, 0.13, "VDD", "SE", "saet")
-    p(5.00, 0.13, "VDD", "saet", "SAE", ng=4)
-    b.align()
-
-    # PRE pulse
-    n(0.15, 0.30, "VSS", "SE", "p1")
-    n(0.15, 0.30, "VSS", "p1", "p2")
-    n(0.15, 0.30, "VSS", "p2", "p3")
-    n(0.50, 0.13, "prx", "SE", "prebn")
-    n(0.50, 0.13, "VSS", "p3", "prx")
-    n(0.60, 0.13, "VSS", "prebn", "PRE")
-    p(0.30, 0.30, "VDD", "SE", "p1")
-    p(0.30, 0.30, "VDD", "p1", "p2")
-    p(0.30, 0.30, "VDD", "p2", "p3")
-    p(0.40, 0.13, "VDD", "SE", "prebn")
-    p(0.40, 0.13, "VDD", "p3", "prebn")
-    p(1.20, 0.13, "VDD", "prebn", "PRE")
-    return x_start - 0.4, b.x["p"] + 0.1
+def label_rails(d, top):
+    d.label(top, "Metal1", "VSS", CELL_X0 + 0.3 + CELL_W, sum(Y_VSS) / 2)
+    d.label(top, "Metal1", "VDD", CELL_X0 + 0.3, sum(Y_VDD) / 2)
 
 
 # ----------------------------------------------------------------------------
-# the unit: word row and its block; above the block's side, the reference line
-# and the full replica line, whose block sits on top of the row's
+# the three drawn blocks
 # ----------------------------------------------------------------------------
-FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
-# the replica's own nets share the row's track rows beyond the amplifier, so that
-# its block is as tall as the row's and MLR's stubs as long as ML's
-FULL_TRACKS = ["gate x1 SE", "VDD x2 enb", "rx en2", "VSS gm gr en3", "saeb saet", "d1 d2 sqx",
-               "MLR VDDS", "saed p1", "PREB missb", "rel p2", "saenb p3", "SAEN", "PRE", "SAE",
-               "relb SLRFAR", "lm prebn", "lmb prx", "MATCHR", "det"]
-
-
-def draw_unit(d):
-    top = d.cell("word_unit")
-    cell, ref = draw_cam_cell(d), draw_cam_cell(d, ref=True)
-
-    # word row
+def draw_word_row(d, cell):
+    top = d.cell("word_row")
     row_end, columns = place_line(d, top, 0.0, cell)
     for i, column in enumerate(columns):
         for name, x in column.items():
             d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
-    w = line_block(d, top, 0.0, row_end, row_end + 2.5, ROW_TRACKS, "ML", lambda name: name)
+    b = line_block(d, top, "word_row", row_end, "ML", lambda name: name)
+    b.port("REF", "SAEN", "SAE", "PRE", "MATCH", "VDDS")
+    b.finish()
+    d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
+    label_rails(d, top)
+    return top, b
 
-    # full replica line on top of the row's block, a permanent one-bit miss in its first cell
-    y_full = w.latch.rail_p[1] + 0.24 + 1.0 - Y_VSS[0]
-    full_end, full_columns = place_line(d, top, y_full, cell)
-    tie_columns(d, top, y_full, full_columns, keep={(0, "SLB")})
-    f = line_block(d, top, y_full, full_end, row_end + 2.5, FULL_TRACKS, "MLR",
-                   lambda name: FULL_MAP.get(name, name), timing=draw_replica_timing)
 
-    # reference line just below it, the held-off search gates tied, its precharge at the end
-    y_ref = y_full - CELL_H - 1.29
-    ref_end, ref_columns = place_line(d, top, y_ref, cell, ref=ref)
-    tie_columns(d, top, y_ref, ref_columns, keep={(0, "SLRFAR")})
-    slr = ref_columns[0]["SLRFAR"]
-    d.label(top, "Metal2", "SLRFAR", slr, y_ref + CELL_H - 0.3)
-    vertical(d, top, "Metal2", slr, y_ref + CELL_H - 0.145, y_full + 0.145)
-    prech = d.device(top, "pmos", 0.30, 0.13, ref_end + 0.35, y_ref + Y_PULLUP)
+FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
+
+
+def draw_replica_full(d, cell):
+    """16 cells as a permanent one-bit miss in the first, the line's block with
+    its amplifier and the timing."""
+    top = d.cell("replica_full")
+    line_end, columns = place_line(d, top, 0.0, cell)
+    tie_columns(d, top, 0.0, columns, keep={(0, "SLB")})
+    b = line_block(d, top, "replica_full", line_end, "MLR", lambda name: FULL_MAP.get(name, name),
+                   timing=draw_replica_timing)
+    b.port("SE", "MLR", "SAEN", "SAE", "PRE", "VDDS")
+    # SLRFAR: from the first cell's column over the line on Metal5 to its track
+    slr = columns[0]["SLB"]
+    d.label(top, "Metal2", "SLRFAR", slr, 0.3)
+    x, y = b.x0 - 2.0, Y_CROSS[0]
+    stack(d, top, slr, y, 2, 5, along="x")
+    horizontal(d, top, "Metal5", y, slr, x)
+    stack(d, top, x, y, 4, 5, along="x")
+    vertical(d, top, "Metal4", x, y, b.track("SLRFAR"))
+    d.via(top, 3, x, b.track("SLRFAR"), along="x")
+    b.tap("SLRFAR", x)
+    b.finish()
+    label_rails(d, top)
+    return top, b
+
+
+def draw_replica_ref(d, cell, ref):
+    """Reference cell and 15 held matches, the precharge at the line's end."""
+    top = d.cell("replica_ref")
+    ref_end, columns = place_line(d, top, 0.0, cell, ref=ref)
+    tie_columns(d, top, 0.0, columns, keep={(0, "SLRFAR")})
+    slr = columns[0]["SLRFAR"]
+    d.label(top, "Metal2", "SLRFAR", slr, CELL_H - 0.3)
+    prech = d.device(top, "pmos", 0.30, 0.13, ref_end + 0.35, Y_PULLUP)
     s, dr = prech.contact(0), prech.contact(1)
-    d.box(top, "Metal1", ref_end, y_ref + Y_VDD[0], s.x + 0.08, y_ref + Y_VDD[1])
-    d.box(top, "Metal1", s.x - 0.08, s.y, s.x + 0.08, y_ref + Y_VDD[0] + 0.01)
-    d.box(top, "NWell", ref_end, y_ref + Y_NWELL, dr.x + 0.5, y_ref + CELL_H)
-    ref_y = y_ref + sum(Y_ML) / 2
+    d.box(top, "Metal1", ref_end, Y_VDD[0], s.x + 0.08, Y_VDD[1])
+    d.box(top, "Metal1", s.x - 0.08, s.y, s.x + 0.08, Y_VDD[0] + 0.01)
+    d.box(top, "NWell", ref_end, Y_NWELL, dr.x + 0.5, CELL_H)
+    ref_y = sum(Y_ML) / 2
     d.via(top, 1, dr.x, dr.y)
     d.box(top, "Metal1", dr.x - 0.105, dr.y - 0.13, dr.x + 0.105, dr.y + 0.3)
     vertical(d, top, "Metal2", dr.x, ref_y, dr.y)
     d.via(top, 2, dr.x, ref_y, along="x", below=False)
-    d.box(top, "Metal3", ref_end - 0.2, y_ref + Y_ML[0], dr.x + 0.145, y_ref + Y_ML[1])
+    x_port = dr.x + 1.0
+    d.box(top, "Metal3", ref_end - 0.2, Y_ML[0], x_port + 0.145, Y_ML[1])
+    d.label(top, "Metal3", "REF", x_port, ref_y)
+    # PREB: the gate up to Metal3, to be met at the line's end
     g = prech.gate(0)
-    preb_y = y_ref + Y_CROSS[1]
+    preb_y = Y_CROSS[1]
     d.box(top, "GatPoly", g.left, preb_y, g.right, g.bottom + 0.01)
     d.poly_contact(top, g.center().x, preb_y, along="x")
     preb_x = g.center().x - 0.6
     d.box(top, "Metal1", preb_x - 0.105, preb_y - 0.1, g.center().x + 0.13, preb_y + 0.1)
-    stack(d, top, preb_x, preb_y, 1, 4)
+    stack(d, top, preb_x, preb_y, 1, 3)
+    horizontal(d, top, "Metal3", preb_y, preb_x - 0.6, preb_x)
+    d.label(top, "Metal3", "PREB", preb_x, preb_y)
+    label_rails(d, top)
+    return top, {"REF": (x_port, ref_y), "PREB": (preb_x, preb_y)}
 
-    # REF: down on Metal5 and over PREB's column, then on Metal4 between the row's
-    # two tiers to the Metal4 stub of its amplifier's input, drawn on up from the p device
-    ref_x = max(x for net, side, x in w.stubs if net == "REF" and side == "p")
-    x, y_gap = ref_end - 0.8, w.rail_p[1] + 0.24 + 0.5
-    stack(d, top, x, ref_y, 3, 5, along="x")
-    vertical(d, top, "Metal5", x, ref_y, y_gap)
-    horizontal(d, top, "Metal5", y_gap, x, preb_x + 0.6)
-    d.via(top, 4, preb_x + 0.6, y_gap, along="x")
-    horizontal(d, top, "Metal4", y_gap, preb_x + 0.6, ref_x)
-    vertical(d, top, "Metal4", ref_x, w.yp, y_gap)
 
-    # timing from the replica's block down to the row's, in columns beyond both
-    x0 = max(max(w.x.values()), max(f.x.values()), w.latch.x_end, f.latch.x_end) + 1.0
-    cols = {net: x0 + 1.2 * k for k, net in enumerate(["SAEN", "PRE", "SAE", "SLRFAR", "VDDS"])}
-    for net in ("SAEN", "SAE", "PRE"):
-        x = cols[net]
-        w.tap(net, x, w.track(net))
-        f.tap(net, x, f.track(net))
-        d.via(top, 3, x, w.track(net), along="x")
-        d.via(top, 3, x, f.track(net), along="x")
-        vertical(d, top, "Metal4", x, w.track(net), f.track(net))
-    # PREB: the two loads' precharge gates and the reference's, on Metal4 beside the lines' ends
-    for b in (w, f):
-        d.via(top, 3, preb_x, b.track("PREB"), along="x")
-        b.tap("PREB", preb_x, b.track("PREB"))
-    vertical(d, top, "Metal4", preb_x, w.track("PREB"), f.track("PREB"))
+# ----------------------------------------------------------------------------
+# the unit: the word row, the reference line above it, the full replica line on top
+# ----------------------------------------------------------------------------
+def draw_unit(d, cell, ref):
+    row, w = draw_word_row(d, cell)
+    reference, reference_ports = draw_replica_ref(d, cell, ref)
+    full, f = draw_replica_full(d, cell)
+    top = d.cell("word_unit")
+    y_ref = w.rail_p[1] + 1.5 - Y_VSS[0]
+    y_full = y_ref + CELL_H + 1.29
+    for child, y in ((row, 0.0), (reference, y_ref), (full, y_full)):
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(0, y))))
 
-    # SLRFAR: over the replica line on Metal5 to the timing's track
-    x, y = cols["SLRFAR"], y_full + 2.0
-    stack(d, top, slr, y, 2, 5, along="x")
-    horizontal(d, top, "Metal5", y, slr, x)
-    stack(d, top, x, y, 4, 5, along="x")
-    vertical(d, top, "Metal4", x, y, f.track("SLRFAR"))
-    d.via(top, 3, x, f.track("SLRFAR"), along="x")
-    f.tap("SLRFAR", x, f.track("SLRFAR"))
+    # ports of the two blocks and the reference line, on Metal4 columns beyond them
+    x0 = max(w.x_port, f.x_port) + 1.0
+    nets = ["REF", "SAEN", "SAE", "PRE", "VDDS"]
+    for k, net in enumerate(nets):
+        x = x0 + 0.6 * k
+        ends = [(w.x_port, w.track(net))]
+        if net in f.ports:
+            ends.append((f.x_port, y_full + f.track(net)))
+        if net == "REF":
+            px, py = reference_ports[net]
+            ends.append((px, y_ref + py))
+        for px, py in ends:
+            horizontal(d, top, "Metal3", py, px, x)
+            d.via(top, 3, x, py, along="x")
+        vertical(d, top, "Metal4", x, min(y for _, y in ends), max(y for _, y in ends))
 
-    # VDDS: the row's amplifier rail up to the replica amplifier's rail and track on Metal5
-    x, amp = cols["VDDS"], f.islands_at[1]
-    w_rail, f_rail = sum(w.rail_p) / 2, sum(f.rail_p) / 2
-    d.box(top, "Metal1", w.islands_at[1][1] - 0.1, w.rail_p[0], x + 0.145, w.rail_p[1])
-    stack(d, top, x, w_rail, 1, 5)
-    xg = amp[1] + 0.5
-    d.box(top, "Metal1", amp[1] - 0.1, f.rail_p[0], xg + 0.145, f.rail_p[1])
-    stack(d, top, xg, f_rail, 1, 5)
-    y_h = f.rail_p[1] + 2.0
-    for lb in (w.latch, f.latch):
-        rail = sum(lb.rail_p) / 2
-        d.box(top, "Metal1", lb.x_end - 0.1, lb.rail_p[0], x + 0.145, lb.rail_p[1])
-        stack(d, top, x, rail, 1, 5)
-    vertical(d, top, "Metal5", x, w_rail, sum(f.latch.rail_p) / 2)
-    horizontal(d, top, "Metal5", y_h, x, xg)
-    vertical(d, top, "Metal5", xg, y_h, f.track("VDDS"))
-    stack(d, top, xg, f.track("VDDS"), 3, 5, along="x")
-    f.tap("VDDS", xg, f.track("VDDS"))
+    # PREB: the three precharge gates met on Metal4 at the lines' end
+    x = w.x0 - BLOCK_GAP
+    px, py = reference_ports["PREB"]
+    horizontal(d, top, "Metal3", y_ref + py, px, x)
+    for y in (w.track("PREB"), y_ref + py, y_full + f.track("PREB")):
+        d.via(top, 3, x, y, along="x")
+    vertical(d, top, "Metal4", x, w.track("PREB"), y_full + f.track("PREB"))
 
-    # VDD of the replica timing: over the amplifier on Metal4
-    load, timing = f.islands_at[0], f.islands_at[2]
-    x1, x2 = load[1] - 0.3, timing[0] + 0.3
-    y_j = f.rail_p[1] + 1.0
-    for x in (x1, x2):
-        stack(d, top, x, f_rail, 1, 4)
-        vertical(d, top, "Metal4", x, f_rail, y_j)
-    horizontal(d, top, "Metal4", y_j, x1, x2)
-
-    # the second stages' VSS rails down to their first stages' VSS tracks
-    for blk in (w, f):
-        xs, lb = blk.x0 - 1.5, blk.latch
-        d.box(top, "Metal1", xs - 0.145, lb.rail_n[0], lb.x0, lb.rail_n[1])
-        d.via(top, 1, xs, sum(lb.rail_n) / 2)
-        vertical(d, top, "Metal2", xs, blk.track("VSS"), sum(lb.rail_n) / 2)
+    # SLRFAR: the reference cell's column up to the full replica's first cell
+    slr = CELL_X0 + REF_TRACK["SLRFAR"] - CELL_X0
+    vertical(d, top, "Metal2", slr, y_ref + CELL_H - 0.145, y_full + 0.145)
 
     # the three lines' rails joined at their start
     for rail, x in ((Y_VDD, CELL_X0 - 1.6), (Y_VSS, CELL_X0 - 2.1)):
@@ -939,27 +932,38 @@ def draw_unit(d):
             d.via(top, 1, x, y + sum(rail) / 2)
         vertical(d, top, "Metal2", x, min(ys), max(ys))
 
-    w.finish_tracks()
-    f.finish_tracks()
-
     # ports
     d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
-    d.label(top, "Metal1", "VSS", CELL_X0 + 0.3 + CELL_W, sum(Y_VSS) / 2)
-    d.label(top, "Metal1", "VDD", CELL_X0 + 0.3, sum(Y_VDD) / 2)
-    d.label(top, "Metal1", "VDDS", w.islands_at[1][0] + 0.5, w_rail)
-    for name in ("REF", "SAEN", "SAE", "PRE", "PREB", "MATCH"):
-        x = min(x for x, _ in w.taps[name])
-        d.label(top, "Metal3", name, x, w.track(name))
-    d.label(top, "Metal3", "SE", min(x for x, _ in f.taps["SE"]), f.track("SE"))
+    label_rails(d, top)
+    for net in nets + ["MATCH"]:
+        d.label(top, "Metal3", net, w.x_port, w.track(net))
+    d.label(top, "Metal3", "PREB", w.x0 - BLOCK_GAP, w.track("PREB"))
+    d.label(top, "Metal3", "SE", f.x_port, y_full + f.track("SE"))
+    d.label(top, "Metal2", "SLRFAR", slr, y_ref + CELL_H + 0.3)
+    for i in range(BITS):
+        for name in ("BL", "SL", "SLB", "BLB"):
+            x = CELL_W * i + TRACK[name] if i % 2 == 0 else CELL_W * (i + 1) + 2 * CELL_X0 - TRACK[name]
+            d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
     return top
+
+
+def write(out, name, draw, ref=False):
+    d = Drawing()
+    cell = draw_cam_cell(d)
+    draw(d, cell, draw_cam_cell(d, ref=True) if ref else None)
+    d.layout.write(str(out / f"{name}.gds"))
 
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    d = Drawing()
-    draw_unit(d)
-    d.layout.write(str(out / "word_unit.gds"))
+    # first pass: the spans that set each block's track rows
+    first = Drawing()
+    draw_unit(first, draw_cam_cell(first), draw_cam_cell(first, ref=True))
+    write(out, "word_row", lambda d, cell, ref: draw_word_row(d, cell))
+    write(out, "replica_full", lambda d, cell, ref: draw_replica_full(d, cell))
+    write(out, "replica_ref", lambda d, cell, ref: draw_replica_ref(d, cell, ref), ref=True)
+    write(out, "word_unit", draw_unit, ref=True)
 
     # the cell alone, labelled, for its own check
     alone = Drawing()

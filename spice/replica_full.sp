@@ -28,7 +28,6 @@ XPC  MLR PREB VDD ml_precharge
 XLD  MLR VDD VSS ml_load
 * REF at VDDS: the flag of this amplifier is not used
 XSA  MLR VDDS SAEN SAE PRE MATCHR VDDS VSS sense_amp
-CWML MLR VSS 4.8f
 
 * SAEN: early tap on the far end of the replica search line
 * two L = 0.50 inverters hold it back, so the latches draw for ~0.4 ns only
@@ -40,7 +39,6 @@ XME5 EN3  EN2    VSS VSS sg13_lv_nmos w=0.30u l=0.50u
 XME6 EN3  EN2    VDD VDD sg13_lv_pmos w=0.60u l=0.50u
 XMS1 SAEN EN3    VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XMS2 SAEN EN3    VDD VDD sg13_lv_pmos w=2.00u l=0.13u
-CWSAEN SAEN VSS 5f
 
 * SAE: skewed detector on MLR
 * 2.00/0.13 over 0.15/1.00: trips when MLR has fallen 0.41-0.51 V over corners
@@ -55,7 +53,6 @@ XMQ3 SAEB DET  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
 XMQ4 SAEB SE   VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XMQ5 SAE  SAEB VSS VSS sg13_lv_nmos w=3.50u l=0.13u
 XMQ6 SAE  SAEB VDD VDD sg13_lv_pmos w=7.00u l=0.13u
-CWSAE SAE VSS 5f
 
 * preset pulse: PRE = SE and not SE three slow inverters later
 XMP1 P1    SE    VSS VSS sg13_lv_nmos w=0.15u l=0.30u
@@ -70,5 +67,4 @@ XMR3 PREBN SE    VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XMR4 PREBN P3    VDD VDD sg13_lv_pmos w=0.40u l=0.13u
 XMR5 PRE   PREBN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 XMR6 PRE   PREBN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
-CWPRE PRE VSS 5f
 .ends replica_full

@@ -41,5 +41,4 @@ XC14  VDD VDD VSS VSS VSS REF VDD VSS cam_cell
 XC15  VDD VDD VSS VSS VSS REF VDD VSS cam_cell
 
 XPC   REF  PREB VDD ml_precharge
-CWREF REF  VSS  4.8f
 .ends replica_ref

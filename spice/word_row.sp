@@ -30,8 +30,4 @@ XC15  WL BL15 BLB15 SL15 SLB15 ML VDD VSS cam_cell
 XPC  ML PREB VDD ml_precharge
 XLD  ML VDD VSS ml_load
 XSA  ML REF SAEN SAE PRE MATCH VDDS VSS sense_amp
-
-* estimated wires: ~48 um of Metal1 across 16 cells at 0.1 fF/um
-CWML ML VSS 4.8f
-CWWL WL VSS 4.8f
 .ends word_row
