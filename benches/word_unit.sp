@@ -155,10 +155,10 @@ XDUT 0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + sei slrfar preb ref saen sae pre match vdd vdds 0 word_unit
 * MATCH: the flag register's input and its wire, as in the core's decks
 CM   match 0 10f
-.ic v(xdut.xc0.q)={w0*vdd} v(xdut.xc0.qb)={(1-w0)*vdd} v(xdut.xc1.q)={w1*vdd} v(xdut.xc1.qb)={(1-w1)*vdd} v(xdut.xc2.q)={w2*vdd} v(xdut.xc2.qb)={(1-w2)*vdd} v(xdut.xc3.q)={w3*vdd} v(xdut.xc3.qb)={(1-w3)*vdd}
-+ v(xdut.xc4.q)={w4*vdd} v(xdut.xc4.qb)={(1-w4)*vdd} v(xdut.xc5.q)={w5*vdd} v(xdut.xc5.qb)={(1-w5)*vdd} v(xdut.xc6.q)={w6*vdd} v(xdut.xc6.qb)={(1-w6)*vdd} v(xdut.xc7.q)={w7*vdd} v(xdut.xc7.qb)={(1-w7)*vdd}
-+ v(xdut.xc8.q)={w8*vdd} v(xdut.xc8.qb)={(1-w8)*vdd} v(xdut.xc9.q)={w9*vdd} v(xdut.xc9.qb)={(1-w9)*vdd} v(xdut.xc10.q)={w10*vdd} v(xdut.xc10.qb)={(1-w10)*vdd} v(xdut.xc11.q)={w11*vdd} v(xdut.xc11.qb)={(1-w11)*vdd}
-+ v(xdut.xc12.q)={w12*vdd} v(xdut.xc12.qb)={(1-w12)*vdd} v(xdut.xc13.q)={w13*vdd} v(xdut.xc13.qb)={(1-w13)*vdd} v(xdut.xc14.q)={w14*vdd} v(xdut.xc14.qb)={(1-w14)*vdd} v(xdut.xc15.q)={w15*vdd} v(xdut.xc15.qb)={(1-w15)*vdd}
+.ic v(xdut.xrow.xc0.q)={w0*vdd} v(xdut.xrow.xc0.qb)={(1-w0)*vdd} v(xdut.xrow.xc1.q)={w1*vdd} v(xdut.xrow.xc1.qb)={(1-w1)*vdd} v(xdut.xrow.xc2.q)={w2*vdd} v(xdut.xrow.xc2.qb)={(1-w2)*vdd} v(xdut.xrow.xc3.q)={w3*vdd} v(xdut.xrow.xc3.qb)={(1-w3)*vdd}
++ v(xdut.xrow.xc4.q)={w4*vdd} v(xdut.xrow.xc4.qb)={(1-w4)*vdd} v(xdut.xrow.xc5.q)={w5*vdd} v(xdut.xrow.xc5.qb)={(1-w5)*vdd} v(xdut.xrow.xc6.q)={w6*vdd} v(xdut.xrow.xc6.qb)={(1-w6)*vdd} v(xdut.xrow.xc7.q)={w7*vdd} v(xdut.xrow.xc7.qb)={(1-w7)*vdd}
++ v(xdut.xrow.xc8.q)={w8*vdd} v(xdut.xrow.xc8.qb)={(1-w8)*vdd} v(xdut.xrow.xc9.q)={w9*vdd} v(xdut.xrow.xc9.qb)={(1-w9)*vdd} v(xdut.xrow.xc10.q)={w10*vdd} v(xdut.xrow.xc10.qb)={(1-w10)*vdd} v(xdut.xrow.xc11.q)={w11*vdd} v(xdut.xrow.xc11.qb)={(1-w11)*vdd}
++ v(xdut.xrow.xc12.q)={w12*vdd} v(xdut.xrow.xc12.qb)={(1-w12)*vdd} v(xdut.xrow.xc13.q)={w13*vdd} v(xdut.xrow.xc13.qb)={(1-w13)*vdd} v(xdut.xrow.xc14.q)={w14*vdd} v(xdut.xrow.xc14.qb)={(1-w14)*vdd} v(xdut.xrow.xc15.q)={w15*vdd} v(xdut.xrow.xc15.qb)={(1-w15)*vdd}
 
 * the other 15 rows as loads: word lines high, so that their cells hold the
 * bit lines' word from the operating point on
@@ -253,7 +253,7 @@ XROW15 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + ref saen sae pre preb m15 vdd vdds 0 word_row
 CM15 m15 0 10f
 
-.save v(vdd) v(se) v(sei) v(slen) v(match) v(sae) v(saen) v(pre) v(preb) v(ref) v(xdut.ml) v(xdut.mlr) v(slrfar) v(sl0) v(slb0)
+.save v(vdd) v(se) v(sei) v(slen) v(match) v(sae) v(saen) v(pre) v(preb) v(ref) v(xdut.xrow.ml) v(xdut.xfull.mlr) v(slrfar) v(sl0) v(slb0)
 
 .control
 set num_threads=1
@@ -310,7 +310,7 @@ end
 * line levels at the miss's sense edge
 let ml_sae = -1
 let ref_sae = -1
-meas tran ml_sae find v(xdut.ml) when v(sae)=$&vh rise=2
+meas tran ml_sae find v(xdut.xrow.ml) when v(sae)=$&vh rise=2
 meas tran ref_sae find v(ref) when v(sae)=$&vh rise=2
 echo "ml_at_sae_v = $&ml_sae"
 echo "ref_at_sae_v = $&ref_sae"

@@ -299,7 +299,7 @@ def draw_ref_gates(d, c, compare):
 PITCH = 0.42
 N_ACTIV = 0.65      # n Activ above the VSS rail's bottom: pSD 0.30 from the gates
 LINK = 0.33         # gate link's centre beyond the tallest Activ
-N_FINGER = 0.75
+N_FINGER = 0.60
 P_FINGER = 0.80
 NWELL_SPACE = 0.62
 PLANS = {}
@@ -337,7 +337,7 @@ class Block:
         self.taps.setdefault(net, []).append((x, y))
 
     # terminals
-    def stub(self, side, net, x, y, pad=True):
+    def stub(self, side, net, x, y, pad=True, down=False):
         d, c = self.d, self.c
         ty = self.track(net)
         if side == "n":
@@ -353,7 +353,10 @@ class Block:
             if pad:
                 d.box(c, "Metal1", x - 0.105, y - 0.145, x + 0.105, y + 0.305)
             for layer in ("Metal2", "Metal3"):
-                d.box(c, layer, x - 0.1, y - 0.145, x + 0.1, y + 0.60)
+                if down:
+                    d.box(c, layer, x - 0.1, y - 0.60, x + 0.1, y + 0.145)
+                else:
+                    d.box(c, layer, x - 0.1, y - 0.145, x + 0.1, y + 0.60)
             d.box(c, "Metal4", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
             d.via(c, 3, x, ty, along="x", above=False)
         self.tap(net, x)
@@ -469,7 +472,7 @@ class Block:
         x = self.x["p"]
         if self.columns["p"]:
             x = max(x, max(self.columns["p"]) + 0.50)
-        self.stub("p", net, x, sum(self.rail_p) / 2, pad=False)
+        self.stub("p", net, x, sum(self.rail_p) / 2, pad=False, down=True)
         self.x["p"] = x + 0.35
 
     def port(self, *nets):
@@ -565,40 +568,25 @@ def draw_sense_amp(b, net=lambda name: name):
 
     b.align()
 
-    # HIT side: decision, isolation, drain precharge
-    def left():
-        p(0.60, 0.13, "VDDS", "hitb", "VDDS")
-        p(0.40, 0.13, "VDDS", "hit", "hitb")
+    # first stage, mirrored about the input pair, under its isolation and precharge
+    def first():
+        p(0.60, 0.13, "VDDS", "SAE", "saeb")
         p(0.50, 0.13, ml, "SAE", "gm")
         p(0.30, 0.13, "VDDS", "SAE", "d1")
-    left_well = b.well("VDDS", left)
-    n(0.15, 0.13, "VSS", "hit", "hitb")
-    n(0.20, 0.13, "VSS", "saenb", "hit")
-    n(0.40, 0.30, "VSS", "miss", "hit")
-    n(0.40, 0.13, "VSS", "d1", "hit")
-    n(1.50, 0.13, "hit", "d1", "eqn")
-    n(0.15, 0.13, "rx", "d1", "rel")
-    n(0.50, 0.13, "x1", "SAE", "d1")
+        p(0.30, 0.13, "d2", "SAE", "VDDS")
+        p(0.50, 0.13, "gr", "SAE", ref)
+        p(3.00, 0.13, "VDDS", "saenb", "vl")
+    first_well = b.well("VDDS", first)
+    b.x["n"] = max(b.x["n"], first_well[0] + 0.4)
+    n(0.30, 0.13, "VSS", "SAE", "saeb")
     n(0.50, 0.13, ml, "saeb", "gm")
-
-    # input pair, fingers of 0.35 in D A B B A D
-    x_pair = b.x["n"]
+    n(0.50, 0.13, "d1", "SAE", "x1")
     b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
-
-    # MISS side, the image of the HIT side
+    n(0.50, 0.13, "x2", "SAE", "d2")
     n(0.50, 0.13, "gr", "saeb", ref)
-    n(0.50, 0.13, "d2", "SAE", "x2")
-    n(0.15, 0.13, "VSS", "d2", "rx")
-    n(1.50, 0.13, "miss", "d2", "eqn")
-    n(0.40, 0.13, "miss", "d2", "VSS")
-    n(0.40, 0.30, "miss", "hit", "VSS")
-    n(0.20, 0.13, "miss", "saenb", "VSS")
-    n(0.15, 0.13, "VSS", "miss", "missb")
 
-    # latch and release over the pair, on vl
-    b.x["p"] = max(b.x["p"], x_pair - 4.5)
-
-    def core():
+    # second stage and release, mirrored about the equaliser
+    def latch():
         p(0.80, 0.15, "top", "miss", "hit", rail="vl")
         p(0.60, 0.13, "vl", "d1", "top", rail="vl")
         p(0.60, 0.13, "vl", "d1", "rel", rail="vl")
@@ -608,33 +596,35 @@ def draw_sense_amp(b, net=lambda name: name):
         p(0.80, 0.15, "miss", "hit", "top", rail="vl")
         p(0.15, 0.50, "vl", "saenb", "top", rail="vl")
         b.rail_tap("vl")
-    b.well("vl", core)
+    latch_well = b.well("vl", latch)
+    b.x["n"] = max(b.x["n"], latch_well[0] + 0.4)
+    n(0.20, 0.13, "VSS", "saenb", "hit")
+    n(0.40, 0.30, "VSS", "miss", "hit")
+    n(0.40, 0.13, "VSS", "d1", "hit")
+    n(1.50, 0.13, "hit", "d1", "eqn")
+    n(0.15, 0.13, "rel", "d1", "rx")
+    n(0.15, 0.13, "rx", "d2", "VSS")
+    n(1.50, 0.13, "eqn", "d2", "miss")
+    n(0.40, 0.13, "miss", "d2", "VSS")
+    n(0.40, 0.30, "miss", "hit", "VSS")
+    n(0.20, 0.13, "miss", "saenb", "VSS")
 
-    def right():
-        p(0.30, 0.13, "d2", "SAE", "VDDS")
-        p(0.50, 0.13, "gr", "SAE", ref)
-        p(3.00, 0.13, "VDDS", "saenb", "vl")
+    # miss decision, MATCH latch and output, local timing
+    def decision():
+        p(0.40, 0.13, "VDDS", "hit", "hitb")
+        p(0.60, 0.13, "VDDS", "hitb", "VDDS")
         p(0.40, 0.13, "VDDS", "miss", "missb")
-        # MATCH latch, its clear and the output
+        p(1.00, 0.13, "VDDS", "missb", "lmb")
         p(0.15, 0.40, "VDDS", "lmb", "lm")
         p(0.15, 0.40, "VDDS", "lm", "lmb")
-        p(1.00, 0.13, "VDDS", "missb", "lmb")
         p(1.00, 0.20, "VDDS", "lmb", net("MATCH"))
-        # local timing
         p(0.30, 0.13, "VDDS", "SAEN", "saenb")
-        p(0.60, 0.13, "VDDS", "SAE", "saeb")
         b.rail_tap("VDDS")
-    right_well = b.well("VDDS", right)
-
-    # the two VDDS wells' rails joined on Metal5 over the vl well
-    y = sum(b.rail_p) / 2
-    xa, xb = left_well[1] - 0.4, right_well[0] + 0.4
-    for x in (xa, xb):
-        stack(b.d, b.c, x, y, 1, 5, along="x")
-    horizontal(b.d, b.c, "Metal5", y, xa, xb)
-
-    # MATCH latch: the hold of LMB low is a four-device stack
-    b.x["n"] = max(b.x["n"], b.islands[-1][1] + 2.0)
+    decision_well = b.well("VDDS", decision)
+    b.x["n"] = max(b.x["n"], decision_well[0] + 0.4)
+    n(0.15, 0.13, "VSS", "hit", "hitb")
+    n(0.15, 0.13, "VSS", "miss", "missb")
+    # the hold of LMB low is a four-device stack
     n(0.15, 0.13, "VSS", "lmb", "lm")
     n(0.15, 0.13, "lmb", "lm", "hold1")
     n(0.15, 0.13, "hold1", "lm", "hold2")
@@ -643,8 +633,14 @@ def draw_sense_amp(b, net=lambda name: name):
     n(0.40, 0.13, "VSS", net("PRE"), "lmb")
     n(1.20, 0.13, "VSS", "lmb", net("MATCH"))
     n(0.15, 0.13, "VSS", "SAEN", "saenb")
-    n(0.30, 0.13, "VSS", "SAE", "saeb")
     b.align()
+
+    # the two VDDS wells' rails joined on Metal5 over the vl well
+    y = sum(b.rail_p) / 2
+    xa, xb = first_well[1] - 0.4, decision_well[0] + 0.4
+    for x in (xa, xb):
+        stack(b.d, b.c, x, y, 1, 5, along="x")
+    horizontal(b.d, b.c, "Metal5", y, xa, xb)
 
 
 # ----------------------------------------------------------------------------
@@ -735,14 +731,12 @@ def tie_columns(d, top, y, columns, keep=()):
     d.box(top, "Metal1", x - 0.08, y + Y_VDD[0], CELL_X0, y + Y_VDD[1])
 
 
-def line_block(d, top, name, line_end, line, amp_net, timing=None):
-    """The block at a line's end: load, amplifier and, for the full replica, its
-    timing; joined to the line's rails and its match line."""
+def line_block(d, top, name, line_end, line, amp_net, detector=False):
+    """The block at a line's end: load and amplifier, joined to the line's rails
+    and its match line."""
     b = Block(d, top, name, line_end + BLOCK_GAP, Y_VSS[0])
-    draw_line_end(b, line, detector=bool(timing))
+    draw_line_end(b, line, detector)
     draw_sense_amp(b, amp_net)
-    if timing:
-        timing(b)
 
     # VSS: the line's rail runs on into the block's
     d.box(top, "Metal1", line_end, Y_VSS[0], b.x0, Y_VSS[1])
@@ -827,24 +821,60 @@ FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
 
 def draw_replica_full(d, cell):
     """16 cells as a permanent one-bit miss in the first, the line's block with
-    its amplifier and the timing."""
+    its amplifier and detector, and above it the timing's block."""
     top = d.cell("replica_full")
     line_end, columns = place_line(d, top, 0.0, cell)
     tie_columns(d, top, 0.0, columns, keep={(0, "SLB")})
     b = line_block(d, top, "replica_full", line_end, "MLR", lambda name: FULL_MAP.get(name, name),
-                   timing=draw_replica_timing)
-    b.port("SE", "MLR", "SAEN", "SAE", "PRE", "VDDS")
-    # SLRFAR: from the first cell's column over the line on Metal5 to its track
+                   detector=True)
+    b.port("SAEN", "SAE", "PRE", "VDDS")
+    d.label(top, "Metal3", "MLR", line_end, sum(Y_ML) / 2)
+
+    # the timing's block over the load, from just past the detector's rise
+    x_det = b.islands[0][2] + NWELL_SPACE / 2
+    t = Block(d, top, "replica_timing", x_det + 1.5, b.rail_p[1] + 0.9)
+    draw_replica_timing(t)
+    t.port("SE", "SAEN", "SAE", "PRE")
+
+    # DET up to the timing between the load's well and the amplifier's
+    for blk in (b, t):
+        d.via(top, 3, x_det, blk.track("det"), along="x")
+        blk.tap("det", x_det)
+    vertical(d, top, "Metal4", x_det, b.track("det"), t.track("det"))
+
+    # SLRFAR: from the first cell's column over the line on Metal5, then up
     slr = columns[0]["SLB"]
     d.label(top, "Metal2", "SLRFAR", slr, 0.3)
     x, y = b.x0 - 2.0, Y_CROSS[0]
     stack(d, top, slr, y, 2, 5, along="x")
     horizontal(d, top, "Metal5", y, slr, x)
     stack(d, top, x, y, 4, 5, along="x")
-    vertical(d, top, "Metal4", x, y, b.track("SLRFAR"))
-    d.via(top, 3, x, b.track("SLRFAR"), along="x")
-    b.tap("SLRFAR", x)
+    vertical(d, top, "Metal4", x, y, t.track("SLRFAR"))
+    d.via(top, 3, x, t.track("SLRFAR"), along="x")
+    t.tap("SLRFAR", x)
+
+    # the timing's VSS and VDD on Metal2 from the line's block
+    xs, xv = b.x0 - 1.5, b.x0 - 1.0
+    vertical(d, top, "Metal2", xs, b.track("VSS"), sum(t.rail_n) / 2)
+    d.via(top, 1, xs, sum(t.rail_n) / 2)
+    d.box(top, "Metal1", xs - 0.145, t.rail_n[0], t.x0, t.rail_n[1])
+    vertical(d, top, "Metal2", xv, sum(b.rail_p) / 2, t.track("VDD"))
+    d.via(top, 2, xv, t.track("VDD"), along="x")
+    t.tap("VDD", xv)
+
     b.finish()
+    t.finish()
+
+    # the timing's outputs down to the amplifier's ports, on Metal4 beyond both
+    x0 = max(b.x_port, t.x_port) + 0.6
+    for k, net in enumerate(("SAEN", "SAE", "PRE")):
+        x = x0 + 0.6 * k
+        for x_port, y in ((b.x_port, b.track(net)), (t.x_port, t.track(net))):
+            horizontal(d, top, "Metal3", y, x_port, x)
+            d.via(top, 3, x, y, along="x")
+        vertical(d, top, "Metal4", x, b.track(net), t.track(net))
+    b.x_right = x0 + 1.2
+    b.timing = t
     label_rails(d, top)
     return top, b
 
@@ -897,7 +927,7 @@ def draw_unit(d, cell, ref):
         top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(0, y))))
 
     # ports of the two blocks and the reference line, on Metal4 columns beyond them
-    x0 = max(w.x_port, f.x_port) + 1.0
+    x0 = max(w.x_port, f.x_right) + 1.0
     nets = ["REF", "SAEN", "SAE", "PRE", "VDDS"]
     for k, net in enumerate(nets):
         x = x0 + 0.6 * k
@@ -938,7 +968,7 @@ def draw_unit(d, cell, ref):
     for net in nets + ["MATCH"]:
         d.label(top, "Metal3", net, w.x_port, w.track(net))
     d.label(top, "Metal3", "PREB", w.x0 - BLOCK_GAP, w.track("PREB"))
-    d.label(top, "Metal3", "SE", f.x_port, y_full + f.track("SE"))
+    d.label(top, "Metal3", "SE", f.timing.x_port, y_full + f.timing.track("SE"))
     d.label(top, "Metal2", "SLRFAR", slr, y_ref + CELL_H + 0.3)
     for i in range(BITS):
         for name in ("BL", "SL", "SLB", "BLB"):
