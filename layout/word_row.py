@@ -23,7 +23,7 @@ LAYERS = {
     "Metal2": (10, 0), "pSD": (14, 0), "Via1": (19, 0), "Via2": (29, 0), "Metal3": (30, 0),
     "NWell": (31, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0), "Metal5": (67, 0),
 }
-TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25)}
+TEXT = {"Metal1": (8, 25), "Metal2": (10, 25), "Metal3": (30, 25), "Metal4": (50, 25), "Metal5": (67, 25)}
 
 CONT = 0.16
 VIA = 0.19
@@ -325,6 +325,8 @@ class Block:
         self.columns = {"n": [], "p": []}
         self.stubs = []
         self.ports = []
+        self.metal4 = []
+        self.metal5 = []
         self.left = x0
 
     def track(self, net):
@@ -359,6 +361,7 @@ class Block:
                     d.box(c, layer, x - 0.1, y - 0.145, x + 0.1, y + 0.60)
             d.box(c, "Metal4", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
             d.via(c, 3, x, ty, along="x", above=False)
+            self.metal4.append((x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145))
         self.tap(net, x)
         self.columns[side].append(x)
         self.stubs.append((net, side, x))
@@ -477,6 +480,39 @@ class Block:
 
     def port(self, *nets):
         self.ports += nets
+
+    def riser(self, net, y_end, near=None):
+        """net's track up (or down) to y_end on Metal5, at the free place on its
+        span nearest near; returns its x."""
+        d, c = self.d, self.c
+        ty = self.track(net)
+        xs = [x for x, _ in self.taps[net]]
+        near = sum(xs) / len(xs) if near is None else near
+        pad = (ty - 0.2, ty + 0.2)
+        lo5, hi5 = min(ty, y_end) - 0.2, max(ty, y_end) + 0.2
+
+        def free(x):
+            for x1, y1, x2, y2 in self.metal4:
+                if x1 < x + 0.41 and x2 > x - 0.41 and y1 < pad[1] + 0.21 and y2 > pad[0] - 0.21:
+                    return False
+            for x1, y1, x2, y2 in self.metal5:
+                if x1 < x + 0.31 and x2 > x - 0.31 and y1 < hi5 + 0.21 and y2 > lo5 - 0.21:
+                    return False
+            return True
+        steps = sorted((round(min(xs) + 0.05 * k, 3) for k in range(int((max(xs) - min(xs)) / 0.05) + 1)),
+                       key=lambda x: abs(x - near))
+        planned = self.name in PLANS
+        x = next((x for x in steps if free(x) or not planned), None)
+        if x is None:
+            raise SystemExit(f"no free place for {net}'s rise")
+        d.via(c, 3, x, ty, along="x")
+        d.via(c, 4, x, ty)
+        d.box(c, "Metal4", x - 0.2, ty - 0.2, x + 0.2, ty + 0.2)
+        vertical(d, c, "Metal5", x, ty, y_end)
+        d.label(c, "Metal5", net, x, y_end)
+        self.metal4.append((x - 0.2, ty - 0.2, x + 0.2, ty + 0.2))
+        self.metal5.append((x - 0.1, lo5 + 0.055, x + 0.1, hi5 - 0.055))
+        return x
 
     def finish(self):
         d, c = self.d, self.c
@@ -641,6 +677,7 @@ def draw_sense_amp(b, net=lambda name: name):
     for x in (xa, xb):
         stack(b.d, b.c, x, y, 1, 5, along="x")
     horizontal(b.d, b.c, "Metal5", y, xa, xb)
+    b.metal5.append((xa - 0.245, y - 0.1, xb + 0.245, y + 0.1))
 
 
 # ----------------------------------------------------------------------------
@@ -809,7 +846,11 @@ def draw_word_row(d, cell):
         for name, x in column.items():
             d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
     b = line_block(d, top, "word_row", row_end, "ML", lambda name: name)
-    b.port("REF", "SAEN", "SAE", "PRE", "MATCH", "VDDS")
+    b.port("MATCH", "VDDS")
+    # REF, SAE, SAEN and PRE rise on Metal5 where they are used, as the lines
+    # that run down the array's column of amplifiers would meet them
+    b.top_y = b.rail_p[1] + 0.4
+    b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAE", "SAEN", "PRE")}
     b.finish()
     d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
     label_rails(d, top)
@@ -862,6 +903,8 @@ def draw_replica_full(d, cell):
     d.via(top, 2, xv, t.track("VDD"), along="x")
     t.tap("VDD", xv)
 
+    b.bottom_y = 0.6
+    b.rise = {net: b.riser(net, b.bottom_y) for net in ("SAE", "SAEN", "PRE")}
     b.finish()
     t.finish()
 
@@ -928,19 +971,32 @@ def draw_unit(d, cell, ref):
 
     # ports of the two blocks and the reference line, on Metal4 columns beyond them
     x0 = max(w.x_port, f.x_right) + 1.0
-    nets = ["REF", "SAEN", "SAE", "PRE", "VDDS"]
+    nets = ["VDDS"]
     for k, net in enumerate(nets):
         x = x0 + 0.6 * k
         ends = [(w.x_port, w.track(net))]
         if net in f.ports:
             ends.append((f.x_port, y_full + f.track(net)))
-        if net == "REF":
-            px, py = reference_ports[net]
-            ends.append((px, y_ref + py))
         for px, py in ends:
             horizontal(d, top, "Metal3", py, px, x)
             d.via(top, 3, x, py, along="x")
         vertical(d, top, "Metal4", x, min(y for _, y in ends), max(y for _, y in ends))
+
+    # REF: the reference line's end over to the row's rise
+    px, py = reference_ports["REF"]
+    x = w.rise["REF"]
+    horizontal(d, top, "Metal3", y_ref + py, px, x)
+    stack(d, top, x, y_ref + py, 3, 5, along="x")
+    vertical(d, top, "Metal5", x, w.top_y, y_ref + py)
+
+    # SAE, SAEN and PRE: the row's rises up to the replica amplifier's, over Metal4
+    for k, net in enumerate(("SAE", "SAEN", "PRE")):
+        xw, xf, y = w.rise[net], f.rise[net], y_ref + 1.6 + 0.6 * k
+        vertical(d, top, "Metal5", xw, w.top_y, y)
+        vertical(d, top, "Metal5", xf, y, y_full + f.bottom_y)
+        for x in (xw, xf):
+            d.via(top, 4, x, y, along="x")
+        horizontal(d, top, "Metal4", y, xw, xf)
 
     # PREB: the three precharge gates met on Metal4 at the lines' end
     x = w.x0 - BLOCK_GAP
@@ -967,6 +1023,8 @@ def draw_unit(d, cell, ref):
     label_rails(d, top)
     for net in nets + ["MATCH"]:
         d.label(top, "Metal3", net, w.x_port, w.track(net))
+    for net in ("REF", "SAE", "SAEN", "PRE"):
+        d.label(top, "Metal5", net, w.rise[net], w.top_y)
     d.label(top, "Metal3", "PREB", w.x0 - BLOCK_GAP, w.track("PREB"))
     d.label(top, "Metal3", "SE", f.timing.x_port, y_full + f.timing.track("SE"))
     d.label(top, "Metal2", "SLRFAR", slr, y_ref + CELL_H + 0.3)
