@@ -366,11 +366,11 @@ class Block:
         self.columns[side].append(x)
         self.stubs.append((net, side, x))
 
-    def mos(self, side, w, l, s, g, dr, rail, ng=None):
+    def mos(self, side, w, l, s, g, dr, rail, ng=None, kind=None):
         """One PCell after the row's last device, in fingers no taller than the
         row, with its gate link and stubs; returns it."""
         d, c = self.d, self.c
-        kind = "nmos" if side == "n" else "pmos"
+        kind = kind or ("nmos" if side == "n" else "pmos")
         if ng is None:
             ng = 1
             while w / ng > (N_FINGER if side == "n" else P_FINGER) + 1e-9 or round(w / ng * 200, 6) % 1:
@@ -470,6 +470,21 @@ class Block:
         self.island(net, x1, x2)
         return x1, x2
 
+    def strip(self, place):
+        """NMOS in the p row's place, out of any well, on a VSS rail of their own
+        over a substrate tie."""
+        d, c = self.d, self.c
+        if self.islands:
+            self.x["p"] = max(self.x["p"], self.islands[-1][2] + NWELL_SPACE + 0.4)
+        x1 = self.x["p"] - 0.4
+        place()
+        x2 = self.x["p"] + 0.35
+        r0, r1 = self.rail_p
+        d.box(c, "Metal1", x1, r0, x2, r1)
+        d.device(c, "ptap1", x2 - x1 - 0.2, 0.30, x1 + 0.1, r0)
+        self.islands.append(("VSS", x1, x2))
+        return x1, x2
+
     def rail_tap(self, net):
         """The p rail of the island being drawn down to its net's track."""
         x = self.x["p"]
@@ -534,12 +549,21 @@ class Block:
             x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)
             spans[net] = (x1, x2)
         if self.name not in PLANS:
-            # left edge first: each net on the lowest row that it fits
-            ends, plan = [], {}
-            for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
+            # left edge first, which needs as many rows as nets overlap at most;
+            # then again, each net on the free row nearest the side of most of
+            # its stubs, so that the stubs stay short
+            order = sorted(spans.items(), key=lambda item: item[1])
+            ends = []
+            for net, (x1, x2) in order:
                 row = next((k for k, end in enumerate(ends) if end + 0.21 < x1), len(ends))
-                if row == len(ends):
-                    ends.append(x2)
+                ends[row:row + 1] = [x2]
+            rows = len(ends)
+            ends, plan = [-1e9] * rows, {}
+            for net, (x1, x2) in order:
+                sides = [side for name, side, _ in self.stubs if name == net]
+                share = sides.count("p") / len(sides) if sides else 0.5
+                free = [k for k in range(rows) if ends[k] + 0.21 < x1]
+                row = min(free, key=lambda k: (abs(k - share * (rows - 1)), k))
                 ends[row] = x2
                 plan[net] = row
             PLANS[self.name] = plan
@@ -577,9 +601,15 @@ def draw_line_end(b, line, detector=False):
         if detector:
             b.mos("p", 2.00, 0.13, "VDD", line, "det", rail="VDD")
     x1, x2 = b.well("VDD", p)
+
+    # the input devices' image in two parallel parts, one in the p row's place
+    def capacitor():
+        b.mos("p", 6.00, 0.36, "VSS", "gate", "VSS", rail="VSS", ng=8, kind="nmos")
+        b.rail_tap("VSS")
+    b.strip(capacitor)
     b.x["n"] = x1
     b.mos("n", 7.50, 0.13, "gate", "VDD", line, rail="VSS")
-    b.mos("n", 10.50, 0.36, "VSS", "gate", "VSS", rail="VSS")
+    b.mos("n", 4.50, 0.36, "VSS", "gate", "VSS", rail="VSS", ng=9)
     if detector:
         b.mos("n", 0.15, 1.00, "VSS", line, "det", rail="VSS")
     b.align()
@@ -794,7 +824,7 @@ def line_block(d, top, name, line_end, line, amp_net, detector=False):
     d.via(top, 1, xv, vdd_y)
     d.via(top, 1, xv, rail_y)
     d.box(top, "Metal1", xv - 0.145, b.rail_p[0], b.islands[0][1] + 0.01, b.rail_p[1])
-    d.box(top, "Metal2", xv - 0.1, vdd_y, xv + 0.1, rail_y)
+    d.box(top, "Metal2", xv - 0.1, min(vdd_y, b.track("VDD") - 0.145), xv + 0.1, rail_y)
     d.via(top, 2, xv, b.track("VDD"), along="x")
     b.tap("VDD", xv)
 
