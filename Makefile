@@ -88,10 +88,18 @@ crossings: all
 clean:
 	rm -rf $(BUILD)
 
+# --- drawn word unit ----------------------------------------------------------------------
+# layout/word_row.py writes the unit and its cell to build/gds/; signoff/word_unit.toml
+# judges them, so the sign-off target draws them first.
+.PHONY: layout
+layout: | $(BUILD)
+	$(PYTHON) layout/word_row.py $(BUILD)/gds
+signoff: layout
+
 # --- own measure of LU.b and wide-metal spacing on the drawn word unit ----------------------
-# layout/word_row.py writes the GDS; a missing one stops here with exit 2
+# on the unit that the layout target has just drawn
 PYTHON_EXE ?= $(PYTHON)
 WORD_GDS   := $(BUILD)/gds/word_unit.gds
 .PHONY: rules
-rules:
+rules: layout
 	$(PYTHON_EXE) layout/rules.py $(WORD_GDS) --top word_unit
