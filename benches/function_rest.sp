@@ -55,7 +55,10 @@ VWD15 wd15s 0 0
 
 .control
 set num_threads=1
-option klu noopiter
+* 1 TOhm from every node to ground: with the amplifiers' latch supply off at rest, the plain
+* operating point failed at slow (gmin and source stepping both). This state is only the
+* parts' .nodeset: each part solves its own operating point without the shunts.
+option klu noopiter rshunt=1e12
 op
 set filetype=ascii
 write rest.raw
