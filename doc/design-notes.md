@@ -784,3 +784,44 @@ signed margin at the release stayed 225 to 255 mV; the same deck without mismatc
 and 271 mV. The amplifier's mismatch flips decisions
 with 225 mV at its inputs: the offset row's failure seen on the whole core. The 20 seeds at tt
 and at slow of `make mismatch` were not run.
+
+## 20. The third sense pass in the core
+
+The second and third passes on the sense path are recorded in doc/sense-notes.md (6 and 7);
+main took both (merge 9e69ec6). What they changed: drain switches and the integrating nodes'
+precharge on SAE itself, isolation pairs and line load 0.50, a D-gated equaliser, the reference
+stack 0.27, a header on the latch supply that SAEN turns on (off in standby), the MATCH latch's
+hold device as four short devices in series, short NMOS where they are off in standby.
+
+### 20.1 Figures, schematic, 2026-12-25
+
+| figure | run | value | before |
+|---|---|---|---|
+| standby, fast | `signoff sim ... standby --corner fast` (sense notes 7.5) | 1.886 uA, met | 2.257 |
+| access, slow | `access --corner slow` (sense notes 7.8) | 2.986 ns, met by 14 ps | 3.257 |
+| energy, tt | `energy --corner tt` (sense notes 7.8) | 5.316 pJ, not met | 5.52 |
+| SAE to MATCH, slow | `sense --corner slow` | 736 ps | 886 |
+| function, slow | `signoff sim ... function --corner slow` on 58e5b15 with 20.2 | errors 0, margin 228.35 mV, ref_ratio **0.5623**, bounce 18 ps | 0 / 254.9 / 0.500 / 17.0 |
+| offset, tt, 40 samples | `signoff sim ... offset --corner tt` on 9e69ec6 | 24 of 40 samples fail the +-100 mV end points; the 16 that decide read -96.5 to +94.1 mV | 36 of 40 failed |
+
+The reference now falls too far at slow (0.5623 against 0.45-0.55); the other corners were not
+rerun on the schematic, since the drawn rows (section 21) replace the wire estimates that set
+the ratio.
+
+### 20.2 The state at rest failed to solve at slow
+
+- **Seen.** `function --corner slow` on 58e5b15: the rest deck's operating point failed gmin
+  stepping and source stepping and ran a transient operating point for 16 CPU-minutes before it
+  was stopped.
+- **Cause.** With the latch supply's header off while SAEN is low, nodes of every amplifier hang
+  between off devices; at ss, 1.08 V, -20 C their leakage leaves Newton no slope to follow.
+- **Fix.** The rest deck adds 1 TOhm from every node to ground (`rshunt`); solved in 21 CPU s at
+  slow (scratch copy of the run's deck). The state at rest is only the parts' .nodeset; each part
+  solves its own operating point without the shunts and checks every cell at its first time
+  point, as before.
+
+### 20.3 The offset bench's steps
+
+One sample (seed 14, tt, the present amplifier, scratch copy of the signoff run's deck): with
+steps capped at 5 ps, offset_mv 48.05 in 88 CPU s; capped at 10 ps, 48.83 mV in 56 s (one
+bisection step apart, 0.78 mV); capped at 25 ps, 51.17 mV in 46 s. The bench now caps at 10 ps.
