@@ -3,9 +3,6 @@ apacam access bench
 * access.sp  search enable to match flag, 16 one-bit misses
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
-.include $ROOT/spice/replica_full.sp
-.include $ROOT/spice/replica_ref.sp
-.include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 * start state: word i is the base key with bit i flipped, so the base key misses every word by one bit
 .include $ROOT/benches/ic_onebit_a5c3.inc

@@ -4,9 +4,6 @@ apacam energy: search energy, every word missing, every key bit toggling
 * ----------------------------------------------------------------------------
 * the bench's drivers have a supply of their own
 .include $ROOT/benches/common.inc
-.include $ROOT/spice/replica_full.sp
-.include $ROOT/spice/replica_ref.sp
-.include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 .include $ROOT/benches/ic_onebit_a5c3.inc
 VDD  vdd  0 {vdd}

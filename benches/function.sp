@@ -8,9 +8,6 @@ apacam function bench, one part of the pattern
 * The deck prints raw figures; the runner checks them against the chip side's record.
 
 .include $ROOT/benches/common.inc
-.include $ROOT/spice/replica_full.sp
-.include $ROOT/spice/replica_ref.sp
-.include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 .include $ROOT/benches/function_fixture.inc
 

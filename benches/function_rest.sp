@@ -3,13 +3,10 @@ apacam function bench, the state at rest
 * function_rest.sp  operating point at rest, start of every part
 * ----------------------------------------------------------------------------
 * The core and its fixture with every chip-side pin at 0, as the bridges start. Solved
-* once a corner by scripts/function_run.py, with KLU (no bridges here), and written out
-* whole: each part takes it as a .nodeset, with its own stored words as a .ic.
+* once a corner by scripts/function_run.py and written out whole: each part takes it as a
+* .nodeset, with its own stored words as a .ic.
 
 .include $ROOT/benches/common.inc
-.include $ROOT/spice/replica_full.sp
-.include $ROOT/spice/replica_ref.sp
-.include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 .include $ROOT/benches/function_fixture.inc
 
@@ -57,8 +54,9 @@ VWD15 wd15s 0 0
 set num_threads=1
 * 1 TOhm from every node to ground: with the amplifiers' latch supply off at rest, the plain
 * operating point failed at slow (gmin and source stepping both). This state is only the
-* parts' .nodeset: each part solves its own operating point without the shunts.
-option klu noopiter rshunt=1e12
+* parts' .nodeset: each part solves its own operating point without the shunts. Sparse, not
+* KLU: on the extracted rows KLU met a singular matrix at tt, where sparse solved it.
+option noopiter rshunt=1e12
 op
 set filetype=ascii
 write rest.raw

@@ -3,9 +3,6 @@ apacam mismatch bench
 * mismatch.sp  held and one-bit-miss words under mismatch, signed margin
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
-.include $ROOT/spice/replica_full.sp
-.include $ROOT/spice/replica_ref.sp
-.include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 * start state: words 0-14 hold the base key, word 15 the base key with bit 15 flipped
 .include $ROOT/benches/ic_oneoff_a5c3.inc

@@ -3,9 +3,6 @@ apacam standby bench
 * standby.sp  array and periphery current with the clock stopped
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
-.include $ROOT/spice/replica_full.sp
-.include $ROOT/spice/replica_ref.sp
-.include $ROOT/spice/word_row.sp
 .include $ROOT/spice/apacam_core.sp
 * start state: every word holds the base key
 .include $ROOT/benches/ic_allequal_a5c3.inc

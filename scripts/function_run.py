@@ -4,7 +4,7 @@
 # ----------------------------------------------------------------------------
 """Run by signoff as the command of bench "function", from the project's root, once a corner.
 
-The state at rest is solved once (benches/function_rest.sp, KLU, no bridges). Each part of
+The state at rest is solved once (benches/function_rest.sp, no bridges). Each part of
 benches/function_tb.sv then takes it as a .nodeset, with its own stored words as a .ic, so its
 operating point converges in a few Newton steps. The deck prints raw values; this script checks them against
 the chip side's record of the part (its keys and the flags each search must give) and prints
