@@ -89,8 +89,8 @@ clean:
 	rm -rf $(BUILD)
 
 # --- drawn word unit ----------------------------------------------------------------------
-# layout/word_row.py writes the unit and its cell to build/gds/; signoff/word_unit.toml
-# judges them, so the sign-off target draws them first.
+# layout/word_row.py writes the unit, its three blocks and the cell to build/gds/;
+# signoff/word_unit.toml judges them, so the sign-off target draws them first.
 .PHONY: layout
 layout: | $(BUILD)
 	$(PYTHON) layout/word_row.py $(BUILD)/gds
