@@ -302,9 +302,13 @@ if tclear > tse2
   end
 end
 echo "clear_miss = $&clear_miss"
+let se_to_sae_ns = (tsae2 - tse2)*1e9
+echo "se_to_sae_ns = $&se_to_sae_ns"
 if clear_miss > 0
   let access_ns = (tclear - tse2)*1e9
+  let sae_to_match_ns = (tclear - tsae2)*1e9
   echo "access_ns = $&access_ns"
+  echo "sae_to_match_ns = $&sae_to_match_ns"
 end
 
 * line levels at the miss's sense edge

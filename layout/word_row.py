@@ -303,7 +303,6 @@ N_FINGER = 0.60
 P_FINGER = 0.80
 NWELL_SPACE = 0.62
 PLANS = {}
-MIDDLE = ["d1", "hit", None, "miss", "d2"]
 
 
 class Block:
@@ -327,7 +326,6 @@ class Block:
         self.stubs = []
         self.ports = []
         self.metal4 = []
-        self.last = {}
         self.metal5 = []
         self.left = x0
 
@@ -383,20 +381,15 @@ class Block:
         y = self.yn if side == "n" else self.yp
         dev = d.device(c, kind, w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
-        last = self.last.get(side)
-        for k, (box, net) in enumerate(zip(dev.contacts, nets)):
+        for box, net in zip(dev.contacts, nets):
             cx, cy = box.center().x, box.center().y
-            if k == 0 and last and last[0] == net != rail:
-                # the previous device's last terminal on the same net: joined on Metal1
-                d.box(c, "Metal1", last[1] - 0.08, min(cy, last[2]) - 0.08, cx + 0.08, max(cy, last[2]) + 0.08)
-            elif net != rail:
+            if net != rail:
                 self.stub(side, net, cx, cy)
             elif side == "n":
                 d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
             else:
                 d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
         self.gate(side, dev, g, nets, rail)
-        self.last[side] = (nets[-1], cx, cy)
         self.x[side] = max(box.right for box in dev.activ) + 0.25
         self.left = min(self.left, x)
         return dev
@@ -465,7 +458,6 @@ class Block:
         d.box(c, "Metal1", nodes[5].x - 0.145, row2 - 0.08, gx[5] + 0.145, row2 + 0.08)
         d.via(c, 1, nodes[5].x, row2, along="x")
         self.x["n"] = devs[-1].activ[0].right + 0.25
-        self.last["n"] = None
         return devs
 
     def well(self, net, place):
@@ -500,7 +492,6 @@ class Block:
             x = max(x, max(self.columns["p"]) + 0.50)
         self.stub("p", net, x, sum(self.rail_p) / 2, pad=False, down=True)
         self.x["p"] = x + 0.35
-        self.last["p"] = None
 
     def port(self, *nets):
         self.ports += nets
@@ -567,31 +558,13 @@ class Block:
                 row = next((k for k, end in enumerate(ends) if end + 0.21 < x1), len(ends))
                 ends[row:row + 1] = [x2]
             rows = len(ends)
-            # the amplifier's two sides on rows in the middle, each side's
-            # integrating node outside its regenerating one, and a row kept
-            # empty between HIT and MISS along their span
-            plan, taken = {}, [[] for _ in range(rows + 1)]
-            if all(net in spans for net in MIDDLE if net):
-                base = (rows + 1 - len(MIDDLE)) // 2
-                for k, net in enumerate(MIDDLE):
-                    if net:
-                        plan[net] = base + k
-                        taken[base + k].append(spans[net])
-                    else:
-                        hit, miss = spans["hit"], spans["miss"]
-                        taken[base + k].append((min(hit[0], miss[0]), max(hit[1], miss[1])))
+            ends, plan = [-1e9] * rows, {}
             for net, (x1, x2) in order:
-                if net in plan:
-                    continue
                 sides = [side for name, side, _ in self.stubs if name == net]
                 share = sides.count("p") / len(sides) if sides else 0.5
-                free = [k for k in range(len(taken))
-                        if all(b + 0.21 < x1 or x2 + 0.21 < a for a, b in taken[k])]
-                if not free:
-                    taken.append([])
-                    free = [len(taken) - 1]
+                free = [k for k in range(rows) if ends[k] + 0.21 < x1]
                 row = min(free, key=lambda k: (abs(k - share * (rows - 1)), k))
-                taken[row].append((x1, x2))
+                ends[row] = x2
                 plan[net] = row
             PLANS[self.name] = plan
             return
@@ -680,26 +653,26 @@ def draw_sense_amp(b, net=lambda name: name):
 
     # second stage and release, mirrored about the equaliser
     def latch():
-        p(0.80, 0.15, "hit", "miss", "top", rail="vl")
-        p(0.60, 0.13, "top", "d1", "vl", rail="vl")
+        p(0.80, 0.15, "top", "miss", "hit", rail="vl")
+        p(0.60, 0.13, "vl", "d1", "top", rail="vl")
         p(0.60, 0.13, "vl", "d1", "rel", rail="vl")
+        p(1.00, 0.13, "hit", "rel", "miss", rail="vl")
         p(0.60, 0.13, "rel", "d2", "vl", rail="vl")
-        p(0.60, 0.13, "vl", "d2", "top", rail="vl")
-        p(0.80, 0.15, "top", "hit", "miss", rail="vl")
-        p(1.00, 0.13, "miss", "rel", "hit", rail="vl")
+        p(0.60, 0.13, "top", "d2", "vl", rail="vl")
+        p(0.80, 0.15, "miss", "hit", "top", rail="vl")
         p(0.15, 0.50, "vl", "saenb", "top", rail="vl")
         b.rail_tap("vl")
     latch_well = b.well("vl", latch)
     b.x["n"] = max(b.x["n"], latch_well[0] + 0.4)
     n(0.20, 0.13, "VSS", "saenb", "hit")
-    n(0.40, 0.30, "hit", "miss", "VSS")
+    n(0.40, 0.30, "VSS", "miss", "hit")
     n(0.40, 0.13, "VSS", "d1", "hit")
     n(1.50, 0.13, "hit", "d1", "eqn")
     n(0.15, 0.13, "rel", "d1", "rx")
     n(0.15, 0.13, "rx", "d2", "VSS")
     n(1.50, 0.13, "eqn", "d2", "miss")
     n(0.40, 0.13, "miss", "d2", "VSS")
-    n(0.40, 0.30, "VSS", "hit", "miss")
+    n(0.40, 0.30, "miss", "hit", "VSS")
     n(0.20, 0.13, "miss", "saenb", "VSS")
 
     # miss decision, MATCH latch and output, local timing
