@@ -1,144 +1,175 @@
 # apacam layout notes
 
-The drawn word unit: how it is built, its sizes, its sign-off, its extracted wires against the
-schematic's estimates, the extracted unit in the array, and each DRC or LVS failure met on the way.
-Every figure names its run; "extracted" means Magic's netlist of the drawn unit with coupling
-capacitance (parasitics "c"), "schematic" the hand-written SPICE.
+The drawn word unit: how it is built, its sizes, its sign-off, its extracted wires, the extracted
+unit in the array, and each DRC or LVS failure met on the way. Every figure names its run;
+"extracted" means Magic's netlist of the drawn layout with coupling capacitance (parasitics "c"),
+"schematic" the hand-written SPICE.
 
 ## 1. What is drawn
 
-`layout/word_row.py` (`make layout`) draws the unit from the kit's PCells (sg13_lv_nmos,
-sg13_lv_pmos, ptap1), placed one at a time, with the wires and vias placed by the script. It writes
-`build/gds/word_unit.gds` and, for its own check, `build/gds/cam_cell.gds`. The unit holds three
-lines of 16 cells, each with the blocks at its end:
+`layout/word_row.py` (`make layout`) draws from the kit's PCells (sg13_lv_nmos, sg13_lv_pmos,
+ptap1), placed one at a time, with the wires and vias placed by the script. It writes four
+layouts to `build/gds/`, each with a top cell of the same name, and `cam_cell.gds` for the cell's
+own check:
 
-- the word row (spice/word_row.sp): 16 cam_cell, ml_precharge, ml_load and sense_amp;
-- the reference line (spice/replica_ref.sp): its reference cell, 15 cam_cell and its precharge,
-  just below the full replica line;
-- the full replica line (spice/replica_full.sp): 16 cam_cell tied as a permanent one-bit miss,
-  precharge, ml_load, one amplifier, the detector, the SAE tree, the SAEN chain and the PRE pulse.
+| file | top cell | schematic | what it holds |
+|---|---|---|---|
+| word_row.gds | word_row | spice/word_row.sp | 16 cam_cell, ml_precharge, ml_load, sense_amp |
+| replica_full.gds | replica_full | spice/replica_full.sp | 16 cam_cell as a permanent one-bit miss, precharge, ml_load, one amplifier, detector; the SAEN chain, SAE tree and PRE pulse |
+| replica_ref.gds | replica_ref | spice/replica_ref.sp | the reference cell, 15 cam_cell, the precharge |
+| word_unit.gds | word_unit | spice/word_unit.sp | the three above: the word row, the reference line above it, the full replica line on top |
+
+Each block is labelled with the ports of its `.subckt` line, so that the core's benches can take
+its extraction in place of the schematic. spice/word_unit.sp instantiates the three blocks as
+they stand: their estimated wire capacitors are gone, since their wires are now drawn and
+extracted.
 
 The cell is a 6T store over two compare stacks on ordinary logic rules: ML and WL run across
 (Metal3 and Metal1), BL, BLB, SL and SLB down (Metal2). Cells abut, every other one mirrored, and
-share their substrate and NWell ties on their edges, one of each per two cells. The reference cell
-is the cell's store over the reference's five-device compare strip on a wider pitch.
+share their substrate and NWell ties on their edges. The reference cell is the cell's store over
+the reference's five-device compare strip (0.27 um stack) on a wider pitch.
 
-The blocks at a line's end are drawn as an n row and a p row facing a channel of Metal3 tracks, one
-track a net (nets that lie side by side share a row of tracks). n terminals reach their track on a
-Metal2 stub, p terminals on a Metal4 stub. The amplifier's first stage sits in that block, its two
-sides mirroring each other about the input pair, which is drawn as D A B B A D (fingers of
-0.35/0.36, the dummies shorted to A's drain). Its second stage and miss decision sit in a block of
-their own above the pair, mirrored about the pair's axis, with nine track rows instead of the
-first tier's 18: D1, D2, REL, RELB, SAENB and MISSB rise to it on Metal5 over the pair, where the
-first tier's p row is empty, D1's and D2's rises 1.0 um from REL's and RELB's. The amplifier is
-drawn by one function, `draw_sense_amp` (with `draw_latch` for its second stage), so that it can
-be redrawn.
+The block at a line's end is one n row and one p row facing a channel of Metal3 tracks. n
+terminals reach their track on a Metal2 stub, p terminals on a Metal4 stub. The layout is drawn
+twice: the first pass finds each net's span along the channel, and the second puts nets whose
+spans do not meet on one track row, each on the free row nearest the side (n or p) of most of its
+stubs. Devices taller than the row (0.60 um n, 0.80 um p) are drawn in fingers.
 
-The schematic for LVS is spice/word_unit.sp. word_row.sp, replica_full.sp and replica_ref.sp carry
-estimated wire capacitors, which LVS refuses as ideal elements (section 6.1), so word_unit.sp
-instantiates their blocks and repeats the devices that the two replica files hold themselves.
+The row's block, left to right:
+
+- the line's end: precharge and the load's isolation image in an NWell on VDD; the load's
+  input image (10.50/0.36) in two parallel parts, 4.50 um in the n row and 6.00 um in the p
+  row's place, outside any well on a VSS rail of its own;
+- the first stage, mirrored about the input pair (D A B B A D, fingers of 0.35/0.36, the dummies
+  shorted to A's drain), with its isolation pairs, drain switches and precharge, SAEB's
+  inverter and, in the same VDDS well, the latch header;
+- the second stage and the release, mirrored about the equaliser, under an NWell of their own on
+  vl (the header's drain: their p devices' bodies are vl in sense_amp.sp);
+- the miss decision, the MATCH latch with its four-device hold stack, SAENB's inverter, in a
+  second VDDS well joined to the first on Metal5.
+
+REF, SAE, SAEN and PRE rise on Metal5 at the place where the amplifier uses them, as lines
+running down the array's column of amplifiers would meet them; MATCH and VDDS leave at the
+block's right end, PREB at its left, where the three lines' precharge gates meet on Metal4. The
+full replica's block is the same, with the detector beside the load; its timing sits in a block
+of its own above, over its load, reached by DET on Metal4 between the load's well and the
+strip beside it, and by SLRFAR on Metal5 over the line.
 
 ## 2. Sizes
 
-The sizes below are read from build/gds/word_unit.gds as drawn on 2026-12-25.
+The sizes below are read from the layouts as drawn at commit b7777df (2026-12-25).
 
 | part | size (um) | note |
 |---|---|---|
 | cam_cell pitch | 2.70 x 4.51 | 12.18 um^2; 3.43 x 4.51 with the half ties on its edges |
 | reference cell pitch | 3.33 x 4.51 | |
 | 16 cells of a line | 43.20 x 4.51 | |
-| row's block, first tier (load, first stage, timing, MATCH latch) | 33.0 x 13.3 | 18 track rows |
-| row's block, second tier (second stage, miss decision) | 17.4 x 9.0 | 9 track rows |
-| replica's block, first tier (load, detector, first stage, timing) | 54.5 x 13.7 | 19 track rows |
-| replica's block, second tier | 17.4 x 9.0 | |
-| word unit (three lines, four blocks) | 108.4 x 49.3 | 5,339 um^2 bounding box |
+| row's block (load, amplifier) | 56.7 x 8.10 | rail to rail; 10 track rows |
+| of it, the amplifier | 40.4 x 8.10 | from the first VDDS well to the block's end |
+| replica's line block (load, detector, amplifier) | 59.3 x 8.52 | 11 track rows |
+| replica's timing block | 23.2 x 7.26 | 8 track rows |
+| word_row | 103.2 x 9.86 | 1,017 um^2 bounding box |
+| word_unit (three lines, three blocks) | 110.5 x 33.5 | 3,705 um^2 bounding box, from 5,339 |
 
-The amplifier does not fit the row's pitch: its two tiers stand 23.3 um tall beside a 4.51 um row.
+The amplifier is one n row and one p row, 8.10 um from rail to rail: within two cell heights
+(9.02 um), where the first drawing stood 23.3 um tall in two tiers. Two mirrored rows sharing a
+rail take two such blocks side by side at their end; this unit draws one row and does not show
+that pairing.
 
 ## 3. Sign-off
 
-`signoff run signoff/word_unit.toml -j 2` on commit dac6f3d, 2026-12-25 (configuration
-word_unit, kind analog, kit ihp-sg13g2, corners tt, slow and fast; SIGNOFF FAIL on the spec row
-below):
+`signoff run signoff/word_unit.toml -j 2` on commit 5baeda9 (the drawing of b7777df), 2026-12-25
+(configuration word_unit, kind analog, kit ihp-sg13g2, corners tt, slow and fast; SIGNOFF FAIL on
+the access row):
 
 | check | result |
 |---|---|
-| drc | 0 violations on cam_cell and word_unit (the kit's KLayout deck and its maximal rules; antennas and density not run) |
-| lvs | cam_cell: 10 devices and 8 ports match; word_unit: 614 devices and 76 ports match |
-| pex | extracted netlists of both cells written (parasitics "c") |
+| drc | 0 violations on cam_cell, word_row, replica_full, replica_ref and word_unit (the kit's KLayout deck and its maximal rules; antennas and density not run) |
+| lvs | each of the five matches its schematic, ports, wiring, device kinds and sizes |
+| pex | extracted netlists of the five written (parasitics "c"): wiring 248 fF in word_row, 298 fF in replica_full, 71 fF in replica_ref, 625 fF in word_unit |
 | spec unit_keep_match | 1 at tt, slow and fast (extracted) |
-| spec unit_clear_miss | 1 at tt and fast, 0 at slow (extracted): failed |
+| spec unit_clear_miss | 1 at tt, slow and fast (extracted) |
+| spec unit_access | 2.748 ns at tt, 1.837 ns at fast; 4.616 ns at slow, over 3.0: failed |
 
-## 4. Extracted line capacitances
+The bounding-box areas it reports: word_row 1,016.6 um^2, replica_full 1,960.7, replica_ref
+211.4, word_unit 3,705.4 um^2.
 
-The table sets each line's extracted wire capacitance (`signoff extract signoff/word_unit.toml
-word_unit`, 2026-12-25, commit dac6f3d's drawing, coupling to every other net included, devices
-excluded) against the schematic's estimate. The cells' share is 16 times cam_cell's own extraction.
+Substrate ties: `python3 layout/rules.py build/gds/CELL.gds --top CELL` on each of word_unit,
+word_row, replica_full and replica_ref (`make rules` runs it on word_unit), 2026-12-25:
 
-| net | extracted (fF) | of it, in the 16 cells | schematic estimate (fF) |
+| cell | N+ areas | ties | LU.b violations |
 |---|---|---|---|
-| ML | 28.0 | 10.4 (0.65 a cell) | 4.8 (CWML) |
-| MLR | 31.0 | 10.4 | 4.8 (CWML in replica_full.sp) |
-| REF | 16.4 | 10.4 | 4.8 (CWREF) |
-| WL | 16.0 | 16.5 (1.03 a cell) | 4.8 (CWWL) |
-| SL0 (one row) | 1.38 | 1.38 | 4.8 over 16 rows (CWSL0), 0.30 a row |
+| word_unit | 168 | 32 | 0 |
+| word_row | 61 | 11 | 0 |
+| replica_full | 75 | 12 | 0 |
+| replica_ref | 32 | 9 | 0 |
 
-ML and MLR are alike within 3.0 fF; REF is lighter, since its line ends at the reference's
-precharge and reaches the amplifier on Metal5 and Metal4. Of ML's 28.0 fF, 11.7 fF couple ML to
-the load's own inner node, which the load's always-on pass pair joins to ML, and 6.3 fF go to
-VSS. The cells alone hold twice the estimate of 0.1 fF/um: each cell's ML pad and via stack, not
-the Metal3 line, carry most of it. WL is 3.3 times its estimate, two thirds of it to VSS beside it
-in the cell. SL0's 1.38 fF a row is 4.6 times the 0.30 fF a row that CWSL0 spreads over 16 rows;
-0.61 fF of it couples SL to BL beside it.
+## 4. Extracted capacitances
 
-The amplifier's own nodes, from the same extraction (wire only):
+The table gives each net's extracted wire capacitance, coupling to every other net included,
+devices excluded (`signoff extract signoff/word_unit.toml word_unit` and the three blocks alone,
+2026-12-25, commit b7777df). The first drawing's figures (commit dac6f3d) stand beside them.
 
-| nets | extracted (fF) |
-|---|---|
-| D1 / D2 | 11.0 / 12.1 |
-| GM / GR | 7.0 / 6.8 |
-| HIT / MISS | 14.2 / 14.7 |
-| SAE, SAEN, PRE (to all 17 amplifiers of the unit's two lines) | 40.3, 25.5, 30.4 |
+| net | extracted (fF) | first drawing (fF) | note |
+|---|---|---|---|
+| ML | 35.1 | 28.0 | 18.2 fF of it to the load's inner node, which the load's always-on pair joins to ML |
+| MLR | 38.5 | 31.0 | |
+| REF (reference line and one row) | 17.2 | 16.4 | 10.7 in replica_ref alone, 5.1 in word_row alone |
+| WL | 16.0 | 16.0 | |
+| SL0 (one row) | 1.38 | 1.38 | |
+| D1 / D2 | 14.9 / 15.3 | 11.0 / 12.1 | 4.1 fF between them |
+| HIT / MISS | 17.1 / 13.2 | 14.2 / 14.7 | |
+| GM / GR | 5.4 / 5.3 | 7.0 / 6.8 | |
+| REL | 6.2 | | |
+| SAE in word_row / in the unit | 10.5 / 51.5 | 40.3 (unit) | the unit adds the replica's block, its timing and the rises |
+| SAEN in word_row / in the unit | 4.1 / 24.9 | 25.5 (unit) | |
+| PRE in word_row / in the unit | 1.5 / 9.8 | 30.4 (unit) | |
+| DET | 8.6 | | |
+
+ML and MLR are alike within 3.4 fF. The rises cut what each row adds to the lines that run down
+the array (REF 5.1, SAE 10.5, SAEN 4.1, PRE 1.5 fF a row). The amplifier's inner nodes are not
+yet local: every terminal reaches its track on a stub across the channel, so D1, D2, HIT and MISS,
+with seven to eleven terminals each, carry 13-17 fF, and HIT and MISS differ by 3.9 fF.
 
 ## 5. The extracted unit in the array
 
-benches/word_unit.sp puts the drawn unit (extracted) among 15 rows of word_row.sp as loads (their
-word lines high, so that they hold the bit lines' word), with the core's search-line drivers,
-replica search line, SE buffer, search-line enable and PREB driver. It searches the stored word
-0xA5C3, then the word with bit 0 flipped. The extracted rows come from the sign-off run of section
-3; the schematic rows from `signoff sim signoff/word_unit.toml word_unit --corner C --schematic`
-on the same bench, 2026-12-25.
+benches/word_unit.sp puts the drawn unit among 15 rows of word_row with the core's search-line
+drivers, replica search line, SE buffer, search-line enable and PREB driver. Since word_row is a
+cell of the configuration with a layout, signoff simulates those 15 rows from word_row's
+extraction too, so the reference line, SAE, SAEN and PRE carry every row's drawn wire. The bench
+searches the stored word 0xA5C3, then the word with bit 0 flipped. Rows below come from `signoff
+sim signoff/word_unit.toml word_unit --corner C -j 1` (extracted) and the same with `--schematic`,
+2026-12-25, commit b7777df; SE to SAE and SAE to MATCH are read from the run's tse2, tsae2 and
+tclear. The sign-off run of section 3 gave the same extracted figures.
 
-| corner | netlist | keep_match | clear_miss | SE to SAE, miss (ns) | access (ns) | ML / REF at SAE, miss (V) |
-|---|---|---|---|---|---|---|
-| tt | extracted | 1 | 1 | 1.67 | 3.65 | 0.476 / 0.899 |
-| tt | schematic | 1 | 1 | 1.33 | 1.92 | 0.578 / 0.957 |
-| slow | extracted | 1 | 0 | 2.77 | none | 0.382 / 0.792 |
-| slow | schematic | 1 | 1 | 2.25 | 3.08 | 0.453 / 0.842 |
-| fast | extracted | 1 | 1 | 1.13 | 2.32 | 0.622 / 1.046 |
+| corner | netlist | keep_match | clear_miss | SE to SAE (ns) | SAE to MATCH (ns) | access (ns) | ML / REF at SAE, miss (V) |
+|---|---|---|---|---|---|---|---|
+| tt | extracted | 1 | 1 | 1.645 | 1.104 | 2.748 | 0.460 / 1.066 |
+| tt | schematic | 1 | 1 | 1.283 | 0.398 | 1.680 | 0.573 / 0.902 |
+| slow | extracted | 1 | 1 | 2.725 | 1.891 | 4.616 | 0.369 / 0.964 |
+| slow | schematic | 1 | 1 | 2.173 | 0.656 | 2.829 | 0.448 / 0.787 |
+| fast | extracted | 1 | 1 | 1.104 | 0.733 | 1.837 | 0.612 / 1.231 |
 
-The extracted row keeps the held word at every corner and flags the one-bit miss at tt and fast,
-but at slow it has not flagged the miss by the end of the search: read from the waveforms of that
-search (scratch copy of the run, slow, extracted), GM holds 0.24 V and GR 0.60 V after SAE, and
-D2, which should fall first, has only come down to 0.56 V 1.8 ns after SAE, so the release never
-comes. The first stage discharges D1 and D2, 11-12 fF of wire each, through an input pair whose
-gates sit near threshold at ss, 1.08 V, -20 C. Where it does decide, access is 3.65 ns at tt
-against the schematic's 1.92 ns: SAE comes 0.34 ns later (the replica line and the SAE tree now
-carry their wires) and the amplifier takes 2.0 ns from SAE to MATCH against 0.6 ns.
+The extracted unit keeps the held word and flags the one-bit miss at all three corners, and
+meets the 3.0 ns access at tt and fast. At slow it takes 4.62 ns: SAE comes 0.55 ns after the
+schematic's (MLR and ML carry 38-35 fF of wire, SAE every row's 10.5 fF), and the amplifier takes
+1.89 ns from SAE to MATCH against the schematic's 0.66 ns. The schematic itself, with no wire,
+has 0.17 ns of margin at slow. SE to SAE is read here from SE before the core's SE buffer; on
+that reading the schematic takes 2.17 ns at slow as well.
 
-The first drawing of the amplifier (one block, its second stage wired through the same channel as
-the rest) read the held word as a miss at tt: HIT and MISS carried 22.2 and 20.9 fF of wire. Three
-copies of that run, each changing one thing in its extracted netlist, told what mattered:
+Each cut of the second drawing was run on the same bench (extracted, 2026-12-25):
 
-| change (first drawing, tt) | keep_match |
-|---|---|
-| 1.07 fF added to MISS (the HIT-MISS difference) | 0 |
-| only the 5.5 fF between HIT and MISS removed | 0 |
-| HIT's and MISS's wire at 35 % (about 8 fF each) | 1 |
-| HIT's and MISS's wire removed | 1 |
+| commit | what changed | tt access (ns) | slow |
+|---|---|---|---|
+| f7f4331 | one tier, tracks by left edge, timing in the replica's line block | 3.335 | not run |
+| cb7dc6f | first stage beside the load, timing in a block of its own | 3.175 | not run |
+| e470825 | REF, SAE, SAEN, PRE rising where used | 3.080 | miss not flagged (section 6.9) |
+| b7777df | load split into the p row's place, tracks by stub side | 2.748 | 4.616 ns |
+| ac3810f | Metal1 joins, D1 HIT - MISS D2 on fixed rows (HIT/MISS 12.4/14.4 fF) | 2.858 | MATCH falls at 4.75 ns, after the bench's 15.8 ns check: clear_miss 0 |
 
-The second stage was then drawn as a block of its own above the input pair (section 1), which
-brought HIT and MISS to 14.2 and 14.7 fF and the held word back at tt.
+ac3810f's drawing was set aside for b7777df's, the one that flags the miss at every corner; the
+drawing now committed is b7777df's. A scratch variant that kept the five amplifier nodes off
+neighbouring rows gave 4.53 ns at slow and was not kept either.
 
 ## 6. Failures met on the way
 
@@ -146,11 +177,10 @@ brought HIT and MISS to 14.2 and 14.7 fF and the held word back at tt.
 
 - **Seen.** A schematic holding an estimated wire capacitor fails LVS: "the schematic holds ideal
   elements, which can't be drawn" (a copy of cam_cell.sp with one capacitor added, scratch).
-- **Cause.** signoff refuses ideal elements in a schematic; word_row.sp (CWML, CWWL),
-  replica_full.sp (CWML, CWSAEN, CWSAE, CWPRE) and replica_ref.sp (CWREF) hold such capacitors.
-- **Fix.** spice/word_unit.sp is built from the blocks and repeats the two replica files' own
-  devices without their capacitors. A split of those files (devices apart from the wire estimates)
-  would let it instantiate them instead.
+- **Cause.** signoff refuses ideal elements in a schematic; word_row.sp, replica_full.sp and
+  replica_ref.sp held such capacitors.
+- **Fix.** First drawing: spice/word_unit.sp repeated the two replica files' devices. Second
+  drawing: the capacitors are out of the three files and word_unit.sp instantiates them.
 
 ### 6.2 DRC of the cell
 
@@ -163,82 +193,119 @@ brought HIT and MISS to 14.2 and 14.7 fF and the held word back at tt.
 - **Fix.** Pads grown to the minimum area, the tie 0.42 um wide, the bridge stopped 0.07 um below
   the compare strip and 0.13 um below the pull-down's Activ, the NWell 0.24 um past the tie.
 
-### 6.3 DRC of the row's block
+### 6.3 DRC of the first drawing's block
 
-- **Seen.** The first block: V1.b, V2.b and V3.b between vias of one source or drain; M1.b, M2.b
-  and M4.b between neighbouring devices; M2.d and M3.d at the p devices' via stacks; pSD.b notches
-  between p devices. After those: Cnt.g (the NWell tie's last contacts past its Activ), M3.d
-  (tracks with a single tap) and M1.b (a pad on a gate stub 0.05 um from a source pad).
-- **Cause.** The contacts of a wide source or drain were taken one by one, so each got its own
-  stub; a device's first column was placed 0.36 um from its neighbour's last, short of the 0.50 um
-  that two stubs with their Metal1 pads need; pads of a via stack below the minimum area; the
-  p devices' own pSD left gaps under 0.31 um; the tie's contact count overran its Activ; a lone tap
-  gave a 0.29 um track; a pad meant for drains was also drawn on gate stubs.
+- **Seen.** V1.b, V2.b and V3.b between vias of one source or drain; M1.b, M2.b and M4.b between
+  neighbouring devices; M2.d and M3.d at the p devices' via stacks; pSD.b notches between p
+  devices; Cnt.g at the NWell tie; M3.d on tracks with a single tap; M1.b at a gate stub's pad.
+- **Cause.** Contacts taken one by one; columns 0.36 um apart; stack pads below the minimum
+  area; per-device pSD; the tie's contact count; a 0.29 um track; a drain pad on gate stubs.
 - **Fix.** Contacts merged into columns, 0.50 um between columns, stack pads 0.2 x 0.74 um, one
   pSD over each p island, the contact count from the Activ's length, tracks at least 0.75 um, gate
   stubs without the drain pad.
 
-### 6.4 LVS and DRC of the unit
+### 6.4 LVS and DRC of the first drawing's unit
 
-- **Seen.** With the replica lines added: PREB shorted to REF and to SAEN; M1.d on the reference
-  cell's inner nodes; V1.c1 at the reference cell's SLRFAR via; M3.d at the SLRFAR stack; M2.b
-  and M3.b 0.205 um between a p gate's via stack and the topmost track.
-- **Cause.** The Metal2 pad of PREB's stack lay on the reference precharge's drain column, and
-  PREB's Metal3 crossed the via pads of the timing columns; the inner nodes' pads were left out; a
-  0.16 um Metal1 under a via; a Metal3 pad on a stack that only needed Metal4 and Metal5; the p
-  gate link 0.45 um above the top track.
-- **Fix.** PREB's stack moved off the drain and its Metal3 routed clear, pads added, the Metal1
-  widened, the stack cut to Metal4-Metal5, the p gate link 0.50 um above the top track.
-- **Seen** (after moving the replica's block on top of the row's). LVS: the reference line's REF
-  apart from the port REF; DRC: pSD.b between the reference precharge and the row's load, M1.b at
-  the precharge's PREB stack.
-- **Cause.** REF's Metal5 landed on the amplifier's n-side REF stub, which is Metal2; the
-  precharge's pSD 0.30 um from the load's; a stack pad 0.17 um from the precharge's source.
-- **Fix.** REF lands on the p-side REF stub (Metal4); the precharge moved 0.25 um left and its
-  PREB stack 0.1 um further.
+- **Seen.** PREB shorted to REF and to SAEN; M1.d, V1.c1, M3.d, M2.b and M3.b around the
+  reference cell and the top track; later REF apart from its port, pSD.b and M1.b at the
+  reference precharge.
+- **Cause.** PREB's pad on the reference precharge's drain and its Metal3 across the timing's
+  via pads; missing pads; REF landing on a Metal2 stub; the precharge 0.30 um from the load.
+- **Fix.** PREB's stack moved and routed clear, pads added, REF landing on the p-side stub, the
+  precharge moved 0.25 um left.
 
-### 6.5 The extracted row reads a held word as a miss
+### 6.5 The first drawing's amplifier read a held word as a miss
 
-- **Seen.** benches/word_unit.sp at tt, extracted, first drawing of the amplifier: keep_match 0,
-  both with SAEB beside HIT (4.8 fF from SAEB to HIT, 0.7 fF to MISS) and with HIT and MISS
-  between quiet tracks (PREB, SAENB, SAEN).
-- **Cause.** The second stage's wire (section 5): with 21-22 fF on HIT and MISS the latch
-  regenerates so slowly that D2 has run down as well before it decides, and it follows its own
-  imbalance.
-- **Fix.** The second stage in a block of its own above the pair, its inputs rising on Metal5
-  (HIT/MISS 14.2/14.7 fF): keep_match 1 at tt.
+- **Seen.** benches/word_unit.sp at tt, extracted, amplifier in one channel-wired block:
+  keep_match 0, with 21-22 fF on HIT and MISS.
+- **Cause.** The latch regenerated so slowly that D2 had run down as well before it decided.
+- **Fix.** Then: the second stage in a tier of its own (HIT/MISS 14.2/14.7 fF). Now: the
+  amplifier in one row pair, its second stage beside its first (section 1).
 
-### 6.6 D1 and D2 on the rise to the second stage
+### 6.6 D1 and D2 on the first drawing's rise to its second tier
 
-- **Seen.** With D1's rise 0.5 um from REL's, D1 carried 3.5 fF to REL and D2 1.7 fF. VDDS
-  shields on both sides of each rise balanced that, but added 4.7 fF to each, and the miss was
-  not flagged at slow (extracted, 2026-12-25).
-- **Cause.** REL's rise ran beside D1's for the whole height of the first tier; the shields ran
-  the same length.
-- **Fix.** No shields; REL's and RELB's rises moved to 1.0 um from D1's and D2's (D1/D2 11.0/12.1
-  fF, D1 to REL 2.5 fF). The miss is still not flagged at slow (section 5, open).
+- **Seen.** D1 carried 3.5 fF to REL along the rise; VDDS shields added 4.7 fF to each.
+- **Cause.** REL's rise ran beside D1's for the first tier's height.
+- **Fix.** Rises 1.0 um apart; gone with the second drawing, which has no rise.
+
+### 6.7 LVS of the second drawing: the latch's bodies, the reference stack
+
+- **Seen.** Against the present sense_amp.sp, the first drawing's amplifier failed LVS with 18
+  PMOS bodies on VDDS too many; replica_ref failed with XHC1, XHC5 and XHC2 at W = 0.24 in the
+  layout and 0.27 in the schematic.
+- **Cause.** The latch and release now sit on vl, the header's drain, bodies included; the
+  reference stack was widened in replica_ref.sp.
+- **Fix.** An NWell of their own on vl, its rail fed from the header's drain track; the stack
+  drawn at 0.27.
+
+### 6.8 LVS and DRC of the second drawing
+
+- **Seen.** (a) word_unit: ports SE and SAE shorted. (b) M4.b between a well's rail tap and the
+  last device's stub (0.20 um). (c) M4.d at the SLRFAR stub and M3.d at the reference's PREB
+  pad. (d) After the track rows moved: the load's VDD gate apart from VDD, and M2.d at the VDD
+  riser.
+- **Cause.** (a) SE's label placed on the amplifier block's track row for SE, which that block
+  does not have, so it fell on SAE's row. (b) The tap placed after the last stub appended, which
+  for a device with its source on the rail is its gate stub, to its left. (c) A 0.2 um stub; a
+  single via's pad. (d) VDD's track fell below the line's VDD rail, and the riser's Metal2 ran
+  from the rail upward only.
+- **Fix.** (a) SE labelled on the timing block's track. (b) The tap placed after the rightmost
+  stub. (c) The stub started lower, over the line; the pad drawn 0.6 um long. (d) The riser drawn
+  from the lower of the rail and the track.
+
+### 6.9 The extracted amplifier at slow
+
+- **Seen.** First cut of the second drawing (risers, commit e470825), slow, extracted: keep_match
+  1 but clear_miss 0. Read from the waveforms of a scratch copy of that run: SAE at 13.9 ns, D2
+  from 1.1 V to 0.38 V by 14.6 ns, REL up only at 14.8-15.0 ns, MISS still at 0.13 V at 15.3 ns
+  and 0.78 V at 15.9 ns, MISSB not yet down when the search ends.
+- **Cause.** The release and the latch follow D2's fall, each on 13-17 fF of wire, at 1.08 V and
+  -20 C; the schematic has no margin for it (section 7).
+- **Fix.** None yet that meets the budget: the next cut (load split, tracks by stub side) flags
+  the miss at slow, 4.62 ns after SE.
 
 ## 7. Open
 
-- At slow the extracted row does not flag a one-bit miss within the search (clear_miss 0); at tt
-  its miss takes 3.65 ns against 3.0. The first stage's D1 and D2 carry 11-12 fF of wire and the
-  second stage's HIT and MISS 14-15 fF. The amplifier is being redesigned; its drawing should keep
-  D1, D2, HIT and MISS local (a compact first and second stage sharing diffusion), which this
-  channel-wired drawing does not.
-- The amplifier does not fit the row's pitch: its two tiers stand 23.3 um tall beside a 4.51 um
-  row, so the core's rows cannot be stacked on the cell's pitch with one amplifier at each row's
-  end as drawn.
-- ML, MLR and REF carry 28.0, 31.0 and 16.4 fF of wire against the schematic's 4.8 fF; REF in the
-  core runs past all 16 rows' amplifiers, which this unit does not hold.
-- The extracted row has not been put into the whole core's benches (access, function), nor run
-  at sf, fs or under mismatch.
-- The project's rule script (layout/rules.py on branch rules, commit 6579f5d, not yet on main) was
-  run on build/gds/word_unit.gds (2026-12-25): LU.b 0 violations (162 N+ areas, 31 ties), wide
-  Metal1-Metal5 spacing 0 violations. It is not part of this configuration's checks.
+- **Access at slow: 4.62 ns against 3.0.** The amplifier's inner nodes are not local: D1, D2,
+  HIT and MISS carry 13-17 fF of wire each, where the brief asks for a few. In this
+  channel-routed drawing every terminal reaches its net's track on a stub across the channel, so
+  a node with seven to eleven terminals carries that much whatever the placement. The next
+  drawing of the amplifier should wire the second stage and the release locally on Metal1 and
+  shared diffusion, with only the inputs and outputs on tracks.
+- **The schematic leaves no room for wire at slow.** sense_amp.sp with replica_full.sp reaches
+  2.83 ns at slow with no wire on any node (this bench), so any drawing of it adds what is left
+  of 0.17 ns. This is the schematic's matter, not this file's; it is reported so.
+- HIT and MISS differ by 3.9 fF (17.1 / 13.2), D1 and D2 by 0.5 fF; ac3810f brought HIT and
+  MISS to 12.4 / 14.4 fF but was slower.
+- REF couples 1.8 fF a row to SAE, whose rise lifts REF at the sense edge in a 16-row array
+  (REF at SAE: 1.07 V at tt, 0.90 V in the schematic); it favours the miss and costs the held
+  word's margin.
+- Each row adds 5.1 fF of REF wire and 5.3 fF on GR behind its isolation pair to the reference
+  line; ml_load.sp repeats the 15 inputs' devices but not their wire, so REF in the array is
+  heavier than ML. The load's drawn devices couple 18.2 fF between ML and the load's inner node.
+- The replica's line block is 13 track rows, 9.36 um tall in ac3810f and 8.52 um (11 rows) at
+  b7777df; its timing block sits above it. A pair of mirrored rows sharing a rail with their two
+  blocks side by side is not drawn.
+- spice/word_row.sp, replica_full.sp and replica_ref.sp no longer carry wire estimates, so the
+  core's schematic benches run without them until they take these extractions.
+  replica_full.sp's comment on its line load still names a wire that is now drawn.
+- Not run: sf, fs, mismatch, the core's benches on the extracted rows.
+- `make rules` runs on word_unit.gds only; the three blocks were checked by calling
+  layout/rules.py directly (section 3).
 
 ## 8. Figure
 
 doc/word_unit_layout.png shows build/gds/word_unit.gds as drawn by layout/word_row.py at commit
-dac6f3d (2026-12-25), with the kit's layer properties: the word row (bottom left) with its block's
-two tiers (bottom right), the reference line and the full replica line (top left) with the
-replica's block's two tiers (top right).
+b7777df (2026-12-25), with the kit's layer properties: the word row (bottom) with its block at its
+right, the reference line above it, the full replica line (top) with its block and, above that,
+the timing's block.
+
+## 9. Planted fault: dropped_substrate_tie
+
+tests/faults/dropped_substrate_tie.patch leaves the substrate tie and its pSD out of the cell, so
+that the nearest ties to the lines' first cells are the blocks' VSS rails, more than 20 um away.
+On a copy of the project (scratch, 2026-12-25), after `patch -p1`: `make layout` passes, then
+`make rules` stops with layout/rules.py's exit 1 (make's own exit status is 2), reporting 60 LU.b
+violations on word_unit.gds (168 N+ areas, 5 ties left). The kit's DRC fails as well: `signoff run
+signoff/word_unit.toml --only drc` on the copy reports LU.b in all five cells (cam_cell 2,
+replica_ref 32, replica_full 18, word_row 18, word_unit 54).
