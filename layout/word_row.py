@@ -618,10 +618,10 @@ def draw_line_end(b, line, detector=False):
 # ----------------------------------------------------------------------------
 # sense_amp
 # ----------------------------------------------------------------------------
-# One n row and one p row. The core mirrors about the input pair, ML's side left
-# and REF's right: isolation, drain switch, release, equaliser half, the latch's
-# input, its cross-coupled device and reset. The latch and release sit in an
-# NWell of their own on vl, the header's drain.
+# One n row and one p row, left to right: the first stage mirrored about its
+# input pair under its isolation and precharge devices; the second stage and the
+# release mirrored about the equaliser, under an NWell of their own on vl, the
+# header's drain; then the miss decision, the MATCH latch and the local timing.
 def draw_sense_amp(b, net=lambda name: name):
     """The amplifier on VDDS; net maps its ports to the line's nets."""
     ml, ref = net("ML"), net("REF")
