@@ -138,9 +138,9 @@ def measure(path, top_name=None):
     violations = 0
 
     nplus, ties, out = lu_b(shapes, dbu)
-    print(f"lu_b_nplus_areas {nplus.count()}")
-    print(f"lu_b_ties {ties.count()}")
-    print(f"lu_b_violations {len(out)}")
+    print(f"lu_b_nplus_areas = {nplus.count()}")
+    print(f"lu_b_ties = {ties.count()}")
+    print(f"lu_b_violations = {len(out)}")
     for part in out:
         print(f"  LU.b beyond {LU_B:g} um of a tie: {box_um(part.bbox(), dbu)}")
     violations += len(out)
@@ -150,8 +150,8 @@ def measure(path, top_name=None):
         markers = []
         for rule in WIDE_SPACE[metal]:
             markers += wide_space(shapes[metal], rule, dbu, exclude)
-        print(f"shapes_{metal} {shapes[metal].count()}")
-        print(f"wide_space_violations_{metal} {len(markers)}")
+        print(f"shapes_{metal} = {shapes[metal].count()}")
+        print(f"wide_space_violations_{metal} = {len(markers)}")
         for name, space, box in markers:
             print(f"  {name} space {space:.3f} um: {box_um(box, dbu)}")
         violations += len(markers)

@@ -63,7 +63,7 @@ def with_base(shapes):
 
 
 def figures(text):
-    return {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) (\d+)$", text, re.M)}
+    return {m.group(1): int(m.group(2)) for m in re.finditer(r"^(\w+) = (\d+)$", text, re.M)}
 
 
 def run_cli(*args):
@@ -111,7 +111,7 @@ class CommandLine(unittest.TestCase):
         write_gds(gds, with_base(self.case("lu_b_far_edge_21")["shapes"]))
         run = run_cli(gds)
         self.assertEqual(run.returncode, 1, run.stderr)
-        self.assertIn("lu_b_violations 1", run.stdout)
+        self.assertIn("lu_b_violations = 1", run.stdout)
         self.assertIn("LU.b beyond 20 um of a tie: 21.000 0.000 .. 22.000 1.000 um", run.stdout)
 
     def test_wide_space_gives_rule_space_and_place(self):
@@ -126,7 +126,7 @@ class CommandLine(unittest.TestCase):
         write_gds(gds, with_base(self.case("lu_b_gap_19")["shapes"]), top="unit")
         run = run_cli(gds, "--top", "unit")
         self.assertEqual(run.returncode, 0, run.stdout + run.stderr)
-        self.assertIn("lu_b_ties 2", run.stdout)
+        self.assertIn("lu_b_ties = 2", run.stdout)
 
     def test_missing_file_exits_2(self):
         run = run_cli(self.folder / "none.gds")
