@@ -9,7 +9,7 @@ from the kit, what its tests cover, and what it does not check.
 `$PYTHON_EXE layout/rules.py GDS [--top CELL]` reads the flat shapes under the top cell. Without
 `--top`, the file must hold exactly one top cell. `make rules` runs it on build/gds/word_unit.gds
 with top cell word_unit. The script prints one figure a line (`lu_b_violations = 0`,
-`wide_space_violations_Metal1 0`, and the same for Metal2 to Metal5 and TopMetal2). Each figure comes
+`wide_space_violations_Metal1 = 0`, and the same for Metal2 to Metal5 and TopMetal2). Each figure comes
 with the shape counts that it rests on (`lu_b_nplus_areas`, `lu_b_ties`, `shapes_<layer>`). Each
 violation is printed on its own line with its rule and its box in um. A wide-space violation also
 gives the smallest space it found.
