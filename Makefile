@@ -72,7 +72,8 @@ signoff: all
 	done; \
 	echo "== signoff/pending (open items)"; cat signoff/pending; exit $$rc
 
-check: all test signoff
+# the drawn unit's own rule measure runs here: signoff takes only simulations as benches
+check: all test rules signoff
 
 sim: all
 	signoff sim signoff/apacam.toml $(BENCH) --corner $(CORNER)
