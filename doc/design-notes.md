@@ -825,3 +825,30 @@ the ratio.
 One sample (seed 14, tt, the present amplifier, scratch copy of the signoff run's deck): with
 steps capped at 5 ps, offset_mv 48.05 in 88 CPU s; capped at 10 ps, 48.83 mV in 56 s (one
 bisection step apart, 0.78 mV); capped at 25 ps, 51.17 mV in 46 s. The bench now caps at 10 ps.
+
+## 21. The drawn rows in the core
+
+The word row and the two replica lines are drawn (layout/word_row.py; doc/layout-notes.md records
+the drawing, its sizes, its sign-off and every failure met on the way). signoff/apacam.toml lists
+word_row, replica_full and replica_ref as drawn cells with capacitance extraction, so every core
+bench (access, function, energy, standby, mismatch) now runs all 16 rows and both replica lines
+as extracted; the write bench's slice and the amplifier's own benches (sense, offset) stay on the
+schematic blocks. The estimated wire capacitors left the three drawn blocks and the core's column
+wires; the periphery's estimates (SE, SLEN, PREB, WSTB) stay, since the periphery is not drawn.
+signoff/word_unit.toml (kind analog) holds the unit alone: DRC, LVS and its bench.
+
+### 21.1 What changed in the benches
+
+- **Names.** The extraction is flat: an inner node x1/n of a drawn block is x1_n. The probes
+  (the amplifiers' gm, gr, rel), the loaded nodes and their start checks (the cells' Q and QB,
+  the MATCH latches' LM and LMB) and the chip side's start files use these names; the
+  generators write them.
+- **Includes.** The decks no longer include word_row.sp and the replica files: the configuration
+  gives each bench the drawn blocks' extraction (with `--schematic`, their schematics).
+- **The state at rest by sparse.** On the extracted rows KLU met a singular matrix in the rest
+  deck at tt (xcore.sl0, the latch supply's node); sparse with the 1 TOhm shunts solved it
+  (scratch copy, tt, 2026-12-25).
+- **The rule measure.** layout/rules.py runs in `make check` (target `rules`) on the unit:
+  0 LU.b and 0 wide-metal spacing violations. signoff takes only simulations as benches (a
+  command bench must read $SIGNOFF_NETLIST), so the measure is not a signoff row; the planted
+  substrate-tie fault is a [[fault]] of signoff/word_unit.toml whose command is `make rules`.
