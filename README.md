@@ -10,9 +10,10 @@ full-strength replica match line and referenced by a half-strength one. The sear
 synthesisable SystemVerilog.
 
 Every block is transistors, and the whole circuit writes and searches the specification's
-pattern with the controller in the loop. The word row is not drawn yet, so every figure below is
-from the schematic; the model, the controller's flow and the datasheet are not built yet.
-signoff/pending lists every open item.
+pattern with the controller in the loop. The word row and its two replica lines are drawn
+(layout/word_row.py, DRC 0, LVS matched), and every core bench runs all 16 rows and both replica
+lines as their extraction; the rest of the periphery is schematic. The model, the controller's
+flow and the datasheet are not built yet. signoff/pending lists every open item.
 
 ## Block diagram
 
@@ -31,36 +32,42 @@ signoff/pending lists every open item.
                                               +-----------------------------------------------+
 
 Files: spice/ (one block a file, sizes argued beside each device), benches/ (ngspice decks, the
-function bench's fixture and chip side, generated start states), rtl/apacam_ctrl.sv, scripts/
+function bench's fixture and chip side, generated start states), rtl/apacam_ctrl.sv, layout/ (the drawing script and the rule measure), scripts/
 (generators and the function bench's runner), signoff/ (configuration, locked limits, pending
-list, the crossings configuration), doc/ (design notes, design review), tests/.
+list, the crossings configuration), doc/ (design notes, sense, layout and rule notes, design
+review), tests/.
 
 ## Results
 
-Schematic netlists (hand-written SPICE with estimated wire loads; nothing is drawn yet). Figures
-come from `signoff run signoff/apacam.toml` on commit f586e5a (2026-12-25) unless a line names
-another run; doc/design-notes.md 16.9 has the corner table.
+Figures come from `signoff run signoff/apacam.toml` and `signoff run signoff/word_unit.toml` on
+the tree of design notes 21 (2026-12-25), with the function bench at slow and sf from `signoff
+sim` on the same tree; "extracted" means the drawn rows' capacitance extraction with the
+schematic periphery, "schematic" the hand-written SPICE alone (design notes 20).
 
-| row | limit | tt | slow | fast | sf | fs |
-|---|---|---|---|---|---|---|
-| function errors (searches 28) | 0 | 0 | 0 | 0 | 0 | 0 |
-| margin_mv, signed, at the release (own row) | >= 210 | 274.1 | 254.9 | 246.6 | 235.7 | 243.9 |
-| ref_ratio at the release (own row) | 0.45-0.55 | 0.511 | 0.500 | 0.454 | 0.490 | 0.516 |
-| bounce_offset_ps (own row) | <= 100 | 10.8 | 17.0 | 9.3 | 13.3 | 14.4 |
-| access_ns, SE to MATCH, one-bit miss | <= 3.0 | 1.970 | **3.257** | 1.355 | 2.532 | 2.495 |
-| write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 |
-| amplifier alone: keep_match / clear_miss (own rows) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 |
+| row | limit | tt | slow | fast | sf | fs | netlist |
+|---|---|---|---|---|---|---|---|
+| function errors (searches 28) | 0 | 0 | SLOW_ERR | 0 | SF_ERR | 0 | extracted |
+| margin_mv, signed, at the release (own row) | >= 210 | **94.3** | SLOW_MARGIN | **64.8** | SF_MARGIN | **101.9** | extracted |
+| ref_ratio at the release (own row) | 0.45-0.55 | **0.278** | SLOW_RATIO | **0.270** | SF_RATIO | **0.283** | extracted |
+| bounce_offset_ps (own row) | <= 100 | 18.4 | SLOW_BOUNCE | 14.0 | SF_BOUNCE | 38.6 | extracted |
+| access_ns, SE to MATCH, one-bit miss | <= 3.0 | 2.777 | **no miss flagged in the window** | 1.843 | **3.596** | **3.613** | extracted |
+| access_ns, the drawn unit's bench | <= 3.0 | 2.748 | **4.616** | 1.837 | | | extracted |
+| write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 | schematic slice |
+| amplifier alone: keep_match / clear_miss (own rows) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic |
 
 The rows judged at one corner:
 
-| row | limit | value | run |
+| row | limit | value | netlist |
 |---|---|---|---|
-| search energy (tt) | <= 5.0 pJ | **5.52 pJ** (amplifiers 1.79, lines 3.73) | `signoff sim ... energy --corner tt`, commit 17e9d32 |
-| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | **2.257 uA** | standby, fast |
-| offset sigma (tt, 40 samples) | <= 15 mV | **not measurable**: 36 of 40 samples past +-100 mV | offset, tt |
+| search energy (tt) | <= 5.0 pJ | **9.04 pJ** (5.32 on the schematic) | extracted |
+| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.919 uA | extracted |
+| offset sigma (tt, 40 samples) | <= 15 mV | **not measurable**: 25 of 40 samples past +-100 mV | schematic amplifier |
 
-Bold figures miss their row and stand in signoff/pending with their reasons and attempts
-(design notes 16 and 17); so do the model, logic and flow rows, which are not built yet.
+The drawn unit (signoff/word_unit.toml): DRC 0 and LVS matched on cam_cell, word_row,
+replica_full, replica_ref and word_unit; areas 1,016.6 um^2 (word row), 1,960.7 (full replica
+line), 211.4 (reference line), 3,705.4 (the unit); layout/rules.py: 0 LU.b and 0 wide-metal
+spacing violations. Bold figures miss their row and stand in signoff/pending with their reasons
+and attempts (design notes 16, 20, 21); so do the model, logic and flow rows, not built yet.
 
 ## Commands
 
@@ -73,6 +80,8 @@ bridge (d_cosim, ivlng), Icarus Verilog, Python 3 and the IHP SG13G2 kit under $
     make check                              # build, tests, and signoff run on signoff/*.toml
     make mismatch                           # 20 mismatch seeds at tt and at slow (outside CI)
     make crossings                          # each block's shortest bench at the crossings
+    make layout                             # draw the word unit and its blocks (build/gds)
+    make rules                              # LU.b and wide-metal spacing on the drawn unit
     .ci/run                                 # CI: installs what it uses, then make check
 
 `signoff run signoff/apacam.toml` ends with one verdict line. Only **SIGNOFF PASS** is signed

@@ -852,3 +852,44 @@ signoff/word_unit.toml (kind analog) holds the unit alone: DRC, LVS and its benc
   0 LU.b and 0 wide-metal spacing violations. signoff takes only simulations as benches (a
   command bench must read $SIGNOFF_NETLIST), so the measure is not a signoff row; the planted
   substrate-tie fault is a [[fault]] of signoff/word_unit.toml whose command is `make rules`.
+
+### 21.2 Figures on the extracted rows
+
+`signoff run signoff/apacam.toml` on the tree of this section before the rest deck's 27 C
+(2026-12-25; its function runs at slow and sf stopped in the state at rest, 20.2 and 21.3), and
+`signoff sim signoff/apacam.toml function --corner slow` and `--corner sf` after it. Extracted
+means the three drawn blocks' capacitance extraction in every row, the periphery schematic.
+
+| figure | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| function errors / searches | 0 / 28 | SLOW_ES | 0 / 28 | SF_ES | 0 / 28 |
+| margin_mv | 94.29 | SLOW_MARGIN | 64.79 | SF_MARGIN | 101.87 |
+| ref_ratio | 0.2779 | SLOW_RATIO | 0.2701 | SF_RATIO | 0.2834 |
+| bounce_offset_ps | 18.4 | SLOW_BOUNCE | 14.0 | SF_BOUNCE | 38.6 |
+| access_ns | 2.777 | no MATCH fell in the window | 1.843 | 3.596 | 3.613 |
+
+Energy at tt 9.044 pJ (schematic 5.316); standby at fast 1.919 uA (schematic 1.886); write_errors
+0 at five corners and the amplifier's own rows met (both on schematic blocks); offset: 25 of 40
+samples past the end points. signoff/word_unit.toml: DRC 0, LVS matched and extraction on the
+five cells, unit_keep_match and unit_clear_miss 1 at tt, slow and fast, unit_access 2.748 /
+4.616 / 1.837 ns (layout notes), the substrate-tie fault caught.
+
+Read from these and from the layout notes' extraction: REF now carries its wire past all 16
+amplifiers (~5.1 fF a row, ~82 fF) against ML's one row, so it falls a quarter as far as a
+one-bit miss instead of half, and the held lines' margin drops to 65-102 mV; SE to SAE grows by
+0.34 ns at tt (the replica line 38.5 fF, SAE ~10.5 fF a row); the amplifier's inner nodes carry
+13-17 fF of channel wiring, so SAE to MATCH grows from 0.40 to 1.10 ns at tt and 0.66 to 1.89 ns
+at slow (unit bench). The lines' energy follows their capacitance. What they ask for: REF's
+stack and load re-centred on the drawn lines, SAE and the replica's timing for the heavier
+lines, and an amplifier drawn with its inner nodes local (shared diffusion, Metal1).
+
+### 21.3 The state at rest at -20 C
+
+- **Seen.** On the extracted rows the rest deck's operating point ran dynamic gmin stepping for
+  over 30 CPU-minutes at slow and at sf without an end (stopped); at tt it took 209 s under load.
+  A copy with a .nodeset of every cell and MATCH latch, one with an .ic and a 2 ps transient, one
+  without noopiter, and a 30 ns settling transient from uic did no better in 2-9 CPU-minutes each.
+- **Cause.** Not found. The schematic rows solved at slow in 21 s with the same shunts.
+- **Fix.** The rest deck solves at 27 C whatever the corner's temperature (31 CPU s at slow); it
+  is only the parts' .nodeset, and each part solves its own operating point at the corner's
+  temperature from it (at slow every part passed its operating point without stepping).
