@@ -56,9 +56,10 @@ set num_threads=1
 * operating point failed at slow (gmin and source stepping both). This state is only the
 * parts' .nodeset: each part solves its own operating point without the shunts. Sparse, not
 * KLU: on the extracted rows KLU met a singular matrix at tt, where sparse solved it.
-* Solved at 27 C whatever the corner's temperature: on the extracted rows at -20 C (slow, sf)
-* gmin stepping ran for over 30 CPU-minutes; at 27 C the same deck solves in 31 s. The parts
-* solve their own operating point at the corner's temperature from this guess.
+* Solved at 27 C on the typical devices (the runner's header), at the corner's supply: on the
+* extracted rows at -20 C (slow, sf) gmin stepping ran for over 30 CPU-minutes, and at sf the
+* corner's own devices did not end it at 27 C either. The parts solve their own operating
+* point on the corner's devices and temperature from this guess.
 option noopiter rshunt=1e12 temp=27
 op
 set filetype=ascii

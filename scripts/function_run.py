@@ -226,13 +226,27 @@ def deck(root, title, body_file, header, netlist):
     return f"{title}\n.include {header}\n.include {netlist}\n{rest}"
 
 
+def typical_devices(header_text):
+    """The corner's header with its MOS sections at their typical devices."""
+    text, count = re.subn(r"(cornerMOS(?:lv|hv)\.lib)\s+mos_\w+", r"\1 mos_tt", header_text)
+    if count == 0:
+        raise PartError("the corner's header names no MOS corner section")
+    return text
+
+
 def solve_rest(root, rundir, header, netlist):
-    """The state at rest of the corner, {node: volts}."""
+    """The state at rest, {node: volts}: the parts' .nodeset, so it is solved on the typical
+    devices at the corner's supply (on the extracted rows at sf the corner's own devices sent
+    the operating point into gmin stepping without an end)."""
     rdir = os.path.join(rundir, "rest")
     os.makedirs(rdir, exist_ok=True)
+    with open(header) as f:
+        typical = typical_devices(f.read())
+    with open(os.path.join(rdir, "header.spice"), "w") as f:
+        f.write(typical)
     with open(os.path.join(rdir, "run.sp"), "w") as f:
         f.write(deck(root, "apacam function bench, the state at rest", "function_rest.sp",
-                     header, netlist))
+                     os.path.join(rdir, "header.spice"), netlist))
     with open(os.path.join(rdir, "run.log"), "w") as log:
         rc = subprocess.run(["ngspice", "-b", "run.sp"], cwd=rdir, stdout=log,
                             stderr=subprocess.STDOUT).returncode

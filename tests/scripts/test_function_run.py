@@ -73,6 +73,17 @@ class ParseFigures(unittest.TestCase):
 
 
 class RestState(unittest.TestCase):
+    def test_rest_on_typical_devices(self):
+        head = (".lib /k/cornerMOSlv.lib mos_sf\n.lib /k/cornerMOShv.lib mos_sf\n"
+                ".lib /k/cornerRES.lib res_wcs\n.param vdd=1.08\n")
+        text = fr.typical_devices(head)
+        self.assertIn("cornerMOSlv.lib mos_tt\n", text)
+        self.assertIn("cornerMOShv.lib mos_tt\n", text)
+        self.assertIn("res_wcs", text)
+        self.assertIn(".param vdd=1.08", text)
+        with self.assertRaises(fr.PartError):
+            fr.typical_devices(".lib /k/cornerRES.lib res_typ\n")
+
     def test_circuit_nodes_only(self):
         st = fr.parse_rest(RAW)
         self.assertEqual(st, {"vdd": 1.2, "xcore.xrow0.xc0_q": 1.23, "xcore.xrow0.xc0_qb": 0.002})
