@@ -890,6 +890,10 @@ lines, and an amplifier drawn with its inner nodes local (shared diffusion, Meta
   A copy with a .nodeset of every cell and MATCH latch, one with an .ic and a 2 ps transient, one
   without noopiter, and a 30 ns settling transient from uic did no better in 2-9 CPU-minutes each.
 - **Cause.** Not found. The schematic rows solved at slow in 21 s with the same shunts.
-- **Fix.** The rest deck solves at 27 C whatever the corner's temperature (31 CPU s at slow); it
-  is only the parts' .nodeset, and each part solves its own operating point at the corner's
-  temperature from it (at slow every part passed its operating point without stepping).
+- **Fix.** The rest deck solves at 27 C on the typical devices at the corner's supply (the
+  runner writes the corner's header with its MOS sections at mos_tt): at slow the corner's own
+  devices at 27 C solved in 31 CPU s, at sf they did not (still in gmin stepping after 4.5
+  CPU-minutes, KLU, Newton first and a 1 GOhm shunt no better), the typical devices at sf's
+  1.08 V in 47 s. The state at rest is only the parts' .nodeset: each part solves its own
+  operating point on the corner's devices and temperature and checks every cell at its first
+  time point (at slow every part passed its operating point without stepping).
