@@ -24,13 +24,16 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - every ML and MLR carries an ml_load equal to 15 amplifier inputs as they are before
        SAE; the inputs keep their channels (sources at VSS) and are isolated at SAE
-     - function rows ``ref_ratio`` 0.454-0.516 and ``margin`` 235.7-274.1 mV at five corners,
-       met; one miss among 15 matches and the reverse in the pattern, errors 0 (notes 16.9)
+     - function rows on the schematic: met at five corners with the first two-stage amplifier
+       (notes 16.9); on the extracted rows REF's drawn wire past 16 amplifiers brings
+       ``ref_ratio`` to 0.27-0.28 and ``margin`` to 65-102 mV (open, notes 21); one miss among
+       15 matches and the reverse in the pattern, errors 0 at tt, fast and fs extracted
    * - DR2
      - replica lighter than the lines it times: SAE early, ~80 mV each side
      - high
      - MLR loaded exactly as an ML; the replica stacks at the far end of a dummy column
-     - ``margin`` met at every corner; ``access`` met at four corners, 3.257 ns at slow (open)
+     - ``margin`` met on the schematic; on the extracted rows 65-102 mV (REF's drawn wire, open,
+       notes 21); ``access`` extracted 2.777 ns at tt, over 3.0 at slow, sf and fs (open)
    * - DR3
      - write strobe ends on the edge where WA and WD change: the next data written, a decoder
        hazard at ff, 1.32 V
@@ -49,12 +52,13 @@ failure from the benches, *low* costs margin, time or clarity.
      - 17 equalised latches at mid-rail for the whole SE-to-SAE time: ~1.5 pJ
      - medium
      - the latch is powered only from the SAEN tap, a short window before SAE
-     - ``energy`` at tt: 5.52 pJ, amplifiers 1.79 pJ, window 0.61 ns: the row is open (notes 16)
+     - ``energy`` at tt: 5.316 pJ schematic, 9.044 pJ extracted: the row is open (notes 20, 21)
    * - DR6
      - the sense margin left out per-word random terms (stack, reference, replica)
      - high
      - SAE where a one-bit miss has fallen 0.55 V; margin row 210 mV, ~4 sigma of the sum
-     - ``margin`` met at five corners; ``make mismatch`` built, its 40 runs not made (open)
+     - ``margin`` met at five corners on the schematic, 65-102 mV extracted (open);
+       ``make mismatch`` built, its 40 runs not made (open)
    * - DR7
      - the controller's timing ignored the SE launch path: slack optimistic by ~0.5 ns
      - medium
@@ -64,7 +68,7 @@ failure from the benches, *low* costs margin, time or clarity.
      - whole-core transients could take 35-60 min of CI
      - medium
      - only the function bench writes; the others load words; see FC8
-     - ``.ci/run`` on a clean clone: 2841 s, SIGNOFF OPEN (notes 18): over the 45-minute mark
+     - ``.ci/run`` on a clean clone (notes 18): over the 45-minute mark
    * - Case 1
      - the sense margin had no row: a corner with REF centred wrong passes every row
      - high
@@ -82,7 +86,7 @@ failure from the benches, *low* costs margin, time or clarity.
        leak
      - medium
      - the standby bench holds the complement on the write-data pins
-     - ``standby`` at fast: 2.257 uA, over its row since the two-stage amplifier (open, notes 17)
+     - ``standby`` at fast: 1.886 uA schematic, 1.919 uA extracted, met (notes 20, 21)
    * - FC1
      - the first cut's amplifier cannot decide at slow (input pair in deep triode under the
        latch, latch starved, DC hysteresis at REF's level)
@@ -97,7 +101,8 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - input area set by the offset row (0.25 um^2), a second stage that loads no line,
        evaluation ended after the decision
-     - ``energy`` 5.52 pJ and ``offset`` (36 of 40 samples past +-100 mV): both open
+     - ``energy`` 5.316 pJ schematic, 9.044 pJ extracted, and ``offset`` (25 of 40 samples past
+       +-100 mV): both open
    * - FC3
      - the offset bench measured at 0.95 V, a common mode the core never uses
      - medium
@@ -115,7 +120,8 @@ failure from the benches, *low* costs margin, time or clarity.
      - access at slow left no room for extraction (2.86 ns schematic)
      - high
      - earlier SAE, faster amplifier, evaluation ended at the decision
-     - ``access`` at slow: 3.257 ns, open
+     - ``access`` at slow: 2.986 ns schematic; extracted, no miss flagged in the bench's window
+       (the unit's bench: 4.616 ns), open
    * - FC6
      - the bounce did not land on SAE
      - medium
@@ -159,9 +165,9 @@ failure from the benches, *low* costs margin, time or clarity.
      - the energy sum did not match the measured point
      - medium
      - budget anchored on the measured point; the bench prints the amplifiers' share
-     - ``energy`` at tt: 5.52 pJ with its shares, open
+     - ``energy`` at tt with its shares: 5.316 pJ schematic, 9.044 pJ extracted, open
    * - RP5
      - line capacitance was still the first cut's
      - medium
      - inputs as small as the offset row allows; budgets on ~90 fF lines
-     - ``access`` at slow: 3.257 ns, open
+     - ``access`` at slow: 2.986 ns schematic, over 3.0 ns extracted (open, notes 21)
