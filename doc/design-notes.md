@@ -862,10 +862,10 @@ means the three drawn blocks' capacitance extraction in every row, the periphery
 
 | figure | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| function errors / searches | 0 / 28 | SLOW_ES | 0 / 28 | SF_ES | 0 / 28 |
-| margin_mv | 94.29 | SLOW_MARGIN | 64.79 | SF_MARGIN | 101.87 |
-| ref_ratio | 0.2779 | SLOW_RATIO | 0.2701 | SF_RATIO | 0.2834 |
-| bounce_offset_ps | 18.4 | SLOW_BOUNCE | 14.0 | SF_BOUNCE | 38.6 |
+| function errors / searches | 0 / 28 | **93 wrong flags** / 28 | 0 / 28 | SF_ES | 0 / 28 |
+| margin_mv | 94.29 | 98.02 | 64.79 | SF_MARGIN | 101.87 |
+| ref_ratio | 0.2779 | 0.2654 | 0.2701 | SF_RATIO | 0.2834 |
+| bounce_offset_ps | 18.4 | 38.7 | 14.0 | SF_BOUNCE | 38.6 |
 | access_ns | 2.777 | no MATCH fell in the window | 1.843 | 3.596 | 3.613 |
 
 Energy at tt 9.044 pJ (schematic 5.316); standby at fast 1.919 uA (schematic 1.886); write_errors
