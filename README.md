@@ -46,10 +46,10 @@ schematic periphery, "schematic" the hand-written SPICE alone (design notes 20).
 
 | row | limit | tt | slow | fast | sf | fs | netlist |
 |---|---|---|---|---|---|---|---|
-| function errors (searches 28) | 0 | 0 | **93 wrong flags** | 0 | SF_ERR | 0 | extracted |
-| margin_mv, signed, at the release (own row) | >= 210 | **94.3** | **98.0** | **64.8** | SF_MARGIN | **101.9** | extracted |
-| ref_ratio at the release (own row) | 0.45-0.55 | **0.278** | **0.265** | **0.270** | SF_RATIO | **0.283** | extracted |
-| bounce_offset_ps (own row) | <= 100 | 18.4 | 38.7 | 14.0 | SF_BOUNCE | 38.6 | extracted |
+| function errors (searches 28) | 0 | 0 | **93 wrong flags** | 0 | **no figure** | 0 | extracted |
+| margin_mv, signed, at the release (own row) | >= 210 | **94.3** | **98.0** | **64.8** | **no figure** | **101.9** | extracted |
+| ref_ratio at the release (own row) | 0.45-0.55 | **0.278** | **0.265** | **0.270** | **no figure** | **0.283** | extracted |
+| bounce_offset_ps (own row) | <= 100 | 18.4 | 38.7 | 14.0 | **no figure** | 38.6 | extracted |
 | access_ns, SE to MATCH, one-bit miss | <= 3.0 | 2.777 | **no miss flagged in the window** | 1.843 | **3.596** | **3.613** | extracted |
 | access_ns, the drawn unit's bench | <= 3.0 | 2.748 | **4.616** | 1.837 | | | extracted |
 | write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 | schematic slice |

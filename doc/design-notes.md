@@ -862,10 +862,10 @@ means the three drawn blocks' capacitance extraction in every row, the periphery
 
 | figure | tt | slow | fast | sf | fs |
 |---|---|---|---|---|---|
-| function errors / searches | 0 / 28 | **93 wrong flags** / 28 | 0 / 28 | SF_ES | 0 / 28 |
-| margin_mv | 94.29 | 98.02 | 64.79 | SF_MARGIN | 101.87 |
-| ref_ratio | 0.2779 | 0.2654 | 0.2701 | SF_RATIO | 0.2834 |
-| bounce_offset_ps | 18.4 | 38.7 | 14.0 | SF_BOUNCE | 38.6 |
+| function errors / searches | 0 / 28 | **93 wrong flags** / 28 | 0 / 28 | **no figure** (21.4) | 0 / 28 |
+| margin_mv | 94.29 | 98.02 | 64.79 | no figure | 101.87 |
+| ref_ratio | 0.2779 | 0.2654 | 0.2701 | no figure | 0.2834 |
+| bounce_offset_ps | 18.4 | 38.7 | 14.0 | no figure | 38.6 |
 | access_ns | 2.777 | no MATCH fell in the window | 1.843 | 3.596 | 3.613 |
 
 Energy at tt 9.044 pJ (schematic 5.316); standby at fast 1.919 uA (schematic 1.886); write_errors
@@ -897,3 +897,16 @@ lines, and an amplifier drawn with its inner nodes local (shared diffusion, Meta
   1.08 V in 47 s. The state at rest is only the parts' .nodeset: each part solves its own
   operating point on the corner's devices and temperature and checks every cell at its first
   time point (at slow every part passed its operating point without stepping).
+
+### 21.4 The function bench at slow and sf on the extracted rows
+
+- **Slow.** `signoff sim signoff/apacam.toml function --corner slow` (extracted rows, the rest
+  deck at 27 C on the corner's devices, 2026-12-25): every part passed its start check and ran;
+  93 flags wrong over the 28 searches, stored_errors 0. The amplifiers decide after the
+  controller has registered the flags: the access bench finds no MATCH fall within its window at
+  slow, and the unit's bench reads 4.616 ns against the 3.0 ns that the controller's timing
+  allows.
+- **Sf.** The same at sf with the rest on the typical devices: parts 0, 1, 2 and 5 ran; the
+  transients of parts 3 and 4 stopped with "timestep too small" (at 26.2 ns and 136.2 ns), so the
+  deck found their sense edges missing and the runner stopped with an error: no figure at sf.
+  Not yet looked into beyond the logs.
