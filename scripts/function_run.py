@@ -45,10 +45,10 @@ def parse_figures(text):
 
 
 def parse_rest(text):
-    """The circuit nodes at the last point of an ASCII raw file, as {node: volts}.
+    """The circuit nodes of an ASCII raw file of one operating point, as {node: volts}.
 
-    Device-internal nodes (n.*, names with '#'), time and branch currents are left out. A file
-    with no point, or whose values do not fill its points, raises PartError.
+    Device-internal nodes (n.*, names with '#') and branch currents are left out. A file that
+    is not one point, or whose values do not match its variables, raises PartError.
     """
     lines = text.splitlines()
     try:
@@ -58,17 +58,15 @@ def parse_rest(text):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise PartError("the state at rest is not an ngspice raw file") from None
-    if points < 1:
-        raise PartError("the state at rest has no point")
+    if points != 1:
+        raise PartError(f"the state at rest has {points} points, not 1")
     names = [lines[first + i].split()[1] for i in range(count)]
-    last = values_at + (points - 1) * count
-    block = lines[last:last + count]
-    if len(block) != count or block[0].split()[0] != str(points - 1):
-        raise PartError("the state at rest has fewer values than its points need")
     try:
-        values = [float(l.split()[-1]) for l in block]
+        values = [float(l.split()[-1]) for l in lines[values_at:values_at + count]]
     except (ValueError, IndexError):
         raise PartError("the state at rest holds a value that is not a number") from None
+    if len(values) != count:
+        raise PartError("the state at rest has fewer values than variables")
     state = {}
     for name, value in zip(names, values):
         m = re.fullmatch(r"v\((.+)\)", name)

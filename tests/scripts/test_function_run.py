@@ -88,13 +88,6 @@ class RestState(unittest.TestCase):
         st = fr.parse_rest(RAW)
         self.assertEqual(st, {"vdd": 1.2, "xcore.xrow0.xc0_q": 1.23, "xcore.xrow0.xc0_qb": 0.002})
 
-    def test_last_point_of_a_transient(self):
-        head, values = RAW.split("Values:\n")
-        head = head.replace("No. Points: 1", "No. Points: 2").replace("Plotname: Operating Point", "Plotname: Transient Analysis")
-        second = values.replace(" 0\t1.200000000000000e+00", " 1\t1.210000000000000e+00").replace("1.230000000000000e+00", "0.000000000000000e+00")
-        st = fr.parse_rest(head + "Values:\n" + values + second)
-        self.assertEqual(st, {"vdd": 1.21, "xcore.xrow0.xc0_q": 0.0, "xcore.xrow0.xc0_qb": 0.002})
-
     def test_garbled_raw_fails(self):
         for text in ("", RAW.replace("No. Points: 1", "No. Points: 3"), RAW.replace("No. Points: 1", "No. Points: 0"),
                      RAW.replace("1.100000000000000e+00", "garbled"),
