@@ -754,6 +754,12 @@ empty HOME (started 10:15, 2026-12-25, nothing else running on the 8 cores): `ma
 45-minute mark; the function bench's five corners, ~260 CPU-minutes of the run, are the lever
 left (the replicas' held cells as their compare devices alone, fewer device-internal nodes).
 
+`.ci/run` on a clean clone of f9780aa with an empty HOME (started 15:47, 2026-12-25, the
+extracted rows in every core bench, the drawn unit's configuration after it): exit 0, both
+configurations SIGNOFF OPEN, `make check` 3394 s (56.6 min): under 120, over the 45-minute mark.
+The function bench's parts at the five corners ran from ~15:52 to ~16:39 side by side with the
+offset bench's 40 samples.
+
 ## 19. Crossings and a first mismatch run
 
 `make crossings` (`signoff run signoff/crossings/apacam_crossings.toml`, commit e1655b4 with the
