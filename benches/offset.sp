@@ -102,6 +102,10 @@ while it < 10
   end
   let it = it + 1
   destroy all
+  * a failed end point gives no figure: the bisection is not run
+  if ok = 0
+    break
+  end
 end
 if ok = 0
   quit 1
