@@ -131,6 +131,8 @@ CELL_X0 = -0.12
 TRACK = {"BL": 0.15, "SL": 0.69, "SLB": 1.77, "BLB": 2.31}
 REF_TRACK = {"BL": 0.15, "SLRFAR": 1.77, "BLB": 2.31}
 REF_W = 3.33
+REF_STACK = 0.60
+REF_Y = 0.40
 
 Y_COMPARE = 0.55
 Y_VSS = (1.21, 1.51)
@@ -150,11 +152,15 @@ def draw_cam_cell(d, ref=False):
 
     if ref:
         # VSS |VSS| HCB |HQB| REF |HQ| HCA |HQ| HCC |SLRFAR| VSS
+        # The weak stack starts lower than a cell's strip, to stay clear of the VSS
+        # rail, with its REF contact level with the held-off stack's: two contacts
+        # offset in one column would merge into a bar.
         compare, x = [], -0.06
-        for w in (0.20, 0.20, 0.27, 0.27, 0.27):
-            dev = d.device(c, "nmos", w, 0.13, x, Y_COMPARE)
+        for k, w in enumerate((0.20, 0.20, REF_STACK, REF_STACK, REF_STACK)):
+            dev = d.device(c, "nmos", w, 0.13, x, Y_COMPARE if k < 2 else REF_Y)
             compare.append(dev)
             x += dev.contacts[1].left - dev.contacts[0].left
+        assert abs(compare[1].contact(1).y - compare[2].contact(0).y) < 1e-6
     else:
         # VSS |SL| CB |QB| ML |Q| CA |SLB| VSS, 0.40/0.13 each
         xc = 0.06
@@ -266,7 +272,7 @@ def draw_ref_gates(d, c, compare):
     for k in (0, 1, 2, 3):
         node = compare[k].contact(1)
         d.box(c, "Metal1", node.x - 0.12, Y_COMPARE, node.x + 0.12, Y_COMPARE + 0.38)
-    y = Y_COMPARE - 0.31
+    y = REF_Y - 0.31
     gates = [dev.gate(0) for dev in compare]
     for g in gates[::2]:
         d.box(c, "GatPoly", g.left, y, g.right, g.bottom + 0.01)

@@ -13,11 +13,12 @@ XHAX2 VSS  VDD  HQB VSS sg13_lv_nmos w=0.30u l=0.13u
 
 * weak miss stack REF - HQ - HQ - SLRFAR - VSS
 * three of the cell's length keep its I-V shape over corners (two at half width
-* fell 0.68 as far as a one-bit miss); 0.27: at 0.25 REF fell 0.43 as far as a
-* one-bit miss on row 0's gates at fast, 0.50 at slow
-XHC1  REF  HQ     HCA VSS sg13_lv_nmos w=0.27u l=0.13u
-XHC5  HCA  HQ     HCC VSS sg13_lv_nmos w=0.27u l=0.13u
-XHC2  HCC  SLRFAR VSS VSS sg13_lv_nmos w=0.27u l=0.13u
+* fell 0.68 as far as a one-bit miss)
+* 0.60: REF carries the drawn wire past all 16 amplifiers, one ML one row's;
+* 0.27 fell 0.26 as far as a one-bit miss, 0.50 0.43, 0.56 0.48 (extracted, tt)
+XHC1  REF  HQ     HCA VSS sg13_lv_nmos w=0.60u l=0.13u
+XHC5  HCA  HQ     HCC VSS sg13_lv_nmos w=0.60u l=0.13u
+XHC2  HCC  SLRFAR VSS VSS sg13_lv_nmos w=0.60u l=0.13u
 
 * the other stack, held off as in a cell
 XHC3  REF  HQB  HCB VSS sg13_lv_nmos w=0.20u l=0.13u
