@@ -14,8 +14,9 @@ XHAX2 VSS  VDD  HQB VSS sg13_lv_nmos w=0.30u l=0.13u
 * weak miss stack REF - HQ - HQ - SLRFAR - VSS
 * three of the cell's length keep its I-V shape over corners (two at half width
 * fell 0.68 as far as a one-bit miss)
-* 0.60: REF carries the drawn wire past all 16 amplifiers, one ML one row's;
-* 0.27 fell 0.26 as far as a one-bit miss, 0.50 0.43, 0.56 0.48 (extracted, tt)
+* 0.60: REF carries its drawn wire past all 16 amplifiers, an ML one row's; on
+* the extracted rows REF falls 0.49-0.51 as far as a one-bit miss over corners,
+* 0.25-0.27 at 0.27
 XHC1  REF  HQ     HCA VSS sg13_lv_nmos w=0.60u l=0.13u
 XHC5  HCA  HQ     HCC VSS sg13_lv_nmos w=0.60u l=0.13u
 XHC2  HCC  SLRFAR VSS VSS sg13_lv_nmos w=0.60u l=0.13u

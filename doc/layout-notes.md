@@ -309,3 +309,110 @@ On a copy of the project (scratch, 2026-12-25), after `patch -p1`: `make layout`
 violations on word_unit.gds (168 N+ areas, 5 ties left). The kit's DRC fails as well: `signoff run
 signoff/word_unit.toml --only drc` on the copy reports LU.b in all five cells (cam_cell 2,
 replica_ref 32, replica_full 18, word_row 18, word_unit 54).
+
+## 10. The reference line re-centred on the drawn rows
+
+### 10.1 What changed
+
+On the extracted rows REF fell only a quarter as far as a one-bit miss by the amplifiers'
+release (function bench, design notes 21.2): REF carries its wire past all 16 amplifiers, about
+5.1 fF a row and 10.7 fF in replica_ref, where a match line carries one row's. The reference
+stack was sized on the schematic's wire estimates. It is now stronger, and nothing else in the
+lines has changed:
+
+| part | before (0f64f01) | now |
+|---|---|---|
+| XHC1, XHC5, XHC2 (REF - HQ - HQ - SLRFAR - VSS) | 0.27/0.13, three in series | 0.60/0.13, three in series |
+| XHC3, XHC4 (the held-off stack) | 0.20/0.13 | unchanged |
+| the 15 held cells, the precharge | as drawn | unchanged |
+| the weak stack's Activ in the reference cell | from y = 0.55 um, the cell's strip | from y = 0.40 um |
+| its gate contacts (HQ join, SLRFAR, VSS gate) | y = 0.24 um | y = 0.09 um |
+| reference cell pitch | 3.33 x 4.51 um | unchanged |
+| replica_ref bounding box | 211.4 um^2 | 214.2 um^2 (the gate contacts' poly reaches 0.06 um below the line) |
+
+The held-off stack stays at the cell's height, so that its REF contact and the weak stack's
+share one column at y = 0.70 um. REF's own wire is as it was: 10.8 fF in replica_ref and
+17.2 fF over the reference line and one row in word_unit (`signoff extract
+signoff/word_unit.toml`, 2026-12-25). Its rise and its hook-up to the isolation switch lie in the
+amplifier's block. That block is being redrawn, so REF's wire in each row was left for that
+drawing to shorten.
+
+Sign-off of the drawing (2026-12-25, the tree of this section): `signoff run
+signoff/word_unit.toml --only drc,lvs -j 2` gives DRC 0 and LVS matched on cam_cell, word_row,
+replica_full, replica_ref and word_unit. `signoff extract signoff/word_unit.toml` writes all five.
+`make rules` gives 0 LU.b violations on word_unit (168 N+ areas, 32 ties), and layout/rules.py
+gives 0 on replica_ref (32 N+ areas, 9 ties).
+
+### 10.2 The reference ratio over corners
+
+Each run below is `signoff sim signoff/apacam.toml access --corner C -j 1` (extracted rows,
+2026-12-25), with its deck copied to a scratch folder. The copy adds measures taken as the
+function bench takes ref_ratio. At each row's release (xsa_rel rising through VDD/2) it reads
+the amplifier's held inputs, gm (the line) and gr (REF). ref_ratio is (REF at SE - row 0's gr)
+divided by the mean over the 16 rows of (ML at SE - gm). Every word is a one-bit miss of the
+base key. The "before" runs are the same decks with the old drawing's replica_ref extraction
+(commit 0f64f01) put back in. At slow no row is released inside the bench's 5 ns window, before
+or after, so the slow copies run to 7 ns; their access figure is from that copy. The access
+bench itself finds no MATCH fall at slow.
+
+The table gives the ratio, REF (row 0's gr) and the mean line (gm) at release, the worst miss
+difference gr - gm over the 16 rows, and the access time, all extracted.
+
+| corner | ref_ratio before / now | REF at SE (V) | REF at release (V) before / now | mean ML at release (V) now | ML fall / REF fall now (V) | gr - gm, worst (mV) before / now | release after SE (ns) before / now | access (ns) before / now |
+|---|---|---|---|---|---|---|---|---|
+| tt | 0.2600 / **0.5058** | 1.200 | 0.938 / 0.689 | 0.190 | 1.010 / 0.511 | 744 / 498 | 2.110 / 2.238 | 2.777 / 2.896 |
+| slow | 0.2536 / **0.4904** | 1.080 | 0.810 / 0.560 | 0.019 | 1.061 / 0.520 | 795 / 540 | 3.671 / 4.501 | 4.754 / 5.553 (7 ns copy) |
+| fast | 0.2497 / **0.5126** | 1.320 | 1.092 / 0.851 | 0.405 | 0.915 / 0.469 | 683 / 445 | 1.369 / 1.395 | 1.843 / 1.877 |
+| sf | 0.2574 / **0.5148** | 1.080 | 0.857 / 0.632 | 0.209 | 0.871 / 0.448 | 643 / 422 | 2.802 / 3.046 | 3.596 / 3.828 |
+| fs | 0.2650 / **0.5019** | 1.080 | 0.825 / 0.596 | 0.116 | 0.964 / 0.484 | 706 / 479 | 2.729 / 2.893 | 3.613 / 3.769 |
+
+The ratio now lies between 0.490 and 0.515 at all five corners (0.506 at tt), within the
+0.45-0.55 window. The 16 rows' gr agree within 0.2 mV, and their releases within 0.5 ps. The
+lines fall as far as before, since nothing on ML changed.
+
+Along the way, with the extraction's stack widths edited in a scratch copy (not drawn), tt gave
+0.432 at 0.50 um, 0.477 at 0.56 um and 0.506 at 0.60 um. The drawn 0.60 um gives the same 0.506.
+
+### 10.3 The held word and the miss in the unit
+
+The access bench holds no matching word, so the held word's margin is read from the unit's
+bench. `signoff sim signoff/word_unit.toml word_unit --corner tt -j 1` (extracted, 2026-12-25)
+gives keep_match 1, clear_miss 1 and access 2.983 ns (unit_access met, at most 3.0), with
+REF at SAE 0.753 V and ML at SAE 0.458 V. A scratch copy of its deck reads the row's gm and gr
+at its release in each search. The "before" column puts the old drawing's word_unit extraction
+(0f64f01's layout and schematic, extracted to scratch) into the same deck.
+
+| tt, word_unit bench, extracted | before | now |
+|---|---|---|
+| held word 0xA5C3: gm - gr at release | 94.8 mV | 339.6 mV |
+| one-bit miss: gr - gm at release | 638.0 mV | 359.1 mV |
+| REF at SAE of the miss | 1.066 V | 0.753 V |
+| access (SE to MATCH, miss) | 2.748 ns | 2.983 ns |
+
+The held word and the one-bit miss now sit almost symmetrically about REF (340 and 359 mV).
+
+### 10.4 What it costs, and what is open
+
+- **Access.** REF is now nearer a missing line, so the amplifier takes longer to decide a miss.
+  Access grows by 0.12 ns at tt, 0.03 at fast, 0.23 at sf and 0.16 at fs, and by 0.80 ns at
+  slow, where the release moves from 3.67 to 4.50 ns after SE. In the unit's bench tt access is
+  2.983 ns, 17 ps inside 3.0 ns. Access at slow, sf and fs was already over 3.0 ns before this
+  change (the amplifier's drawing, section 7) and still is.
+- **Not run.** The function bench (the margin and ref_ratio rows) was not run on this drawing.
+  The figures above are from the access and unit benches. The unit bench ran at tt only.
+- REF's wire in each row (5.1 fF) is not shortened: that is the amplifier block's drawing.
+
+### 10.5 Failures met
+
+- **Seen.** The first drawing of the 0.60 um stack on the cell's strip (Activ from 0.55 um)
+  failed DRC on replica_ref and word_unit: CntB.a1 and CntB.h1 in the REF column, and M1.b
+  (0.13 um) between three of the stack's contact columns and the VSS rail.
+- **Cause.** The kit's PCell runs Metal1 over the whole source and drain. At 0.60 um it reaches
+  1.15 um, within 0.18 um of the rail at 1.21 um. Its contact sits 0.15 um above the 0.20 um
+  device's in the shared REF column, and the two overlapping contacts merged into a bar.
+- **Fix.** The weak stack drawn from 0.40 um, its gate contacts 0.15 um lower, its REF contact
+  level with the held-off stack's. layout/word_row.py asserts the two contacts' level.
+- **Seen.** The access deck at slow stopped with "the amplifier of word 0 was not released"
+  (scratch copy, extracted, 2026-12-25).
+- **Cause.** The release comes 4.50 ns after SE, and the deck's transient ends 3.82 ns after SE.
+- **Fix.** The scratch copy at slow runs to 7 ns. The bench itself is unchanged.
