@@ -51,10 +51,12 @@ set num_threads=1
 * The runner gives every node its value at rest as a .nodeset and every cell its stored bit
 * as a .ic, so the operating point converges in a few Newton steps; one that fell back to a
 * transient operating point would drop the .ic, which the runner's start check catches.
-* xtrtol 7 keeps the analog default that the bridges would cut to 1; reltol 5e-4 with it
-* gave the margin and ratio of a reltol 1e-4 run within 1 mV and 0.002, in a third of its
-* time. Steps up to 500 ps where nothing moves.
-set xtrtol=7
+* xtrtol 3 where the bridges would cut trtol to 1: at 7 a write at sf (extracted rows) took
+* a 116 ps step across a flipping cell and its Newton never converged again (timestep too
+* small); 3 costs 29 % more iterations. reltol 5e-4 gave the margin and ratio of a reltol
+* 1e-4 run within 1 mV and 0.002, in a third of its time; 1e-3 moved a line's sampled gate
+* by 19 mV. Steps up to 500 ps where nothing moves.
+set xtrtol=3
 option reltol=5e-4
 tran 100p $&tstop 0 500p
 let vsup = v(vdd)[0]
