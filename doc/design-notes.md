@@ -916,3 +916,65 @@ lines, and an amplifier drawn with its inner nodes local (shared diffusion, Meta
   transients of parts 3 and 4 stopped with "timestep too small" (at 26.2 ns and 136.2 ns), so the
   deck found their sense edges missing and the runner stopped with an error: no figure at sf.
   Not yet looked into beyond the logs.
+
+## 22. The reference on the drawn rows, the function bench at sf, CPU levers
+
+### 22.1 The reference line re-centred
+
+REF carries its drawn wire past all 16 amplifiers and fell only a quarter as far as a one-bit
+miss (21.2). The reference stack (spice/replica_ref.sp) went from three 0.27/0.13 in series to
+three 0.60/0.13, drawn 0.15 um lower in the reference cell's strip (layout notes 10). Access
+bench copies with the function bench's ratio measure, extracted rows, 2026-12-25:
+
+| corner | ref_ratio before | ref_ratio after | access before (ns) | access after (ns) |
+|---|---|---|---|---|
+| tt | 0.2600 | 0.5058 | 2.777 | 2.896 |
+| slow | 0.2536 | 0.4904 | 4.754 | 5.553 |
+| fast | 0.2497 | 0.5126 | 1.843 | 1.877 |
+| sf | 0.2574 | 0.5148 | 3.596 | 3.828 |
+| fs | 0.2650 | 0.5019 | 3.613 | 3.769 |
+
+(The slow figures come from copies run to 7 ns: the bench's window ends before any MATCH falls
+at slow.) In the unit at tt the held word's margin at the release rose from 94.8 to 339.6 mV
+and the one-bit miss's fell from 638.0 to 359.1 mV: the two sit about REF, and the miss, now
+decided on half the swing it had, takes longer at every corner.
+
+### 22.2 Function at sf: timestep too small in a write
+
+- **Seen.** Parts 3 and 4 at sf on the extracted rows stopped with "timestep too small"
+  (21.4). A copy of part 3 that saved every node stopped at 26.2049 ns in a write of row 0:
+  the written cells' Q fell from 0.96 to 0.22 V in one accepted step of 116 ps, and the next
+  step's Newton iterations never converged (no trouble node recorded). With a 1 TOhm shunt on
+  every node part 4 stopped at 76.2 ns instead of 136.2 ns; itl4 = 100 and gmin = 1e-10 stopped
+  at the same time as before.
+- **Cause.** The local truncation error allowed a step across a flipping cell: the deck sets
+  xtrtol 7, which the bridges would otherwise cut to 1.
+- **Fix.** xtrtol 3 (reltol 3e-4 or 1e-4 also ran past 26.2 ns). Parts 3 and 4 at sf then ran
+  to their end (copies of the CI run's decks, 2026-12-25). Cost: 29 % more iterations on a
+  30 ns slice at tt (1,236 against 958); reltol 3e-4 cost 20 %.
+
+### 22.3 CPU levers tried on the function bench
+
+A 30 ns slice of part 5 at tt (extracted rows, CI's deck of f9780aa, alone on the machine,
+`option acct`, 2026-12-25): 19,311 equations, 220 accepted and 45 rejected time points, 958
+iterations (4.4 a point), transient 44.1 s of which device load 30.3 s and factoring 10.4 s;
+parsing and subcircuit expansion 15 s and the operating point ~14 s a part. Each lever against
+that slice, and on the whole part 0 where it looked worth it:
+
+| lever | iterations | transient (s) | part 0 against the present run |
+|---|---|---|---|
+| present (reltol 5e-4, gear, xtrtol 7) | 958 | 44.1 | 543 s |
+| abstol 1e-10, vntol 1e-5 | 937 | 44.9 | not run |
+| 1 TOhm shunt on every node | 959 | 39.7 | not run |
+| reltol 1e-3 | 766 | 40.1 | 469 s; sampled gates up to 18.6 mV off: refused (5 mV) |
+| method trap | 752 | 38.7 | not run |
+| trap and reltol 1e-3 | 620 | 29.3 | 370 s; sampled gates at -0.13 V instead of +0.21 V (trap ringing): refused |
+| xtrtol 3 (the fix of 22.2) | 1,236 | 54.5 | not run |
+
+None is taken but xtrtol 3, which the sf runs need. Eight copies of the slice side by side
+took 1.3 times the CPU of one alone. The CI run of f9780aa spent 19,623 CPU s on the function
+bench over five corners (3,371-4,295 a corner), ~80 % of the spec checks' CPU, against the
+25 CPU-minute budget a corner (13.1): out of reach on these devices without fewer of them.
+
+The offset bench now stops a sample at a failed end point (2 transients instead of 10), which
+at 25 failing samples of 40 saved about a fifth of the bench's CPU.
