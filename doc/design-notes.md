@@ -976,5 +976,6 @@ took 1.3 times the CPU of one alone. The CI run of f9780aa spent 19,623 CPU s on
 bench over five corners (3,371-4,295 a corner), ~80 % of the spec checks' CPU, against the
 25 CPU-minute budget a corner (13.1): out of reach on these devices without fewer of them.
 
-The offset bench now stops a sample at a failed end point (2 transients instead of 10), which
-at 25 failing samples of 40 saved about a fifth of the bench's CPU.
+The offset bench now stops a sample at a failed end point: such a sample runs 2 transients in
+place of 10 (`signoff sim signoff/apacam.toml offset --corner tt --samples 2`, schematic,
+2026-12-25; both samples failed their upper end point there).
