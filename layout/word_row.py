@@ -303,6 +303,9 @@ N_FINGER = 0.60
 P_FINGER = 0.80
 NWELL_SPACE = 0.62
 PLANS = {}
+# tracks kept from running beside each other, and the quiet ones that may
+DECIDING = {"d1", "d2", "hit", "miss", "rel"}
+RAILS = {"VSS", "VDD", "VDDS"}
 
 
 class Block:
@@ -322,6 +325,7 @@ class Block:
         self.taps = {}
         self.islands = []
         self.x = {"n": x0, "p": x0}
+        self.last = {"n": None, "p": None}
         self.columns = {"n": [], "p": []}
         self.stubs = []
         self.ports = []
@@ -346,7 +350,8 @@ class Block:
             d.via(c, 1, x, y)
             if pad:
                 d.box(c, "Metal1", x - 0.105, y - 0.225, x + 0.105, y + 0.225)
-            d.box(c, "Metal2", x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145)
+            low = min(y, ty) - 0.145
+            d.box(c, "Metal2", x - 0.1, low, x + 0.1, max(max(y, ty) + 0.145, low + 0.74))
             d.via(c, 2, x, ty, along="x", below=False)
         else:
             d.via(c, 1, x, y)
@@ -366,9 +371,11 @@ class Block:
         self.columns[side].append(x)
         self.stubs.append((net, side, x))
 
-    def mos(self, side, w, l, s, g, dr, rail, ng=None, kind=None):
+    def mos(self, side, w, l, s, g, dr, rail, ng=None, kind=None, join=False):
         """One PCell after the row's last device, in fingers no taller than the
-        row, with its gate link and stubs; returns it."""
+        row, with its gate link and stubs; returns it. With join, a terminal or
+        gate on the same net as the last device's beside it is met on Metal1
+        and takes no stub of its own."""
         d, c = self.d, self.c
         kind = kind or ("nmos" if side == "n" else "pmos")
         if ng is None:
@@ -381,20 +388,27 @@ class Block:
         y = self.yn if side == "n" else self.yp
         dev = d.device(c, kind, w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
-        for box, net in zip(dev.contacts, nets):
+        last = self.last[side] if join else None
+        for k, (box, net) in enumerate(zip(dev.contacts, nets)):
             cx, cy = box.center().x, box.center().y
+            if k == 0 and last and last[0] == net and net != rail:
+                lx, ly = last[1], last[2]
+                d.box(c, "Metal1", lx - 0.105, min(ly, cy) - 0.1, cx + 0.105, max(ly, cy) + 0.1)
+                continue
             if net != rail:
                 self.stub(side, net, cx, cy)
             elif side == "n":
                 d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
             else:
                 d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
-        self.gate(side, dev, g, nets, rail)
+        link = self.gate(side, dev, g, nets, rail, last)
+        end = dev.contacts[-1].center()
+        self.last[side] = (nets[-1], end.x, end.y, g, link)
         self.x[side] = max(box.right for box in dev.activ) + 0.25
         self.left = min(self.left, x)
         return dev
 
-    def gate(self, side, dev, net, nets, rail):
+    def gate(self, side, dev, net, nets, rail, last=None):
         d, c = self.d, self.c
         ly = self.n_link if side == "n" else self.p_link
         activ = dev.activ[0]
@@ -407,6 +421,10 @@ class Block:
                 d.box(c, "GatPoly", g.left, ly, g.right, activ.bottom)
             d.poly_contact(c, gx, ly, along="x")
             xs.append(gx)
+        if last and last[3] == net and last[4] is not None:
+            # the gate link runs on from the last device's
+            d.box(c, "Metal1", last[4] - 0.145, ly - 0.1, max(xs) + 0.145, ly + 0.1)
+            return max(xs)
         contacts = [box.center().x for box in dev.contacts]
         if nets[0] == rail:
             sx = contacts[0]
@@ -417,8 +435,9 @@ class Block:
         lo, hi = min(xs + [sx]), max(xs + [sx])
         d.box(c, "Metal1", lo - 0.145, ly - 0.1, hi + 0.145, ly + 0.1)
         if net == rail and side == "p":
-            return
+            return None
         self.stub(side, net, sx, ly, pad=False)
+        return max(xs)
 
     def pair(self, w, l, a, b, a_gate, b_gate):
         """D A B B A D on one strip: sources on VSS, each dummy shorted to A's drain."""
@@ -458,6 +477,7 @@ class Block:
         d.box(c, "Metal1", nodes[5].x - 0.145, row2 - 0.08, gx[5] + 0.145, row2 + 0.08)
         d.via(c, 1, nodes[5].x, row2, along="x")
         self.x["n"] = devs[-1].activ[0].right + 0.25
+        self.last["n"] = None
         return devs
 
     def well(self, net, place):
@@ -465,7 +485,9 @@ class Block:
         if self.islands:
             self.x["p"] = max(self.x["p"], self.islands[-1][2] + NWELL_SPACE + 0.4)
         x1 = self.x["p"] - 0.4
+        self.last["p"] = None
         place()
+        self.last["p"] = None
         x2 = self.x["p"] + 0.35
         self.island(net, x1, x2)
         return x1, x2
@@ -492,11 +514,12 @@ class Block:
             x = max(x, max(self.columns["p"]) + 0.50)
         self.stub("p", net, x, sum(self.rail_p) / 2, pad=False, down=True)
         self.x["p"] = x + 0.35
+        self.last["p"] = None
 
     def port(self, *nets):
         self.ports += nets
 
-    def riser(self, net, y_end, near=None):
+    def riser(self, net, y_end, near=None, reach=0.0):
         """net's track up (or down) to y_end on Metal5, at the free place on its
         span nearest near; returns its x."""
         d, c = self.d, self.c
@@ -514,7 +537,13 @@ class Block:
                 if x1 < x + 0.31 and x2 > x - 0.31 and y1 < hi5 + 0.21 and y2 > lo5 - 0.21:
                     return False
             return True
-        steps = sorted((round(min(xs) + 0.05 * k, 3) for k in range(int((max(xs) - min(xs)) / 0.05) + 1)),
+        lo, hi = min(xs), max(xs)
+        if reach:
+            # the track drawn on past its stubs, to a place clear of them
+            lo, hi = lo - reach, hi + reach
+            self.tap(net, lo)
+            self.tap(net, hi)
+        steps = sorted((round(lo + 0.05 * k, 3) for k in range(int((hi - lo) / 0.05) + 1)),
                        key=lambda x: abs(x - near))
         planned = self.name in PLANS
         x = next((x for x in steps if free(x) or not planned), None)
@@ -558,13 +587,34 @@ class Block:
                 row = next((k for k, end in enumerate(ends) if end + 0.21 < x1), len(ends))
                 ends[row:row + 1] = [x2]
             rows = len(ends)
-            ends, plan = [-1e9] * rows, {}
+            plan = {}
+
+            def beside(net, k, x1, x2):
+                """um of track that net on row k would run beside a neighbour, where
+                either is one of the amplifier's deciding nodes and the other is
+                not a rail"""
+                length = 0.0
+                for other, row in plan.items():
+                    if abs(row - k) != 1 or other in RAILS or net in RAILS:
+                        continue
+                    if net in DECIDING or other in DECIDING:
+                        o1, o2 = spans[other]
+                        length += max(0.0, min(x2, o2) - max(x1, o1))
+                return length
+
+            # the deciding nodes first, then the rest by left edge
+            taken = [[] for _ in range(rows)]
+            order.sort(key=lambda item: item[0] not in DECIDING)
             for net, (x1, x2) in order:
                 sides = [side for name, side, _ in self.stubs if name == net]
                 share = sides.count("p") / len(sides) if sides else 0.5
-                free = [k for k in range(rows) if ends[k] + 0.21 < x1]
-                row = min(free, key=lambda k: (abs(k - share * (rows - 1)), k))
-                ends[row] = x2
+                free = [k for k in range(len(taken))
+                        if all(x2 + 0.21 < o1 or o2 + 0.21 < x1 for o1, o2 in taken[k])]
+                if not free:
+                    taken.append([])
+                    free = [len(taken) - 1]
+                row = min(free, key=lambda k: (beside(net, k, x1, x2) + 1.5 * abs(k - share * (rows - 1)), k))
+                taken[row].append((x1, x2))
                 plan[net] = row
             PLANS[self.name] = plan
             return
@@ -618,65 +668,51 @@ def draw_line_end(b, line, detector=False):
 # ----------------------------------------------------------------------------
 # sense_amp
 # ----------------------------------------------------------------------------
-# One n row and one p row, left to right: the first stage mirrored about its
-# input pair under its isolation and precharge devices; the second stage and the
-# release mirrored about the equaliser, under an NWell of their own on vl, the
-# header's drain; then the miss decision, the MATCH latch and the local timing.
+# One n row and one p row, left to right: the first stage, mirrored about its
+# input pair, under its isolation and precharge devices; the release and the
+# second stage, D1's and D2's gates beside the first stage and the cross-coupled
+# pair beyond them, under an NWell of their own on vl, the header's drain; the
+# header, SAENB's inverter, the miss decision and the MATCH latch. Devices beside
+# each other that share a terminal or a gate meet on Metal1, so that D1, D2, HIT
+# and MISS take few stubs and short tracks.
 def draw_sense_amp(b, net=lambda name: name):
     """The amplifier on VDDS; net maps its ports to the line's nets."""
     ml, ref = net("ML"), net("REF")
 
     def n(w, l, s, g, dr):
-        b.mos("n", w, l, s, g, dr, rail="VSS")
+        b.mos("n", w, l, s, g, dr, rail="VSS", join=True)
 
-    def p(w, l, s, g, dr, rail="VDDS"):
-        b.mos("p", w, l, s, g, dr, rail=rail)
+    def p(w, l, s, g, dr, rail="VDDS", ng=None):
+        b.mos("p", w, l, s, g, dr, rail=rail, ng=ng, join=True)
 
     b.align()
 
-    # first stage, mirrored about the input pair, under its isolation and precharge
+    # first stage: isolation and precharge on SAE
     def first():
-        p(0.60, 0.13, "VDDS", "SAE", "saeb")
         p(0.50, 0.13, ml, "SAE", "gm")
-        p(0.30, 0.13, "VDDS", "SAE", "d1")
-        p(0.30, 0.13, "d2", "SAE", "VDDS")
+        p(0.60, 0.13, "saeb", "SAE", "VDDS")
         p(0.50, 0.13, "gr", "SAE", ref)
-        p(3.00, 0.13, "VDDS", "saenb", "vl")
+        p(0.30, 0.13, "d1", "SAE", "VDDS")
+        p(0.30, 0.13, "VDDS", "SAE", "d2")
     first_well = b.well("VDDS", first)
-    b.x["n"] = max(b.x["n"], first_well[0] + 0.4)
-    n(0.30, 0.13, "VSS", "SAE", "saeb")
-    n(0.50, 0.13, ml, "saeb", "gm")
-    n(0.50, 0.13, "d1", "SAE", "x1")
-    b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
-    n(0.50, 0.13, "x2", "SAE", "d2")
-    n(0.50, 0.13, "gr", "saeb", ref)
 
-    # second stage and release, mirrored about the equaliser
+    # second stage and release: D1 and D2 on the left, HIT and MISS on the right
     def latch():
-        p(0.80, 0.15, "top", "miss", "hit", rail="vl")
-        p(0.60, 0.13, "vl", "d1", "top", rail="vl")
+        p(0.60, 0.13, "top", "d1", "vl", rail="vl")
         p(0.60, 0.13, "vl", "d1", "rel", rail="vl")
-        p(1.00, 0.13, "hit", "rel", "miss", rail="vl")
         p(0.60, 0.13, "rel", "d2", "vl", rail="vl")
-        p(0.60, 0.13, "top", "d2", "vl", rail="vl")
-        p(0.80, 0.15, "miss", "hit", "top", rail="vl")
-        p(0.15, 0.50, "vl", "saenb", "top", rail="vl")
+        p(0.60, 0.13, "vl", "d2", "top", rail="vl")
+        p(0.80, 0.15, "top", "hit", "miss", rail="vl")
+        p(1.00, 0.13, "miss", "rel", "hit", rail="vl")
+        p(0.80, 0.15, "hit", "miss", "top", rail="vl")
+        p(0.15, 0.50, "top", "saenb", "vl", rail="vl")
         b.rail_tap("vl")
     latch_well = b.well("vl", latch)
-    b.x["n"] = max(b.x["n"], latch_well[0] + 0.4)
-    n(0.20, 0.13, "VSS", "saenb", "hit")
-    n(0.40, 0.30, "VSS", "miss", "hit")
-    n(0.40, 0.13, "VSS", "d1", "hit")
-    n(1.50, 0.13, "hit", "d1", "eqn")
-    n(0.15, 0.13, "rel", "d1", "rx")
-    n(0.15, 0.13, "rx", "d2", "VSS")
-    n(1.50, 0.13, "eqn", "d2", "miss")
-    n(0.40, 0.13, "miss", "d2", "VSS")
-    n(0.40, 0.30, "miss", "hit", "VSS")
-    n(0.20, 0.13, "miss", "saenb", "VSS")
 
-    # miss decision, MATCH latch and output, local timing
+    # header and local timing, miss decision, MATCH latch and output
     def decision():
+        p(3.00, 0.13, "vl", "saenb", "VDDS")
+        p(0.30, 0.13, "VDDS", "SAEN", "saenb")
         p(0.40, 0.13, "VDDS", "hit", "hitb")
         p(0.60, 0.13, "VDDS", "hitb", "VDDS")
         p(0.40, 0.13, "VDDS", "miss", "missb")
@@ -684,13 +720,34 @@ def draw_sense_amp(b, net=lambda name: name):
         p(0.15, 0.40, "VDDS", "lmb", "lm")
         p(0.15, 0.40, "VDDS", "lm", "lmb")
         p(1.00, 0.20, "VDDS", "lmb", net("MATCH"))
-        p(0.30, 0.13, "VDDS", "SAEN", "saenb")
         b.rail_tap("VDDS")
     decision_well = b.well("VDDS", decision)
-    b.x["n"] = max(b.x["n"], decision_well[0] + 0.4)
-    n(0.15, 0.13, "VSS", "hit", "hitb")
+
+    # n row: isolation, then the first stage mirrored about the input pair
+    n(0.30, 0.13, "VSS", "SAE", "saeb")
+    n(0.50, 0.13, ml, "saeb", "gm")
+    n(0.50, 0.13, "gr", "saeb", ref)
+    n(0.50, 0.13, "d1", "SAE", "x1")
+    b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
+    n(0.50, 0.13, "x2", "SAE", "d2")
+
+    # release and second stage: D1's and D2's gates first, beside the first
+    # stage, then the cross-coupled pair, the resets and the miss decision
+    n(0.15, 0.13, "VSS", "d2", "rx")
+    n(0.15, 0.13, "rx", "d1", "rel")
+    n(0.40, 0.13, "VSS", "d1", "hit")
+    n(1.50, 0.13, "hit", "d1", "eqn")
+    n(1.50, 0.13, "eqn", "d2", "miss")
+    n(0.40, 0.13, "miss", "d2", "VSS")
+    n(0.40, 0.30, "VSS", "hit", "miss")
+    n(0.20, 0.13, "miss", "saenb", "VSS")
+    n(0.20, 0.13, "VSS", "saenb", "hit")
+    n(0.40, 0.30, "hit", "miss", "VSS")
     n(0.15, 0.13, "VSS", "miss", "missb")
-    # the hold of LMB low is a four-device stack
+    n(0.15, 0.13, "VSS", "hit", "hitb")
+
+    # MATCH latch; the hold of LMB low is a four-device stack
+    n(0.15, 0.13, "VSS", "SAEN", "saenb")
     n(0.15, 0.13, "VSS", "lmb", "lm")
     n(0.15, 0.13, "lmb", "lm", "hold1")
     n(0.15, 0.13, "hold1", "lm", "hold2")
@@ -698,7 +755,6 @@ def draw_sense_amp(b, net=lambda name: name):
     n(0.15, 0.13, "hold3", "lm", "VSS")
     n(0.40, 0.13, "VSS", net("PRE"), "lmb")
     n(1.20, 0.13, "VSS", "lmb", net("MATCH"))
-    n(0.15, 0.13, "VSS", "SAEN", "saenb")
     b.align()
 
     # the two VDDS wells' rails joined on Metal5 over the vl well
@@ -880,7 +936,8 @@ def draw_word_row(d, cell):
     # REF, SAE, SAEN and PRE rise on Metal5 where they are used, as the lines
     # that run down the array's column of amplifiers would meet them
     b.top_y = b.rail_p[1] + 0.4
-    b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAE", "SAEN", "PRE")}
+    b.rise = {net: b.riser(net, b.top_y, reach=1.5 if net == "REF" else 0.0)
+              for net in ("REF", "SAE", "SAEN", "PRE")}
     b.finish()
     d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
     label_rails(d, top)
@@ -1019,8 +1076,9 @@ def draw_unit(d, cell, ref):
     stack(d, top, x, y_ref + py, 3, 5, along="x")
     vertical(d, top, "Metal5", x, w.top_y, y_ref + py)
 
-    # SAE, SAEN and PRE: the row's rises up to the replica amplifier's, over Metal4
-    for k, net in enumerate(("SAE", "SAEN", "PRE")):
+    # SAE, SAEN and PRE: the row's rises up to the replica amplifier's, over Metal4;
+    # PRE lowest, so that the row's PRE rise ends below the replica's SAEN rise
+    for k, net in enumerate(("PRE", "SAE", "SAEN")):
         xw, xf, y = w.rise[net], f.rise[net], y_ref + 1.6 + 0.6 * k
         vertical(d, top, "Metal5", xw, w.top_y, y)
         vertical(d, top, "Metal5", xf, y, y_full + f.bottom_y)
