@@ -649,7 +649,7 @@ def draw_line_end(b, line, detector=False):
         b.mos("p", 7.50, 0.13, "gate", "VSS", line, rail="VDD")
         b.mos("p", 0.30, 0.13, "VDD", "PREB", line, rail="VDD")
         if detector:
-            b.mos("p", 2.00, 0.13, "VDD", line, "det", rail="VDD")
+            b.mos("p", 4.00, 0.13, "VDD", line, "det", rail="VDD")
     x1, x2 = b.well("VDD", p)
 
     # the input devices' image in two parallel parts, one in the p row's place

@@ -41,8 +41,9 @@ XMS1 SAEN EN3    VSS VSS sg13_lv_nmos w=1.00u l=0.13u
 XMS2 SAEN EN3    VDD VDD sg13_lv_pmos w=2.00u l=0.13u
 
 * SAE: skewed detector on MLR
-* 2.00/0.13 over 0.15/1.00: trips when MLR has fallen 0.41-0.51 V over corners
-XMD1 DET  MLR  VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+* 4.00/0.13 over 0.15/1.00: trips when MLR has fallen 0.55 V (fast) to 0.66 V
+* (slow), drawn; on 2.00, DET and its 8.6 fF of wire rose 0.2 ns later at slow
+XMD1 DET  MLR  VDD VDD sg13_lv_pmos w=4.00u l=0.13u
 XMD2 DET  MLR  VSS VSS sg13_lv_nmos w=0.15u l=1.00u
 
 * armed by SE, then the tree to 17 amplifiers and ~50 um of wire (~110 fF)
