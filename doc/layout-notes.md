@@ -309,3 +309,209 @@ On a copy of the project (scratch, 2026-12-25), after `patch -p1`: `make layout`
 violations on word_unit.gds (168 N+ areas, 5 ties left). The kit's DRC fails as well: `signoff run
 signoff/word_unit.toml --only drc` on the copy reports LU.b in all five cells (cam_cell 2,
 replica_ref 32, replica_full 18, word_row 18, word_unit 54).
+
+## 10. Third drawing of the amplifier: inner nodes local, SAE sooner
+
+This section covers commits 10cb886 (the amplifier redrawn) and 54db719 (the replica's detector),
+2026-12-25. Sections 1 to 9 describe the drawing of b7777df and stay as they were written.
+
+### 10.1 What changed
+
+The block keeps its one n row, one p row and channel of Metal3 tracks, within two cell heights;
+what changed is the order of the devices and how neighbours meet.
+
+- Two devices side by side whose facing source or drain carry one net meet on a Metal1 bar
+  over the gap, and the second takes no stub. Two side by side with one gate net run one gate
+  link on, with one stub. D1's three latch gates (XMB1, XME1, XMR1) take one stub, D2's two
+  (XME3, XMB2) another, the five first-stage p gates on SAE one, the hold stack's gates one.
+- n row: SAEB's inverter and the two isolation devices, then the first stage mirrored about
+  the input pair (D A B B A D, as before), then the release and the latch with D1's and D2's
+  gates next to the first stage and the cross-coupled pair, the resets and the decision beyond
+  them, then SAENB's inverter and the MATCH latch.
+- p row: a VDDS well with the isolation devices, SAEB's P and the two precharge devices; the vl
+  well with the headers and release P on D1 and D2 first, then the cross-coupled P and the
+  equaliser; a VDDS well with the header XMG, SAENB's P, the decision and the MATCH latch.
+  Moving XMG and SAENB's inverter next to the vl well cut SAENB's track from 33 um to 10 um and
+  the vl track from 14 um to 4 um.
+- Tracks: the deciding nodes (D1, D2, HIT, MISS, REL) take their rows first, and every net's
+  row is chosen to keep it off rows next to a deciding node where their spans overlap (the
+  rails may run beside them). The block needs 8 track rows instead of 10.
+- REF's riser searches 1.5 um past REF's stubs on either side (its stubs now sit 4.3 um apart
+  under Metal4 stubs); the unit's SAE, SAEN and PRE join in the order PRE, SAE, SAEN
+  (section 10.7).
+- The replica's detector P is 4.00/0.13 (from 2.00), drawn in five fingers (sense-notes 8).
+
+The sizes read from build/gds at 54db719:
+
+| part | size (um) | before (b7777df) |
+|---|---|---|
+| row's block (load, amplifier), rail to rail | 53.6 x 7.26 | 56.7 x 8.10 |
+| of it, the amplifier (first VDDS well to the block's end) | 37.3 | 40.4 |
+| word_row bounding box | 100.1 x 9.02 (902 um^2) | 103.2 x 9.86 (1,017 um^2) |
+| replica_full bounding box | 105.5 x 17.7 (1,867 um^2) | 1,961 um^2 |
+| word_unit bounding box | 107.8 x 32.3 (3,479 um^2) | 110.5 x 33.5 (3,705 um^2) |
+
+### 10.2 Extracted capacitances
+
+`signoff extract signoff/word_unit.toml word_row word_unit replica_full` at 54db719,
+2026-12-25; each net's wire capacitance with its coupling to every other net, devices excluded
+(summed from the extracted netlists' capacitors). The b7777df figures of section 4 stand beside.
+
+| net | now (fF) | b7777df (fF) | largest couplings now (fF) |
+|---|---|---|---|
+| D1 / D2 | 7.4 / 7.3 | 14.9 / 15.3 | D1: X1 1.5, REF 1.0; D2: SAE 1.4; D1-D2 0.7 (was 4.1) |
+| HIT / MISS | 10.8 / 10.0 | 17.1 / 13.2 | HIT-MISS 2.5 (was 2.7) |
+| REL | 4.4 | 6.2 | |
+| GM / GR | 5.0 / 4.5 | 5.4 / 5.3 | |
+| X1 / X2 | 4.4 / 2.3 | | |
+| LMB | 6.9 | 10.3 | |
+| MISSB / HITB | 2.9 / 3.1 | 3.8 / not listed | |
+| ML | 33.1 | 35.1 | 16.6 to the load's inner node |
+| REF in word_row | 4.8 | 5.1 | SAE 1.4 (was 1.8) |
+| SAE in word_row / in the unit | 7.1 / 36.6 | 10.5 / 51.5 | in the unit 9.4 to SAEN |
+| SAEN in word_row / in the unit | 3.9 / 25.7 | 4.1 / 24.9 | |
+| PRE in word_row / in the unit | 0.9 / 9.6 | 1.5 / 9.8 | |
+| MLR | 37.4 | 38.5 | |
+| DET | 11.1 | 8.6 | the detector P twice as wide |
+
+D1 and D2 lost half their wire and now differ by 0.1 fF; HIT and MISS differ by 0.8 fF (3.9
+before). They are not yet the few fF asked for: each is still a channel track of 10 to 14 um
+with four to nine stubs, and X1 carries 2 fF more than X2, since the pair's A drains sit at
+both ends of its strip.
+
+### 10.3 Where the time goes at slow
+
+A copy of the deck that `signoff sim signoff/word_unit.toml word_unit --corner slow -j 1` wrote
+(build/signoff/word_unit.sim.word_unit/spec/word_unit/slow/run.sp, with its cells.spice),
+with measures added in /work/scratch/acc, run by plain ngspice, 2026-12-25; extracted, second
+search (the one-bit miss). Each step is the time between the named nodes' crossings of VDD/2,
+except the start of MLR's fall (50 mV below VDD).
+
+| step | b7777df (ps) | 54db719 (ps) |
+|---|---|---|
+| SE buffer (SE to SEI) | 159 | 159 |
+| search-line driver (SEI to SLRFAR) | 244 | 244 |
+| MLR from SLRFAR to the detector's trip (DET at VDD/2) | 1,800 | 1,677 |
+| NAND (DET to SAEB) | 257 | 226 |
+| SAE driver (SAEB to SAE) | 266 | 212 |
+| SE to SAE | 2,725 | 2,518 |
+| first stage (SAE to D2) | 475 | 342 |
+| release (D2 to REL) | 322 | 224 |
+| latch (REL to MISS) | 409 | 277 |
+| MISSB (MISS to MISSB) | 318 | 281 |
+| clear (MISSB to LMB) | 205 | 157 |
+| output (LMB to MATCH) | 162 | 137 |
+| SAE to MATCH | 1,891 | 1,418 |
+| access | 4,616 | 3,936 |
+
+MLR stands at 0.425 V (fallen 0.655 V) when DET crosses VDD/2, and ML at 0.415 V when SAE does.
+SE to SAE is dominated by MLR's own fall; the detector can trip no sooner than MLR has fallen
+by the P's threshold, about 0.5 V at -20 C. SAEN rises 0.92 ns before SAE at slow and 0.13 ns
+before it at fast.
+
+### 10.4 The unit bench
+
+`signoff sim signoff/word_unit.toml word_unit --corner C -j 1`, extracted, 2026-12-25. The
+first three rows are the committed drawing at 54db719; the 10cb886 rows are the same drawing
+with the detector at 2.00; b7777df's rows are section 5's.
+
+| commit | corner | keep_match | clear_miss | SE to SAE (ns) | SAE to MATCH (ns) | access (ns) | ML / REF at SAE, miss (V) |
+|---|---|---|---|---|---|---|---|
+| 54db719 | tt | 1 | 1 | 1.538 | 0.836 | 2.375 | 0.514 / 1.030 |
+| 54db719 | slow | 1 | 1 | 2.518 | 1.418 | 3.936 | 0.415 / 0.926 |
+| 54db719 | fast | 1 | 1 | 1.023 | 0.626 | 1.649 | 0.674 / 1.181 |
+| 10cb886 | tt | 1 | 1 | 1.651 | 0.808 | 2.459 | 0.455 / 1.003 |
+| 10cb886 | slow | 1 | 1 | 2.738 | 1.408 | 4.146 | 0.365 / 0.897 |
+| 10cb886 | fast | 1 | 1 | 1.109 | 0.553 | 1.663 | 0.606 / 1.153 |
+| b7777df | tt | 1 | 1 | 1.645 | 1.104 | 2.748 | 0.460 / 1.066 |
+| b7777df | slow | 1 | 1 | 2.725 | 1.891 | 4.616 | 0.369 / 0.964 |
+| b7777df | fast | 1 | 1 | 1.104 | 0.733 | 1.837 | 0.612 / 1.231 |
+
+A one-bit miss has fallen 0.686 V at tt, 0.665 V at slow and 0.646 V at fast when SAE rises
+(0.740, 0.711 and 0.708 V before): above 0.55 V at each, though not yet down to a little over
+it. Access at slow is 3.94 ns against 3.0 ns; SE to SAE (1.5 ns) and SAE to MATCH (0.85 ns) are
+both still over their slow budgets.
+
+### 10.5 The core's access bench
+
+`signoff sim signoff/apacam.toml access --corner C -j 1` at 54db719 (the three drawn blocks
+extracted, the rest of the core from its schematics), 2026-12-25. The baseline column is the
+figure this pass started from (drawing of b7777df).
+
+| corner | access (ns) | SE to SAE (ns) | baseline access (ns) |
+|---|---|---|---|
+| tt | 2.379 | 1.565 | 2.777 |
+| sf | 3.135 | 2.123 | 3.596 |
+| fs | 3.079 | 2.012 | 3.613 |
+| slow | no MATCH in the bench's 5 ns window: 16 misses "not flagged" | | no MATCH in the window |
+
+At slow the sign-off deck ends before the MATCH outputs fall. A scratch copy of that run's
+deck with the transient taken to 8 ns instead of 5 ns (nothing else changed) flags all 16
+misses: access 4.085 ns, SE to SAE 2.717 ns. The row's limit is 3.0 ns: it is met at tt and
+missed at sf, fs and slow.
+
+`signoff sim signoff/apacam.toml energy --corner tt -j 1` at 54db719: 7.950 pJ (9.04 pJ before;
+amplifiers' share 3.061 pJ, lines' 4.889 pJ, SAEN-to-SAE window 0.392 ns), still over 5.0 pJ.
+`standby --corner fast`: 1.927 uA (1.919 before; sense-notes 8.5).
+
+### 10.6 Sign-off of the drawing
+
+On 54db719, 2026-12-25: `signoff run signoff/word_unit.toml --only drc,lvs -j 2` passes both,
+DRC 0 on cam_cell, word_row, replica_full, replica_ref and word_unit (the kit's KLayout deck;
+antennas and density not run) and LVS matching on all five; `make rules` reports 0 LU.b
+violations (168 N+ areas, 32 ties) and no wide-metal spacing violation. The unit bench rows
+keep_match and clear_miss are 1 at tt, slow and fast (10.4); unit_access is met at tt and fast
+and missed at slow (3.936 ns).
+
+### 10.7 Failures met on the way
+
+- **REF's rise found no place.** Seen: `make layout` stopped with "no free place for REF's
+  rise". Cause: REF's two stubs ended 3.1 um apart under the first well's Metal4 stubs, and
+  the VDDS join on Metal5 closed off the span's right end. Fix: the riser may search 1.5 um past
+  REF's stubs on either side; REF's track is drawn on to reach it.
+- **M1.b at the Metal1 joins.** Seen: a 0.005 um notch between a join bar and the next stub's
+  pad, in the vl well (word_row and replica_full). Cause: the bar was drawn 0.2 um tall about
+  the lower contact's centre, ending just below the taller device's pad. Fix: the bar spans both
+  contacts' heights and the pads' width.
+- **M5.b between the unit's rises.** Seen: five M5.b hits in word_unit near x = 96.2 um. Cause:
+  the row's PRE rise, now beside the replica's SAEN rise, ran up to the middle joining level
+  while SAEN's rise came down to it. Fix: the joins in the order PRE, SAE, SAEN, so that the
+  row's PRE rise ends below the replica's SAEN rise.
+- **LVS: XMI4 1.1 um wide.** Seen: XSA/XMI4 W = 1.1 in the layout, 0.6 in the schematic. Cause:
+  a second P on SAE into SAEB (0.5 um) typed into the first well's list. Fix: the line removed.
+- **M2.d at a gate stub.** Seen: a Metal2 stub under the minimum area at the input pair's B gate
+  after the track rows moved. Cause: GR's track fell on the row next to the gate link, leaving
+  0.4 um of Metal2. Fix: an n stub's Metal2 is drawn at least 0.74 um long.
+- **The first cut put the latch's halves on both sides of the first stage.** Seen: D1 and D2
+  fell to 6.7 and 9.7 fF, but HIT and MISS rose to 19.2 and 17.1 fF and SAE in the row to 17.8 fF
+  (scratch extraction). Cause: the cross-coupled nodes then crossed the input pair, and SAE and
+  SAENB ran the block's length. Fix: the first stage at the left, the latch to its right (10.1).
+- **Misses read as hits at fast.** Two intermediate drawings read the one-bit miss as a hit at
+  fast (clear_miss 0) with the 4.00 detector, one of them with 2.00 as well: sense-notes 8.4.
+  Not committed.
+
+### 10.8 Open
+
+- Access: 4.09 ns at slow (access bench, scratch window), 3.94 ns (unit bench), 3.14 ns at sf
+  and 3.08 ns at fs, against 3.0 ns. At slow, MLR's fall from SLRFAR to the detector's trip takes
+  1.68 ns of SE to SAE's 2.52 ns (budget 1.5 ns); SAE to MATCH is 1.42 ns (budget 0.85 ns).
+- The inner nodes are 4-11 fF, not a few: D1, D2, HIT and MISS each still run a channel track of
+  10-14 um with four to nine stubs. A cluster wired wholly on Metal1 and Metal2, with only the
+  ports on tracks, is not drawn.
+- X1 carries 4.4 fF and X2 2.3 fF (the pair's A drains at both ends of the strip). A scratch
+  drawing that runs X2's track as long as X1's and weighs track neighbours three times as much
+  gave D1/D2 7.8/8.6 fF, HIT/MISS 10.0/9.0 fF, X1/X2 4.9/3.1 fF but coupled SAE 1.4 fF to GR; it
+  was not simulated and is not committed.
+- SAE couples 1.4 fF to D2 and 0.2 fF to D1, and REF 1.0 fF to D1; the margin of the miss at fast
+  behind them was not measured. Mismatch, offset and the sense bench were not re-run: the
+  amplifier's schematic is unchanged.
+- MISS to MISSB takes 0.28 ns at slow through MISSB's 0.15/0.13 N, which stays weak so that the
+  equalised level is not read as a miss; no size in sense_amp.sp was changed in this pass.
+- In the unit SAE and SAEN couple 9.4 fF along their joins to the replica.
+
+### 10.9 Figure
+
+doc/word_unit_layout.png shows build/gds/word_unit.gds as drawn by layout/word_row.py at commit
+54db719 (2026-12-25), with the kit's layer properties (KLayout's LayoutView, 2000 x 640): the
+word row (bottom) with its block at its right, the reference line above it, the full replica
+line (top) with its block and, above that, the timing's block.

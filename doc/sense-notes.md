@@ -477,3 +477,68 @@ amplifiers at 60 fJ would save 0.21 pJ, so the lines' share (3.69 pJ) has to fal
   corners.
 - Not run in this pass: the function bench (by the lead), the offset bench's 40 samples, the
   mismatch bench.
+
+## 8. The replica's detector on the drawn unit
+
+Unlike sections 1 to 7, the figures here are from the extracted word unit (layout-notes 10):
+`signoff sim signoff/word_unit.toml word_unit --corner C -j 1`, 2026-12-25, and scratch copies
+of those decks with measures added or device widths edited in their extracted netlist.
+
+### 8.1 Why SAE came late
+
+On the drawing of b7777df a one-bit miss had fallen 0.71-0.74 V when SAE rose, where 0.55 V
+suffices. At slow MLR stood at about 0.40 V when DET crossed VDD/2, and the NAND and the SAE
+driver then took another 0.52 ns. The detector's P (2.00/0.13) conducts only once MLR has
+fallen by its threshold, about 0.5 V at -20 C, and then charges DET's 8.6 fF of drawn wire
+and the NAND's 2.5 um of gate slowly. No inverter on MLR can trip before that fall; widening
+the P only shortens the slow rise after it.
+
+### 8.2 Widths tried
+
+Scratch copies of the extracted unit's deck at slow, on the first cut of the redrawn amplifier
+(not committed), the detector's P fingers multiplied in the extracted netlist:
+
+| detector P | SE to SAE (ns) | SAE to MATCH (ns) | access (ns) | MLR at DET's trip (V) | ML at SAE (V) |
+|---|---|---|---|---|---|
+| 2.00/0.13 | 2.683 | 1.748 | 4.432 | 0.399 | 0.378 |
+| 4.00/0.13 | 2.505 | 1.805 | 4.310 | 0.427 | 0.416 |
+| 8.00/0.13 | 2.394 | 1.944 | 4.338 | 0.454 | 0.433 |
+
+8.00 gained another 0.11 ns to SAE but lost more in the decision; 4.00 is kept
+(spice/replica_full.sp XMD1, drawn in five fingers of 0.80).
+
+### 8.3 On the committed drawing
+
+With 4.00, on the drawing of 54db719, the unit bench gives (extracted):
+
+| corner | SE to SAE (ns) | ML / REF at SAE (V) | ML fallen at SAE (V) | MLR at DET's trip (V) |
+|---|---|---|---|---|
+| tt | 1.538 | 0.514 / 1.030 | 0.686 | not measured |
+| slow | 2.518 | 0.415 / 0.926 | 0.665 | 0.425 |
+| fast | 1.023 | 0.674 / 1.181 | 0.646 | 0.767 |
+
+The fall at SAE is above 0.55 V at each corner, 0.05-0.07 V less than before; the aim of a
+little over 0.55 V is not reached with an inverter on MLR (8.1).
+
+### 8.4 A failure met: the miss read as a hit at fast
+
+- **Seen.** The 4.00 detector on two intermediate drawings of the amplifier (not committed):
+  clear_miss 0 at fast, keep and clear 1 at tt and slow. The second of them (the header at the
+  first stage's left end, D1 9.1 fF, D2 7.4 fF) failed at fast with the 2.00 detector as well;
+  the first passed at fast with 2.00 (scratch), and the schematic with 4.00 passed at fast
+  (SAE to MATCH 0.276 ns).
+- **Cause.** Read from the waveforms of a scratch copy: SAE kicked GM up and X1, on 5.3 fF
+  against X2's 1.9 fF, took more of D1's charge when the drain switches closed, so D1 fell
+  ahead of D2 for the first 0.15 ns although GM was 0.28 V below GR. D2 overtook D1 by only
+  0.01-0.04 V when REL rose, and the latch went to HIT.
+- **Fix.** The drawing of 10cb886: D1 and D2 within 0.1 fF, GM's coupling to SAE 0.5 fF (2.0
+  before), X1/X2 4.4/2.3 fF; with it the 4.00 detector flags the miss at fast (SAE to MATCH
+  0.626 ns). The margin behind it was not measured; SAE still couples 1.4 fF to D2 and 0.2 fF
+  to D1, which works against a miss.
+
+### 8.5 Standby and energy
+
+The detector's P is off in standby with MLR precharged; twice as wide it leaks twice as much.
+`signoff sim signoff/apacam.toml standby --corner fast -j 1` at 54db719 (extracted rows),
+2026-12-25: 1.927 uA against 2.0 uA (1.919 uA before this change and the redrawing), so the
+margin fell from 81 nA to 73 nA.
