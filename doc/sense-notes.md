@@ -507,6 +507,14 @@ Scratch copies of the extracted unit's deck at slow, on the first cut of the red
 8.00 gained another 0.11 ns to SAE but lost more in the decision; 4.00 is kept
 (spice/replica_full.sp XMD1, drawn in five fingers of 0.80).
 
+The same holds on the committed drawing. A scratch copy of the slow run at 54db719 with DET's
+wire capacitors scaled to 0.3 (as if the NAND sat beside the detector) brought SAE 0.17 ns
+sooner (2.349 ns, ML 0.438 V at SAE) but SAE to MATCH rose from 1.418 to 1.685 ns, the latch
+(REL to MISS) from 0.28 to 0.42 ns and MISSB from 0.28 to 0.41 ns: access 4.034 ns against
+3.936 ns. At slow the amplifier decides more slowly as the miss's fall at SAE shrinks below
+about 0.66 V, since D1 then runs down nearly as fast as D2; an earlier SAE pays only with more
+gain in the first stage. Moving the NAND was therefore not drawn.
+
 ### 8.3 On the committed drawing
 
 With 4.00, on the drawing of 54db719, the unit bench gives (extracted):
