@@ -512,8 +512,9 @@ wire capacitors scaled to 0.3 (as if the NAND sat beside the detector) brought S
 sooner (2.349 ns, ML 0.438 V at SAE) but SAE to MATCH rose from 1.418 to 1.685 ns, the latch
 (REL to MISS) from 0.28 to 0.42 ns and MISSB from 0.28 to 0.41 ns: access 4.034 ns against
 3.936 ns. At slow the amplifier decides more slowly as the miss's fall at SAE shrinks below
-about 0.66 V, since D1 then runs down nearly as fast as D2; an earlier SAE pays only with more
-gain in the first stage. Moving the NAND was therefore not drawn.
+about 0.66 V; presumably GM then starts higher and D1 runs down closer to D2, as read at fast
+in 8.4 (not read from this run's waveforms). An earlier SAE would pay only with more gain in
+the first stage. Moving the NAND was therefore not drawn.
 
 ### 8.3 On the committed drawing
 
