@@ -50,6 +50,9 @@ VWD13 wd13s 0 0
 VWD14 wd14s 0 0
 VWD15 wd15s 0 0
 
+* every cell at 0 as a .nodeset (the runner writes it)
+.include guess.inc
+
 .control
 set num_threads=1
 * 1 TOhm from every node to ground: with the amplifiers' latch supply off at rest, the plain
@@ -59,8 +62,10 @@ set num_threads=1
 * Solved at 27 C on the typical devices (the runner's header), at the corner's supply: on the
 * extracted rows at -20 C (slow, sf) gmin stepping ran for over 30 CPU-minutes, and at sf the
 * corner's own devices did not end it at 27 C either. The parts solve their own operating
-* point on the corner's devices and temperature from this guess.
-option noopiter rshunt=1e12 temp=27
+* point on the corner's devices and temperature from this guess. No noopiter: gmin stepping
+* from the cells' .nodeset solved sf in 87 s, where from nothing it ran on for 17 CPU-minutes
+* once the reference stack had grown.
+option rshunt=1e12 temp=27
 op
 set filetype=ascii
 write rest.raw

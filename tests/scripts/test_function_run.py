@@ -113,6 +113,14 @@ class RestState(unittest.TestCase):
         # a cell nothing has written starts at 0, whatever the rest solution held
         self.assertEqual((ic["xcore.xrow0.xc0_q"], ic["xcore.xrow0.xc0_qb"]), ("0", "1.08"))
 
+    def test_rest_guess_holds_every_cell_at_0(self):
+        text = fr.rest_guess(1.32)
+        self.assertTrue(text.startswith(".nodeset "))
+        guess = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
+        self.assertEqual(len(guess), 512)
+        self.assertEqual((guess["xcore.xrow15.xc15_q"], guess["xcore.xrow15.xc15_qb"]), ("0", "1.32"))
+        self.assertEqual((guess["xcore.xrow0.xc0_q"], guess["xcore.xrow0.xc0_qb"]), ("0", "1.32"))
+
     def test_start_without_a_cell_fails(self):
         with self.assertRaises(fr.PartError):
             fr.start_lines({"vdd": 1.2}, {}, 1.2)
