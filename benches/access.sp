@@ -83,9 +83,10 @@ option noopiter klu reltol=1e-3
 
 * ---- start check: the run pauses after its first step ----
 * tstep caps the steps: 10 ps read access_ns 0.4 ps later than 5 ps at fs for 16 % less CPU;
-* a 100 ps cap read it 49 ps short at tt.
+* a 100 ps cap read it 49 ps short at tt. The window runs to SE's fall (5.9 ns), so that a
+* slow corner still gives its figure (at 5 ns slow gave none on the extracted rows).
 stop when time > 1p
-tran 10p 5n
+tran 10p 6n
 .include $ROOT/benches/check_onebit_a5c3.inc
 delete all
 resume
