@@ -979,3 +979,15 @@ bench over five corners (3,371-4,295 a corner), ~80 % of the spec checks' CPU, a
 The offset bench now stops a sample at a failed end point: such a sample runs 2 transients in
 place of 10 (`signoff sim signoff/apacam.toml offset --corner tt --samples 2`, schematic,
 2026-12-25; both samples failed their upper end point there).
+
+### 22.4 The state at rest after the reference stack grew
+
+- **Seen.** With the reference stack at 0.60 the rest deck at sf (typical devices, 1.08 V,
+  27 C) ran gmin stepping for 17 CPU-minutes without an end (`signoff sim ... function
+  --corner sf`, stopped); before the change it had solved in 102 s in CI.
+- **Cause.** The rest deck started from nothing (noopiter, straight into gmin stepping) on a
+  circuit of 272 bistables (256 cells and 16 MATCH latches), whose stepping path any change can
+  lengthen.
+- **Fix.** The runner writes a .nodeset of every cell at 0 (guess.inc: nothing has written
+  them yet at rest) and the deck lets Newton start from it (no noopiter). The same deck then
+  solved sf in 87 s (scratch copy), and in the runner 92 s at sf (2026-12-25).
