@@ -312,6 +312,8 @@ PLANS = {}
 # tracks kept from running beside each other, and the quiet ones that may
 DECIDING = {"d1", "d2", "hit", "miss", "rel"}
 RAILS = {"VSS", "VDD", "VDDS"}
+# the amplifier's halves, whose tracks are drawn equally long
+MIRRORED = (("d1", "d2"), ("x1", "x2"), ("hit", "miss"))
 
 
 class Block:
@@ -377,11 +379,12 @@ class Block:
         self.columns[side].append(x)
         self.stubs.append((net, side, x))
 
-    def mos(self, side, w, l, s, g, dr, rail, ng=None, kind=None, join=False):
+    def mos(self, side, w, l, s, g, dr, rail, ng=None, kind=None, join=False, left=False):
         """One PCell after the row's last device, in fingers no taller than the
         row, with its gate link and stubs; returns it. With join, a terminal or
         gate on the same net as the last device's beside it is met on Metal1
-        and takes no stub of its own."""
+        and takes no stub of its own. With left, the gate's stub stands before
+        the device, as in its mirror image."""
         d, c = self.d, self.c
         kind = kind or ("nmos" if side == "n" else "pmos")
         if ng is None:
@@ -390,7 +393,7 @@ class Block:
                 ng += 1
         x = self.x[side]
         if self.columns[side]:
-            x = max(x, self.columns[side][-1] + 0.50 - 0.15)
+            x = max(x, self.columns[side][-1] + 0.50 - 0.15 + (0.51 if left else 0.0))
         y = self.yn if side == "n" else self.yp
         dev = d.device(c, kind, w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
@@ -407,14 +410,14 @@ class Block:
                 d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
             else:
                 d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
-        link = self.gate(side, dev, g, nets, rail, last)
+        link = self.gate(side, dev, g, nets, rail, last, left)
         end = dev.contacts[-1].center()
         self.last[side] = (nets[-1], end.x, end.y, g, link)
         self.x[side] = max(box.right for box in dev.activ) + 0.25
         self.left = min(self.left, x)
         return dev
 
-    def gate(self, side, dev, net, nets, rail, last=None):
+    def gate(self, side, dev, net, nets, rail, last=None, left=False):
         d, c = self.d, self.c
         ly = self.n_link if side == "n" else self.p_link
         activ = dev.activ[0]
@@ -436,6 +439,8 @@ class Block:
             sx = contacts[0]
         elif nets[-1] == rail:
             sx = contacts[-1]
+        elif left:
+            sx = contacts[0] - 0.51
         else:
             sx = contacts[-1] + 0.51
         lo, hi = min(xs + [sx]), max(xs + [sx])
@@ -583,6 +588,14 @@ class Block:
             xs = [x for x, _ in points]
             x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)
             spans[net] = (x1, x2)
+        # each half's track drawn as long as its mirror's, toward it
+        for a, b in MIRRORED:
+            if a in spans and b in spans:
+                (a1, a2), (b1, b2) = spans[a], spans[b]
+                if a2 - a1 > b2 - b1:
+                    a, b, (a1, a2), (b1, b2) = b, a, (b1, b2), (a1, a2)
+                grow = (b2 - b1) - (a2 - a1)
+                spans[a] = (a1 - grow, a2) if b1 + b2 < a1 + a2 else (a1, a2 + grow)
         if self.name not in PLANS:
             # left edge first, which needs as many rows as nets overlap at most;
             # then again, each net on the free row nearest the side of most of
@@ -685,21 +698,21 @@ def draw_sense_amp(b, net=lambda name: name):
     """The amplifier on VDDS; net maps its ports to the line's nets."""
     ml, ref = net("ML"), net("REF")
 
-    def n(w, l, s, g, dr):
-        b.mos("n", w, l, s, g, dr, rail="VSS", join=True)
+    def n(w, l, s, g, dr, left=False, ng=None):
+        b.mos("n", w, l, s, g, dr, rail="VSS", ng=ng, join=True, left=left)
 
-    def p(w, l, s, g, dr, rail="VDDS", ng=None):
-        b.mos("p", w, l, s, g, dr, rail=rail, ng=ng, join=True)
+    def p(w, l, s, g, dr, rail="VDDS", ng=None, left=False):
+        b.mos("p", w, l, s, g, dr, rail=rail, ng=ng, join=True, left=left)
 
     b.align()
 
-    # first stage: isolation and precharge on SAE
+    # first stage: isolation and precharge on SAE, mirrored about SAEB's P
     def first():
-        p(0.50, 0.13, ml, "SAE", "gm")
-        p(0.60, 0.13, "saeb", "SAE", "VDDS")
-        p(0.50, 0.13, "gr", "SAE", ref)
+        p(0.50, 0.13, ml, "SAE", "gm", left=True)
         p(0.30, 0.13, "d1", "SAE", "VDDS")
+        p(0.60, 0.13, "VDDS", "SAE", "saeb", ng=2)
         p(0.30, 0.13, "VDDS", "SAE", "d2")
+        p(0.50, 0.13, "gr", "SAE", ref)
     first_well = b.well("VDDS", first)
 
     # second stage and release: D1 and D2 on the left, HIT and MISS on the right
@@ -729,13 +742,16 @@ def draw_sense_amp(b, net=lambda name: name):
         b.rail_tap("VDDS")
     decision_well = b.well("VDDS", decision)
 
-    # n row: isolation, then the first stage mirrored about the input pair
+    # n row: the first stage mirrored about the input pair, ML's isolation on
+    # its left and REF's on its right. X2 takes a shorted device 0.60/0.36: it
+    # puts on X2 the diffusion and gate that the pair's dummies put on X1
     n(0.30, 0.13, "VSS", "SAE", "saeb")
     n(0.50, 0.13, ml, "saeb", "gm")
-    n(0.50, 0.13, "gr", "saeb", ref)
-    n(0.50, 0.13, "d1", "SAE", "x1")
+    n(0.50, 0.13, "d1", "SAE", "x1", left=True)
     b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
+    n(0.60, 0.36, "x2", "x2", "x2")
     n(0.50, 0.13, "x2", "SAE", "d2")
+    n(0.50, 0.13, "gr", "saeb", ref, left=True)
 
     # release and second stage: D1's and D2's gates first, beside the first
     # stage, then the cross-coupled pair, the resets and the miss decision
