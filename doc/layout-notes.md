@@ -622,3 +622,121 @@ doc/word_unit_layout.png shows build/gds/word_unit.gds as drawn by layout/word_r
 54db719 (2026-12-25), with the kit's layer properties (KLayout's LayoutView, 2000 x 640): the
 word row (bottom) with its block at its right, the reference line above it, the full replica
 line (top) with its block and, above that, the timing's block.
+
+## 12. The amplifier's halves mirrored
+
+This section covers commit 9d602de (2026-12-25). On main (170b280) the unit bench flagged the
+one-bit miss at tt only: at slow and fast MATCH stayed high, since D1 fell faster than D2 in the
+first 0.15 ns after SAE (X1 carried 4.4 fF of wire against X2's 2.3 fF) and SAE coupled 1.4 fF
+to D2 against 0.2 fF to D1.
+
+### 12.1 What changed
+
+Only layout/word_row.py changed; spice/sense_amp.sp is as on main.
+
+- n row: ML's isolation device stays left of the first stage, REF's moves to its right, so that
+  the row reads ML, D1's switch, the pair (D A B B A D), X2's load, D2's switch, REF. D1's switch
+  and REF's isolation take their gate stubs on their left, as mirror images of D2's switch and
+  ML's isolation.
+- X2 takes a shorted NMOS 0.60/0.36 in one finger beside D2's switch. The pair's dummies put two
+  end diffusions and two gates on X1 and none on X2; the load evens this out. It is all on one
+  net, so LVS drops it like the dummies.
+- p row, first well: ML's isolation, D1's precharge, SAEB's P in two fingers with SAEB in the
+  middle, D2's precharge, REF's isolation (from ML, SAEB, REF, D1, D2).
+- The shorter track of each mirrored pair (D1/D2, X1/X2, HIT/MISS) is drawn on toward its mirror
+  until both are equally long.
+- The block needs 9 track rows instead of 8. word_row is 102.4 x 9.44 um (966 um^2, from 902),
+  word_unit 110.1 x 32.3 um (3,554 um^2, from 3,479).
+
+### 12.2 Extracted capacitances
+
+`signoff extract signoff/word_unit.toml word_row`, 2026-12-25. The table gives the wire
+capacitance of each of the amplifier's halves, devices excluded, and the largest couplings
+that differ between the halves. Junction areas are summed from the extracted devices.
+
+| net pair | main (fF) | 9d602de (fF) | coupling, 9d602de (fF) |
+|---|---|---|---|
+| D1 / D2 | 7.36 / 7.28 | 9.16 / 8.94 | SAE 0.28 / 0.23; SAEB 0.34 / 1.77; REF to D1 2.21, to D2 0.43; D1-D2 0.76 |
+| X1 / X2 | 4.35 / 2.33 | 4.14 / 3.62 | junction 1.31 / 1.38 um^2 (main 1.31 / 0.30) |
+| HIT / MISS | 10.80 / 9.97 | 9.93 / 9.04 | SAENB 0.82 / 0.32; VL 0.65 / 0.28; HIT-MISS 1.49 |
+
+SAE's coupling to the D nodes is now even (0.28 / 0.23 fF) and X2 carries the diffusion that X1
+does. The targets are not all met: X differs by 0.52 fF (0.2 asked), HIT and MISS by 0.89 fF
+(0.3 asked), SAEB falls onto D2 with 1.77 fF and REF lies beside D1 with 2.21 fF.
+
+### 12.3 The unit bench
+
+`signoff sim signoff/word_unit.toml word_unit --corner C -j 1` at 9d602de, extracted,
+2026-12-25, in the order fast, slow, tt. ML and REF are read at SAE in the miss search.
+
+| corner | keep_match | clear_miss | SE to SAE (ns) | SAE to MATCH (ns) | access (ns) | ML / REF at SAE (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 1.524 | 0.825 | 2.349 | 0.524 / 0.726 |
+| slow | 1 | 1 | 2.508 | 1.671 | 4.179 | 0.420 / 0.532 |
+| fast | **0** | 1 | 1.013 | 0.549 | 1.562 | 0.684 / 0.913 |
+
+The miss is now flagged at all three corners, but at fast the held word 0xA5C3 is read as a
+miss. Access is 2.349 ns at tt (2.554 on main) and 4.179 ns at slow, against 3.0 ns.
+
+### 12.4 The held word at fast
+
+A copy of the fast deck with the amplifier's nodes saved (/work/scratch/bal/dbg_fast, plain
+ngspice, extracted, 2026-12-25) gives, for the first search (held word, times in ns):
+
+| t | SAE | gm | gr | D1 | D2 | X1 | X2 | REL | HIT | MISS |
+|---|---|---|---|---|---|---|---|---|---|---|
+| 2.15 | 0.80 | 1.371 | 1.008 | 1.237 | 1.238 | 0.072 | 0.077 | 0 | 0 | 0 |
+| 2.20 | 0.99 | 1.342 | 0.968 | 0.965 | 0.949 | 0.135 | 0.148 | 0 | 0 | 0 |
+| 2.25 | 1.07 | 1.285 | 0.920 | 0.636 | 0.597 | 0.160 | 0.180 | 0.01 | 0 | 0 |
+| 2.30 | 1.16 | 1.251 | 0.954 | 0.399 | 0.345 | 0.171 | 0.182 | 0.62 | 0 | 0 |
+| 2.40 | 1.28 | 1.190 | 0.962 | 0.109 | 0.112 | 0.069 | 0.074 | 1.28 | 0.378 | 0.389 |
+| 2.60 | 1.32 | 1.151 | 0.928 | 0 | 0.010 | 0 | 0.007 | 1.30 | 0.507 | 0.675 |
+| 2.80 | 1.32 | 1.146 | 0.915 | 0 | 0.019 | 0 | 0.013 | 1.30 | 0.127 | 1.125 |
+
+gm stands 370 mV above gr, yet D1 and D2 fall together (D2 up to 54 mV ahead). Both input
+devices are far above threshold, X1 and X2 stay at 0.13-0.18 V, and the pair works in triode:
+each side discharges at the rate its drain switch allows, nearly the same on both sides. In the
+miss search of the same run (gr 230 mV above gm, gm 0.70 V) D2 leads D1 by 280 mV at 12.30 ns and
+MISS wins. So at fast the first stage resolves a low line against REF, but not a high line
+against REF, and the sign of the held word's decision follows the drawing's remaining
+asymmetries (here SAEB onto D2).
+
+### 12.5 What is proposed, not done
+
+Balance alone does not make both decisions at fast. The change proposed for sense_amp.sp is a
+shared tail: join the pair's sources and switch them to VSS through one device on SAE, so that
+the pair steers a bounded current by gm - gr rather than each side discharging on its own. A
+second is the one suggested before this pass: precharge X1 and X2 with D1 and D2, so that no
+charge is shared at SAE. Neither was simulated; sense_amp.sp is unchanged, and the sense bench
+and standby were not re-run (the schematic did not change).
+
+### 12.6 Sign-off of the drawing
+
+On 9d602de, 2026-12-25: `signoff run signoff/word_unit.toml --only drc,lvs -j 2` gives DRC 0 and
+LVS matched on cam_cell, word_row, replica_full, replica_ref and word_unit; `make rules` gives 0
+LU.b violations (170 N+ areas, 32 ties) and no wide-metal spacing violation.
+doc/word_unit_layout.png is redrawn from build/gds/word_unit.gds at 9d602de, as in 11.9.
+
+### 12.7 Failures met on the way
+
+- **The held word read as a miss at fast.** Seen: the committed drawing gives keep_match 0 at
+  fast. Cause: 12.4. Fix: none in the drawing; 12.5.
+- **Track rows chosen by search.** Seen: row plans found by a scratch annealer (adjacent-track
+  overlap as the cost) left REF without a free place for its rise in five of six tries. The one
+  that built put SAE, SAEB and REF evenly on D1 and D2 but D1 beside D2 (3.0 fF) and REL beside
+  D1 (1.8 fF); it kept the held word at fast and lost the miss at fast and slow. Cause: the
+  densest span, around the input pair, needs all 9 rows, so the deciding nodes cannot all sit
+  beside quiet or mirrored tracks. Fix: not committed; the router's own plan is kept.
+- **X2's load too large.** Seen: a 0.70/0.36 load in two fingers put 1.58 um^2 of diffusion on X2
+  against X1's 1.31. Cause: the PCell's end diffusions are longer than the pair's shared ones.
+  Fix: 0.60/0.36 in one finger (1.38 um^2).
+- **Scratch ngspice found no models.** Seen: the deck copy stopped with "incomplete or empty
+  netlist" and psp103 not loaded. Cause: the kit's .spiceinit builds its paths from $PDK, which
+  is set to another kit in this shell. Fix: run with PDK=ihp-sg13g2.
+
+### 12.8 Open
+
+- The held word at fast (12.4), access at slow (4.18 ns), the X and HIT/MISS differences, SAEB
+  onto D2 and REF beside D1 (12.2).
+- The function, access, energy and standby benches were not run on this drawing; the unit bench
+  ran at tt, slow and fast only.
