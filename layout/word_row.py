@@ -635,6 +635,12 @@ class Block:
                 row = min(free, key=lambda k: (beside(net, k, x1, x2) + 1.5 * abs(k - share * (rows - 1)), k))
                 taken[row].append((x1, x2))
                 plan[net] = row
+            # SAEB falls as SAE rises: SAE takes the row nearer D1 and D2, where
+            # SAEB gave D2 1.8 fF and D1 0.3 fF and the held word read as a miss at fast
+            if {"SAE", "saeb", "d1", "d2"} <= set(plan):
+                near = lambda net: min(abs(plan[net] - plan[d]) for d in ("d1", "d2"))
+                if near("saeb") < near("SAE"):
+                    plan["saeb"], plan["SAE"] = plan["SAE"], plan["saeb"]
             PLANS[self.name] = plan
             return
         for net, (x1, x2) in spans.items():
