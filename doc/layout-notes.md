@@ -625,19 +625,19 @@ line (top) with its block and, above that, the timing's block.
 
 ## 12. The amplifier's halves mirrored
 
-This section covers commit 9d602de (2026-12-25). On main (170b280) the unit bench flagged the
-one-bit miss at tt only: at slow and fast MATCH stayed high, since D1 fell faster than D2 in the
-first 0.15 ns after SAE (X1 carried 4.4 fF of wire against X2's 2.3 fF) and SAE coupled 1.4 fF
-to D2 against 0.2 fF to D1.
+This section covers commits 9d602de (the halves mirrored) and 6341fd4 (SAE's and SAEB's track
+rows), 2026-12-25. On main (170b280) the unit bench flagged the one-bit miss at tt only: at slow
+and fast MATCH stayed high, since D1 fell faster than D2 in the first 0.15 ns after SAE (X1
+carried 4.4 fF of wire against X2's 2.3 fF) and SAE coupled 1.4 fF to D2 against 0.2 fF to D1.
 
 ### 12.1 What changed
 
 Only layout/word_row.py changed; spice/sense_amp.sp is as on main.
 
-- n row: ML's isolation device stays left of the first stage, REF's moves to its right, so that
-  the row reads ML, D1's switch, the pair (D A B B A D), X2's load, D2's switch, REF. D1's switch
-  and REF's isolation take their gate stubs on their left, as mirror images of D2's switch and
-  ML's isolation.
+- n row: after SAEB's N, ML's isolation device stays left of the first stage and REF's moves to
+  its right, so that the row reads ML, D1's switch, the pair (D A B B A D), X2's load, D2's
+  switch, REF. D1's switch and REF's isolation take their gate stubs on their left, as mirror
+  images of D2's switch and ML's isolation.
 - X2 takes a shorted NMOS 0.60/0.36 in one finger beside D2's switch. The pair's dummies put two
   end diffusions and two gates on X1 and none on X2; the load evens this out. It is all on one
   net, so LVS drops it like the dummies.
@@ -645,43 +645,50 @@ Only layout/word_row.py changed; spice/sense_amp.sp is as on main.
   middle, D2's precharge, REF's isolation (from ML, SAEB, REF, D1, D2).
 - The shorter track of each mirrored pair (D1/D2, X1/X2, HIT/MISS) is drawn on toward its mirror
   until both are equally long.
+- 6341fd4: of SAE and SAEB, SAE takes the track row nearer D1 and D2. On 9d602de SAEB lay beside
+  D2, coupled 1.77 fF to it (0.34 to D1), and the held word read as a miss at fast (12.4).
 - The block needs 9 track rows instead of 8. word_row is 102.4 x 9.44 um (966 um^2, from 902),
   word_unit 110.1 x 32.3 um (3,554 um^2, from 3,479).
 
 ### 12.2 Extracted capacitances
 
 `signoff extract signoff/word_unit.toml word_row`, 2026-12-25. The table gives the wire
-capacitance of each of the amplifier's halves, devices excluded, and the largest couplings
-that differ between the halves. Junction areas are summed from the extracted devices.
+capacitance of each of the amplifier's halves, devices excluded, and the couplings that differ
+most between the halves. Junction areas are summed from the extracted devices.
 
-| net pair | main (fF) | 9d602de (fF) | coupling, 9d602de (fF) |
-|---|---|---|---|
-| D1 / D2 | 7.36 / 7.28 | 9.16 / 8.94 | SAE 0.28 / 0.23; SAEB 0.34 / 1.77; REF to D1 2.21, to D2 0.43; D1-D2 0.76 |
-| X1 / X2 | 4.35 / 2.33 | 4.14 / 3.62 | junction 1.31 / 1.38 um^2 (main 1.31 / 0.30) |
-| HIT / MISS | 10.80 / 9.97 | 9.93 / 9.04 | SAENB 0.82 / 0.32; VL 0.65 / 0.28; HIT-MISS 1.49 |
+| net pair | main (fF) | 9d602de (fF) | 6341fd4 (fF) | couplings at 6341fd4 (fF) |
+|---|---|---|---|---|
+| D1 / D2 | 7.36 / 7.28 | 9.16 / 8.94 | 9.20 / 8.91 | SAE 0.45 / 1.71; SAEB 0.20 / 0.26; REF 2.21 / 0.43; D1-D2 0.76 |
+| X1 / X2 | 4.35 / 2.33 | 4.14 / 3.62 | 4.14 / 3.62 | junction 1.31 / 1.38 um^2 (main 1.31 / 0.30) |
+| HIT / MISS | 10.80 / 9.97 | 9.93 / 9.04 | 9.93 / 9.04 | SAENB 0.82 / 0.32; VL 0.65 / 0.28; HIT-MISS 1.49 |
 
-SAE's coupling to the D nodes is now even (0.28 / 0.23 fF) and X2 carries the diffusion that X1
-does. The targets are not all met: X differs by 0.52 fF (0.2 asked), HIT and MISS by 0.89 fF
-(0.3 asked), SAEB falls onto D2 with 1.77 fF and REF lies beside D1 with 2.21 fF.
+On 9d602de SAE reached D1 and D2 evenly (0.28 / 0.23 fF) but SAEB did not (0.34 / 1.77). On
+6341fd4 it is the other way round. The targets are not met: X differs by 0.52 fF (0.2 asked),
+HIT and MISS by 0.89 fF (0.3 asked), and one of SAE and SAEB, and REF, lie beside one D node only.
 
 ### 12.3 The unit bench
 
-`signoff sim signoff/word_unit.toml word_unit --corner C -j 1` at 9d602de, extracted,
-2026-12-25, in the order fast, slow, tt. ML and REF are read at SAE in the miss search.
+`signoff sim signoff/word_unit.toml word_unit --corner C -j 1`, extracted, 2026-12-25, run in the
+order fast, slow, tt. ML and REF are read at SAE in the miss search. The 6341fd4 runs were made
+from a scratch copy of the tree whose drawing is the same as 6341fd4's (XOR of build/gds empty).
 
-| corner | keep_match | clear_miss | SE to SAE (ns) | SAE to MATCH (ns) | access (ns) | ML / REF at SAE (V) |
-|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 1.524 | 0.825 | 2.349 | 0.524 / 0.726 |
-| slow | 1 | 1 | 2.508 | 1.671 | 4.179 | 0.420 / 0.532 |
-| fast | **0** | 1 | 1.013 | 0.549 | 1.562 | 0.684 / 0.913 |
+| commit | corner | keep_match | clear_miss | SE to SAE (ns) | SAE to MATCH (ns) | access (ns) | ML / REF at SAE (V) |
+|---|---|---|---|---|---|---|---|
+| 6341fd4 | tt | 1 | 1 | 1.533 | 0.892 | 2.426 | 0.519 / 0.725 |
+| 6341fd4 | slow | 1 | 1 | 2.522 | 1.948 | 4.470 | 0.418 / 0.533 |
+| 6341fd4 | fast | 1 | 1 | 1.020 | 0.606 | 1.626 | 0.679 / 0.912 |
+| 9d602de | tt | 1 | 1 | 1.524 | 0.825 | 2.349 | 0.524 / 0.726 |
+| 9d602de | slow | 1 | 1 | 2.508 | 1.671 | 4.179 | 0.420 / 0.532 |
+| 9d602de | fast | **0** | 1 | 1.013 | 0.549 | 1.562 | 0.684 / 0.913 |
 
-The miss is now flagged at all three corners, but at fast the held word 0xA5C3 is read as a
-miss. Access is 2.349 ns at tt (2.554 on main) and 4.179 ns at slow, against 3.0 ns.
+On 6341fd4 the held word keeps MATCH and the one-bit miss clears it at all three corners. Access
+is 2.426 ns at tt (2.554 on main) and 4.470 ns at slow, against 3.0 ns; SAE to MATCH at slow is
+1.95 ns against 0.85 ns.
 
 ### 12.4 The held word at fast
 
-A copy of the fast deck with the amplifier's nodes saved (/work/scratch/bal/dbg_fast, plain
-ngspice, extracted, 2026-12-25) gives, for the first search (held word, times in ns):
+A copy of the fast deck at 9d602de with the amplifier's nodes saved (/work/scratch/bal/dbg_fast,
+plain ngspice, extracted, 2026-12-25) gives, for the first search (held word, times in ns):
 
 | t | SAE | gm | gr | D1 | D2 | X1 | X2 | REL | HIT | MISS |
 |---|---|---|---|---|---|---|---|---|---|---|
@@ -696,31 +703,38 @@ ngspice, extracted, 2026-12-25) gives, for the first search (held word, times in
 gm stands 370 mV above gr, yet D1 and D2 fall together (D2 up to 54 mV ahead). Both input
 devices are far above threshold, X1 and X2 stay at 0.13-0.18 V, and the pair works in triode:
 each side discharges at the rate its drain switch allows, nearly the same on both sides. In the
-miss search of the same run (gr 230 mV above gm, gm 0.70 V) D2 leads D1 by 280 mV at 12.30 ns and
-MISS wins. So at fast the first stage resolves a low line against REF, but not a high line
-against REF, and the sign of the held word's decision follows the drawing's remaining
-asymmetries (here SAEB onto D2).
+miss search of the same run (gr 230 mV above gm, gm 0.70 V) D2 leads D1 by 280 mV at 12.30 ns
+and MISS wins. So at fast the first stage resolves a low line against REF well, but a high line
+against REF hardly at all, and the held word's decision follows the drawing's remaining
+asymmetries: SAEB falling onto D2 on 9d602de, SAE rising onto D2 on 6341fd4.
+
+The held word at fast therefore passes on 6341fd4 by an asymmetry in its favour, not by a margin
+of the first stage. Its waveforms on 6341fd4 were not saved, and the held word's margin there
+was not measured.
 
 ### 12.5 What is proposed, not done
 
-Balance alone does not make both decisions at fast. The change proposed for sense_amp.sp is a
-shared tail: join the pair's sources and switch them to VSS through one device on SAE, so that
-the pair steers a bounded current by gm - gr rather than each side discharging on its own. A
-second is the one suggested before this pass: precharge X1 and X2 with D1 and D2, so that no
-charge is shared at SAE. Neither was simulated; sense_amp.sp is unchanged, and the sense bench
-and standby were not re-run (the schematic did not change).
+Balance alone does not give the first stage a margin for the held word at fast. The change
+proposed for sense_amp.sp is a shared tail: join the pair's sources and switch them to VSS
+through one device on SAE, so that the pair steers a bounded current by gm - gr rather than each
+side discharging on its own. A second is the one suggested before this pass: precharge X1 and X2
+with D1 and D2, so that no charge is shared at SAE. Neither was simulated; sense_amp.sp is
+unchanged, and the sense bench, mismatch and standby were not re-run (the schematic did not
+change).
 
 ### 12.6 Sign-off of the drawing
 
-On 9d602de, 2026-12-25: `signoff run signoff/word_unit.toml --only drc,lvs -j 2` gives DRC 0 and
-LVS matched on cam_cell, word_row, replica_full, replica_ref and word_unit; `make rules` gives 0
-LU.b violations (170 N+ areas, 32 ties) and no wide-metal spacing violation.
-doc/word_unit_layout.png is redrawn from build/gds/word_unit.gds at 9d602de, as in 11.9.
+On 6341fd4 (and on 9d602de), 2026-12-25: `signoff run signoff/word_unit.toml --only drc,lvs -j 2`
+gives DRC 0 and LVS matched on cam_cell, word_row, replica_full, replica_ref and word_unit;
+`make rules` gives 0 LU.b violations (170 N+ areas, 32 ties) and no wide-metal spacing
+violation. doc/word_unit_layout.png is redrawn from build/gds/word_unit.gds at 6341fd4, as in
+11.9.
 
 ### 12.7 Failures met on the way
 
-- **The held word read as a miss at fast.** Seen: the committed drawing gives keep_match 0 at
-  fast. Cause: 12.4. Fix: none in the drawing; 12.5.
+- **The held word read as a miss at fast (9d602de).** Seen: keep_match 0 at fast. Cause: 12.4;
+  SAEB's 1.77 fF onto D2 decided a first stage without margin. Fix: SAE on the row nearer the D
+  nodes (6341fd4), which passes at the three corners; the margin itself is open (12.5).
 - **Track rows chosen by search.** Seen: row plans found by a scratch annealer (adjacent-track
   overlap as the cost) left REF without a free place for its rise in five of six tries. The one
   that built put SAE, SAEB and REF evenly on D1 and D2 but D1 beside D2 (3.0 fF) and REL beside
@@ -736,7 +750,8 @@ doc/word_unit_layout.png is redrawn from build/gds/word_unit.gds at 9d602de, as 
 
 ### 12.8 Open
 
-- The held word at fast (12.4), access at slow (4.18 ns), the X and HIT/MISS differences, SAEB
-  onto D2 and REF beside D1 (12.2).
+- The first stage's margin for the held word at fast (12.4, 12.5).
+- Access at slow (4.47 ns against 3.0 ns), 0.08 ns longer at tt than on 9d602de.
+- The X and HIT/MISS differences, SAE onto D2 and REF beside D1 (12.2).
 - The function, access, energy and standby benches were not run on this drawing; the unit bench
   ran at tt, slow and fast only.
