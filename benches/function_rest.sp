@@ -50,23 +50,24 @@ VWD13 wd13s 0 0
 VWD14 wd14s 0 0
 VWD15 wd15s 0 0
 
-* every cell at 0 as a .nodeset (the runner writes it)
+* every cell at 0 (the runner writes the .ic)
 .include guess.inc
 
 .control
 set num_threads=1
-* 1 TOhm from every node to ground: with the amplifiers' latch supply off at rest, the plain
-* operating point failed at slow (gmin and source stepping both). This state is only the
-* parts' .nodeset: each part solves its own operating point without the shunts. Sparse, not
-* KLU: on the extracted rows KLU met a singular matrix at tt, where sparse solved it.
-* Solved at 27 C on the typical devices (the runner's header), at the corner's supply: on the
-* extracted rows at -20 C (slow, sf) gmin stepping ran for over 30 CPU-minutes, and at sf the
-* corner's own devices did not end it at 27 C either. The parts solve their own operating
-* point on the corner's devices and temperature from this guess. No noopiter: gmin stepping
-* from the cells' .nodeset solved sf in 87 s, where from nothing it ran on for 17 CPU-minutes
-* once the reference stack had grown.
-option rshunt=1e12 temp=27
-op
+* The state at rest settles for 3 ns from every node at 0 and every cell at 0, supplies on,
+* and the runner takes its last point. An operating point of the 272 bistables (cells and
+* MATCH latches) with the amplifiers' latch supply off was still in gmin stepping after 2 to
+* 17 CPU-minutes at one supply or another, whatever the start (from nothing, from the cells as
+* a .nodeset, with and without noopiter); this settling ran in about a minute at 1.08, 1.2
+* and 1.32 V.
+* This state is only the parts' .nodeset: each part solves its own operating point on the
+* corner's devices and temperature from it, and checks every cell at its first time point.
+* 1 TOhm from every node to ground, as the parts have none. Sparse, not KLU: on the extracted
+* rows KLU met a singular matrix at tt. Typical devices at 27 C (the runner's header): on the
+* extracted rows at -20 C nothing solved. Output every 0.5 ns.
+option rshunt=1e12 temp=27 interp
+tran 0.5n 3n uic
 set filetype=ascii
 write rest.raw
 .endc

@@ -45,10 +45,12 @@ def parse_figures(text):
 
 
 def parse_rest(text):
-    """The circuit nodes of an ASCII raw file of one operating point, as {node: volts}.
+    """The circuit nodes at the last point of an ASCII raw file, as {node: volts}.
 
-    Device-internal nodes (n.*, names with '#') and branch currents are left out. A file that
-    is not one point, or whose values do not match its variables, raises PartError.
+    The file is the rest deck's settling transient (time first) or one operating point.
+    Device-internal nodes (n.*, names with '#') and branch currents are left out. A file
+    that is not a raw file, has no point, or holds fewer values than its variables and
+    points call for, raises PartError.
     """
     lines = text.splitlines()
     try:
@@ -58,15 +60,16 @@ def parse_rest(text):
         values_at = lines.index("Values:") + 1
     except (StopIteration, ValueError, IndexError):
         raise PartError("the state at rest is not an ngspice raw file") from None
-    if points != 1:
-        raise PartError(f"the state at rest has {points} points, not 1")
+    if points < 1:
+        raise PartError("the state at rest has no point")
     names = [lines[first + i].split()[1] for i in range(count)]
+    rows = [l for l in lines[values_at:] if l.strip()]
+    if len(rows) != count * points:
+        raise PartError(f"the state at rest has {len(rows)} values, not {count} x {points}")
     try:
-        values = [float(l.split()[-1]) for l in lines[values_at:values_at + count]]
+        values = [float(l.split()[-1]) for l in rows[count * (points - 1):]]
     except (ValueError, IndexError):
         raise PartError("the state at rest holds a value that is not a number") from None
-    if len(values) != count:
-        raise PartError("the state at rest has fewer values than variables")
     state = {}
     for name, value in zip(names, values):
         m = re.fullmatch(r"v\((.+)\)", name)
@@ -238,19 +241,19 @@ def cell_node(w, b, side="q"):
 
 
 def rest_guess(vdd):
-    """The rest deck's .nodeset: every cell at 0, as nothing has written it yet."""
+    """The rest deck's start, as a .ic: every cell at 0, as nothing has written it yet."""
     items = []
     for w in range(WORDS):
         for b in range(BITS):
             items += [f"v({cell_node(w, b)})=0", f"v({cell_node(w, b, 'qb')})={vdd:.6g}"]
-    return "".join((".nodeset " if i == 0 else "+ ") + " ".join(items[i:i + 6]) + "\n"
+    return "".join((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6]) + "\n"
                    for i in range(0, len(items), 6))
 
 
 def solve_rest(root, rundir, header, netlist, vdd):
     """The state at rest, {node: volts}: the parts' .nodeset, so it is solved on the typical
     devices at the corner's supply (on the extracted rows at sf the corner's own devices sent
-    the operating point into gmin stepping without an end), from every cell at 0."""
+    the operating point into gmin stepping without an end), settled from every cell at 0."""
     rdir = os.path.join(rundir, "rest")
     os.makedirs(rdir, exist_ok=True)
     with open(header) as f:

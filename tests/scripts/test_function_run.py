@@ -41,6 +41,27 @@ Values:
 """
 
 
+TRAN_RAW = """Title: apacam function bench, the state at rest
+Date: Fri Dec 25 20:11:06  2026
+Plotname: Transient Analysis
+Flags: real
+No. Variables: 3
+No. Points: 2
+Variables:
+\t0\ttime\ttime
+\t1\tv(vdd)\tvoltage
+\t2\tv(xcore.xrow0.xc0_q)\tvoltage
+Values:
+ 0\t0.000000000000000e+00
+\t0.000000000000000e+00
+\t5.000000000000000e-01
+
+ 1\t3.000000000000000e-09
+\t1.080000000000000e+00
+\t4.000000000000000e-03
+"""
+
+
 def part(errors, searches, margin, ratio=None, bounce=0.0):
     fig = {"errors": errors, "searches": searches, "margin_mv": margin, "bounce_offset_ps": bounce}
     if ratio is not None:
@@ -88,8 +109,17 @@ class RestState(unittest.TestCase):
         st = fr.parse_rest(RAW)
         self.assertEqual(st, {"vdd": 1.2, "xcore.xrow0.xc0_q": 1.23, "xcore.xrow0.xc0_qb": 0.002})
 
+    def test_last_point_of_a_transient(self):
+        text = TRAN_RAW
+        self.assertEqual(fr.parse_rest(text), {"vdd": 1.08, "xcore.xrow0.xc0_q": 0.004})
+        # the first point alone, read as the file's last, gives the first point's values
+        one = text.replace("No. Points: 2", "No. Points: 1").split(" 1\t3.0")[0]
+        self.assertEqual(fr.parse_rest(one), {"vdd": 0.0, "xcore.xrow0.xc0_q": 0.5})
+
     def test_garbled_raw_fails(self):
         for text in ("", RAW.replace("No. Points: 1", "No. Points: 3"), RAW.replace("No. Points: 1", "No. Points: 0"),
+                     TRAN_RAW.replace("No. Points: 2", "No. Points: 3"),
+                     TRAN_RAW.replace("\t4.000000000000000e-03", "\tgarbled"),
                      RAW.replace("1.100000000000000e+00", "garbled"),
                      RAW.split("Values:")[0] + "Values:\n 0\t1.2\n"):
             with self.assertRaises(fr.PartError, msg=text[:40]):
@@ -115,7 +145,7 @@ class RestState(unittest.TestCase):
 
     def test_rest_guess_holds_every_cell_at_0(self):
         text = fr.rest_guess(1.32)
-        self.assertTrue(text.startswith(".nodeset "))
+        self.assertTrue(text.startswith(".ic "))
         guess = dict(re.findall(r"v\(([^)]+)\)=(\S+)", text))
         self.assertEqual(len(guess), 512)
         self.assertEqual((guess["xcore.xrow15.xc15_q"], guess["xcore.xrow15.xc15_qb"]), ("0", "1.32"))
