@@ -4,10 +4,10 @@ apacam offset: sense amplifier input offset, one mismatch sample, signed
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 
-* the level the inputs hold at the latch's release (gr at SAE, 0.945 V) and the
-* window (SAEN 0.645 ns before SAE): a copy of the access deck at tt that saves
-* the lines, schematic, 2026-12-25
-.param vcm=0.945
+* the level the inputs hold at SAE: REF at SAE in the drawn unit, 0.725 V (word_unit
+* tt, extracted, 2026-12-25: REF now falls half as far as a one-bit miss); the window
+* (SAEN 0.645 ns before SAE) from a copy of the access deck at tt, schematic, 2026-12-25
+.param vcm=0.725
 .param tse=1n tpre=1.25n tsaen=1.405n tsae=2.05n tcyc=10n thigh=5n
 
 VDD   vdd   0 {vdd}
