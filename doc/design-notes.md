@@ -991,3 +991,48 @@ place of 10 (`signoff sim signoff/apacam.toml offset --corner tt --samples 2`, s
 - **Fix.** The runner writes a .nodeset of every cell at 0 (guess.inc: nothing has written
   them yet at rest) and the deck lets Newton start from it (no noopiter). The same deck then
   solved sf in 87 s (scratch copy), and in the runner 92 s at sf (2026-12-25).
+
+### 22.5 The state at rest as a settling transient
+
+- **Seen.** After the amplifier's drawing changed, the rest's operating point was still in gmin
+  stepping after 6 CPU-minutes at tt with the cells' .nodeset (22.4), while without it tt
+  solved in 36-87 s; at 1.08 V both starts were still stepping after 4 minutes (copies of the
+  rest deck, extracted rows of the merged drawing, 2026-12-25). Without noopiter and from
+  nothing, tt was still stepping after 2.5 minutes.
+- **Cause.** The same as 22.4: a DC solve of 272 bistables with the amplifiers' latch supply
+  off and high-impedance inner nodes, whose stepping path each change moves.
+- **Fix.** No operating point: the rest deck settles for 3 ns from every node at 0 and every
+  cell at 0 (uic, a .ic that the runner writes), and the runner takes the raw file's last
+  point. It ran in 52-65 s at 1.08, 1.2 and 1.32 V (10 ps steps) and in 31 s at 1.08 V as
+  committed (0.5 ns output). At 3 ns the slowest nodes (the isolated gates gr, REF's line)
+  still moved ~60 mV in the last 0.5 ns: the state is only the parts' .nodeset, and each part
+  solves its own operating point and checks every cell at its first time point.
+
+### 22.6 The re-centred REF and the drawn amplifier's asymmetries
+
+- **Seen.** With REF re-centred and the amplifier's inner nodes made local (layout notes 11)
+  the unit's bench flagged no one-bit miss at slow and at fast (clear_miss 0; `signoff run
+  signoff/word_unit.toml`, extracted, 2026-12-25), where before both REF changes it had.
+  A copy of the fast deck that saved the amplifier's nodes:
+
+  | t (ns) | SAE | gm | gr | D1 | D2 | X1 | X2 | HIT | MISS |
+  |---|---|---|---|---|---|---|---|---|---|
+  | 12.15 | 0.75 | 0.764 | 0.932 | 1.293 | 1.326 | 0.075 | 0.081 | 0 | 0 |
+  | 12.25 | 1.12 | 0.670 | 0.829 | 0.804 | 0.839 | 0.266 | 0.249 | 0 | 0 |
+  | 12.40 | 1.27 | 0.631 | 0.777 | 0.368 | 0.261 | 0.290 | 0.183 | 0.326 | 0.326 |
+  | 12.60 | 1.31 | 0.556 | 0.695 | 0.064 | 0.013 | 0.055 | 0.009 | 0.582 | 0.580 |
+  | 13.50 | 1.32 | 0.535 | 0.650 | 0 | 0 | 0 | 0 | 1.312 | 0.005 |
+
+- **Cause.** With gr 170 mV above gm, D1 fell faster than D2 for the first 0.15 ns: the
+  precharged D nodes share charge with X1 (4.4 fF of wire) and X2 (2.3 fF) as the drain
+  switches turn on. Both input devices are far above threshold and X sits at 0.1-0.3 V, so
+  the pair runs in triode and each side discharges about as fast as its drain switch lets it;
+  D1 and D2 ran down within ~100 mV of each other and the latch resolved on the drawing's
+  asymmetries. Re-centring REF halved the miss's swing, which had hidden this.
+- **Fix, partial.** The two halves drawn as mirror images, a shorted dummy on X2, the shorter
+  of each pair's tracks drawn out, SAE on the track row next to the D nodes (layout notes 12):
+  keep_match and clear_miss 1 at tt, slow and fast, access 2.426 / 4.470 / 1.626 ns. At fast
+  the held word passes by a coupling that is still one-sided (SAE to D2 1.71 fF, to D1 0.45
+  fF), not by margin. The amplifier needs a first stage that stays in saturation (the pair's
+  sources on a shared tail switched by SAE, or X precharged with D): not built; the offset,
+  margin and mismatch rows follow from it.
