@@ -1,6 +1,6 @@
 apacam function bench, the state at rest
 * ----------------------------------------------------------------------------
-* function_rest.sp  operating point at rest, start of every part
+* function_rest.sp  state at rest, start of every part
 * ----------------------------------------------------------------------------
 * The core and its fixture with every chip-side pin at 0, as the bridges start. Solved
 * once a corner by scripts/function_run.py and written out whole: each part takes it as a
