@@ -39,35 +39,42 @@ review), tests/.
 
 ## Results
 
-Figures come from `signoff run signoff/apacam.toml` and `signoff run signoff/word_unit.toml` on
-the tree of design notes 21 (2026-12-25), with the function bench at slow and sf from `signoff
-sim` on the same tree; "extracted" means the drawn rows' capacitance extraction with the
-schematic periphery, "schematic" the hand-written SPICE alone (design notes 20).
+Figures come from runs on the tree of design notes 22 (2026-12-25): the access and offset
+benches of a CI run of 62f2473 that was stopped after they had ended, `signoff sim` of the
+function bench at sf before the amplifier's halves were mirrored, and `signoff sim
+signoff/word_unit.toml word_unit` on the mirrored amplifier (layout notes 12). "Extracted" means
+the drawn rows' capacitance extraction with the schematic periphery, "schematic" the
+hand-written SPICE alone.
 
 | row | limit | tt | slow | fast | sf | fs | netlist |
 |---|---|---|---|---|---|---|---|
-| function errors (searches 28) | 0 | 0 | **93 wrong flags** | 0 | **no figure** | 0 | extracted |
-| margin_mv, signed, at the release (own row) | >= 210 | **94.3** | **98.0** | **64.8** | **no figure** | **101.9** | extracted |
-| ref_ratio at the release (own row) | 0.45-0.55 | **0.278** | **0.265** | **0.270** | **no figure** | **0.283** | extracted |
-| bounce_offset_ps (own row) | <= 100 | 18.4 | 38.7 | 14.0 | **no figure** | 38.6 | extracted |
-| access_ns, SE to MATCH, one-bit miss | <= 3.0 | 2.777 | **no miss flagged in the window** | 1.843 | **3.596** | **3.613** | extracted |
-| access_ns, the drawn unit's bench | <= 3.0 | 2.748 | **4.616** | 1.837 | | | extracted |
+| access_ns, SE to MATCH, one-bit miss | <= 3.0 | 2.437 | **4.186** | 1.625 | **3.175** | **3.170** | extracted |
+| access_ns, the drawn unit's bench | <= 3.0 | 2.426 | **4.470** | 1.626 | | | extracted |
+| function errors (searches 28) | 0 | | **parts 1, 2 stop: no release in the window** | | 0 (before mirroring) | | extracted |
+| margin_mv, signed, at the release (own row) | >= 210 | | **no figure** | | **152.0** (before mirroring) | | extracted |
+| ref_ratio at the release (own row) | 0.45-0.55 | | **no figure** | | **0.726** (before mirroring) | | extracted |
+| bounce_offset_ps (own row) | <= 100 | | **no figure** | | 8.2 (before mirroring) | | extracted |
 | write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 | schematic slice |
 | amplifier alone: keep_match / clear_miss (own rows) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic |
 
-The rows judged at one corner:
+REF re-centred (reference stack 0.60 um) falls 0.490-0.515 as far as a one-bit miss at SAE at
+the five corners (copies of the access bench, extracted, design notes 22.1); the row's measure
+at the release counts the first stage's pull on both isolated gates as well. The rows judged at
+one corner:
 
 | row | limit | value | netlist |
 |---|---|---|---|
-| search energy (tt) | <= 5.0 pJ | **9.04 pJ** (5.32 on the schematic) | extracted |
-| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.919 uA | extracted |
-| offset sigma (tt, 40 samples) | <= 15 mV | **not measurable**: 25 of 40 samples past +-100 mV | schematic amplifier |
+| search energy (tt) | <= 5.0 pJ | **7.95 pJ** before REF was re-centred (9.04 on the second drawing, 5.32 on the schematic) | extracted |
+| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.927 uA | extracted |
+| offset sigma (tt, 40 samples) | <= 15 mV | **no sigma**: 5 of 40 samples past +-100 mV; the other 35 read sigma 43.6 mV | schematic amplifier |
 
 The drawn unit (signoff/word_unit.toml): DRC 0 and LVS matched on cam_cell, word_row,
-replica_full, replica_ref and word_unit; areas 1,016.6 um^2 (word row), 1,960.7 (full replica
-line), 211.4 (reference line), 3,705.4 (the unit); layout/rules.py: 0 LU.b and 0 wide-metal
-spacing violations. Bold figures miss their row and stand in signoff/pending with their reasons
-and attempts (design notes 16, 20, 21); so do the model, logic and flow rows, not built yet.
+replica_full, replica_ref and word_unit; the unit keeps the held word and flags the one-bit
+miss at tt, slow and fast; layout/rules.py: 0 LU.b and 0 wide-metal spacing violations; areas
+in doc/layout-notes.md. Bold figures miss their row and stand in signoff/pending with their
+reasons and attempts (design notes 16, 20-22, layout notes 10-12); so do the model, logic and
+flow rows, not built yet. The amplifier's first stage runs in triode behind its drain switches,
+so its decision leans on small differences (design notes 22.6): that is the next change.
 
 ## Commands
 
