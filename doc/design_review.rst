@@ -25,9 +25,11 @@ failure from the benches, *low* costs margin, time or clarity.
      - every ML and MLR carries an ml_load equal to 15 amplifier inputs as they are before
        SAE; the inputs keep their channels (sources at VSS) and are isolated at SAE
      - function rows on the schematic: met at five corners with the first two-stage amplifier
-       (notes 16.9); on the extracted rows REF's drawn wire past 16 amplifiers brings
-       ``ref_ratio`` to 0.27-0.28 and ``margin`` to 65-102 mV (open, notes 21); one miss among
-       15 matches and the reverse in the pattern, errors 0 at tt, fast and fs extracted
+       (notes 16.9); on the extracted rows REF's drawn wire past 16 amplifiers brought
+       ``ref_ratio`` to 0.27-0.28 (notes 21); the reference stack at 0.60 um re-centres REF at
+       SAE (0.490-0.515 at five corners), while the row's measure at the release reads 0.726
+       at sf and ``margin`` 152 mV there (open, notes 22); one miss among 15 matches and the
+       reverse in the pattern
    * - DR2
      - replica lighter than the lines it times: SAE early, ~80 mV each side
      - high
@@ -101,13 +103,16 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - input area set by the offset row (0.25 um^2), a second stage that loads no line,
        evaluation ended after the decision
-     - ``energy`` 5.316 pJ schematic, 9.044 pJ extracted, and ``offset`` (25 of 40 samples past
-       +-100 mV): both open
+     - ``energy`` 5.316 pJ schematic, 9.044 pJ extracted on the second drawing, 7.95 pJ with
+       the amplifier's inner nodes local; ``offset`` at REF's drawn level: 5 of 40 samples past
+       +-100 mV, the other 35 sigma 43.6 mV: both open (notes 22)
    * - FC3
      - the offset bench measured at 0.95 V, a common mode the core never uses
      - medium
-     - inputs at REF's level at the release, REF floating with 16 inputs, the core's window
-     - ``offset`` at tt, 40 samples at REF's level (0.945 V): open, notes 16.4
+     - inputs at REF's level, REF floating with 16 inputs, the core's window; the level now
+       REF's at SAE in the drawn unit (0.725 V), as REF sits half a miss down
+     - ``offset`` at tt, 40 samples at 0.725 V: open (the offset grows with the level: two
+       samples +36 / -43 mV at 0.69 V, +55 / -68 mV at 0.75 V), notes 22
    * - FC4
      - a failed operating point silently drops every .ic (write bench at slow: 240 wrong
        cells)
@@ -120,13 +125,14 @@ failure from the benches, *low* costs margin, time or clarity.
      - access at slow left no room for extraction (2.86 ns schematic)
      - high
      - earlier SAE, faster amplifier, evaluation ended at the decision
-     - ``access`` at slow: 2.986 ns schematic; extracted, no miss flagged in the bench's window
-       (the unit's bench: 4.616 ns), open
+     - ``access`` at slow: 2.986 ns schematic; extracted 4.186 ns (window now to SE's fall),
+       sf 3.175, fs 3.170, tt 2.437 ns: open (notes 22, layout notes 11-12)
    * - FC6
      - the bounce did not land on SAE
      - medium
      - the bounce's step follows SAE's own edge at every corner
-     - own row ``bounce_offset``: 9.3-17.0 ps at five corners, met
+     - own row ``bounce_offset``: 9.3-17.0 ps at five corners on the schematic; extracted 8.2
+       ps at sf, no figure at slow, where the function parts stop before a release (open)
    * - FC7
      - margin unsigned; energy bench checked two flags with unset measures
      - medium
@@ -139,8 +145,9 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - function bench: trtol kept at 7 under the bridges, reltol 5e-4, steps to 500 ps, each
        part's operating point from a solved rest state; other decks without step caps
-     - the CPU table (notes 18): function 41-56 CPU-min a corner, over its 25; ``.ci/run``
-       2841 s
+     - the CPU table (notes 18) and the levers of notes 22.3 (reltol, trap, tolerances,
+       shunts: none within 5 mV; xtrtol 3 taken for sf, +29 %): function 56-72 CPU-min a corner
+       extracted in CI of f9780aa, over its 25; ``.ci/run`` over 45 minutes (open)
    * - FC9
      - sixteen amplifiers kick REF together (~50 mV knee)
      - high
@@ -155,12 +162,15 @@ failure from the benches, *low* costs margin, time or clarity.
      - margin counted on the wrong swing
      - high
      - SAE where a one-bit miss has fallen >= 0.55 V
-     - ``margin`` met at five corners (F 0.63-0.65 V at SAE, tt and slow); ``make mismatch``
+     - ``margin`` met at five corners on the schematic (F 0.63-0.65 V at SAE); on the drawn
+       unit a miss falls 0.65-0.69 V at SAE (detector 4.00 um); extracted margin open
+       (152 mV at sf, notes 22); ``make mismatch`` not rerun
    * - RP3
      - a latch released at SAE gets no gain from the first stage
      - high
      - release by the first stage's common-mode fall (``rel``)
-     - ``offset`` at tt with the core's release timing: open (the release comes late)
+     - ``offset`` at tt with the core's release timing: open; the drawn first stage runs in
+       triode behind its drain switches, so D1 and D2 fall together at fast (notes 22.6)
    * - RP4
      - the energy sum did not match the measured point
      - medium
