@@ -39,21 +39,19 @@ review), tests/.
 
 ## Results
 
-Figures come from runs on the tree of design notes 22 (2026-12-25): the access and offset
-benches of a CI run of 62f2473 that was stopped after they had ended, `signoff sim` of the
-function bench at sf before the amplifier's halves were mirrored, and `signoff sim
-signoff/word_unit.toml word_unit` on the mirrored amplifier (layout notes 12). "Extracted" means
-the drawn rows' capacitance extraction with the schematic periphery, "schematic" the
-hand-written SPICE alone.
+Figures come from `.ci/run` on a clean clone of 9e02857 (`signoff run` on both
+configurations, 2026-12-25, design notes 22.7) and `signoff sim signoff/word_unit.toml
+word_unit` on the same drawing (layout notes 12). "Extracted" means the drawn rows'
+capacitance extraction with the schematic periphery, "schematic" the hand-written SPICE alone.
 
 | row | limit | tt | slow | fast | sf | fs | netlist |
 |---|---|---|---|---|---|---|---|
 | access_ns, SE to MATCH, one-bit miss | <= 3.0 | 2.437 | **4.186** | 1.625 | **3.175** | **3.170** | extracted |
 | access_ns, the drawn unit's bench | <= 3.0 | 2.426 | **4.470** | 1.626 | | | extracted |
-| function errors (searches 28) | 0 | | **parts 1, 2 stop: no release in the window** | | 0 (before mirroring) | | extracted |
-| margin_mv, signed, at the release (own row) | >= 210 | | **no figure** | | **152.0** (before mirroring) | | extracted |
-| ref_ratio at the release (own row) | 0.45-0.55 | | **no figure** | | **0.726** (before mirroring) | | extracted |
-| bounce_offset_ps (own row) | <= 100 | | **no figure** | | 8.2 (before mirroring) | | extracted |
+| function errors (searches 28) | 0 | 0 | **parts 1, 2, 4 stop: no release in the window** | 0 | 0 | 0 | extracted |
+| margin_mv, signed, at the release (own row) | >= 210 | 296.2 | **no figure** | 292.7 | 252.6 | 237.2 | extracted |
+| ref_ratio at the release (own row) | 0.45-0.55 | 0.470 | **no figure** | 0.510 | **0.4499** | 0.480 | extracted |
+| bounce_offset_ps (own row) | <= 100 | 8.7 | **no figure** | 6.0 | 9.0 | 11.0 | extracted |
 | write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 | schematic slice |
 | amplifier alone: keep_match / clear_miss (own rows) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic |
 
@@ -64,7 +62,7 @@ one corner:
 
 | row | limit | value | netlist |
 |---|---|---|---|
-| search energy (tt) | <= 5.0 pJ | **7.95 pJ** before REF was re-centred (9.04 on the second drawing, 5.32 on the schematic) | extracted |
+| search energy (tt) | <= 5.0 pJ | **8.27 pJ** (lines 5.07, amplifiers 3.19; 5.32 on the schematic) | extracted |
 | standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.927 uA | extracted |
 | offset sigma (tt, 40 samples) | <= 15 mV | **no sigma**: 5 of 40 samples past +-100 mV; the other 35 read sigma 43.6 mV | schematic amplifier |
 

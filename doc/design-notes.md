@@ -1036,3 +1036,32 @@ place of 10 (`signoff sim signoff/apacam.toml offset --corner tt --samples 2`, s
   fF), not by margin. The amplifier needs a first stage that stays in saturation (the pair's
   sources on a shared tail switched by SAE, or X precharged with D): not built; the offset,
   margin and mismatch rows follow from it.
+
+### 22.7 Figures of the landing's CI run
+
+`.ci/run` on a clean clone of 9e02857 with an empty HOME (started 21:08, 2026-12-25; extracted
+rows with the mirrored amplifier and REF re-centred). The function bench:
+
+| figure | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| errors / searches | 0 / 28 | **parts 1, 2, 4 stop** (no figure) | 0 / 28 | 0 / 28 | 0 / 28 |
+| margin_mv | 296.22 | no figure | 292.73 | 252.61 | 237.21 |
+| ref_ratio | 0.4698 | no figure | 0.5101 | **0.4499** | 0.4796 |
+| bounce_offset_ps | 8.7 | no figure | 6.0 | 9.0 | 11.0 |
+| access_ns (access bench) | 2.437 | **4.186** | 1.625 | **3.175** | **3.170** |
+| function CPU s (runner) | 4,270 | 4,138 | 4,063 | 4,059 | 3,889 |
+
+At slow parts 1, 2 and 4 stopped with word 0's amplifier not released within the deck's
+window at a sense edge (the parts had counted 117, 143 and 97 wrong flags by then; parts 0 and
+3 ended with 0 and part 5 with 15): the amplifiers decide after the controller's flags are
+taken (access 4.186 ns). Energy at tt 8.268 pJ (lines 5.073, amplifiers 3.195), standby at fast
+1.927 uA (met), write_errors 0 and the amplifier's own rows met at five corners (schematic
+blocks), offset: 5 of 40 samples past the end points, the 35 others -78.5 to +96.5 mV. The standby
+fault was caught. With REF re-centred the held lines' margin is met at the four corners that
+give a figure, and the ratio at three of them (sf 0.4499 misses 0.45 by 0.0001).
+
+The landing's `.ci/run` (22.7): `make check` 3297 s (55.0 min), exit 0, both configurations
+SIGNOFF OPEN; the function bench's five corners took 2,617-2,923 s each side by side and
+20,419 CPU s together (3,889-4,270 a corner), the offset bench's 40 samples ran beside them.
+A first run of 62f2473 was stopped at 50 minutes, when its function bench at slow had shown
+two rows leaving the pending list too early (function_searches and bounce_offset, put back).
