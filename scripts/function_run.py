@@ -240,14 +240,20 @@ def cell_node(w, b, side="q"):
     return f"xcore.xrow{w}.xc{b}_{side}"
 
 
+def card(name, state):
+    """A .nodeset or .ic card of {node: volts}, six nodes a line."""
+    items = [f"v({n})={v:.6g}" for n, v in sorted(state.items())]
+    return "\n".join((f"{name} " if i == 0 else "+ ") + " ".join(items[i:i + 6])
+                     for i in range(0, len(items), 6)) + "\n"
+
+
 def rest_guess(vdd):
     """The rest deck's start, as a .ic: every cell at 0, as nothing has written it yet."""
-    items = []
+    cells = {}
     for w in range(WORDS):
         for b in range(BITS):
-            items += [f"v({cell_node(w, b)})=0", f"v({cell_node(w, b, 'qb')})={vdd:.6g}"]
-    return "".join((".ic " if i == 0 else "+ ") + " ".join(items[i:i + 6]) + "\n"
-                   for i in range(0, len(items), 6))
+            cells[cell_node(w, b)], cells[cell_node(w, b, "qb")] = 0.0, vdd
+    return card(".ic", cells)
 
 
 def solve_rest(root, rundir, header, netlist, vdd):
@@ -288,12 +294,7 @@ def start_lines(rest, start, vdd):
                 raise PartError(f"the state at rest has no {q} or {qb}")
             cells[q], cells[qb] = (vdd, 0.0) if bit else (0.0, vdd)
     guess = {n: v for n, v in rest.items() if n not in cells}
-
-    def block(card, state):
-        items = [f"v({n})={v:.6g}" for n, v in sorted(state.items())]
-        return "\n".join((f"{card} " if i == 0 else "+ ") + " ".join(items[i:i + 6])
-                         for i in range(0, len(items), 6)) + "\n"
-    return block(".nodeset", guess) + block(".ic", cells)
+    return card(".nodeset", guess) + card(".ic", cells)
 
 
 def prepare(root, rundir, part, header, netlist, rest, vdd):
