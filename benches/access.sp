@@ -47,9 +47,9 @@ VWS wss 0 0
 XWS wss wstb vdd 0 drv_buf
 RWA wa 0 1k
 RWD wd 0 1k
-* SE: 100 ps edges into a real buffer; rises at 1 ns, held 5 ns (a search half cycle). The
-* operating point is the idle state, so nothing settles before SE: 1 ns and 2 ns gave the same
-* access time at tt, and the earlier edge saves a fifth of the time points.
+* SE: 100 ps edges into a real buffer; two searches back to back at 100 MHz, each held 5 ns
+* (a search half cycle). The second search is judged: it starts from the state that the first
+* one and the precharge half leave, as every search of the chip does.
 VSE ses 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 XSE ses se vdd 0 drv_buf
 XCORE key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 key11 key12 key13 key14 key15
@@ -73,7 +73,7 @@ CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
-+ v(xcore.sae) v(xcore.saen) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(vdd)
++ v(xcore.sae) v(xcore.ref) v(xcore.mlr) v(xcore.xrow0.ml) v(xcore.sl0) v(xcore.slb0) v(vdd)
 .control
 set num_threads=1
 * noopiter: the plain Newton start fails at slow, and a failed operating point falls back to a
@@ -83,52 +83,94 @@ option noopiter klu reltol=1e-3
 
 * ---- start check: the run pauses after its first step ----
 * tstep caps the steps: 10 ps read access_ns 0.4 ps later than 5 ps at fs for 16 % less CPU;
-* a 100 ps cap read it 49 ps short at tt. The window runs to SE's fall (5.9 ns), so that a
-* slow corner still gives its figure (at 5 ns slow gave none on the extracted rows).
+* a 100 ps cap read it 49 ps short at tt. The window runs to the second SE's fall (15.9 ns).
 stop when time > 1p
-tran 10p 6n
+tran 10p 16n
 .include $ROOT/benches/check_onebit_a5c3.inc
 delete all
 resume
 
 let vh = v(vdd)[0]/2
-let tse = -1
-meas tran tse when v(se)=$&vh rise=1
-if tse < 0
+let tse1 = -1
+let tse2 = -1
+meas tran tse1 when v(se)=$&vh rise=1
+meas tran tse2 when v(se)=$&vh rise=2
+if tse1 < 0
   echo "error: SE never rose"
   quit 1
 end
-
-* access: the latest of the 16 MATCH falls after SE
-let worst = -1
-let bad = 0
-let i = 0
-while i < 16
-  let tm = -1
-  meas tran tm when v(m$&i)=$&vh fall=1 td=$&tse
-  if tm < tse
-    echo "error: MATCH$&i never fell after SE: word $&i was not read as a miss"
-    let bad = bad + 1
-  end
-  if tm - tse > worst
-    let worst = tm - tse
-  end
-  let i = i + 1
-end
-if bad > 0
-  echo "error: $&bad one-bit misses were not flagged"
+if tse2 < tse1
+  echo "error: SE never rose a second time"
   quit 1
 end
-let access_ns = worst*1e9
+
+* REF and a held line at the second search's start: restored by the precharge half
+let ref_start = -1
+let ml_start = -1
+meas tran ref_start find v(xcore.ref) at=$&tse2
+meas tran ml_start find v(xcore.xrow0.ml) at=$&tse2
+echo "ref_start_v = $&ref_start"
+echo "ml0_start_v = $&ml_start"
+
+* each search: the latest of the 16 MATCH falls after its SE, and the stages
+let search = 1
+while search < 3
+  if search = 1
+    let tse = tse1
+  else
+    let tse = tse2
+  end
+  let tend = tse + 4.9e-9
+  let worst = -1
+  let bad = 0
+  let i = 0
+  while i < 16
+    let tm = -1
+    meas tran tm when v(m$&i)=$&vh fall=1 td=$&tse
+    if tm < tse
+      let tm = 1
+    end
+    if tm > tend
+      let bad = bad + 1
+    else
+      if tm - tse > worst
+        let worst = tm - tse
+      end
+    end
+    let i = i + 1
+  end
+  let tsae = -1
+  let tsl = -1
+  meas tran tsae when v(xcore.sae)=$&vh rise=1 td=$&tse
+  meas tran tsl when v(xcore.slb0)=$&vh rise=1 td=$&tse
+  let sae_ns = (tsae - tse)*1e9
+  let sl_ns = (tsl - tse)*1e9
+  let acc_ns = worst*1e9
+  echo "search $&search: unflagged one-bit misses $&bad, SE to SL $&sl_ns ns, SE to SAE $&sae_ns ns, latest MATCH fall $&acc_ns ns"
+  if search = 1
+    let bad1 = bad
+    let access_first = acc_ns
+  else
+    let bad2 = bad
+    let access_ns = acc_ns
+    let sae2 = sae_ns
+    let sl2 = sl_ns
+  end
+  let search = search + 1
+end
+if bad1 > 0
+  echo "error: first search: $&bad1 one-bit misses were not flagged before SE fell"
+end
+if bad2 > 0
+  echo "error: second search: $&bad2 one-bit misses were not flagged before SE fell"
+  quit 1
+end
+if bad1 > 0
+  quit 1
+end
+echo "access_first_ns = $&access_first"
 echo "access_ns = $&access_ns"
-
-let tsae = -1
-meas tran tsae when v(xcore.sae)=$&vh rise=1
-if tsae < tse
-  echo "error: SAE never rose after SE"
-  quit 1
-end
-let sae_ns = (tsae - tse)*1e9
-echo "sae_ns = $&sae_ns"
+echo "sae_ns = $&sae2"
+echo "sl_ns = $&sl2"
 .endc
 .end

@@ -76,20 +76,20 @@ def core():
         out.append(f"XSL{i} KEY{i} SLEN SL{i} SLB{i} VDD VSS sl_driver")
     out += [
         "",
-        "* replica search line, key held at 1, on SE for the whole search: SAEN and",
-        "* the replicas hang on its far end",
-        "XSLR VDD SEI SLR SLBR VDD VSS sl_driver",
+        "* replica search line, key held at 1, on the array's enable: it ends with the",
+        "* array's once SAE has risen, which stops MLR and REF; the replicas hang on its far end",
+        "XSLR VDD SLEN SLR SLBR VDD VSS sl_driver",
         f"CWSLBR SLBR VSS {COLUMN_WIRE_FF}f",
         "XSLD SLR SLRFAR VSS sl_dummy",
-        "XRF SEI SLRFAR PREB MLR SAEN SAE PRE VDDA VDDS VSS replica_full",
-        "XRR SLRFAR PREB REF VDDA VSS replica_ref",
+        "XRF SEI SLRFAR PREB MLR SAE PRE VDDA VDDS VSS replica_full",
+        "XRR SLRFAR SAE REF VDDA VSS replica_ref",
         "",
         "* word rows on the array supply",
     ]
     for w in range(WORDS):
         out.append(f"XROW{w} WL{w} {bus('BL', BITS)} {bus('BLB', BITS)}")
         out.append(f"+ {bus('SL', BITS)} {bus('SLB', BITS)}")
-        out.append(f"+ REF SAEN SAE PRE PREB MATCH{w} VDDA VDDS VSS word_row")
+        out.append(f"+ REF SAE PRE PREB MATCH{w} VDDA VDDS VSS word_row")
     out.append(".ends apacam_core")
     return "\n".join(out) + "\n"
 

@@ -32,8 +32,8 @@ def core_levels(data, inst="xcore"):
     return levels
 
 
-# MATCH latches: high (LM high, as PRE leaves them) before the access search; low in standby,
-# where the output's PMOS is off and leaks most (1.978 against 1.910 uA at fast).
+# MATCH latches: high (MB low, as PRE leaves them) before the access search; low in standby,
+# as a search that found no word leaves them.
 FLAGS = {"one-bit": 1, "all-equal": 0, "one-off": 1}
 
 
@@ -44,7 +44,7 @@ def flag_levels(flag, inst="xcore"):
     latches = [f"{inst}.xrow{w}.xsa" for w in range(BITS)] + [f"{inst}.xrf.xsa"]
     levels = []
     for latch in latches:
-        levels += [(f"{latch}_lm", flag), (f"{latch}_lmb", 1 - flag)]
+        levels += [(f"{latch}_mb", 1 - flag)]
     return levels
 
 

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * replica_full.sp  replica match line and the sense timing
 * ----------------------------------------------------------------------------
-.subckt replica_full SE SLRFAR PREB MLR SAEN SAE PRE VDD VDDS VSS
+.subckt replica_full SE SLRFAR PREB MLR SAE PRE VDD VDDS VSS
 
 * one-bit miss: Q held at 1, its Q-SLB stack on SLRFAR
 XC0  VDD VDD VSS VSS SLRFAR MLR VDD VSS cam_cell
@@ -23,22 +23,9 @@ XC13 VDD VDD VSS VSS VSS MLR VDD VSS cam_cell
 XC14 VDD VDD VSS VSS VSS MLR VDD VSS cam_cell
 XC15 VDD VDD VSS VSS VSS MLR VDD VSS cam_cell
 
-* line load as an ML: precharge, 15 dummy inputs, one live amplifier, wire
+* line as an ML: precharge and one amplifier, whose flag is not used
 XPC  MLR PREB VDD ml_precharge
-XLD  MLR VDD VSS ml_load
-* REF at VDDS: the flag of this amplifier is not used
-XSA  MLR VDDS SAEN SAE PRE MATCHR VDDS VSS sense_amp
-
-* SAEN: early tap on the far end of the replica search line
-* two L = 0.50 inverters hold it back, so the latches draw for ~0.4 ns only
-XME1 ENB  SLRFAR VSS VSS sg13_lv_nmos w=0.30u l=0.13u
-XME2 ENB  SLRFAR VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XME3 EN2  ENB    VSS VSS sg13_lv_nmos w=0.15u l=0.50u
-XME4 EN2  ENB    VDD VDD sg13_lv_pmos w=0.30u l=0.50u
-XME5 EN3  EN2    VSS VSS sg13_lv_nmos w=0.30u l=0.50u
-XME6 EN3  EN2    VDD VDD sg13_lv_pmos w=0.60u l=0.50u
-XMS1 SAEN EN3    VSS VSS sg13_lv_nmos w=1.00u l=0.13u
-XMS2 SAEN EN3    VDD VDD sg13_lv_pmos w=2.00u l=0.13u
+XSA  MLR VDD SAE PRE MATCHR VDDS VSS sense_amp
 
 * SAE: skewed detector on MLR
 * 4.00/0.13 over 0.15/1.00: trips when MLR has fallen 0.55 V (fast) to 0.66 V

@@ -1,12 +1,12 @@
 * ----------------------------------------------------------------------------
-* word_row.sp  one word: 16 cells, precharge, line load, sense amplifier
+* word_row.sp  one word: 16 cells, precharge, sense amplifier, REF's share
 * ----------------------------------------------------------------------------
 .subckt word_row WL
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
-+ REF SAEN SAE PRE PREB MATCH VDD VDDS VSS
++ REF SAE PRE PREB MATCH VDD VDDS VSS
 
 * cells
 XC0   WL BL0 BLB0 SL0 SLB0 ML VDD VSS cam_cell
@@ -26,8 +26,13 @@ XC13  WL BL13 BLB13 SL13 SLB13 ML VDD VSS cam_cell
 XC14  WL BL14 BLB14 SL14 SLB14 ML VDD VSS cam_cell
 XC15  WL BL15 BLB15 SL15 SLB15 ML VDD VSS cam_cell
 
-* line: precharge, 15 dummy inputs (REF carries 16 live ones), the amplifier
+* line: precharge and the amplifier, nothing else
 XPC  ML PREB VDD ml_precharge
-XLD  ML VDD VSS ml_load
-XSA  ML REF SAEN SAE PRE MATCH VDDS VSS sense_amp
+XSA  ML REF SAE PRE MATCH VDDS VSS sense_amp
+
+* REF's share of the row: a precharge as ML's, and in place of the 16 cells' compare
+* drains a device whose gate, source and drain all sit on REF, so it draws no gate
+* current at any level; with the amplifier input REF carries one ML's load a row
+XPCR REF PREB VDD ml_precharge
+XMCR REF REF REF VSS sg13_lv_nmos w=4.00u l=0.13u
 .ends word_row
