@@ -10,23 +10,25 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 BENCH ?= function
 CORNER ?= tt
 
-.PHONY: all netlist rtl test test-gen test-ctrl test-bench test-faults signoff check sim clean
+.PHONY: all netlist states rtl test test-gen test-ctrl test-bench test-faults signoff check sim clean
 
-all: netlist rtl
+all: netlist states rtl
 
 # --- generated netlists (committed; the test below checks they are up to date) ---------
-netlist: spice/apacam_core.sp benches/ic_onebit_a5c3.inc benches/ic_allequal_a5c3.inc benches/ic_oneoff_a5c3.inc \
-         benches/write_stim.inc
+netlist: spice/apacam_core.sp benches/write_stim.inc
 spice/apacam_core.sp: scripts/gen_core.py
 	$(PYTHON) scripts/gen_core.py $@
-benches/ic_onebit_a5c3.inc: scripts/gen_ic.py
-	$(PYTHON) scripts/gen_ic.py A5C3 one-bit $@
-benches/ic_allequal_a5c3.inc: scripts/gen_ic.py
-	$(PYTHON) scripts/gen_ic.py A5C3 all-equal $@
-benches/ic_oneoff_a5c3.inc: scripts/gen_ic.py
-	$(PYTHON) scripts/gen_ic.py A5C3 one-off $@
 benches/write_stim.inc: scripts/gen_write.py scripts/gen_ic.py
 	$(PYTHON) scripts/gen_write.py benches
+
+# --- start states of the core benches and their checks (built, not committed) -----------
+states: $(BUILD)/ic_onebit_a5c3.inc $(BUILD)/ic_allequal_a5c3.inc $(BUILD)/ic_oneoff_a5c3.inc
+$(BUILD)/ic_onebit_a5c3.inc: scripts/gen_ic.py | $(BUILD)
+	$(PYTHON) scripts/gen_ic.py A5C3 one-bit $@
+$(BUILD)/ic_allequal_a5c3.inc: scripts/gen_ic.py | $(BUILD)
+	$(PYTHON) scripts/gen_ic.py A5C3 all-equal $@
+$(BUILD)/ic_oneoff_a5c3.inc: scripts/gen_ic.py | $(BUILD)
+	$(PYTHON) scripts/gen_ic.py A5C3 one-off $@
 
 # --- Icarus images ------------------------------------------------------------------------
 # the function bench's chip side, one image a part (scripts/function_run.py runs them)

@@ -5,7 +5,7 @@ apacam access bench
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/apacam_core.sp
 * start state: word i is the base key with bit i flipped, so the base key misses every word by one bit
-.include $ROOT/benches/ic_onebit_a5c3.inc
+.include $ROOT/build/ic_onebit_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
@@ -86,7 +86,7 @@ option noopiter klu reltol=1e-3
 * a 100 ps cap read it 49 ps short at tt. The window runs to the second SE's fall (15.9 ns).
 stop when time > 1p
 tran 10p 16n
-.include $ROOT/benches/check_onebit_a5c3.inc
+.include $ROOT/build/check_onebit_a5c3.inc
 delete all
 resume
 
@@ -141,8 +141,14 @@ while search < 3
   end
   let tsae = -1
   let tsl = -1
+  let tslb = -1
   meas tran tsae when v(xcore.sae)=$&vh rise=1 td=$&tse
-  meas tran tsl when v(xcore.slb0)=$&vh rise=1 td=$&tse
+  meas tran tsl when v(xcore.sl0)=$&vh rise=1 td=$&tse
+  meas tran tslb when v(xcore.slb0)=$&vh rise=1 td=$&tse
+  * one line of the pair rises, by key bit 0
+  if tslb > tse and (tsl < tse or tslb < tsl)
+    let tsl = tslb
+  end
   let sae_ns = (tsae - tse)*1e9
   let sl_ns = (tsl - tse)*1e9
   let acc_ns = worst*1e9
@@ -166,6 +172,10 @@ if bad2 > 0
   quit 1
 end
 if bad1 > 0
+  quit 1
+end
+if sae2 <= 0 or sl2 <= 0
+  echo "error: SAE or the search line did not rise in the second search"
   quit 1
 end
 echo "access_first_ns = $&access_first"

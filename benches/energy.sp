@@ -5,7 +5,7 @@ apacam energy: search energy, every word missing, every key bit toggling
 * the bench's drivers have a supply of their own
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/apacam_core.sp
-.include $ROOT/benches/ic_onebit_a5c3.inc
+.include $ROOT/build/ic_onebit_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
@@ -90,7 +90,7 @@ CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13)
-+ v(m14) v(m15) i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.saen) v(xcore.sae)
++ v(m14) v(m15) i(vdd) i(vdda) i(vdds) v(vdd) v(xcore.sae)
 
 .control
 set num_threads=1
@@ -101,7 +101,7 @@ option noopiter klu reltol=1e-3
 * ---- start check: the run pauses after its first step ----
 stop when time > 1p
 tran 10p 40n 0 200p
-.include $ROOT/benches/check_onebit_a5c3.inc
+.include $ROOT/build/check_onebit_a5c3.inc
 delete all
 resume
 let vh = v(vdd)[0]/2
@@ -149,16 +149,5 @@ echo "energy_pj = $&energy_pj"
 echo "sa_share_pj = $&sa_share_pj"
 echo "lines_share_pj = $&lines_share_pj"
 
-* the latches' powered window in the third search
-let tsen = -1
-let tsae = -1
-meas tran tsen when v(xcore.saen)=$&vh rise=3
-meas tran tsae when v(xcore.sae)=$&vh rise=3
-if tsen < 0 or tsae < tsen
-  echo "error: SAEN or SAE of the third search is missing"
-  quit 1
-end
-let eq_window_ns = (tsae - tsen)*1e9
-echo "eq_window_ns = $&eq_window_ns"
 .endc
 .end

@@ -30,18 +30,14 @@ adac [sed wstbd kd0 kd1 kd2 kd3 kd4 kd5 kd6 kd7 kd8 kd9 kd10 kd11 kd12 kd13 kd14
 .save v(xcore.xrow4.ml)  v(xcore.xrow5.ml)  v(xcore.xrow6.ml)  v(xcore.xrow7.ml)
 .save v(xcore.xrow8.ml)  v(xcore.xrow9.ml)  v(xcore.xrow10.ml) v(xcore.xrow11.ml)
 .save v(xcore.xrow12.ml) v(xcore.xrow13.ml) v(xcore.xrow14.ml) v(xcore.xrow15.ml)
-.save v(xcore.xrow0.xsa_gm)  v(xcore.xrow1.xsa_gm)  v(xcore.xrow2.xsa_gm)  v(xcore.xrow3.xsa_gm)
-.save v(xcore.xrow4.xsa_gm)  v(xcore.xrow5.xsa_gm)  v(xcore.xrow6.xsa_gm)  v(xcore.xrow7.xsa_gm)
-.save v(xcore.xrow8.xsa_gm)  v(xcore.xrow9.xsa_gm)  v(xcore.xrow10.xsa_gm) v(xcore.xrow11.xsa_gm)
-.save v(xcore.xrow12.xsa_gm) v(xcore.xrow13.xsa_gm) v(xcore.xrow14.xsa_gm) v(xcore.xrow15.xsa_gm)
-.save v(xcore.xrow0.xsa_gr)  v(xcore.xrow1.xsa_gr)  v(xcore.xrow2.xsa_gr)  v(xcore.xrow3.xsa_gr)
-.save v(xcore.xrow4.xsa_gr)  v(xcore.xrow5.xsa_gr)  v(xcore.xrow6.xsa_gr)  v(xcore.xrow7.xsa_gr)
-.save v(xcore.xrow8.xsa_gr)  v(xcore.xrow9.xsa_gr)  v(xcore.xrow10.xsa_gr) v(xcore.xrow11.xsa_gr)
-.save v(xcore.xrow12.xsa_gr) v(xcore.xrow13.xsa_gr) v(xcore.xrow14.xsa_gr) v(xcore.xrow15.xsa_gr)
-.save v(xcore.xrow0.xsa_rel)  v(xcore.xrow1.xsa_rel)  v(xcore.xrow2.xsa_rel)  v(xcore.xrow3.xsa_rel)
-.save v(xcore.xrow4.xsa_rel)  v(xcore.xrow5.xsa_rel)  v(xcore.xrow6.xsa_rel)  v(xcore.xrow7.xsa_rel)
-.save v(xcore.xrow8.xsa_rel)  v(xcore.xrow9.xsa_rel)  v(xcore.xrow10.xsa_rel) v(xcore.xrow11.xsa_rel)
-.save v(xcore.xrow12.xsa_rel) v(xcore.xrow13.xsa_rel) v(xcore.xrow14.xsa_rel) v(xcore.xrow15.xsa_rel)
+.save v(xcore.xrow0.xsa_oa) v(xcore.xrow1.xsa_oa) v(xcore.xrow2.xsa_oa) v(xcore.xrow3.xsa_oa)
+.save v(xcore.xrow4.xsa_oa) v(xcore.xrow5.xsa_oa) v(xcore.xrow6.xsa_oa) v(xcore.xrow7.xsa_oa)
+.save v(xcore.xrow8.xsa_oa) v(xcore.xrow9.xsa_oa) v(xcore.xrow10.xsa_oa) v(xcore.xrow11.xsa_oa)
+.save v(xcore.xrow12.xsa_oa) v(xcore.xrow13.xsa_oa) v(xcore.xrow14.xsa_oa) v(xcore.xrow15.xsa_oa)
+.save v(xcore.xrow0.xsa_ob) v(xcore.xrow1.xsa_ob) v(xcore.xrow2.xsa_ob) v(xcore.xrow3.xsa_ob)
+.save v(xcore.xrow4.xsa_ob) v(xcore.xrow5.xsa_ob) v(xcore.xrow6.xsa_ob) v(xcore.xrow7.xsa_ob)
+.save v(xcore.xrow8.xsa_ob) v(xcore.xrow9.xsa_ob) v(xcore.xrow10.xsa_ob) v(xcore.xrow11.xsa_ob)
+.save v(xcore.xrow12.xsa_ob) v(xcore.xrow13.xsa_ob) v(xcore.xrow14.xsa_ob) v(xcore.xrow15.xsa_ob)
 
 .control
 set num_threads=1
@@ -112,21 +108,30 @@ while k <= nsearch
   let w = 0
   while w < 16
     set ws = $&w
-    let trel = -1
-    meas tran trel when v(xcore.xrow{$ws}.xsa_rel)=$&vh rise=$&k
-    if trel < 0
-      echo "error: the amplifier of word $&w was not released at sense edge $&k"
+    * the decision: the first of the two outputs to fall through half the supply
+    let toa = -1
+    let tob = -1
+    meas tran toa when v(xcore.xrow{$ws}.xsa_oa)=$&vh fall=1 td=$&tsae
+    meas tran tob when v(xcore.xrow{$ws}.xsa_ob)=$&vh fall=1 td=$&tsae
+    let tdec = toa
+    if tob > tsae
+      if toa < tsae or tob < toa
+        let tdec = tob
+      end
+    end
+    if tdec < tsae or tdec > tsae + 3e-9
+      echo "error: the amplifier of word $&w did not decide within 3 ns of sense edge $&k"
       quit 1
     end
     let vgm = -100
     let vgr = -100
-    meas tran vgm find v(xcore.xrow{$ws}.xsa_gm) at=$&trel
-    meas tran vgr find v(xcore.xrow{$ws}.xsa_gr) at=$&trel
+    meas tran vgm find v(xcore.xrow{$ws}.ml) at=$&tdec
+    meas tran vgr find v(xcore.ref) at=$&tdec
     if vgm < -10 or vgr < -10
-      echo "error: word $&w's inputs not found at sense edge $&k"
+      echo "error: word $&w's line or REF not found at sense edge $&k"
       quit 1
     end
-    echo "trel_{$ks}_{$ws} = $&trel"
+    echo "tdec_{$ks}_{$ws} = $&tdec"
     echo "gm_{$ks}_{$ws} = $&vgm"
     echo "gr_{$ks}_{$ws} = $&vgr"
     let w = w + 1

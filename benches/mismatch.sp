@@ -5,7 +5,7 @@ apacam mismatch bench
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/apacam_core.sp
 * start state: words 0-14 hold the base key, word 15 the base key with bit 15 flipped
-.include $ROOT/benches/ic_oneoff_a5c3.inc
+.include $ROOT/build/ic_oneoff_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
@@ -73,18 +73,19 @@ CM13 m13 0 10f
 CM14 m14 0 10f
 CM15 m15 0 10f
 .save v(se) v(xcore.sae) v(m0) v(m1) v(m2) v(m3) v(m4) v(m5) v(m6) v(m7) v(m8) v(m9) v(m10) v(m11) v(m12) v(m13) v(m14) v(m15)
-.save v(xcore.xrow0.xsa_gm)  v(xcore.xrow1.xsa_gm)  v(xcore.xrow2.xsa_gm)  v(xcore.xrow3.xsa_gm)
-.save v(xcore.xrow4.xsa_gm)  v(xcore.xrow5.xsa_gm)  v(xcore.xrow6.xsa_gm)  v(xcore.xrow7.xsa_gm)
-.save v(xcore.xrow8.xsa_gm)  v(xcore.xrow9.xsa_gm)  v(xcore.xrow10.xsa_gm) v(xcore.xrow11.xsa_gm)
-.save v(xcore.xrow12.xsa_gm) v(xcore.xrow13.xsa_gm) v(xcore.xrow14.xsa_gm) v(xcore.xrow15.xsa_gm)
-.save v(xcore.xrow0.xsa_gr)  v(xcore.xrow1.xsa_gr)  v(xcore.xrow2.xsa_gr)  v(xcore.xrow3.xsa_gr)
-.save v(xcore.xrow4.xsa_gr)  v(xcore.xrow5.xsa_gr)  v(xcore.xrow6.xsa_gr)  v(xcore.xrow7.xsa_gr)
-.save v(xcore.xrow8.xsa_gr)  v(xcore.xrow9.xsa_gr)  v(xcore.xrow10.xsa_gr) v(xcore.xrow11.xsa_gr)
-.save v(xcore.xrow12.xsa_gr) v(xcore.xrow13.xsa_gr) v(xcore.xrow14.xsa_gr) v(xcore.xrow15.xsa_gr)
-.save v(xcore.xrow0.xsa_rel)  v(xcore.xrow1.xsa_rel)  v(xcore.xrow2.xsa_rel)  v(xcore.xrow3.xsa_rel)
-.save v(xcore.xrow4.xsa_rel)  v(xcore.xrow5.xsa_rel)  v(xcore.xrow6.xsa_rel)  v(xcore.xrow7.xsa_rel)
-.save v(xcore.xrow8.xsa_rel)  v(xcore.xrow9.xsa_rel)  v(xcore.xrow10.xsa_rel) v(xcore.xrow11.xsa_rel)
-.save v(xcore.xrow12.xsa_rel) v(xcore.xrow13.xsa_rel) v(xcore.xrow14.xsa_rel) v(xcore.xrow15.xsa_rel)
+.save v(xcore.xrow0.xsa_oa) v(xcore.xrow1.xsa_oa) v(xcore.xrow2.xsa_oa) v(xcore.xrow3.xsa_oa)
+.save v(xcore.xrow4.xsa_oa) v(xcore.xrow5.xsa_oa) v(xcore.xrow6.xsa_oa) v(xcore.xrow7.xsa_oa)
+.save v(xcore.xrow8.xsa_oa) v(xcore.xrow9.xsa_oa) v(xcore.xrow10.xsa_oa) v(xcore.xrow11.xsa_oa)
+.save v(xcore.xrow12.xsa_oa) v(xcore.xrow13.xsa_oa) v(xcore.xrow14.xsa_oa) v(xcore.xrow15.xsa_oa)
+.save v(xcore.xrow0.xsa_ob) v(xcore.xrow1.xsa_ob) v(xcore.xrow2.xsa_ob) v(xcore.xrow3.xsa_ob)
+.save v(xcore.xrow4.xsa_ob) v(xcore.xrow5.xsa_ob) v(xcore.xrow6.xsa_ob) v(xcore.xrow7.xsa_ob)
+.save v(xcore.xrow8.xsa_ob) v(xcore.xrow9.xsa_ob) v(xcore.xrow10.xsa_ob) v(xcore.xrow11.xsa_ob)
+.save v(xcore.xrow12.xsa_ob) v(xcore.xrow13.xsa_ob) v(xcore.xrow14.xsa_ob) v(xcore.xrow15.xsa_ob)
+.save v(xcore.xrow0.ml) v(xcore.xrow1.ml) v(xcore.xrow2.ml) v(xcore.xrow3.ml)
+.save v(xcore.xrow4.ml) v(xcore.xrow5.ml) v(xcore.xrow6.ml) v(xcore.xrow7.ml)
+.save v(xcore.xrow8.ml) v(xcore.xrow9.ml) v(xcore.xrow10.ml) v(xcore.xrow11.ml)
+.save v(xcore.xrow12.ml) v(xcore.xrow13.ml) v(xcore.xrow14.ml) v(xcore.xrow15.ml)
+.save v(xcore.ref)
 
 .control
 set num_threads=1
@@ -93,12 +94,12 @@ option noopiter klu reltol=1e-3
 * ---- run, start check after the first step ----
 stop when time > 1p
 tran 10p 20n 0 20p
-.include $ROOT/benches/check_oneoff_a5c3.inc
+.include $ROOT/build/check_oneoff_a5c3.inc
 delete all
 resume
 let vh = v(vdd)[0]/2
 
-* ---- each search: flags read at the capture edge, margin at each release ----
+* ---- each search: flags read at the capture edge, margin at each decision ----
 * search 1 (base key): words 0-14 match, word 15 misses by one bit
 * search 2 (bit 15 flipped): word 15 matches, words 0-14 miss by one bit
 let errors = 0
@@ -125,19 +126,28 @@ while k <= 2
       let errors = errors + 1
     end
     set ws = $&w
-    let trel = -1
+    * the decision: the first of the two outputs to fall through half the supply
     let tfrom = (k - 1)*10e-9
-    meas tran trel when v(xcore.xrow{$ws}.xsa_rel)=$&vh rise=1 td=$&tfrom
-    if trel < tfrom
-      echo "error: the amplifier of word $&w was not released in search $&k"
+    let toa = -1
+    let tob = -1
+    meas tran toa when v(xcore.xrow{$ws}.xsa_oa)=$&vh fall=1 td=$&tfrom
+    meas tran tob when v(xcore.xrow{$ws}.xsa_ob)=$&vh fall=1 td=$&tfrom
+    let tdec = toa
+    if tob > tfrom
+      if toa < tfrom or tob < toa
+        let tdec = tob
+      end
+    end
+    if tdec < tfrom or tdec > tfrom + 9e-9
+      echo "error: the amplifier of word $&w did not decide in search $&k"
       quit 1
     end
     let vgm = -100
     let vgr = -100
-    meas tran vgm find v(xcore.xrow{$ws}.xsa_gm) at=$&trel
-    meas tran vgr find v(xcore.xrow{$ws}.xsa_gr) at=$&trel
+    meas tran vgm find v(xcore.xrow{$ws}.ml) at=$&tdec
+    meas tran vgr find v(xcore.ref) at=$&tdec
     if vgm < -10 or vgr < -10
-      echo "error: word $&w's inputs not found in search $&k"
+      echo "error: word $&w's line or REF not found in search $&k"
       quit 1
     end
     let m = vgr - vgm

@@ -5,7 +5,7 @@ apacam standby bench
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/apacam_core.sp
 * start state: every word holds the base key
-.include $ROOT/benches/ic_allequal_a5c3.inc
+.include $ROOT/build/ic_allequal_a5c3.inc
 VDD  vdd  0 {vdd}
 VDDA vdda 0 {vdd}
 VDDS vdds 0 {vdd}
@@ -119,7 +119,7 @@ option noopiter klu
 * idd_ua at fs (0.413746 uA) for 60 % more CPU.
 stop when time > 1p
 tran 1n 50n
-.include $ROOT/benches/check_allequal_a5c3.inc
+.include $ROOT/build/check_allequal_a5c3.inc
 delete all
 resume
 

@@ -150,7 +150,8 @@ def key_errors(keys, figures, vdd):
 def margin_mv(expect, figures):
     """The worst signed sense margin, in mV, over every search and word.
 
-    At word w's release in search k the amplifier holds gm (its line) and gr (REF). A word that
+    At word w's decision in search k (the first of its amplifier's outputs through half the
+    supply) its line stands at gm and REF at gr. A word that
     must match needs gm above gr, one that must miss gm below: the margin is (gm - gr) or
     (gr - gm), negative when the inputs point the wrong way. expect is {search: flags}.
     """
@@ -170,7 +171,7 @@ def margin_mv(expect, figures):
 
 def ref_ratio(figures, search=1):
     """REF's fall over the mean fall of the 16 lines, from SE's rise to each amplifier's
-    release, in the given search (the base key: every word a one-bit miss)."""
+    decision, in the given search (the base key: every word a one-bit miss)."""
     try:
         ref_fall = figures["ref_se"] - figures[f"gr_{search}_0"]
         falls = [figures[f"ml_se_{w}"] - figures[f"gm_{search}_{w}"] for w in range(WORDS)]
