@@ -318,7 +318,7 @@ sense bench's low levels (REF 0.635-0.666 V) the pair starts with little overdri
 slow there, and the follower's current costs energy. Its mismatch, the other corners and the
 core were not run. A follower also bootstraps each input's C_gs while the lines fall, so REF
 (16 live inputs) would become lighter than an ML. REF's centring and ml_load would have to
-follow. T6 is the lead for the next pass; it is not in the committed amplifier.
+follow. T6 was the most promising of these attempts; it is not in the committed amplifier.
 
 Mismatch on the attempts, benches/offset.sp at tt, scratch, one run a seed:
 
@@ -475,7 +475,7 @@ amplifiers at 60 fJ would save 0.21 pJ, so the lines' share (3.69 pJ) has to fal
 - Access at slow: 2.986 ns against 3.0 ns; the 2.4 ns aim is not met.
 - Met: standby 1.886 uA at fast; SAE to MATCH 736 ps at slow; the sense bench at five
   corners.
-- Not run in this pass: the function bench (by the lead), the offset bench's 40 samples, the
+- Not run in this pass: the function bench (it ran in the core pass of design notes 20), the offset bench's 40 samples, the
   mismatch bench.
 
 ## 8. The replica's detector on the drawn unit
