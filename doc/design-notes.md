@@ -495,238 +495,34 @@ schematic with 0.14 ns to spare, before any wiring from a drawn row.
   274 mV, ratio 0.511 (`signoff sim signoff/apacam.toml function --corner tt`, schematic,
   2026-12-25).
 
-## 16. The two-stage sense amplifier
+## 16. The two-stage sense amplifier (replaced)
 
-Figures for the design notes. Each names its run: bench, corner, netlist kind, commit and
-date. Every figure is from the schematic (hand-written SPICE with estimated wire loads); nothing
-here is drawn or extracted. "Scratch" means the bench's own deck run by plain ngspice on the kit's
-corner models without mismatch (same header as signoff's, options `method=gear reltol=1e-4`);
-"access copy" means benches/access.sp with three lines added that save and measure ML0, REF,
-MLR and row 0's gate nodes, run at the corner's models with `method=gear reltol=1e-3 klu
-noopiter` as the copies of design notes 8 were.
+From the second cut to the landing of 3a31d4c the amplifier had two stages: complementary
+isolation pairs from ML and REF onto its input gates (open at SAE), an input pair 0.70/0.36
+integrating on precharged nodes D1 and D2 through drain switches, and a latch equalised at its
+metastable point from SAEN until the first stage's common-mode fall released it. Every ML and
+MLR carried `ml_load`, fifteen amplifiers' inputs as a dummy load, so that it equalled REF with
+its sixteen live inputs. It was replaced by the one-stage amplifier of section 25. Its failures,
+each with the run that showed it (2026-12-25 unless named):
 
-### 16.1 The amplifier as built
+| failure | seen | cause | fix |
+|---|---|---|---|
+| the latch decided on its own mismatch | offset, tt, 40 samples (schematic): 36, then 24, 25 and 5 of 40 samples past the bench's +-100 mV end points in four passes; the last 35 that decided read sigma 43.6 mV; a 4-sample whole-core mismatch run flipped 11-14 of 32 decisions with 225-255 mV at the inputs | at the core's common level the input pair had ~0.5 V of overdrive and ran D1, D2 down in ~80 ps, so the first stage reached the latch with a gain of 1.4-1.5 at its release; the latch's P pair and equaliser moved the offset six and three times over (device-by-device gate shifts) | none kept in this amplifier: a double-tail (14.7 mV, 7.12 pJ), a D-gated equaliser, a split latch supply, tail-limited first stages T1-T5 and a follower bias T6 were tried; a tail behind isolated gates either kicks the lines or rests on a leakage-set level |
+| the drawn first stage ran in triode | unit bench at fast, extracted: D1 and D2 fell within ~100 mV of each other with gr 170 mV above gm, the latch resolving on the drawing's asymmetries (SAE coupled 1.71 fF to D2, 0.45 fF to D1) | with REF re-centred the pair sat far above threshold with X at 0.1-0.3 V, each side discharging as fast as its drain switch let it | mirrored halves kept keep/clear right at tt, slow, fast; the cause is removed only by a pair in saturation on a shared tail |
+| lines heavier than their budget | access at slow: 3.257 ns schematic, 4.186 ns extracted; SE to SAE 2.52 ns, MLR's fall to the detector's trip 1.68 ns of it; energy 5.52 pJ schematic, 8.27 pJ extracted (lines 5.07) | every line carried sixteen isolation pairs and fifteen dummy inputs; drawn, ML had 35.1 fF of wire, 18.2 fF of it to the load's inner node | removed: each ML carries its own amplifier only, REF is sixteen MLs' capacitance (section 25) |
+| SAE to MATCH too slow | sense bench, slow: 1.12, 0.89, 0.74 ns schematic over three passes; 1.95 ns extracted | a release and a latch behind the first stage, inner nodes of 13-17 fF once drawn | one regenerative stage on the lines |
+| a bistable equalised latch | equaliser sweep at slow: 120 mV between up and down sweeps | at 1.08 V the equaliser had little overdrive at mid-rail while the loop's gain grew with its headers | a weak header for the window and the strong headers from the first stage's fall: single-valued at five corners; the sweep went with the powered latch |
+| REF fell a quarter as far as a miss on the drawn rows | function, extracted: ref_ratio 0.27-0.28, margin 65-102 mV | REF's drawn wire past all sixteen amplifiers (~82 fF) against one row's on an ML | reference stack 0.27 -> 0.60 um: 0.49-0.51 at SAE; at the release 0.4499 at sf (first stage pulling both isolated gates) |
+| standby over its row | standby at fast, schematic: 2.257 uA | the latch's supply and the two-stage path's periphery PMOS off at L = 0.13 um | a header on the latch supply off in standby, the MATCH hold as a short stack: 1.886 uA schematic, 1.927 extracted |
+| REF not restored between searches | section 24 | the replica search line on for the whole search, one precharge device on REF | section 24 |
 
-One block, spice/sense_amp.sp (port list unchanged), with its second stage as an inner
-subcircuit `sense_latch` so that the equaliser can be swept alone.
-
-- Input isolation: complementary pairs 0.60/0.13 from ML to `gm` and REF to `gr`, on while SAE
-  is low.
-- First stage: input pair 0.70/0.36 (0.25 um^2), sources at VSS; drain switches on a local
-  SAE delayed by two inverters; D1, D2 precharged to VDD while that delayed SAE is low.
-- Release: `rel` = NAND(D1, D2) with strong P and weak series N; `relb` its inverse.
-- Second stage: cross-coupled pair (P 0.80/0.15, N 0.40/0.30); a weak header 0.15/0.50 on SAEN
-  and two strong headers 0.60/0.13 gated by D1 and D2; NMOS 0.40/0.13 from each latch node to
-  VSS gated by D1 and D2 (the side whose D falls first lets go first); equaliser N 1.50/0.13 on
-  `relb` and P 1.00/0.13 on `rel`; reset to VSS while SAEN is low.
-- Decision: identical skewed inverters on both latch nodes; MISSB clears the MATCH latch by a
-  PMOS on LMB; HITB drives an equal dummy gate. MATCH = not LMB.
-- ml_load (every ML and MLR): what a line sees of 15 amplifiers before SAE: their isolation gates
-  (on) and behind them input devices in inversion, one device a kind at 15 times the width.
-
-### 16.2 Sense bench at five corners
-
-`signoff sim signoff/apacam.toml sense --corner C`, schematic, commit 3bc7054, 2026-12-25:
-
-| corner | keep_match | clear_miss | eq_hysteresis_mv | ref_step_mv | sae_to_match_ps | sa_energy_fj |
-|---|---|---|---|---|---|---|
-| tt | 1 | 1 | 0.015 | -32.0 | 545 | 88.1 |
-| slow | 1 | 1 | 0.030 | -17.2 | 886 | 64.0 |
-| fast | 1 | 1 | 0.008 | -54.2 | 381 | 114.8 |
-| sf | 1 | 1 | 0.019 | -16.0 | 664 | 67.3 |
-| fs | 1 | 1 | 0.012 | -25.1 | 680 | 70.8 |
-
-The hysteresis figures are the residue of the DC solutions (tens of uV): each curve is single
-valued. SAE to the latch's release in the same runs: 235, 383, 165, 294, 279 ps. Not met here:
-SAE to MATCH <= 850 ps at slow (886), and <= 60 fJ an amplifier at tt (88) and fast (115).
-
-The equaliser sweep drives the second stage alone from D1 and D2 (the only path by which ML - REF
-reaches the latch), with the equaliser on and the weak header powered, at eleven common levels
-of D1 and D2 from 0.25 VDD to VDD, up and down over +-300 mV; in the core the release comes at
-D1, D2 = 0.15-0.42 V (0.13-0.35 VDD) for a balanced input (scratch, tt and sf).
-ref_step_mv is REF's move from 0.1 ns before SAE, when the bench leaves REF floating with its 16
-inputs, to 1 ns after SAE: it includes the isolation gates' own injection, after which REF no
-longer reaches any amplifier.
-
-### 16.3 Core figures
-
-Access copy, schematic, commit 3bc7054, 2026-12-25 (the tt figures of commit f8d2ee2, before the
-clear of 4.5, in brackets where they differ):
-
-| figure | tt | slow |
-|---|---|---|
-| access_ns (SE at the pin to the last MATCH) | 1.966 (2.228) | 3.254 (3.380) |
-| SE to SAE, ns | 1.389 | 2.440 |
-| SAE to MATCH0, ns | 0.576 (0.821) | 0.815 (0.940) |
-| SAEN to SAE, ns | 0.645 | 1.404 |
-| SAE to release (row 0), ns | 0.191 | 0.317 |
-| F, a one-bit miss's fall at SAE, V | 0.631 | 0.650 |
-| REF's fall over F at SAE | 0.40 | 0.40 |
-| the same from row 0's gates gr, gm at SAE | 0.44 | 0.47 |
-| REF's fall over F at the release | 0.75 | 0.71 |
-| REF at SAE (gr), V | 0.947 (0.945) | 0.821 (0.822) |
-
-Every one-bit miss was flagged at both corners. Not met: access <= 3.0 ns at slow (3.254), SE
-to SAE <= 1.4 ns at slow (2.44), REF's ratio 0.45-0.55 at SAE (0.40; 0.44-0.47 on the gates).
-`signoff sim signoff/apacam.toml access --corner tt` on commit d34cc6e (ml_load without the
-isolation gates, 2026-12-25): access_ns 1.905, sae_ns 1.209.
-
-### 16.4 Offset
-
-benches/offset.sp holds both inputs at 0.945 V (row 0's gr at SAE in the access copy at tt
-above) with the core's window (SAEN 0.645 ns before SAE), REF floating from 0.1 ns before SAE
-with 16 live amplifiers on it, and bisects ML - REF by `alter` of one source in one run.
-Scratch, tt, no mismatch, commit 3bc7054, 2026-12-25: **offset_mv = +62.9** (ML must sit 63 mV
-above REF to read as a match); both +-100 mV end points read right. The cause is 4.6: the latch
-is released after the first stage has run down and decides largely on its own imbalance. The
-40-sample row was not run (each sample takes ~80 s of CPU: ~30 min on two processes).
-`signoff sim signoff/apacam.toml offset --corner tt --samples 4` (commit 3bc7054, 2026-12-25):
-all 4 samples fail the bench's end points (three read ML 100 mV above REF as a miss, one read
-ML 100 mV below REF as a match), so no sigma can be taken: the offset row is far from met.
-
-A scratch trial, not committed (tt and slow, 2026-12-25): the equaliser's NMOS replaced by two
-1.50/0.13 in series gated by D1 and D2, so that it lets go as the first stage falls with no
-gate delay: nominal offset_mv +25.4 (against +62.9); the sense bench at slow still keeps the
-match and clears the miss, SAE to MATCH 883 ps, 61 fJ. Its equaliser sweep must then stop at
-the level where D1, D2 open the equaliser (below it the sweep reads 668 mV, the latch being
-released there by design); that and the five corners were not done.
-
-### 16.5 Energy
-
-A copy of benches/energy.sp run with `method=gear reltol=1e-3 klu noopiter` (tt, schematic,
-commit 3bc7054, 2026-12-25; the bench's start check and all 32 flag checks passed):
-**energy_pj = 5.537** (limit 5.0: not met), sa_share_pj 1.797 (17 amplifiers, ~106 fJ each with
-their MATCH output), lines_share_pj 3.740, eq_window_ns 0.625. The run of the same bench through
-`signoff sim` (configuration options) had not ended after 35 min and was stopped to free its
-process. With the first cut: 3.68 pJ (0.15 um^2 inputs); the lines' share rose with the 0.25 um^2
-inputs and their isolation gates (16.6.7), the amplifiers' with their reset and decision (16.6.4).
-
-### 16.6 Failures on the way (seen, cause, fix)
-
-#### 16.6.1 The inputs' lag behind the lines at slow
-- **Seen.** Sense bench, scratch, slow, first version (isolation pairs 0.30/0.13): with the lines
-  still falling into SAE, gm sat 140 mV above ML at SAE; with the lines held flat for 0.4 ns
-  before SAE, gr sat 19 mV above REF.
-- **Cause.** At 1.08 V and -20 C the isolation NMOS is off at REF's level and the 0.30 um PMOS
-  has ~0.2 V of overdrive: ~50 kOhm on ~5 fF of input gate.
-- **Fix.** 0.60/0.13 pairs: gr within 2 mV of REF (scratch, slow). The sense bench holds its
-  lines flat from 0.4 ns before SAE, so it judges the decision at the stated levels; the lag in
-  the core is judged by the access copy (row 0's gr equals REF within 2 mV at SAE, tt and slow).
-
-#### 16.6.2 A bistable equalised latch
-- **Seen.** Equaliser sweep, scratch, slow: 120 mV between the up and down sweeps at a D level
-  of 0.4 V (latch 0.60/0.20, equaliser 0.80/0.13, one header 0.40/0.13 on SAEN); at sf 105 mV at
-  0.5 VDD with the D-gated headers and a 0.60 um equaliser; 68 mV at 0.4 VDD with 1.0 um.
-- **Cause.** At 1.08 V the equaliser's devices have little overdrive at mid-rail, while the
-  loop's gain grows as the headers turn on.
-- **Fix.** Weak header on SAEN, the strong headers only as D1, D2 fall, equaliser N 1.50 / P
-  1.00: single-valued from 0.25 VDD to VDD at every corner (table in 2).
-
-#### 16.6.3 Slow decision at slow
-- **Seen.** Sense bench, scratch, slow: SAE to MATCH 1.12 ns (first version); 1.39 ns when the
-  clear first became a two-PMOS stack against a 0.15/0.40 latch.
-- **Cause.** The long-L latch PMOS with a header 0.40/0.13 in series, and a MATCH latch whose
-  weak devices fought the clear.
-- **Fix.** Latch PMOS 0.80/0.15, strong headers gated by D1 and D2 (no gate delay after the first
-  stage), clear by one PMOS 0.60/0.13 on LMB, MATCH latch N 0.15/0.60: 0.89 ns (scratch, slow;
-  the row's limit is 0.85 ns: not met).
-
-#### 16.6.4 The window's crowbar
-- **Seen.** Sense bench, scratch, tt: 106 fJ for one amplifier and one search, ~60 uA through
-  the equalised latch from SAEN.
-- **Cause.** The latch's header sized for its decision also fed it through the whole window.
-- **Fix.** A weak header 0.15/0.50 for the window (4 fJ of it now), the strong headers from the
-  first stage's fall: 88 fJ at tt, 64 fJ at slow, 115 fJ at fast (limit 60 fJ: not met). What
-  is left: the reset at SE's fall (~33 fJ: the strong headers stay on until D1, D2 are
-  precharged, against the reset devices) and the decision (~45 fJ).
-
-#### 16.6.5 The clear's gate biased the latch toward a match
-- **Seen.** Scratch, tt, the offset deck's circuit at REF = 0.945 V: ML 30 mV below REF read as a
-  match.
-- **Cause.** The clear stack's PMOS had its gate on HIT, with a dummy PMOS on MISS whose channel
-  was formed; the stack's channel was not (its source floated low), so HIT carried ~1.7 fF less
-  and rose first when both latch nodes left VSS together.
-- **Fix.** The clear from MISSB alone; the dummy on HITB. Then both +-30 mV read as a miss: see
-  4.6.
-
-#### 16.6.6 The release comes after the first stage has run down (open)
-- **Seen.** Scratch, tt, offset deck at REF = 0.945 V: D1, D2 fall from 0.8 V to 0.05 V in
-  80 ps; `rel` crosses VDD/2 when both are at 0.05-0.3 V; both latch nodes then rise together and
-  the latch decides on its own imbalance. ML 100 mV below REF was read as a match (the offset
-  bench's end point) with the clear of 4.5 unfixed, +-30 mV both as a miss after it.
-- **Cause.** At the core's common level (REF ~0.95 V at tt, 0.82 V at slow: REF falls 0.40 as
-  far as a one-bit miss) the input pair has ~0.5 V of overdrive and empties D1, D2 faster than
-  the NAND and its inverter can follow; its gain is spent before the release.
-- **Fix.** Not made. Levers: the equaliser's NMOS gated by D1 and D2 in series (no gate delay),
-  a lower common level (REF re-centred to fall half as far as a miss), or a slower first stage
-  (more capacitance on D1, D2, which costs energy).
-
-#### 16.6.7 Lines heavier than the budget
-- **Seen.** Access copy, tt, ml_load of 15 input devices only: REF had fallen 0.24 as far as a
-  one-bit miss at SAE (0.54 at the release); REF then fell fast once the amplifiers isolated
-  their inputs.
-- **Cause.** REF carries 16 isolation pairs (~1.2 um of diffusion each) and their gates; an ML
-  carried one and 15 bare gates.
-- **Fix.** ml_load includes the isolation gates: ratio 0.40 at SAE at tt and slow. The cost:
-  every line ~20 fF over the ~90 fF budget: SE to SAE 1.21 -> 1.39 ns (tt), 2.08 -> 2.44 ns
-  (slow), access 3.38 ns at slow against the 3.0 ns limit. An isolation pair of N 0.15 / P 0.50
-  left gr 60 mV above REF at SAE at slow (16 PMOS-only kicks on REF) and was not kept.
-
-#### 16.6.8 Energy bench: the start check's names
-- **Seen.** `signoff sim ... energy --corner tt` stopped with "&w.xc: no such variable".
-- **Cause.** `$&w.xc...` reads the dot as part of the variable's name.
-- **Fix.** The row and cell indices go through `set` and `{$name}`.
-
-### 16.9 The whole core with the two-stage amplifier
-
-`signoff run signoff/apacam.toml` on commit f586e5a (schematic, 2026-12-25; the run was stopped
-during the energy bench, which then still ran the deck of before note 14's options):
-
-| corner | function errors | searches | margin_mv | ref_ratio | bounce_offset_ps | access_ns |
-|---|---|---|---|---|---|---|
-| tt | 0 | 28 | 274.14 | 0.5108 | 10.8 | 1.970 |
-| slow | 0 | 28 | 254.87 | 0.5002 | 17.0 | 3.257 |
-| fast | 0 | 28 | 246.61 | 0.4537 | 9.3 | 1.355 |
-| sf | 0 | 28 | 235.71 | 0.4895 | 13.3 | 2.532 |
-| fs | 0 | 28 | 243.89 | 0.5156 | 14.4 | 2.495 |
-
-The function row, met at every corner, is what the amplifier was replaced for: the first cut
-read every match as a miss at slow and sf (note 10). The same run: write_errors 0 at every
-corner; offset: 36 of 40 samples past the end points (the four others -55.1, -16.8, +25.4,
--36.3 mV); standby at fast 2.257 uA (note 17). `signoff sim signoff/apacam.toml energy --corner
-tt` on the same commit with the deck of note 14: 5.52 pJ (amplifiers 1.79, lines 3.73 pJ).
-
-### 16.10 A second pass, not merged
-
-A second pass on a side branch changed the amplifier (drain switches and D1, D2 precharge on SAE
-itself, isolation pairs and line load 0.50, the equaliser's NMOS as two 1.50/0.13 in series gated
-by D1 and D2, a stronger clear and MATCH output), the SAE tree (NAND N 2.00 / P 0.50, final
-inverter 3.50/7.00) and the reference stack (0.27). Its figures, schematic, 2026-12-25:
-`signoff sim ... access --corner slow` 2.979 ns (met, 21 ps to spare); REF's fall over a
-one-bit miss's on row 0's gates at the release 0.47-0.53 at the five corners; energy at tt
-5.30 pJ (scratch copy); offset +34.8 mV nominal, 5 of 8 mismatch samples past the end points;
-standby at fast 2.241 uA. It was not merged: the function bench could not be rerun on it at
-every corner before this landing, and it leaves offset, energy and standby open. It is the
-record of the third attempt on the offset row and the second on access and energy.
+Figures of the last landing with this amplifier (CI of 9e02857, extracted rows): access tt
+2.437, slow 4.186, fast 1.625, sf 3.175, fs 3.170 ns; function errors 0 at tt, fast, sf, fs,
+parts stopping at slow; margin 237-296 mV at those four; energy 8.268 pJ; standby 1.927 uA.
 
 ## 17. Standby with the two-stage amplifier
 
-- **Seen.** `standby` at fast (ff, 1.32 V, 85 C, schematic, 2026-12-25): 2.257 uA against the
-  2.0 uA row, which the first cut met at 1.978 uA. A scratch copy that prints each supply's mean
-  over 40-50 ns: periphery (VDD) 0.574 uA, array (VDDA) 1.125 uA, amplifiers (VDDS) 0.558 uA.
-- **Cause.** One amplifier alone in standby draws 32.7 nA (scratch, fast), the first cut's 28.9
-  nA: 0.07 uA of the rise. The rest is the two-stage path's periphery: the search-line enable
-  (a 4.0 um PMOS off in standby), a larger SE buffer and SAE tree, whose PMOS are off in standby
-  at L = 0.13 um.
-- **Attempt 1 (scratch copies, fast, 2026-12-25).** The amplifier's PMOS that are off in standby
-  (the latch's two D-gated headers, the release NAND's two PMOS, the SAE-delay inverter's PMOS,
-  the MATCH output's PMOS) at L = 0.18 um: 2.053 uA (amplifiers 0.354 uA). With the search-line
-  drivers' output PMOS at 1.70/0.18 as well: 1.951 uA. Not taken: 2.5 % of margin, and the
-  longer devices slow the release and the search lines, on the path of access at slow, which is
-  already over its row.
-- **Next.** Every PMOS that is off in standby at L = 0.18 um with its width scaled, the replicas'
-  held cells as their compare devices alone (their stores only leak), and the access budget
-  checked with them; or the amplifiers' supply VDDS switched off in standby.
+Its failure and fix are a row of section 16's table.
 
 ## 18. CPU time of each bench
 
@@ -791,28 +587,7 @@ and 271 mV. The amplifier's mismatch flips decisions
 with 225 mV at its inputs: the offset row's failure seen on the whole core. The 20 seeds at tt
 and at slow of `make mismatch` were not run.
 
-## 20. The third sense pass in the core
-
-The second and third passes on the sense path are recorded in doc/sense-notes.md (6 and 7);
-main took both (merge 9e69ec6). What they changed: drain switches and the integrating nodes'
-precharge on SAE itself, isolation pairs and line load 0.50, a D-gated equaliser, the reference
-stack 0.27, a header on the latch supply that SAEN turns on (off in standby), the MATCH latch's
-hold device as four short devices in series, short NMOS where they are off in standby.
-
-### 20.1 Figures, schematic, 2026-12-25
-
-| figure | run | value | before |
-|---|---|---|---|
-| standby, fast | `signoff sim ... standby --corner fast` (sense notes 7.5) | 1.886 uA, met | 2.257 |
-| access, slow | `access --corner slow` (sense notes 7.8) | 2.986 ns, met by 14 ps | 3.257 |
-| energy, tt | `energy --corner tt` (sense notes 7.8) | 5.316 pJ, not met | 5.52 |
-| SAE to MATCH, slow | `sense --corner slow` | 736 ps | 886 |
-| function, slow | `signoff sim ... function --corner slow` on 58e5b15 with 20.2 | errors 0, margin 228.35 mV, ref_ratio **0.5623**, bounce 18 ps | 0 / 254.9 / 0.500 / 17.0 |
-| offset, tt, 40 samples | `signoff sim ... offset --corner tt` on 9e69ec6 | 24 of 40 samples fail the +-100 mV end points; the 16 that decide read -96.5 to +94.1 mV | 36 of 40 failed |
-
-The reference now falls too far at slow (0.5623 against 0.45-0.55); the other corners were not
-rerun on the schematic, since the drawn rows (section 21) replace the wire estimates that set
-the ratio.
+## 20. Bench notes of the third sense pass
 
 ### 20.2 The state at rest failed to solve at slow
 
@@ -917,27 +692,7 @@ lines, and an amplifier drawn with its inner nodes local (shared diffusion, Meta
   deck found their sense edges missing and the runner stopped with an error: no figure at sf.
   Not yet looked into beyond the logs.
 
-## 22. The reference on the drawn rows, the function bench at sf, CPU levers
-
-### 22.1 The reference line re-centred
-
-REF carries its drawn wire past all 16 amplifiers and fell only a quarter as far as a one-bit
-miss (21.2). The reference stack (spice/replica_ref.sp) went from three 0.27/0.13 in series to
-three 0.60/0.13, drawn 0.15 um lower in the reference cell's strip (layout notes 10). Access
-bench copies with the function bench's ratio measure, extracted rows, 2026-12-25:
-
-| corner | ref_ratio before | ref_ratio after | access before (ns) | access after (ns) |
-|---|---|---|---|---|
-| tt | 0.2600 | 0.5058 | 2.777 | 2.896 |
-| slow | 0.2536 | 0.4904 | 4.754 | 5.553 |
-| fast | 0.2497 | 0.5126 | 1.843 | 1.877 |
-| sf | 0.2574 | 0.5148 | 3.596 | 3.828 |
-| fs | 0.2650 | 0.5019 | 3.613 | 3.769 |
-
-(The slow figures come from copies run to 7 ns: the bench's window ends before any MATCH falls
-at slow.) In the unit at tt the held word's margin at the release rose from 94.8 to 339.6 mV
-and the one-bit miss's fell from 638.0 to 359.1 mV: the two sit about REF, and the miss, now
-decided on half the swing it had, takes longer at every corner.
+## 22. The function bench at sf, CPU levers, the state at rest
 
 ### 22.2 Function at sf: timestep too small in a write
 
@@ -1007,35 +762,6 @@ place of 10 (`signoff sim signoff/apacam.toml offset --corner tt --samples 2`, s
   committed (0.5 ns output). At 3 ns the slowest nodes (the isolated gates gr, REF's line)
   still moved ~60 mV in the last 0.5 ns: the state is only the parts' .nodeset, and each part
   solves its own operating point and checks every cell at its first time point.
-
-### 22.6 The re-centred REF and the drawn amplifier's asymmetries
-
-- **Seen.** With REF re-centred and the amplifier's inner nodes made local (layout notes 11)
-  the unit's bench flagged no one-bit miss at slow and at fast (clear_miss 0; `signoff run
-  signoff/word_unit.toml`, extracted, 2026-12-25), where before both REF changes it had.
-  A copy of the fast deck that saved the amplifier's nodes:
-
-  | t (ns) | SAE | gm | gr | D1 | D2 | X1 | X2 | HIT | MISS |
-  |---|---|---|---|---|---|---|---|---|---|
-  | 12.15 | 0.75 | 0.764 | 0.932 | 1.293 | 1.326 | 0.075 | 0.081 | 0 | 0 |
-  | 12.25 | 1.12 | 0.670 | 0.829 | 0.804 | 0.839 | 0.266 | 0.249 | 0 | 0 |
-  | 12.40 | 1.27 | 0.631 | 0.777 | 0.368 | 0.261 | 0.290 | 0.183 | 0.326 | 0.326 |
-  | 12.60 | 1.31 | 0.556 | 0.695 | 0.064 | 0.013 | 0.055 | 0.009 | 0.582 | 0.580 |
-  | 13.50 | 1.32 | 0.535 | 0.650 | 0 | 0 | 0 | 0 | 1.312 | 0.005 |
-
-- **Cause.** With gr 170 mV above gm, D1 fell faster than D2 for the first 0.15 ns: the
-  precharged D nodes share charge with X1 (4.4 fF of wire) and X2 (2.3 fF) as the drain
-  switches turn on. Both input devices are far above threshold and X sits at 0.1-0.3 V, so
-  the pair runs in triode and each side discharges about as fast as its drain switch lets it;
-  D1 and D2 ran down within ~100 mV of each other and the latch resolved on the drawing's
-  asymmetries. Re-centring REF halved the miss's swing, which had hidden this.
-- **Fix, partial.** The two halves drawn as mirror images, a shorted dummy on X2, the shorter
-  of each pair's tracks drawn out, SAE on the track row next to the D nodes (layout notes 12):
-  keep_match and clear_miss 1 at tt, slow and fast, access 2.426 / 4.470 / 1.626 ns. At fast
-  the held word passes by a coupling that is still one-sided (SAE to D2 1.71 fF, to D1 0.45
-  fF), not by margin. The amplifier needs a first stage that stays in saturation (the pair's
-  sources on a shared tail switched by SAE, or X precharged with D): not built; the offset,
-  margin and mismatch rows follow from it.
 
 ### 22.7 Figures of the landing's CI run
 
