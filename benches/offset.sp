@@ -4,56 +4,72 @@ apacam offset: sense amplifier input offset, one mismatch sample, signed
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 
-* the level the inputs hold at SAE: REF at SAE in the drawn unit, 0.725 V (word_unit
-* tt, extracted, 2026-12-25: REF now falls half as far as a one-bit miss); the window
-* (SAEN 0.645 ns before SAE) from a copy of the access deck at tt, schematic, 2026-12-25
-.param vcm=0.725
-.param tse=1n tpre=1.25n tsaen=1.405n tsae=2.05n tcyc=10n thigh=5n
+* common level of both inputs at SAE: REF's, VDD - 0.33 V at tt (0.87 V); a placeholder
+* until the core's figure replaces it
+.param vcm=0.87
+.param vmiss={vdd-0.65}
+.param tse=1n tpre={tse+0.2n} wpre=0.3n tsae={tse+1.0n} trel={tsae-0.1n} tlev={trel-0.3n}
+.param cml=40f cref={16*cml}
 
 VDD   vdd   0 {vdd}
 
 * timing lines through real buffers, 100 ps edges
-VPR   prs   0 PULSE(0 {vdd} {tpre}  100p 100p 0.2n {tcyc})
-VSN   sns   0 PULSE(0 {vdd} {tsaen} 100p 100p {tse+thigh-tsaen} {tcyc})
-VSE   ses   0 PULSE(0 {vdd} {tsae}  100p 100p {tse+thigh-tsae} {tcyc})
+VPR   prs   0 PULSE(0 {vdd} {tpre} 100p 100p {wpre-100p} 20n)
+VSE   ses   0 PULSE(0 {vdd} {tsae} 100p 100p 10n 20n)
 XBP   prs   pre   vdd 0 drv_buf
-XBN   sns   saen  vdd 0 drv_buf
 XBA   ses   sae   vdd 0 drv_buf
 
-* both lines fall to the common level; ML sits dv above REF (the bisected source)
-VRFS  rfs   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {vcm})
-VDV   mls   rfs   DC 0
-RML   mls   ml    1k
-XLDM  ml    vdd   0     ml_load
-CCML  ml    0     25f
-CWML  ml    0     4.8f
+* lines driven to their levels, left floating from just before SAE
+VSW   swc   0 PULSE(1 0 {trel} 1p 1p 10n 20n)
+.model drive sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-* REF floats from 0.1 ns before SAE with the 16 live inputs on it
-VRFC  rfc   0 PULSE(1 0 {tsae-0.1n} 1p 1p 10n 20n)
-SRF   rfs   ref   rfc 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
-CCRF  ref   0     25f
-CWRF  ref   0     4.8f
+* REF and the line under test at the common level; ML sits dv above REF (the bisected source)
+VRF   srf   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tlev} {vcm})
+VDV   sml   srf   DC 0
+SML   sml   ml    swc 0 drive
+CML   ml    0     {cml}
+SRF   srf   ref   swc 0 drive
+CRF   ref   0     {cref}
 
-XSA0  ml  ref saen sae pre match vdd 0 sense_amp
-CM    match 0 10f
-XSA1  rfs ref saen sae pre m1  vdd 0 sense_amp
-XSA2  rfs ref saen sae pre m2  vdd 0 sense_amp
-XSA3  rfs ref saen sae pre m3  vdd 0 sense_amp
-XSA4  rfs ref saen sae pre m4  vdd 0 sense_amp
-XSA5  rfs ref saen sae pre m5  vdd 0 sense_amp
-XSA6  rfs ref saen sae pre m6  vdd 0 sense_amp
-XSA7  rfs ref saen sae pre m7  vdd 0 sense_amp
-XSA8  rfs ref saen sae pre m8  vdd 0 sense_amp
-XSA9  rfs ref saen sae pre m9  vdd 0 sense_amp
-XSA10 rfs ref saen sae pre m10 vdd 0 sense_amp
-XSA11 rfs ref saen sae pre m11 vdd 0 sense_amp
-XSA12 rfs ref saen sae pre m12 vdd 0 sense_amp
-XSA13 rfs ref saen sae pre m13 vdd 0 sense_amp
-XSA14 rfs ref saen sae pre m14 vdd 0 sense_amp
-XSA15 rfs ref saen sae pre m15 vdd 0 sense_amp
+* the fifteen other lines miss and their amplifiers decide at the same instant
+VMO   smo   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tlev} {vmiss})
+SMO   smo   mlo   swc 0 drive
+CMO   mlo   0     {15*cml}
 
-.save v(match) v(vdd)
+XSA0  ml  ref sae pre match vdd 0 sense_amp
+CM0   match 0 10f
+XSA1  mlo ref sae pre m1  vdd 0 sense_amp
+XSA2  mlo ref sae pre m2  vdd 0 sense_amp
+XSA3  mlo ref sae pre m3  vdd 0 sense_amp
+XSA4  mlo ref sae pre m4  vdd 0 sense_amp
+XSA5  mlo ref sae pre m5  vdd 0 sense_amp
+XSA6  mlo ref sae pre m6  vdd 0 sense_amp
+XSA7  mlo ref sae pre m7  vdd 0 sense_amp
+XSA8  mlo ref sae pre m8  vdd 0 sense_amp
+XSA9  mlo ref sae pre m9  vdd 0 sense_amp
+XSA10 mlo ref sae pre m10 vdd 0 sense_amp
+XSA11 mlo ref sae pre m11 vdd 0 sense_amp
+XSA12 mlo ref sae pre m12 vdd 0 sense_amp
+XSA13 mlo ref sae pre m13 vdd 0 sense_amp
+XSA14 mlo ref sae pre m14 vdd 0 sense_amp
+XSA15 mlo ref sae pre m15 vdd 0 sense_amp
+CM1   m1  0 10f
+CM2   m2  0 10f
+CM3   m3  0 10f
+CM4   m4  0 10f
+CM5   m5  0 10f
+CM6   m6  0 10f
+CM7   m7  0 10f
+CM8   m8  0 10f
+CM9   m9  0 10f
+CM10  m10 0 10f
+CM11  m11 0 10f
+CM12  m12 0 10f
+CM13  m13 0 10f
+CM14  m14 0 10f
+CM15  m15 0 10f
+
+.save v(match) v(vdd) v(xsa0.oa) v(xsa0.ob)
 
 .control
 set num_threads=1
@@ -74,15 +90,24 @@ while it < 10
   alter VDV dc = $&dv
   * steps up to 10 ps: within one bisection step (0.78 mV) of a 5 ps cap, in 63 % of its time
   tran 5p 3.6n 0 10p
-  let mend = -1
+  let vdc = v(vdd)[0]
+  let mend = -10
+  let oaend = -10
+  let obend = -10
   meas tran mend find v(match) at=3.5n
-  let vh = v(vdd)[0]/2
-  if mend < 0
-    echo "error: MATCH not measured at dv = $&dv"
+  meas tran oaend find v(xsa0.oa) at=3.5n
+  meas tran obend find v(xsa0.ob) at=3.5n
+  if mend < -5 or oaend < -5 or obend < -5
+    echo "error: MATCH or an output not measured at dv = $&dv"
+    let ok = 0
+  end
+  * decided: one output at a rail, MATCH at a rail
+  if abs(oaend - obend) < 0.8*vdc or (mend > 0.2*vdc and mend < 0.8*vdc)
+    echo "error: the amplifier did not decide at dv = $&dv"
     let ok = 0
   end
   let miss = 0
-  if mend < vh
+  if mend < vdc/2
     let miss = 1
   end
   if it = 0 and miss = 0
@@ -102,7 +127,7 @@ while it < 10
   end
   let it = it + 1
   destroy all
-  * a failed end point gives no figure: the bisection is not run
+  * a failed end point or an undecided run gives no figure
   if ok = 0
     break
   end

@@ -1,229 +1,265 @@
-apacam sense: the sense amplifier alone with its line loads
+apacam sense: the sense amplifier on its line loads, two searches, the second judged
 * ----------------------------------------------------------------------------
-* sense.sp  sense amplifier decisions, equaliser sweep, REF step, energy
+* sense.sp  sense amplifier decisions, line steps and delay
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 
-* search timing of the core at tt, one search a 10 ns cycle
-.param tse=1n tpre=1.25n tsaen=1.55n tsae=2.05n tcyc=10n thigh=5n
-.param slope=1p
+* search timing: SE at tse, one search a 10 ns cycle
+.param tse=1n tcyc=10n thigh=5n
+.param tpre={tse+0.2n} wpre=0.3n tsae={tse+1.0n} trel={tsae-0.1n}
 
-* levels at SAE: a held word, then a one-bit miss
-.param mlkeep=1.076 refkeep=0.666
-.param mlclear=0.36 refclear=0.635
+* levels at SAE, relative to the corner's supply
+.param vheld={vdd-0.03} vref={vdd-0.33} vmiss={vdd-0.65}
+
+* line loads: cells' drains, wire, precharge; each amplifier adds its own input
+.param cml=40f cref={16*cml}
+
+* a miss line falls on at 0.4 V/ns after release
+.param imiss={cml*0.4/1n}
 
 VDD   vdd   0 {vdd}
-VSA   vsa   0 {vdd}
+VSUA  vsua  0 {vdd}
+VSUB  vsub  0 {vdd}
 
-* timing lines through real buffers, 100 ps edges
-VPR   prs   0 PULSE(0 {vdd} {tpre}  100p 100p 0.2n {tcyc})
-VSN   sns   0 PULSE(0 {vdd} {tsaen} 100p 100p {tse+thigh-tsaen} {tcyc})
-VSE   ses   0 PULSE(0 {vdd} {tsae}  100p 100p {tse+thigh-tsae} {tcyc})
-XBP   prs   pre   vdd 0 drv_buf
-XBN   sns   saen  vdd 0 drv_buf
-XBA   ses   sae   vdd 0 drv_buf
+* timing lines through real buffers, 100 ps edges; one buffer pair for each group
+VPR   prs   0 PULSE(0 {vdd} {tpre} 100p 100p {wpre-100p} {tcyc})
+VSE   ses   0 PULSE(0 {vdd} {tsae} 100p 100p {tse+thigh-tsae-100p} {tcyc})
+XBPA  prs   prea  vdd 0 drv_buf
+XBSA  ses   saea  vdd 0 drv_buf
+XBPB  prs   preb  vdd 0 drv_buf
+XBSB  ses   saeb  vdd 0 drv_buf
 
-* match line of the word under test: falls from SE + 0.3 ns and keeps falling after SAE
-VMLS  mls   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {mlkeep} {tse+thigh} {mlkeep} {tse+thigh+0.3n} {vdd}
-+                 {tcyc+tse+0.3n} {vdd} {tcyc+tsae-0.4n} {mlclear} {tcyc+tsae+0.3n} {mlclear}
-+                 {tcyc+tsae+0.66n} 0 {tcyc+tse+thigh} 0 {tcyc+tse+thigh+0.5n} {vdd})
-RML   mls   ml    1k
-XLDM  ml    vdd   0     ml_load
-* cells (~25 fF of drains) and ~48 um of wire
-CCML  ml    0     25f
-CWML  ml    0     4.8f
+* line drive: closed until just before SAE and again from SE's fall
+VSW   swc   0 PULSE(1 0 {trel} 1p 1p {tse+thigh-trel} {tcyc})
+VFL   fl    0 PULSE(0 1 {trel} 1p 1p {tse+thigh-trel} {tcyc})
+.model drive sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
-* the other 15 words' lines, at the same levels, so that all 16 kick REF together
-VMLO  mlo   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {mlkeep} {tse+thigh} {mlkeep} {tse+thigh+0.3n} {vdd}
-+                 {tcyc+tse+0.3n} {vdd} {tcyc+tsae-0.4n} {mlclear} {tcyc+tsae+0.3n} {mlclear}
-+                 {tcyc+tsae+0.66n} 0 {tcyc+tse+thigh} 0 {tcyc+tse+thigh+0.5n} {vdd})
+* level sources: search 1, then search 2; levels settle 0.3 ns before release, back at VDD
+* from SE's fall
+.param tl1={tse+0.3n} tl0={trel-0.3n} tl2={tse+thigh} tl3={tse+thigh+0.3n}
+VHM   shm   0 PWL(0 {vdd} {tl1} {vdd} {tl0} {vmiss} {tl2} {vmiss} {tl3} {vdd}
++                 {tcyc+tl1} {vdd} {tcyc+trel} {vheld} {tcyc+tl2} {vheld} {tcyc+tl3} {vdd})
+VMH   smh   0 PWL(0 {vdd} {tl1} {vdd} {tl0} {vheld} {tl2} {vheld} {tl3} {vdd}
++                 {tcyc+tl1} {vdd} {tcyc+trel} {vmiss} {tcyc+tl2} {vmiss} {tcyc+tl3} {vdd})
+VMM   smm   0 PWL(0 {vdd} {tl1} {vdd} {tl0} {vmiss} {tl2} {vmiss} {tl3} {vdd}
++                 {tcyc+tl1} {vdd} {tcyc+trel} {vmiss} {tcyc+tl2} {vmiss} {tcyc+tl3} {vdd})
+VRF   srf   0 PWL(0 {vdd} {tl1} {vdd} {tl0} {vref}  {tl2} {vref}  {tl3} {vdd}
++                 {tcyc+tl1} {vdd} {tcyc+trel} {vref}  {tcyc+tl2} {vref}  {tcyc+tl3} {vdd})
 
-* reference line: driven to its level at SAE, then left floating with its 16 inputs
-VRFS  rfs   0 PWL(0 {vdd} {tse+0.3n} {vdd} {tsae-0.4n} {refkeep} {tse+thigh} {refkeep} {tse+thigh+0.3n} {vdd}
-+                 {tcyc+tse+0.3n} {vdd} {tcyc+tsae-0.4n} {refclear} {tcyc+tse+thigh} {refclear}
-+                 {tcyc+tse+thigh+0.3n} {vdd})
-VRFC  rfc   0 PULSE(1 0 {tsae-0.1n} {slope} {slope} {tse+thigh-tsae+0.1n} {tcyc})
-SRF   rfs   ref   rfc 0 hold
-.model hold sw vt=0.5 vh=0.1 ron=100 roff=1e12
-CCRF  ref   0     25f
-CWRF  ref   0     4.8f
+* ============================================================================
+* group A: the line under test held in search 2, fifteen misses beside it
+* ============================================================================
+SMLA  shm   mla   swc 0 drive
+CMLA  mla   0     {cml}
+BMLA  mla   0     I = {imiss}*v(fl)*(1 - v(vhm_on))*(1 - exp(-max(v(mla),0)/0.1))
+SMOA  smm   mloa  swc 0 drive
+CMOA  mloa  0     {15*cml}
+BMOA  mloa  0     I = {15*imiss}*v(fl)*(1 - exp(-max(v(mloa),0)/0.1))
+SRFA  srf   refa  swc 0 drive
+CRFA  refa  0     {cref}
 
-* amplifier under test on a supply of its own; 15 more on REF
-XSA0  ml  ref saen sae pre match vsa 0 sense_amp
-CM    match 0 10f
-XSA1  mlo ref saen sae pre m1  vdd 0 sense_amp
-XSA2  mlo ref saen sae pre m2  vdd 0 sense_amp
-XSA3  mlo ref saen sae pre m3  vdd 0 sense_amp
-XSA4  mlo ref saen sae pre m4  vdd 0 sense_amp
-XSA5  mlo ref saen sae pre m5  vdd 0 sense_amp
-XSA6  mlo ref saen sae pre m6  vdd 0 sense_amp
-XSA7  mlo ref saen sae pre m7  vdd 0 sense_amp
-XSA8  mlo ref saen sae pre m8  vdd 0 sense_amp
-XSA9  mlo ref saen sae pre m9  vdd 0 sense_amp
-XSA10 mlo ref saen sae pre m10 vdd 0 sense_amp
-XSA11 mlo ref saen sae pre m11 vdd 0 sense_amp
-XSA12 mlo ref saen sae pre m12 vdd 0 sense_amp
-XSA13 mlo ref saen sae pre m13 vdd 0 sense_amp
-XSA14 mlo ref saen sae pre m14 vdd 0 sense_amp
-XSA15 mlo ref saen sae pre m15 vdd 0 sense_amp
+* ============================================================================
+* group B: the line under test a one-bit miss in search 2, all sixteen missing
+* ============================================================================
+SMLB  smh   mlb   swc 0 drive
+CMLB  mlb   0     {cml}
+BMLB  mlb   0     I = {imiss}*v(fl)*v(vhm_on)*(1 - exp(-max(v(mlb),0)/0.1))
+SMOB  smm   mlob  swc 0 drive
+CMOB  mlob  0     {15*cml}
+BMOB  mlob  0     I = {15*imiss}*v(fl)*(1 - exp(-max(v(mlob),0)/0.1))
+SRFB  srf   refb  swc 0 drive
+CRFB  refb  0     {cref}
 
-* second stage alone for the equaliser sweep: powered and driven from D1, D2, with
-* its release from them as in the amplifier
-.param vdcm=0.6
-VDCM  dcm   0 {vdcm}
-VDIF  dif   0 0
-EDP   dp    dcm   dif 0 0.5
-EDN   dn    dcm   dif 0 -0.5
-VSNB  snb   0 0
-XRLT  dp dn rl vdd 0 sense_release
-XLT   dp dn rl snb lthit ltmiss vdd 0 sense_latch
+* the held line's sink: on in search 1 for A's line, in search 2 for B's
+VHON  vhm_on 0 PWL(0 0 {tcyc} 0 {tcyc+1p} 1)
 
-.save v(match) v(ml) v(ref) v(sae) v(saen) v(vdd) i(vsa) v(xsa0.rel) v(xsa0.hit) v(xsa0.miss)
-+ v(xsa0.d1) v(xsa0.d2) v(xsa0.gm) v(xsa0.gr) v(lthit) v(rl)
-.tran 5p 20n
+* amplifiers under test on supplies of their own
+XSA0  mla   refa  saea prea matcha vsua 0 sense_amp
+XSB0  mlb   refb  saeb preb matchb vsub 0 sense_amp
+CMA0  matcha 0 10f
+CMB0  matchb 0 10f
+
+* the fifteen others of each group
+XSA1  mloa refa saea prea ma1  vdd 0 sense_amp
+XSA2  mloa refa saea prea ma2  vdd 0 sense_amp
+XSA3  mloa refa saea prea ma3  vdd 0 sense_amp
+XSA4  mloa refa saea prea ma4  vdd 0 sense_amp
+XSA5  mloa refa saea prea ma5  vdd 0 sense_amp
+XSA6  mloa refa saea prea ma6  vdd 0 sense_amp
+XSA7  mloa refa saea prea ma7  vdd 0 sense_amp
+XSA8  mloa refa saea prea ma8  vdd 0 sense_amp
+XSA9  mloa refa saea prea ma9  vdd 0 sense_amp
+XSA10 mloa refa saea prea ma10 vdd 0 sense_amp
+XSA11 mloa refa saea prea ma11 vdd 0 sense_amp
+XSA12 mloa refa saea prea ma12 vdd 0 sense_amp
+XSA13 mloa refa saea prea ma13 vdd 0 sense_amp
+XSA14 mloa refa saea prea ma14 vdd 0 sense_amp
+XSA15 mloa refa saea prea ma15 vdd 0 sense_amp
+XSB1  mlob refb saeb preb mb1  vdd 0 sense_amp
+XSB2  mlob refb saeb preb mb2  vdd 0 sense_amp
+XSB3  mlob refb saeb preb mb3  vdd 0 sense_amp
+XSB4  mlob refb saeb preb mb4  vdd 0 sense_amp
+XSB5  mlob refb saeb preb mb5  vdd 0 sense_amp
+XSB6  mlob refb saeb preb mb6  vdd 0 sense_amp
+XSB7  mlob refb saeb preb mb7  vdd 0 sense_amp
+XSB8  mlob refb saeb preb mb8  vdd 0 sense_amp
+XSB9  mlob refb saeb preb mb9  vdd 0 sense_amp
+XSB10 mlob refb saeb preb mb10 vdd 0 sense_amp
+XSB11 mlob refb saeb preb mb11 vdd 0 sense_amp
+XSB12 mlob refb saeb preb mb12 vdd 0 sense_amp
+XSB13 mlob refb saeb preb mb13 vdd 0 sense_amp
+XSB14 mlob refb saeb preb mb14 vdd 0 sense_amp
+XSB15 mlob refb saeb preb mb15 vdd 0 sense_amp
+CMA1  ma1  0 10f
+CMA2  ma2  0 10f
+CMA3  ma3  0 10f
+CMA4  ma4  0 10f
+CMA5  ma5  0 10f
+CMA6  ma6  0 10f
+CMA7  ma7  0 10f
+CMA8  ma8  0 10f
+CMA9  ma9  0 10f
+CMA10 ma10 0 10f
+CMA11 ma11 0 10f
+CMA12 ma12 0 10f
+CMA13 ma13 0 10f
+CMA14 ma14 0 10f
+CMA15 ma15 0 10f
+CMB1  mb1  0 10f
+CMB2  mb2  0 10f
+CMB3  mb3  0 10f
+CMB4  mb4  0 10f
+CMB5  mb5  0 10f
+CMB6  mb6  0 10f
+CMB7  mb7  0 10f
+CMB8  mb8  0 10f
+CMB9  mb9  0 10f
+CMB10 mb10 0 10f
+CMB11 mb11 0 10f
+CMB12 mb12 0 10f
+CMB13 mb13 0 10f
+CMB14 mb14 0 10f
+CMB15 mb15 0 10f
+
+.save v(matcha) v(matchb) v(mla) v(mlb) v(refa) v(refb) v(saea) v(saeb) v(vdd) i(vsua) i(vsub)
++ v(xsa0.oa) v(xsa0.ob) v(xsb0.oa) v(xsb0.ob) v(xsa0.miss) v(xsb0.miss) v(mloa) v(mlob)
+.tran 5p 21n
 
 .control
 set num_threads=1
 let fails = 0
-
-* decisions and REF step
 run
 let vh = v(vdd)[0]/2
-let tsae1 = -1
-let tsae2 = -1
-let trel1 = -1
-let trel2 = -1
-meas tran tsae1 when v(sae)=$&vh rise=1
-meas tran tsae2 when v(sae)=$&vh rise=2
-meas tran trel1 when v(xsa0.rel)=$&vh rise=1
-meas tran trel2 when v(xsa0.rel)=$&vh rise=2
-if tsae1 < 0 or tsae2 < 0 or trel1 < 0 or trel2 < 0
-  echo "error: SAE or the latch's release is missing"
+
+* SAE of search 2, both groups
+let tsa = -1
+let tsb = -1
+meas tran tsa when v(saea)=$&vh rise=2
+meas tran tsb when v(saeb)=$&vh rise=2
+if tsa < 0 or tsb < 0
+  echo "error: SAE of search 2 is missing"
+  quit 1
+end
+
+* decisions: the held line's hit output, the miss's miss output
+let tda = -1
+let tdb = -1
+meas tran tda when v(xsa0.oa)=$&vh fall=1 td=$&tsa
+meas tran tdb when v(xsb0.ob)=$&vh fall=1 td=$&tsb
+if tda < 0 or tdb < 0
+  echo "error: a decision of search 2 is missing"
   let fails = fails + 1
 end
-let mkeep = -1
-let mclear = -1
-meas tran mkeep find v(match) at=5.8n
-meas tran mclear find v(match) at=15.8n
+
+* MATCH through search 2 and its precharge
+let mamin = -10
+let mbpre = -10
+let mbend = 2
+meas tran mamin min v(matcha) from=$&tsa to=20.9n
+meas tran mbpre find v(matchb) at=$&tsb
+meas tran mbend find v(matchb) at=20.9n
 let keep_match = 0
 let clear_miss = 0
-if mkeep > vh
+if mamin > vh
   let keep_match = 1
 end
-if mclear >= 0 and mclear < vh
+if mbpre > vh and mbend < vh
   let clear_miss = 1
 end
 echo "keep_match = $&keep_match"
 echo "clear_miss = $&clear_miss"
+let match_droop_mv = (v(vdd)[0] - mamin)*1000
+echo "match_droop_mv = $&match_droop_mv"
 if keep_match = 0
-  echo "error: ML 1.076 V against REF 0.666 V cleared MATCH"
+  echo "error: the held line cleared MATCH"
   let fails = fails + 1
 end
 if clear_miss = 0
-  echo "error: ML 0.36 V against REF 0.635 V left MATCH set"
+  echo "error: the one-bit miss left MATCH set"
   let fails = fails + 1
 end
-let ra = -1
-let rb = -1
-let rc = -1
-let rd = -1
-* REF floats from 0.1 ns before the sense edge
-let tfloat1 = 1.96n
-let tfloat2 = 11.96n
-let tend1 = tsae1 + 1n
-let tend2 = tsae2 + 1n
-meas tran ra find v(ref) at=$&tfloat1
-meas tran rb find v(ref) at=$&tend1
-meas tran rc find v(ref) at=$&tfloat2
-meas tran rd find v(ref) at=$&tend2
-if ra < 0 or rb < 0 or rc < 0 or rd < 0
-  echo "error: REF not measured over a decision window"
-  let fails = fails + 1
-end
-let step1 = (rb - ra)*1000
-let step2 = (rd - rc)*1000
-let ref_step_mv = step1
-if abs(step2) > abs(step1)
-  let ref_step_mv = step2
-end
-echo "ref_step_mv = $&ref_step_mv"
-let sae_to_release_ps = (trel2 - tsae2)*1e12
-echo "sae_to_release_ps = $&sae_to_release_ps"
-let tmf = -1
-meas tran tmf when v(match)=$&vh fall=1 td=10n
-if tmf < 0
+
+* SAE to MATCH on the miss
+let tmb = -1
+meas tran tmb when v(matchb)=$&vh fall=1 td=$&tsb
+if tmb < 0
+  echo "error: MATCH of the miss did not fall"
   let fails = fails + 1
 else
-  let sae_to_match_ps = (tmf - tsae2)*1e12
-  echo "sae_to_match_ps = $&sae_to_match_ps"
+  let sae_to_match_ns = (tmb - tsb)*1e9
+  echo "sae_to_match_ns = $&sae_to_match_ns"
 end
 
-* one amplifier, one search (the miss): charge from its own supply over the cycle
-let qsa = -1
-let isa = -i(vsa)
-meas tran qsa integ isa from=10.5n to=20n
-if qsa <= 0
-  echo "error: the amplifier's charge was not measured"
-  let fails = fails + 1
-end
-let sa_energy_fj = qsa*v(vdd)[0]*1e15
-echo "sa_energy_fj = $&sa_energy_fj"
-destroy all
-
-* equaliser against the loop, from D1 = D2 = VDD down to the release: each level
-* whose whole sweep keeps REL low must give one curve in both directions. Below,
-* the first stage lets the latch go by design: the N half, gated by D1 and D2,
-* opens before the NAND's trip
-op
-let vddop = v(vdd)
-set vddnow = "$&vddop"
-destroy all
-let hyst = 0
-let swept = 0
-let held = 0
-let lowest_held = 2
-foreach level 0.25 0.3 0.35 0.4 0.45 0.5 0.6 0.7 0.8 0.9 1.0
-  let vlevel = $level*$vddnow
-  alter VDCM dc = $&vlevel
-  dc vdif -0.3 0.3 0.005
-  set upplot = $curplot
-  dc vdif 0.3 -0.3 -0.005
-  let up = {$upplot}.v(lthit)
-  let uprel = {$upplot}.v(rl)
-  let down = v(lthit)
-  let downrel = v(rl)
-  let n = length(up)
-  if n = 121 and length(down) = 121
-    let swept = swept + 1
-    let relmax = vecmax(uprel)
-    if vecmax(downrel) > relmax
-      let relmax = vecmax(downrel)
-    end
-    if relmax < $vddnow/2
-      let held = held + 1
-      if vlevel < lowest_held
-        let lowest_held = vlevel
-      end
-      let i = 0
-      while i < n
-        let d = abs(up[i] - down[n - 1 - i])
-        if d > hyst
-          let hyst = d
-        end
-        let i = i + 1
-      end
-    end
+* line steps over the decision window
+if tda > 0 and tdb > 0
+  let m0 = -10
+  let m1 = -10
+  let r0 = -10
+  let r1 = -10
+  meas tran m0 find v(mlb)  at=$&tsb
+  meas tran m1 find v(mlb)  at=$&tdb
+  meas tran r0 find v(refb) at=$&tsb
+  meas tran r1 find v(refb) at=$&tdb
+  let h0 = -10
+  let h1 = -10
+  let g0 = -10
+  let g1 = -10
+  meas tran h0 find v(mla)  at=$&tsa
+  meas tran h1 find v(mla)  at=$&tda
+  meas tran g0 find v(refa) at=$&tsa
+  meas tran g1 find v(refa) at=$&tda
+  if m0 < -5 or m1 < -5 or r0 < -5 or r1 < -5 or h0 < -5 or h1 < -5 or g0 < -5 or g1 < -5
+    echo "error: a line step was not measured"
+    let fails = fails + 1
+  else
+    let ml_step_miss_mv = (m1 - m0)*1000
+    let ref_step_miss_mv = (r1 - r0)*1000
+    let ml_step_held_mv = (h1 - h0)*1000
+    let ref_step_held_mv = (g1 - g0)*1000
+    echo "ml_step_miss_mv = $&ml_step_miss_mv"
+    echo "ref_step_miss_mv = $&ref_step_miss_mv"
+    echo "ml_step_held_mv = $&ml_step_held_mv"
+    echo "ref_step_held_mv = $&ref_step_held_mv"
+    let held_margin_mv = (h1 - g1)*1000
+    echo "held_margin_mv = $&held_margin_mv"
   end
-  destroy all
 end
-if swept = 11 and held > 0
-  let eq_hysteresis_mv = hyst*1000
-  echo "eq_hysteresis_mv = $&eq_hysteresis_mv"
-  let eq_lowest_held_v = lowest_held
-  echo "eq_lowest_held_v = $&eq_lowest_held_v"
-else
-  echo "error: $&swept of 11 equaliser sweeps ran, $&held levels held"
+
+* energy of one amplifier over search 2, from its own supply
+let qa = -1
+let qb = -1
+let ia = -i(vsua)
+let ib = -i(vsub)
+meas tran qa integ ia from=11n to=21n
+meas tran qb integ ib from=11n to=21n
+if qa <= 0 or qb <= 0
+  echo "error: an amplifier's charge was not measured"
   let fails = fails + 1
+else
+  let sa_energy_held_fj = qa*v(vdd)[0]*1e15
+  let sa_energy_miss_fj = qb*v(vdd)[0]*1e15
+  echo "sa_energy_held_fj = $&sa_energy_held_fj"
+  echo "sa_energy_miss_fj = $&sa_energy_miss_fj"
 end
 
 if fails > 0

@@ -3,18 +3,20 @@
 * ----------------------------------------------------------------------------
 .subckt sense_amp ML REF SAE PRE MATCH VDD VSS
 
-* tail: two in series, off in standby; the stack keeps its leakage a few nA at fast
-XMT1  tail   SAE    tx   VSS  sg13_lv_nmos w=3.00u l=0.13u
-XMT2  tx     SAE    VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u
+* tail
+* 2.00/0.13 x2: 0.9 nA at fast with SAE low; a longer L leaks more in this kit
+XMT1  tail   SAE    tx   VSS  sg13_lv_nmos w=2.00u l=0.13u
+XMT2  tx     SAE    VSS  VSS  sg13_lv_nmos w=2.00u l=0.13u
 
 * input pair on the lines
-* 2.00/0.25: 0.5 um^2, ~7.8 mV sigma of the pair
-XMN1  x1     ML     tail VSS  sg13_lv_nmos w=2.00u l=0.25u
-XMN2  x2     REF    tail VSS  sg13_lv_nmos w=2.00u l=0.25u
+* 2.50/0.20: 0.5 um^2, 7.8 mV sigma of the pair
+XMN1  x1     ML     tail VSS  sg13_lv_nmos w=2.50u l=0.20u
+XMN2  x2     REF    tail VSS  sg13_lv_nmos w=2.50u l=0.20u
 
 * cross-coupled pairs: OA falls for a held line, OB for a miss
-XMN3  oa     ob     x1   VSS  sg13_lv_nmos w=0.60u l=0.20u
-XMN4  ob     oa     x2   VSS  sg13_lv_nmos w=0.60u l=0.20u
+* N 1.00/0.30: 0.3 um^2, seen at the input through a gain of 2.3
+XMN3  oa     ob     x1   VSS  sg13_lv_nmos w=1.00u l=0.30u
+XMN4  ob     oa     x2   VSS  sg13_lv_nmos w=1.00u l=0.30u
 XMP3  oa     ob     VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
 XMP4  ob     oa     VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
 
@@ -25,20 +27,29 @@ XMR3  x1     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMR4  x2     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMR5  oa     SAE    ob   VDD  sg13_lv_pmos w=0.30u l=0.13u
 
-* decision: identical inverters on both outputs, the hit side into a dummy gate
-XMA1  hit    oa     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+* identical inverters on both outputs, the hit side into a dummy gate
+* P 0.60/0.20: low trip against the losing output's dip; 0.7 nA off at fast
+XMA1  hit    oa     VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
 XMA2  hit    oa     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
-XMB1  miss   ob     VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+XMB1  miss   ob     VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
 XMB2  miss   ob     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
-XMD1  VSS    hit    VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u
+XMD1  VSS    hit    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 
-* MATCH latch: PRE presets, a decided miss clears; the keeper is weak
+* MATCH latch
+* keeper N stacked: weak against the preset, 0.3 nA off at fast
 XMK1  MATCH  mb     VDD  VDD  sg13_lv_pmos w=0.15u l=0.30u
-XMK2  MATCH  mb     VSS  VSS  sg13_lv_nmos w=0.15u l=0.30u
+XMK2  MATCH  mb     kn   VSS  sg13_lv_nmos w=0.15u l=0.13u
+XMK5  kn     mb     VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 XMK3  mb     MATCH  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
 XMK4  mb     MATCH  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
+
+* preset on PRE from both sides: the P alone left MATCH at 0.57 V at slow
 XMPI1 preb   PRE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMPI2 preb   PRE    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XMS1  MATCH  preb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
-XMC1  MATCH  miss   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u
+XMS1  MATCH  preb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
+XMS2  mb     PRE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
+
+* clear on a decided miss
+* 0.60/0.13: MATCH's 10 fF down in 0.1 ns at slow
+XMC1  MATCH  miss   VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 .ends sense_amp
