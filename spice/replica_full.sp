@@ -27,20 +27,25 @@ XC15 VDD VDD VSS VSS VSS MLR VDD VSS cam_cell
 XPC  MLR PREB VDD ml_precharge
 XSA  MLR VDD SAE PRE MATCHR VDDS VSS sense_amp
 
-* SAE: skewed detector on MLR
-* 4.00/0.13 over 0.15/1.00: trips when MLR has fallen 0.55 V (fast) to 0.66 V
-* (slow), drawn; on 2.00, DET and its 8.6 fF of wire rose 0.2 ns later at slow
-XMD1 DET  MLR  VDD VDD sg13_lv_pmos w=4.00u l=0.13u
-XMD2 DET  MLR  VSS VSS sg13_lv_nmos w=0.15u l=1.00u
+* SAE: ratioed detector on MLR, armed by SE (load on, DET released only while SE is high)
+* N 1.00/0.13 on MLR against the load P 1.00/0.30, with P 1.00 on MLR in series with the
+* arming device (~3 fF on MLR in all): DET rises once MLR has fallen ~0.25 V (ss) to
+* ~0.45 V (ff). A CMOS inverter trips no earlier than |Vtp|, and fired SAE 0.9 V down on the
+* schematic's lines; on half this current DET followed the line and SAE came 0.1 ns later
+XMS1 SEL  SE   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
+XMS2 SEL  SE   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XMD1 DET  MLR  VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XMD2 DET  SEL  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
+XMD3 DET  SEL  VDD VDD sg13_lv_pmos w=1.00u l=0.30u
+XMD4 DET  MLR  DX  VDD sg13_lv_pmos w=1.00u l=0.13u
+XMD5 DX   SEL  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 
-* armed by SE, then the tree to 17 amplifiers and ~50 um of wire (~110 fF)
-* N stack 2.00 over P 0.50: the NAND trips low on the slow rise of DET
-XMQ1 SAEB DET  SQX VSS sg13_lv_nmos w=2.00u l=0.13u
-XMQ2 SQX  SE   VSS VSS sg13_lv_nmos w=2.00u l=0.13u
-XMQ3 SAEB DET  VDD VDD sg13_lv_pmos w=0.50u l=0.13u
-XMQ4 SAEB SE   VDD VDD sg13_lv_pmos w=1.00u l=0.13u
-XMQ5 SAE  SAEB VSS VSS sg13_lv_nmos w=3.50u l=0.13u
-XMQ6 SAE  SAEB VDD VDD sg13_lv_pmos w=7.00u l=0.13u
+* two inverters to the 17 amplifiers' tails and resets (~250 fF); a NAND with SE and three
+* inverters took 0.3 ns at slow, longer than the line's fall to the decision
+XMQ1 SAEB DET  VSS VSS sg13_lv_nmos w=3.50u l=0.13u
+XMQ2 SAEB DET  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
+XMQ3 SAE  SAEB VSS VSS sg13_lv_nmos w=6.00u l=0.13u
+XMQ4 SAE  SAEB VDD VDD sg13_lv_pmos w=24.00u l=0.13u
 
 * preset pulse: PRE = SE and not SE three slow inverters later
 XMP1 P1    SE    VSS VSS sg13_lv_nmos w=0.15u l=0.30u

@@ -4,8 +4,11 @@
 .subckt replica_ref SLRFAR SAE REF VDD VSS
 
 * SAE's complement cuts every stack off at the decision
-XMI1  saeb   SAE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
-XMI2  saeb   SAE    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
+* N 3.00 over P 0.40: saeb falls as SAE passes ~0.35 V, before the amplifiers' tails
+* conduct, and takes eight 1.20 gates (~15 fF) down in ~40 ps at slow; on 0.30/0.60 it took
+* 0.45 ns and REF fell on past the decision
+XMI1  saeb   SAE    VSS  VSS  sg13_lv_nmos w=3.00u l=0.13u
+XMI2  saeb   SAE    VDD  VDD  sg13_lv_pmos w=0.40u l=0.13u
 
 * eight compare stacks of the cell (Q at 1, its search line on SLRFAR) on sixteen
 * rows' load: each amplifier sees a line with half a miss's pull-down

@@ -30,9 +30,11 @@ XC15  WL BL15 BLB15 SL15 SLB15 ML VDD VSS cam_cell
 XPC  ML PREB VDD ml_precharge
 XSA  ML REF SAE PRE MATCH VDDS VSS sense_amp
 
-* REF's share of the row: a precharge as ML's, and in place of the 16 cells' compare
-* drains a device whose gate, source and drain all sit on REF, so it draws no gate
-* current at any level; with the amplifier input REF carries one ML's load a row
+* REF's share: a precharge as ML's, and for the cells' compare drains a PMOS with gate,
+* source and drain on REF in the precharge's well; at Vgs = 0 it never inverts, so it
+* draws no gate current at any level of REF
+* 3.70/2.00: ~19 fF, with the amplifier input 1.2 times an ML's load without its wire;
+* the schematic's lines meet SAE late and far down, where a miss has slowed and REF has not
 XPCR REF PREB VDD ml_precharge
-XMCR REF REF REF VSS sg13_lv_nmos w=4.00u l=0.13u
+XMCR REF REF REF VDD sg13_lv_pmos w=3.70u l=2.00u
 .ends word_row
