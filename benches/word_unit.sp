@@ -5,35 +5,34 @@ apacam word unit: the drawn row and its replica lines in the array, a held word 
 .include $ROOT/benches/common.inc
 .include $ROOT/spice/word_row.sp
 .include $ROOT/spice/ml_precharge.sp
-.include $ROOT/spice/ml_load.sp
 .include $ROOT/spice/sense_amp.sp
 .include $ROOT/spice/sl_driver.sp
 .include $ROOT/spice/sl_dummy.sp
 
-* stored word 0xA5C3; the first search keys it, the second flips bit 0
+* stored word 0xA5C3; the first and third searches key it, the second flips bit 0
 .param w0=1 w1=1 w2=0 w3=0 w4=0 w5=0 w6=1 w7=1 w8=1 w9=0 w10=1 w11=0 w12=0 w13=1 w14=0 w15=1
 
 VDD  vdd  0 {vdd}
 VDDS vdds 0 {vdd}
 
-* SE: two searches of a 10 ns cycle through a real buffer
+* SE: three searches of a 10 ns cycle through a real buffer
 VSE ses 0 PULSE(0 {vdd} 1n 100p 100p 4.9n 10n)
 XSE ses se vdd 0 drv_buf
 
 * SE buffer, search-line enable and PREB, as apacam_core.sp has them
-XMSE1 seb se 0 0 sg13_lv_nmos w=1.00u l=0.13u
-XMSE2 seb se vdd vdd sg13_lv_pmos w=2.00u l=0.13u
+XMSE1 seb se 0 0 sg13_lv_nmos w=2.50u l=0.13u
+XMSE2 seb se vdd vdd sg13_lv_pmos w=3.00u l=0.13u
 XMSE3 sei seb 0 0 sg13_lv_nmos w=2.00u l=0.13u
 XMSE4 sei seb vdd vdd sg13_lv_pmos w=4.00u l=0.13u
 CWSE sei 0 10f
-XMDN1 doneb sae 0 0 sg13_lv_nmos w=0.30u l=0.13u
-XMDN2 doneb sae vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-XMDN3 done doneb 0 0 sg13_lv_nmos w=0.50u l=0.13u
-XMDN4 done doneb vdd vdd sg13_lv_pmos w=1.00u l=0.13u
-XMSL1 slen seb 0 0 sg13_lv_nmos w=1.00u l=0.13u
-XMSL2 slen done 0 0 sg13_lv_nmos w=1.00u l=0.13u
-XMSL3 slx done vdd vdd sg13_lv_pmos w=4.00u l=0.13u
-XMSL4 slen seb slx vdd sg13_lv_pmos w=4.00u l=0.13u
+XMDN1 doneb sae 0 0 sg13_lv_nmos w=0.50u l=0.13u
+XMDN2 doneb sae vdd vdd sg13_lv_pmos w=1.00u l=0.13u
+XMDN3 done doneb 0 0 sg13_lv_nmos w=1.00u l=0.13u
+XMDN4 done doneb vdd vdd sg13_lv_pmos w=2.00u l=0.13u
+XMSL1 slen seb 0 0 sg13_lv_nmos w=1.50u l=0.13u
+XMSL2 slen done 0 0 sg13_lv_nmos w=2.00u l=0.13u
+XMSL3 slx done vdd vdd sg13_lv_pmos w=8.00u l=0.13u
+XMSL4 slen seb slx vdd sg13_lv_pmos w=8.00u l=0.13u
 CWSLEN slen 0 10f
 XMPB1 pbb sei 0 0 sg13_lv_nmos w=0.40u l=0.13u
 XMPB2 pbb sei vdd vdd sg13_lv_pmos w=0.80u l=0.13u
@@ -41,8 +40,8 @@ XMPB3 preb pbb 0 0 sg13_lv_nmos w=1.20u l=0.13u
 XMPB4 preb pbb vdd vdd sg13_lv_pmos w=2.40u l=0.13u
 CWPREB preb 0 10f
 
-* key: the stored word, then bit 0 flipped while SE is low
-VK0  key0 0 PWL(0 {w0*vdd} 7n {w0*vdd} 7.1n {(1-w0)*vdd})
+* key: the stored word, bit 0 flipped for the second search while SE is low
+VK0  key0 0 PWL(0 {w0*vdd} 7n {w0*vdd} 7.1n {(1-w0)*vdd} 17n {(1-w0)*vdd} 17.1n {w0*vdd})
 VK1  key1 0 {w1*vdd}
 VK2  key2 0 {w2*vdd}
 VK3  key3 0 {w3*vdd}
@@ -109,8 +108,9 @@ CWSLB14 slb14 0 4.5f
 CWSL15 sl15 0 4.5f
 CWSLB15 slb15 0 4.5f
 
-* replica search line, key held at 1, on SE for the whole search
-XSLR vdd sei slr slbr vdd 0 sl_driver
+* replica search line, key held at 1, on the array's enable
+XSLR vdd slen slr slbr vdd 0 sl_driver
+CWSLBR slbr 0 4.8f
 XSLD slr slrfar 0 sl_dummy
 
 * bit lines at the stored word
@@ -152,7 +152,7 @@ XDUT 0 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ sei slrfar preb ref saen sae pre match vdd vdds 0 word_unit
++ sei slrfar preb ref sae pre match vdd vdds 0 word_unit
 * MATCH: the flag register's input and its wire, as in the core's decks
 CM   match 0 10f
 .ic v(xdut.xrow.xc0.q)={w0*vdd} v(xdut.xrow.xc0.qb)={(1-w0)*vdd} v(xdut.xrow.xc1.q)={w1*vdd} v(xdut.xrow.xc1.qb)={(1-w1)*vdd} v(xdut.xrow.xc2.q)={w2*vdd} v(xdut.xrow.xc2.qb)={(1-w2)*vdd} v(xdut.xrow.xc3.q)={w3*vdd} v(xdut.xrow.xc3.qb)={(1-w3)*vdd}
@@ -166,115 +166,125 @@ XROW1 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m1 vdd vdds 0 word_row
++ ref sae pre preb m1 vdd vdds 0 word_row
 CM1  m1 0 10f
 XROW2 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m2 vdd vdds 0 word_row
++ ref sae pre preb m2 vdd vdds 0 word_row
 CM2  m2 0 10f
 XROW3 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m3 vdd vdds 0 word_row
++ ref sae pre preb m3 vdd vdds 0 word_row
 CM3  m3 0 10f
 XROW4 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m4 vdd vdds 0 word_row
++ ref sae pre preb m4 vdd vdds 0 word_row
 CM4  m4 0 10f
 XROW5 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m5 vdd vdds 0 word_row
++ ref sae pre preb m5 vdd vdds 0 word_row
 CM5  m5 0 10f
 XROW6 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m6 vdd vdds 0 word_row
++ ref sae pre preb m6 vdd vdds 0 word_row
 CM6  m6 0 10f
 XROW7 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m7 vdd vdds 0 word_row
++ ref sae pre preb m7 vdd vdds 0 word_row
 CM7  m7 0 10f
 XROW8 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m8 vdd vdds 0 word_row
++ ref sae pre preb m8 vdd vdds 0 word_row
 CM8  m8 0 10f
 XROW9 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m9 vdd vdds 0 word_row
++ ref sae pre preb m9 vdd vdds 0 word_row
 CM9  m9 0 10f
 XROW10 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m10 vdd vdds 0 word_row
++ ref sae pre preb m10 vdd vdds 0 word_row
 CM10 m10 0 10f
 XROW11 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m11 vdd vdds 0 word_row
++ ref sae pre preb m11 vdd vdds 0 word_row
 CM11 m11 0 10f
 XROW12 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m12 vdd vdds 0 word_row
++ ref sae pre preb m12 vdd vdds 0 word_row
 CM12 m12 0 10f
 XROW13 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m13 vdd vdds 0 word_row
++ ref sae pre preb m13 vdd vdds 0 word_row
 CM13 m13 0 10f
 XROW14 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m14 vdd vdds 0 word_row
++ ref sae pre preb m14 vdd vdds 0 word_row
 CM14 m14 0 10f
 XROW15 vdd bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 bl8 bl9 bl10 bl11 bl12 bl13 bl14 bl15
 + blb0 blb1 blb2 blb3 blb4 blb5 blb6 blb7 blb8 blb9 blb10 blb11 blb12 blb13 blb14 blb15
 + sl0 sl1 sl2 sl3 sl4 sl5 sl6 sl7 sl8 sl9 sl10 sl11 sl12 sl13 sl14 sl15
 + slb0 slb1 slb2 slb3 slb4 slb5 slb6 slb7 slb8 slb9 slb10 slb11 slb12 slb13 slb14 slb15
-+ ref saen sae pre preb m15 vdd vdds 0 word_row
++ ref sae pre preb m15 vdd vdds 0 word_row
 CM15 m15 0 10f
 
-.save v(vdd) v(se) v(sei) v(slen) v(match) v(sae) v(saen) v(pre) v(preb) v(ref) v(xdut.xrow.ml) v(xdut.xfull.mlr) v(slrfar) v(sl0) v(slb0)
+.save v(vdd) v(se) v(sei) v(slen) v(match) v(sae) v(pre) v(preb) v(ref) v(xdut.xrow.ml) v(xdut.mlr) v(slrfar) v(sl0) v(slb0)
 
 .control
 set num_threads=1
 * noopiter and KLU as the core's loaded decks: the plain Newton start fails at slow
 option noopiter klu reltol=1e-3
-tran 10p 16n
+tran 10p 26n
 
 let vh = v(vdd)[0]/2
 
-* first search: the held word must keep MATCH
+* first and third searches: the held word must keep MATCH, the third after a miss
 let tsae1 = -1
 meas tran tsae1 when v(sae)=$&vh rise=1 td=1n
+let tsae3 = -1
+meas tran tsae3 when v(sae)=$&vh rise=1 td=21n
 let keep_match = 0
-let vkeep = -1
-meas tran vkeep find v(match) at=5.8n
+let vkeep1 = -1
+meas tran vkeep1 find v(match) at=5.8n
+let vkeep3 = -1
+meas tran vkeep3 find v(match) at=25.8n
 if tsae1 < 1n
   echo "error: SAE did not rise in the first search"
   quit 1
 end
-if vkeep > vh
-  let keep_match = 1
+if tsae3 < 21n
+  echo "error: SAE did not rise in the third search"
+  quit 1
+end
+if vkeep1 > vh
+  if vkeep3 > vh
+    let keep_match = 1
+  end
 end
 echo "keep_match = $&keep_match"
 

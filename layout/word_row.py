@@ -129,10 +129,6 @@ CELL_X0 = -0.12
 
 # vertical Metal2 tracks
 TRACK = {"BL": 0.15, "SL": 0.69, "SLB": 1.77, "BLB": 2.31}
-REF_TRACK = {"BL": 0.15, "SLRFAR": 1.77, "BLB": 2.31}
-REF_W = 3.33
-REF_STACK = 0.60
-REF_Y = 0.40
 
 Y_COMPARE = 0.55
 Y_VSS = (1.21, 1.51)
@@ -145,26 +141,13 @@ Y_ML = (0.65, 0.85)
 Y_NWELL = 3.18
 
 
-def draw_cam_cell(d, ref=False):
-    """cam_cell, or with ref the reference cell of replica_ref.sp on a wider pitch."""
-    c = d.cell("ref_cell" if ref else "cam_cell")
-    width = REF_W if ref else CELL_W
+def draw_cam_cell(d):
+    c = d.cell("cam_cell")
+    width = CELL_W
 
-    if ref:
-        # VSS |VSS| HCB |HQB| REF |HQ| HCA |HQ| HCC |SLRFAR| VSS
-        # The weak stack starts lower than a cell's strip, to stay clear of the VSS
-        # rail, with its REF contact level with the held-off stack's: two contacts
-        # offset in one column would merge into a bar.
-        compare, x = [], -0.06
-        for k, w in enumerate((0.20, 0.20, REF_STACK, REF_STACK, REF_STACK)):
-            dev = d.device(c, "nmos", w, 0.13, x, Y_COMPARE if k < 2 else REF_Y)
-            compare.append(dev)
-            x += dev.contacts[1].left - dev.contacts[0].left
-        assert abs(compare[1].contact(1).y - compare[2].contact(0).y) < 1e-6
-    else:
-        # VSS |SL| CB |QB| ML |Q| CA |SLB| VSS, 0.40/0.13 each
-        xc = 0.06
-        compare = [d.device(c, "nmos", 0.40, 0.13, xc + 0.51 * k, Y_COMPARE) for k in range(4)]
+    # VSS |SL| CB |QB| ML |Q| CA |SLB| VSS, 0.40/0.13 each
+    xc = 0.06
+    compare = [d.device(c, "nmos", 0.40, 0.13, xc + 0.51 * k, Y_COMPARE) for k in range(4)]
     # store n strip: BL |WL| Q |QB| VSS |Q| QB |WL| BLB
     ax1 = d.device(c, "nmos", 0.30, 0.13, 0.00, Y_STORE)
     pd1 = d.device(c, "nmos", 0.20, 0.13, 0.51, Y_STORE)
@@ -231,10 +214,7 @@ def draw_cam_cell(d, ref=False):
     # Metal1 pads grown to the minimum area
     for node in (ax1.contact(0), ax2.contact(1), pd1.contact(1)):
         d.box(c, "Metal1", node.x - 0.16, node.y - 0.15, node.x + 0.16, node.y + 0.15)
-    if ref:
-        draw_ref_gates(d, c, compare)
-    else:
-        draw_search_gates(d, c, compare)
+    draw_search_gates(d, c, compare)
 
     # ties on the cell's edges, shared with the mirrored neighbour
     # pSD grown to its minimum area, 0.24 um from the compare gates
@@ -267,88 +247,98 @@ def draw_search_gates(d, c, compare):
         d.box(c, "Metal2", x - 0.1, 0.0, x + 0.1, CELL_H)
 
 
-def draw_ref_gates(d, c, compare):
-    """The weak stack's second HQ gate, its SLRFAR gate and the held-off stack's VSS gate."""
-    for k in (0, 1, 2, 3):
-        node = compare[k].contact(1)
-        d.box(c, "Metal1", node.x - 0.12, Y_COMPARE, node.x + 0.12, Y_COMPARE + 0.38)
-    y = REF_Y - 0.31
-    gates = [dev.gate(0) for dev in compare]
-    for g in gates[::2]:
-        d.box(c, "GatPoly", g.left, y, g.right, g.bottom + 0.01)
-    d.box(c, "GatPoly", gates[2].left, y - 0.08, gates[3].right, y + 0.08)
-    d.box(c, "GatPoly", gates[3].left, y, gates[3].right, gates[3].bottom + 0.01)
-    # VSS gate to the strip's VSS end
-    vss = compare[0].contact(0)
-    d.poly_contact(c, gates[0].center().x, y, along="x")
-    d.box(c, "Metal1", vss.x - 0.08, y - 0.08, gates[0].center().x + 0.13, y + 0.08)
-    d.box(c, "Metal1", vss.x - 0.08, y - 0.08, vss.x + 0.08, Y_COMPARE + 0.2)
-    # SLRFAR gate to its column
-    gx = gates[4].center().x
-    d.poly_contact(c, gx, y, along="x")
-    tx = REF_TRACK["SLRFAR"]
-    d.box(c, "Metal1", tx - 0.145, y - 0.105, gx + 0.13, y + 0.105)
-    d.via(c, 1, tx, y, along="x", below=False)
-    for x in REF_TRACK.values():
-        d.box(c, "Metal2", x - 0.1, 0.0, x + 0.1, CELL_H)
+# ----------------------------------------------------------------------------
+# device sizes, read from the blocks' subcircuits
+# ----------------------------------------------------------------------------
+SPICE = Path(__file__).resolve().parent.parent / "spice"
+MODELS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
 
+
+def devices(block):
+    """Each MOS of spice/BLOCK.sp: name -> (drain, gate, source, kind, w, l)."""
+    found = {}
+    for line in (SPICE / f"{block}.sp").read_text().replace("\n+", " ").splitlines():
+        words = line.split()
+        if len(words) > 5 and words[0][0] in "Xx" and words[5] in MODELS:
+            size = dict(word.split("=") for word in words[6:])
+            found[words[0]] = (*words[1:4], MODELS[words[5]],
+                               float(size["w"].rstrip("u")), float(size["l"].rstrip("u")))
+    return found
+
+
+DRAWN = {}
+
+
+def drawn(devs, block):
+    """Stop if the drawing left out a device of the block's subcircuit."""
+    missing = sorted(set(devs) - DRAWN.get(id(devs), set()))
+    if missing:
+        raise SystemExit(f"{block}: not drawn: {' '.join(missing)}")
+
+
+SENSE_AMP = devices("sense_amp")
+PRECHARGE = devices("ml_precharge")
+ROW = devices("word_row")
+FULL = devices("replica_full")
+REF = devices("replica_ref")
 
 
 # ----------------------------------------------------------------------------
 # periphery blocks: an n row, a channel of Metal3 tracks, a p row
 # ----------------------------------------------------------------------------
-# Every net but the rails has one horizontal Metal3 track, drawn between its
-# outermost taps. n terminals reach their track on a Metal2 stub, p terminals on
-# a Metal4 stub, so the two rows never meet. Terminals on a row's own rail drop
-# to it on Metal1. A block is drawn twice: the first pass finds each net's span,
-# and nets whose spans do not meet share a track row in the second.
+# Every net but the rails has one horizontal Metal3 track, on the row that the
+# block's plan gives it, drawn between its outermost taps. n terminals reach
+# their track on a Metal2 stub, p terminals on a Metal4 stub, so the two rows
+# never meet. Terminals on a row's own rail drop to it on Metal1.
 PITCH = 0.42
 N_ACTIV = 0.65      # n Activ above the VSS rail's bottom: pSD 0.30 from the gates
 LINK = 0.33         # gate link's centre beyond the tallest Activ
 N_FINGER = 0.60
 P_FINGER = 0.80
 NWELL_SPACE = 0.62
-PLANS = {}
-# tracks kept from running beside each other, and the quiet ones that may
-DECIDING = {"d1", "d2", "hit", "miss", "rel"}
-RAILS = {"VSS", "VDD", "VDDS"}
 # the amplifier's halves, whose tracks are drawn equally long
-MIRRORED = (("d1", "d2"), ("x1", "x2"), ("hit", "miss"))
+MIRRORED = (("x1", "x2"), ("oa", "ob"), ("hit", "miss"))
 
 
 class Block:
-    def __init__(self, d, cell, name, x0, y0):
-        self.d, self.c, self.name, self.x0, self.y0 = d, cell, name, x0, y0
-        self.row_of = PLANS.get(name, {})
-        rows = max(self.row_of.values(), default=0) + 1
+    def __init__(self, d, cell, x0, y0, rows, n_finger=N_FINGER, local=()):
+        self.d, self.c, self.x0, self.y0 = d, cell, x0, y0
+        self.row_of = {net: k for k, row in enumerate(rows) for net in row.split()}
+        if os.environ.get("SPANS"):
+            # unplanned: each net on a row of its own, in the order met
+            self.row_of, rows = {}, range(24)
+        self.n_finger, self.local = n_finger, set(local)
         self.rail_n = (y0, y0 + 0.30)
         self.yn = y0 + N_ACTIV
-        self.n_link = self.yn + N_FINGER + LINK
+        self.n_link = self.yn + n_finger + LINK
         self.track_y0 = self.n_link + 0.45
-        self.track_top = self.track_y0 + PITCH * (rows - 1)
+        self.track_top = self.track_y0 + PITCH * (len(rows) - 1)
         self.p_link = self.track_top + 0.50
         self.yp = self.p_link + LINK
         self.yp_top = self.yp + P_FINGER
         self.rail_p = (self.yp_top + 0.36, self.yp_top + 0.66)
         self.taps = {}
         self.islands = []
+        self.well_net = None
         self.x = {"n": x0, "p": x0}
         self.last = {"n": None, "p": None}
         self.columns = {"n": [], "p": []}
-        self.stubs = []
         self.ports = []
         self.metal4 = []
         self.metal5 = []
-        self.left = x0
 
     def track(self, net):
-        return self.track_y0 + PITCH * self.row_of.get(net, 0)
+        if net not in self.row_of and os.environ.get("SPANS"):
+            self.row_of[net] = len(self.row_of)
+        if net not in self.row_of:
+            raise SystemExit(f"{net} has no track row in the block's plan")
+        return self.track_y0 + PITCH * self.row_of[net]
 
     def align(self):
         self.x["n"] = self.x["p"] = max(self.x.values())
 
-    def tap(self, net, x, y=None):
-        self.taps.setdefault(net, []).append((x, y))
+    def tap(self, net, x):
+        self.taps.setdefault(net, []).append(x)
 
     # terminals
     def stub(self, side, net, x, y, pad=True, down=False):
@@ -377,44 +367,63 @@ class Block:
             self.metal4.append((x - 0.1, min(y, ty) - 0.145, x + 0.1, max(y, ty) + 0.145))
         self.tap(net, x)
         self.columns[side].append(x)
-        self.stubs.append((net, side, x))
 
-    def mos(self, side, w, l, s, g, dr, rail, ng=None, kind=None, join=False, left=False):
+    def put(self, dev, flip=False, net=None, **options):
+        """A device of a parsed subcircuit, its source on the left unless
+        flipped; net maps the subcircuit's nets to the block's."""
+        drain, gate, source, kind, w, l = dev
+        drain, gate, source = ((net or {}).get(name, name) for name in (drain, gate, source))
+        if flip:
+            source, drain = drain, source
+        return self.mos("n" if kind == "nmos" else "p", w, l, source, gate, drain, **options)
+
+    def place(self, devs, order, side, net=None, **options):
+        """The devices of devs named in order that stand in the side's row, left
+        to right; a name ends in - where its drain is on the left, in < where its
+        gate leaves before it. Each device is drawn once (see drawn)."""
+        for word in order.split():
+            name = word.rstrip("-<")
+            if name in devs and devs[name][3][0] == side:
+                self.put(devs[name], "-" in word, net, left="<" in word, **options)
+                DRAWN.setdefault(id(devs), set()).add(name)
+
+    def mos(self, side, w, l, s, g, dr, join=True, left=False, tie=False):
         """One PCell after the row's last device, in fingers no taller than the
-        row, with its gate link and stubs; returns it. With join, a terminal or
-        gate on the same net as the last device's beside it is met on Metal1
-        and takes no stub of its own. With left, the gate's stub stands before
-        the device, as in its mirror image."""
+        row, with its gate link and stubs. A terminal or gate on the same net
+        as the last device's beside it is met on Metal1 and takes no stub of its
+        own, and a local net takes none at all. With left, the gate's stub
+        stands before the device, as in its mirror image; with tie, every
+        terminal meets the gate link."""
         d, c = self.d, self.c
-        kind = kind or ("nmos" if side == "n" else "pmos")
-        if ng is None:
-            ng = 1
-            while w / ng > (N_FINGER if side == "n" else P_FINGER) + 1e-9 or round(w / ng * 200, 6) % 1:
-                ng += 1
+        rail = "VSS" if side == "n" else self.well_net
+        ng = 1
+        while w / ng > (self.n_finger if side == "n" else P_FINGER) + 1e-9 or round(w / ng * 200, 6) % 1:
+            ng += 1
         x = self.x[side]
         if self.columns[side]:
             x = max(x, self.columns[side][-1] + 0.50 - 0.15 + (0.51 if left else 0.0))
         y = self.yn if side == "n" else self.yp
-        dev = d.device(c, kind, w, l, x, y, ng=ng)
+        dev = d.device(c, side + "mos", w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
         last = self.last[side] if join else None
+        ly = self.n_link if side == "n" else self.p_link
         for k, (box, net) in enumerate(zip(dev.contacts, nets)):
             cx, cy = box.center().x, box.center().y
-            if k == 0 and last and last[0] == net and net != rail:
-                lx, ly = last[1], last[2]
-                d.box(c, "Metal1", lx - 0.105, min(ly, cy) - 0.1, cx + 0.105, max(ly, cy) + 0.1)
-                continue
-            if net != rail:
+            if tie:
+                d.box(c, "Metal1", cx - 0.08, min(cy, ly), cx + 0.08, max(cy, ly))
+                d.box(c, "Metal1", dev.contacts[0].center().x - 0.08, ly - 0.1, cx + 0.08, ly + 0.1)
+            elif k == 0 and last and last[0] == net and net != rail:
+                lx, ly0 = last[1], last[2]
+                d.box(c, "Metal1", lx - 0.105, min(ly0, cy) - 0.1, cx + 0.105, max(ly0, cy) + 0.1)
+            elif net == rail:
+                y1, y2 = (self.rail_n[1] - 0.01, cy) if side == "n" else (cy, self.rail_p[0] + 0.01)
+                d.box(c, "Metal1", cx - 0.08, y1, cx + 0.08, y2)
+            elif net not in self.local:
                 self.stub(side, net, cx, cy)
-            elif side == "n":
-                d.box(c, "Metal1", cx - 0.08, self.rail_n[1] - 0.01, cx + 0.08, cy)
-            else:
-                d.box(c, "Metal1", cx - 0.08, cy, cx + 0.08, self.rail_p[0] + 0.01)
         link = self.gate(side, dev, g, nets, rail, last, left)
         end = dev.contacts[-1].center()
         self.last[side] = (nets[-1], end.x, end.y, g, link)
         self.x[side] = max(box.right for box in dev.activ) + 0.25
-        self.left = min(self.left, x)
         return dev
 
     def gate(self, side, dev, net, nets, rail, last=None, left=False):
@@ -445,51 +454,60 @@ class Block:
             sx = contacts[-1] + 0.51
         lo, hi = min(xs + [sx]), max(xs + [sx])
         d.box(c, "Metal1", lo - 0.145, ly - 0.1, hi + 0.145, ly + 0.1)
-        if net == rail and side == "p":
-            return None
         self.stub(side, net, sx, ly, pad=False)
         return max(xs)
 
-    def pair(self, w, l, a, b, a_gate, b_gate):
-        """D A B B A D on one strip: sources on VSS, each dummy shorted to A's drain."""
+    def pair(self, a, b, net):
+        """The input pair on one n strip between two dummies: each device in
+        units of two fingers about its drain, A B B A, so that both halves sit
+        about one centre; every source and the dummies on the tail. A's gate
+        leaves on the left, B's on the right."""
         d, c = self.d, self.c
+        (drain_a, gate_a, tail, _, w, l), (drain_b, gate_b) = a, b[:2]
+        drain_a, gate_a, tail, drain_b, gate_b = (net.get(n, n) for n in (drain_a, gate_a, tail, drain_b, gate_b))
+        fingers = 2
+        while w / fingers > self.n_finger + 1e-9 or round(w / fingers * 200, 6) % 1:
+            fingers += 2
+        units = ("ABBA" * fingers)[:fingers]
+        gates = ["D"] + [u for u in units for _ in (0, 1)] + ["D"]
+        nodes = [tail, tail] + [n for u in units for n in ((drain_a if u == "A" else drain_b), tail)]
         x = self.x["n"]
         if self.columns["n"]:
             x = max(x, self.columns["n"][-1] + 0.50 - 0.15)
-        first = d.device(c, "nmos", w, l, x, self.yn)
+        x += 0.51
+        first = d.device(c, "nmos", w / fingers, l, x, self.yn)
         pitch = first.contacts[1].left - first.contacts[0].left
-        devs = [first] + [d.device(c, "nmos", w, l, x + k * pitch, self.yn) for k in range(1, 6)]
-        nodes = [dev.contacts[0].center() for dev in devs] + [devs[-1].contacts[1].center()]
-        gates = [dev.gates[0] for dev in devs]
-        nets = [a, a, "VSS", b, "VSS", a, a]
-        for k in (2, 4):
-            p = nodes[k]
-            d.box(c, "Metal1", p.x - 0.08, self.rail_n[1] - 0.01, p.x + 0.08, p.y)
-        for k in (1, 3, 5):
-            self.stub("n", nets[k], nodes[k].x, nodes[k].y)
-        for k0, k1 in ((0, 1), (5, 6)):
-            y = nodes[k0].y
-            d.box(c, "Metal1", nodes[k0].x - 0.08, y - 0.08, nodes[k1].x + 0.08, y + 0.08)
-        row1, row2 = self.n_link, self.n_link + 0.42
+        devs = [first] + [d.device(c, "nmos", w / fingers, l, x + k * pitch, self.yn) for k in range(1, len(gates))]
+        at = [dev.contacts[0].center() for dev in devs] + [devs[-1].contacts[1].center()]
+        gx = [dev.gates[0].center().x for dev in devs]
         top = devs[0].activ[0].top
-        for k, row in ((0, row2), (1, row1), (2, row2), (3, row2), (4, row1), (5, row2)):
-            g = gates[k]
+        row1, row2 = self.n_link, self.n_link + 0.42
+        x_a, x_b = at[0].x - 0.51, at[-1].x + 0.51
+        self.tap(gate_a, x_a)
+        for k in range(1, len(at) - 1):
+            self.stub("n", nodes[k], at[k].x, at[k].y)
+        # dummies: outer ends onto the tail beside them
+        for k0, k1 in ((0, 1), (-1, -2)):
+            d.box(c, "Metal1", min(at[k0].x, at[k1].x) - 0.08, at[k0].y - 0.08,
+                  max(at[k0].x, at[k1].x) + 0.08, at[k0].y + 0.08)
+        for k, name in enumerate(gates):
+            row = row2 if name == "B" or k == 0 else row1
+            g = devs[k].gates[0]
             d.box(c, "GatPoly", g.left, top, g.right, row)
-            d.poly_contact(c, g.center().x, row, along="x")
-        gx = [g.center().x for g in gates]
-        # A's gates, out at the first source
-        d.box(c, "Metal1", gx[1] - 0.145, row1 - 0.08, gx[4] + 0.145, row1 + 0.08)
-        self.stub("n", a_gate, nodes[2].x, row1, pad=False)
-        # B's gates, out at the second source; dummies onto A's drain stubs
-        d.box(c, "Metal1", gx[2] - 0.145, row2 - 0.08, nodes[4].x + 0.145, row2 + 0.08)
-        self.stub("n", b_gate, nodes[4].x, row2, pad=False)
-        d.box(c, "Metal1", gx[0] - 0.145, row2 - 0.08, nodes[1].x + 0.145, row2 + 0.08)
-        d.via(c, 1, nodes[1].x, row2, along="x")
-        d.box(c, "Metal1", nodes[5].x - 0.145, row2 - 0.08, gx[5] + 0.145, row2 + 0.08)
-        d.via(c, 1, nodes[5].x, row2, along="x")
-        self.x["n"] = devs[-1].activ[0].right + 0.25
+            d.poly_contact(c, gx[k], row, along="x")
+        # the left dummy's gate onto the tail's first stub, the right one's to the end
+        d.box(c, "Metal1", gx[0] - 0.145, row2 - 0.08, at[1].x + 0.145, row2 + 0.08)
+        d.via(c, 1, at[1].x, row2, along="x")
+        d.box(c, "Metal1", gx[-1] - 0.145, row1 - 0.08, at[-1].x + 0.08, row1 + 0.08)
+        d.box(c, "Metal1", at[-1].x - 0.08, at[-1].y, at[-1].x + 0.08, row1 + 0.08)
+        a_x = [gx[k] for k, name in enumerate(gates) if name == "A"]
+        b_x = [gx[k] for k, name in enumerate(gates) if name == "B"]
+        d.box(c, "Metal1", x_a - 0.145, row1 - 0.08, max(a_x) + 0.145, row1 + 0.08)
+        d.box(c, "Metal1", min(b_x) - 0.145, row2 - 0.08, x_b + 0.145, row2 + 0.08)
+        self.stub("n", gate_a, x_a, row1, pad=False)
+        self.stub("n", gate_b, x_b, row2, pad=False)
+        self.x["n"] = x_b + 0.35
         self.last["n"] = None
-        return devs
 
     def well(self, net, place):
         """A p island on net, from the row's next free place; place draws its devices."""
@@ -497,25 +515,11 @@ class Block:
             self.x["p"] = max(self.x["p"], self.islands[-1][2] + NWELL_SPACE + 0.4)
         x1 = self.x["p"] - 0.4
         self.last["p"] = None
+        self.well_net = net
         place()
         self.last["p"] = None
         x2 = self.x["p"] + 0.35
         self.island(net, x1, x2)
-        return x1, x2
-
-    def strip(self, place):
-        """NMOS in the p row's place, out of any well, on a VSS rail of their own
-        over a substrate tie."""
-        d, c = self.d, self.c
-        if self.islands:
-            self.x["p"] = max(self.x["p"], self.islands[-1][2] + NWELL_SPACE + 0.4)
-        x1 = self.x["p"] - 0.4
-        place()
-        x2 = self.x["p"] + 0.35
-        r0, r1 = self.rail_p
-        d.box(c, "Metal1", x1, r0, x2, r1)
-        d.device(c, "ptap1", x2 - x1 - 0.2, 0.30, x1 + 0.1, r0)
-        self.islands.append(("VSS", x1, x2))
         return x1, x2
 
     def rail_tap(self, net):
@@ -530,13 +534,13 @@ class Block:
     def port(self, *nets):
         self.ports += nets
 
-    def riser(self, net, y_end, near=None, reach=0.0):
-        """net's track up (or down) to y_end on Metal5, at the free place on its
-        span nearest near; returns its x."""
+    def riser(self, net, y_end):
+        """net's track up (or down) to y_end on Metal5, at the free place nearest
+        the middle of its taps, up to 2 um past them where its row is free;
+        returns its x."""
         d, c = self.d, self.c
         ty = self.track(net)
-        xs = [x for x, _ in self.taps[net]]
-        near = sum(xs) / len(xs) if near is None else near
+        xs = [x for x in self.taps[net] if x >= self.x0]
         pad = (ty - 0.2, ty + 0.2)
         lo5, hi5 = min(ty, y_end) - 0.2, max(ty, y_end) + 0.2
 
@@ -548,18 +552,17 @@ class Block:
                 if x1 < x + 0.31 and x2 > x - 0.31 and y1 < hi5 + 0.21 and y2 > lo5 - 0.21:
                     return False
             return True
-        lo, hi = min(xs), max(xs)
-        if reach:
-            # the track drawn on past its stubs, to a place clear of them
-            lo, hi = lo - reach, hi + reach
-            self.tap(net, lo)
-            self.tap(net, hi)
+        mates = [x for other, taps in self.taps.items() if other != net and self.row_of[other] == self.row_of[net]
+                 for x in taps]
+        middle = (min(xs) + max(xs)) / 2
+        lo = max([min(xs) - 2.0] + [x + 0.5 for x in mates if x < min(xs)])
+        hi = min([max(xs) + 2.0] + [x - 0.5 for x in mates if x > max(xs)])
         steps = sorted((round(lo + 0.05 * k, 3) for k in range(int((hi - lo) / 0.05) + 1)),
-                       key=lambda x: abs(x - near))
-        planned = self.name in PLANS
-        x = next((x for x in steps if free(x) or not planned), None)
+                       key=lambda x: abs(x - middle))
+        x = next((x for x in steps if free(x)), None)
         if x is None:
             raise SystemExit(f"no free place for {net}'s rise")
+        self.tap(net, x)
         d.via(c, 3, x, ty, along="x")
         d.via(c, 4, x, ty)
         d.box(c, "Metal4", x - 0.2, ty - 0.2, x + 0.2, ty + 0.2)
@@ -580,14 +583,7 @@ class Block:
         for net in self.ports:
             self.tap(net, self.x_port)
             self.d.label(c, "Metal3", net, self.x_port, self.track(net))
-        self.finish_tracks()
-
-    def finish_tracks(self):
-        spans = {}
-        for net, points in self.taps.items():
-            xs = [x for x, _ in points]
-            x1, x2 = min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)
-            spans[net] = (x1, x2)
+        spans = {net: (min(xs) - 0.145, max(max(xs) + 0.145, min(xs) + 0.60)) for net, xs in self.taps.items()}
         # each half's track drawn as long as its mirror's, toward it
         for a, b in MIRRORED:
             if a in spans and b in spans:
@@ -596,59 +592,15 @@ class Block:
                     a, b, (a1, a2), (b1, b2) = b, a, (b1, b2), (a1, a2)
                 grow = (b2 - b1) - (a2 - a1)
                 spans[a] = (a1 - grow, a2) if b1 + b2 < a1 + a2 else (a1, a2 + grow)
-        if self.name not in PLANS:
-            # left edge first, which needs as many rows as nets overlap at most;
-            # then again, each net on the free row nearest the side of most of
-            # its stubs, so that the stubs stay short
-            order = sorted(spans.items(), key=lambda item: item[1])
-            ends = []
-            for net, (x1, x2) in order:
-                row = next((k for k, end in enumerate(ends) if end + 0.21 < x1), len(ends))
-                ends[row:row + 1] = [x2]
-            rows = len(ends)
-            plan = {}
-
-            def beside(net, k, x1, x2):
-                """um of track that net on row k would run beside a neighbour, where
-                either is one of the amplifier's deciding nodes and the other is
-                not a rail"""
-                length = 0.0
-                for other, row in plan.items():
-                    if abs(row - k) != 1 or other in RAILS or net in RAILS:
-                        continue
-                    if net in DECIDING or other in DECIDING:
-                        o1, o2 = spans[other]
-                        length += max(0.0, min(x2, o2) - max(x1, o1))
-                return length
-
-            # the deciding nodes first, then the rest by left edge
-            taken = [[] for _ in range(rows)]
-            order.sort(key=lambda item: item[0] not in DECIDING)
-            for net, (x1, x2) in order:
-                sides = [side for name, side, _ in self.stubs if name == net]
-                share = sides.count("p") / len(sides) if sides else 0.5
-                free = [k for k in range(len(taken))
-                        if all(x2 + 0.21 < o1 or o2 + 0.21 < x1 for o1, o2 in taken[k])]
-                if not free:
-                    taken.append([])
-                    free = [len(taken) - 1]
-                row = min(free, key=lambda k: (beside(net, k, x1, x2) + 1.5 * abs(k - share * (rows - 1)), k))
-                taken[row].append((x1, x2))
-                plan[net] = row
-            # SAEB falls as SAE rises: SAE takes the row nearer D1 and D2, where
-            # SAEB gave D2 1.8 fF and D1 0.3 fF and the held word read as a miss at fast
-            if {"SAE", "saeb", "d1", "d2"} <= set(plan):
-                near = lambda net: min(abs(plan[net] - plan[d]) for d in ("d1", "d2"))
-                if near("saeb") < near("SAE"):
-                    plan["saeb"], plan["SAE"] = plan["SAE"], plan["saeb"]
-            PLANS[self.name] = plan
-            return
         for net, (x1, x2) in spans.items():
             ty = self.track(net)
-            self.d.box(self.c, "Metal3", x1, ty - 0.1, x2, ty + 0.1)
+            d.box(c, "Metal3", x1, ty - 0.1, x2, ty + 0.1)
             for other, (o1, o2) in spans.items():
-                if other != net and self.row_of[other] == self.row_of[net] and x1 < o2 + 0.21 and o1 < x2 + 0.21:
+                if other < net and self.row_of[other] == self.row_of[net] and x1 < o2 + 0.21 and o1 < x2 + 0.21:
                     raise SystemExit(f"tracks {net} and {other} overlap on row {self.row_of[net]}")
+        if os.environ.get("SPANS"):
+            for net, (x1, x2) in sorted(spans.items(), key=lambda item: item[1]):
+                print(f"{net:8s} row {self.row_of[net]:2d}  {x1 - self.x0:7.2f} {x2 - self.x0:7.2f}")
 
     def island(self, net, x1, x2):
         """A p row's NWell from x1 to x2, its rail and tie on net."""
@@ -665,180 +617,68 @@ class Block:
 
 
 # ----------------------------------------------------------------------------
-# ml_precharge and ml_load
+# sense_amp, replica timing and reference
 # ----------------------------------------------------------------------------
-def draw_line_end(b, line, detector=False):
-    """Precharge and the load of 15 amplifier inputs, on the array's VDD; on the
-    full replica line also its detector."""
-    def p():
-        b.mos("p", 7.50, 0.13, "gate", "VSS", line, rail="VDD")
-        b.mos("p", 0.30, 0.13, "VDD", "PREB", line, rail="VDD")
-        if detector:
-            b.mos("p", 4.00, 0.13, "VDD", line, "det", rail="VDD")
-    x1, x2 = b.well("VDD", p)
+# The amplifier, n row: the tail, then the dummy gate on HIT, HIT's inverter and
+# OA's cross-coupled N, the input pair, and their mirror images, the clear on
+# MISS in the dummy's place; the MATCH latch. p row, one VDDS well: HIT's
+# inverter, the resets and the cross-coupled P of OA, the reset of X1, the
+# OA-OB short, then their mirror images; the latch's P over its N.
+AMP_P = "XMA1- XMR1 XMP3- XMR3 XMR5- XMR4- XMP4 XMR2- XMB1", "XMK1 XMS1- XMPI1 XMK3-"
+AMP_N = "XMT2 XMT1 XMD1 XMA2 XMN3-", "XMN4< XMB2- XMC1", "XMK2- XMK5- XMK4 XMS2- XMPI2"
+# the timing: SE's local complement, the detector, the NAND and SAE's driver,
+# the PRE pulse
+TIMING = ("XMS1 XMS2 XMD1 XMD2 XMQ3 XMQ4- XMQ6 XMQ2 XMQ1 XMQ5 "
+          "XMP1 XMP2 XMP3 XMP4 XMP5 XMP6 XMR3 XMR4- XMR6 XMR2 XMR1 XMR5")
 
-    # the input devices' image in two parallel parts, one in the p row's place
-    def capacitor():
-        b.mos("p", 6.00, 0.36, "VSS", "gate", "VSS", rail="VSS", ng=8, kind="nmos")
-        b.rail_tap("VSS")
-    b.strip(capacitor)
-    b.x["n"] = x1
-    b.mos("n", 7.50, 0.13, "gate", "VDD", line, rail="VSS")
-    b.mos("n", 4.50, 0.36, "VSS", "gate", "VSS", rail="VSS", ng=9)
-    if detector:
-        b.mos("n", 0.15, 1.00, "VSS", line, "det", rail="VSS")
+
+def draw_sense_amp(b, net):
+    """The amplifier; net maps its nets to the block's."""
     b.align()
+    x0, vdd = b.x["n"], net.get("VDD", "VDD")
+    b.place(SENSE_AMP, AMP_N[0], "n", net)
+    b.pair(SENSE_AMP["XMN1"], SENSE_AMP["XMN2"], net)
+    DRAWN.setdefault(id(SENSE_AMP), set()).update(("XMN1", "XMN2"))
+    b.place(SENSE_AMP, AMP_N[1], "n", net)
+    latch = b.x["n"]
+    b.place(SENSE_AMP, AMP_N[2], "n", net)
 
-
-# ----------------------------------------------------------------------------
-# sense_amp
-# ----------------------------------------------------------------------------
-# One n row and one p row, left to right: the first stage, mirrored about its
-# input pair, under its isolation and precharge devices; the release and the
-# second stage, D1's and D2's gates beside the first stage and the cross-coupled
-# pair beyond them, under an NWell of their own on vl, the header's drain; the
-# header, SAENB's inverter, the miss decision and the MATCH latch. Devices beside
-# each other that share a terminal or a gate meet on Metal1, so that D1, D2, HIT
-# and MISS take few stubs and short tracks.
-def draw_sense_amp(b, net=lambda name: name):
-    """The amplifier on VDDS; net maps its ports to the line's nets."""
-    ml, ref = net("ML"), net("REF")
-
-    def n(w, l, s, g, dr, left=False, ng=None):
-        b.mos("n", w, l, s, g, dr, rail="VSS", ng=ng, join=True, left=left)
-
-    def p(w, l, s, g, dr, rail="VDDS", ng=None, left=False):
-        b.mos("p", w, l, s, g, dr, rail=rail, ng=ng, join=True, left=left)
-
+    # the latch's P over its N, so that PRE, MB and MATCH stay short
+    def p_row():
+        b.place(SENSE_AMP, AMP_P[0], "p", net)
+        b.x["p"], b.last["p"] = max(b.x["p"], latch), None
+        b.place(SENSE_AMP, AMP_P[1], "p", net)
+        b.rail_tap(vdd)
+    b.x["p"] = x0
+    b.well(vdd, p_row)
     b.align()
-
-    # first stage: isolation and precharge on SAE, mirrored about SAEB's P
-    def first():
-        p(0.50, 0.13, ml, "SAE", "gm", left=True)
-        p(0.30, 0.13, "d1", "SAE", "VDDS")
-        p(0.60, 0.13, "VDDS", "SAE", "saeb", ng=2)
-        p(0.30, 0.13, "VDDS", "SAE", "d2")
-        p(0.50, 0.13, "gr", "SAE", ref)
-    first_well = b.well("VDDS", first)
-
-    # second stage and release: D1 and D2 on the left, HIT and MISS on the right
-    def latch():
-        p(0.60, 0.13, "top", "d1", "vl", rail="vl")
-        p(0.60, 0.13, "vl", "d1", "rel", rail="vl")
-        p(0.60, 0.13, "rel", "d2", "vl", rail="vl")
-        p(0.60, 0.13, "vl", "d2", "top", rail="vl")
-        p(0.80, 0.15, "top", "hit", "miss", rail="vl")
-        p(1.00, 0.13, "miss", "rel", "hit", rail="vl")
-        p(0.80, 0.15, "hit", "miss", "top", rail="vl")
-        p(0.15, 0.50, "top", "saenb", "vl", rail="vl")
-        b.rail_tap("vl")
-    latch_well = b.well("vl", latch)
-
-    # header and local timing, miss decision, MATCH latch and output
-    def decision():
-        p(3.00, 0.13, "vl", "saenb", "VDDS")
-        p(0.30, 0.13, "VDDS", "SAEN", "saenb")
-        p(0.40, 0.13, "VDDS", "hit", "hitb")
-        p(0.60, 0.13, "VDDS", "hitb", "VDDS")
-        p(0.40, 0.13, "VDDS", "miss", "missb")
-        p(1.00, 0.13, "VDDS", "missb", "lmb")
-        p(0.15, 0.40, "VDDS", "lmb", "lm")
-        p(0.15, 0.40, "VDDS", "lm", "lmb")
-        p(1.00, 0.20, "VDDS", "lmb", net("MATCH"))
-        b.rail_tap("VDDS")
-    decision_well = b.well("VDDS", decision)
-
-    # n row: the first stage mirrored about the input pair, ML's isolation on
-    # its left and REF's on its right. X2 takes a shorted device 0.60/0.36: it
-    # puts on X2 the diffusion and gate that the pair's dummies put on X1
-    n(0.30, 0.13, "VSS", "SAE", "saeb")
-    n(0.50, 0.13, ml, "saeb", "gm")
-    n(0.50, 0.13, "d1", "SAE", "x1", left=True)
-    b.pair(0.35, 0.36, "x1", "x2", "gm", "gr")
-    n(0.60, 0.36, "x2", "x2", "x2")
-    n(0.50, 0.13, "x2", "SAE", "d2")
-    n(0.50, 0.13, "gr", "saeb", ref, left=True)
-
-    # release and second stage: D1's and D2's gates first, beside the first
-    # stage, then the cross-coupled pair, the resets and the miss decision
-    n(0.15, 0.13, "VSS", "d2", "rx")
-    n(0.15, 0.13, "rx", "d1", "rel")
-    n(0.40, 0.13, "VSS", "d1", "hit")
-    n(1.50, 0.13, "hit", "d1", "eqn")
-    n(1.50, 0.13, "eqn", "d2", "miss")
-    n(0.40, 0.13, "miss", "d2", "VSS")
-    n(0.40, 0.30, "VSS", "hit", "miss")
-    n(0.20, 0.13, "miss", "saenb", "VSS")
-    n(0.20, 0.13, "VSS", "saenb", "hit")
-    n(0.40, 0.30, "hit", "miss", "VSS")
-    n(0.15, 0.13, "VSS", "miss", "missb")
-    n(0.15, 0.13, "VSS", "hit", "hitb")
-
-    # MATCH latch; the hold of LMB low is a four-device stack
-    n(0.15, 0.13, "VSS", "SAEN", "saenb")
-    n(0.15, 0.13, "VSS", "lmb", "lm")
-    n(0.15, 0.13, "lmb", "lm", "hold1")
-    n(0.15, 0.13, "hold1", "lm", "hold2")
-    n(0.15, 0.13, "hold2", "lm", "hold3")
-    n(0.15, 0.13, "hold3", "lm", "VSS")
-    n(0.40, 0.13, "VSS", net("PRE"), "lmb")
-    n(1.20, 0.13, "VSS", "lmb", net("MATCH"))
-    b.align()
-
-    # the two VDDS wells' rails joined on Metal5 over the vl well
-    y = sum(b.rail_p) / 2
-    xa, xb = first_well[1] - 0.4, decision_well[0] + 0.4
-    for x in (xa, xb):
-        stack(b.d, b.c, x, y, 1, 5, along="x")
-    horizontal(b.d, b.c, "Metal5", y, xa, xb)
-    b.metal5.append((xa - 0.245, y - 0.1, xb + 0.245, y + 0.1))
+    drawn(SENSE_AMP, "sense_amp")
 
 
-# ----------------------------------------------------------------------------
-# replica timing
-# ----------------------------------------------------------------------------
 def draw_replica_timing(b):
-    """SAEN from the replica search line's far end, the SAE tree, the PRE pulse."""
-    def n(w, l, s, g, dr):
-        b.mos("n", w, l, s, g, dr, rail="VSS")
-
-    def p(w, l, s, g, dr):
-        b.mos("p", w, l, s, g, dr, rail="VDD")
-
-    def pmos():
-        # SAEN
-        p(0.60, 0.13, "VDD", "SLRFAR", "enb")
-        p(0.30, 0.50, "VDD", "enb", "en2")
-        p(0.60, 0.50, "VDD", "en2", "en3")
-        p(2.00, 0.13, "VDD", "en3", "SAEN")
-        # SAE tree
-        p(0.50, 0.13, "VDD", "det", "saet")
-        p(1.00, 0.13, "VDD", "SE", "saet")
-        p(7.00, 0.13, "VDD", "saet", "SAE")
-        # PRE pulse
-        p(0.30, 0.30, "VDD", "SE", "p1")
-        p(0.30, 0.30, "VDD", "p1", "p2")
-        p(0.30, 0.30, "VDD", "p2", "p3")
-        p(0.40, 0.13, "VDD", "SE", "prebn")
-        p(0.40, 0.13, "VDD", "p3", "prebn")
-        p(1.20, 0.13, "VDD", "prebn", "PRE")
-        b.rail_tap("VDD")
-    x1, _ = b.well("VDD", pmos)
+    """SAE from the detector and SE, the PRE pulse."""
+    x1, _ = b.well("VDD", lambda: (b.place(FULL, TIMING, "p"), b.rail_tap("VDD")))
     b.x["n"] = max(b.x["n"], x1)
-    n(0.30, 0.13, "VSS", "SLRFAR", "enb")
-    n(0.15, 0.50, "VSS", "enb", "en2")
-    n(0.30, 0.50, "VSS", "en2", "en3")
-    n(1.00, 0.13, "VSS", "en3", "SAEN")
-    n(2.00, 0.13, "sqx", "det", "saet")
-    n(2.00, 0.13, "VSS", "SE", "sqx")
-    n(3.50, 0.13, "VSS", "saet", "SAE")
-    n(0.15, 0.30, "VSS", "SE", "p1")
-    n(0.15, 0.30, "VSS", "p1", "p2")
-    n(0.15, 0.30, "VSS", "p2", "p3")
-    n(0.50, 0.13, "prx", "SE", "prebn")
-    n(0.50, 0.13, "VSS", "p3", "prx")
-    n(0.60, 0.13, "VSS", "prebn", "PRE")
+    b.place(FULL, TIMING, "n")
     b.align()
+    drawn(FULL, "replica_full")
+
+
+def draw_replica_ref(d):
+    """SAE's complement and the eight stacks, in mirrored pairs about REF."""
+    top = d.cell("replica_ref")
+    b = Block(d, top, 0.0, Y_VSS[0], ["saeb", "SLRFAR", "VDD", "SAE REF"], n_finger=1.20,
+              local=[f"s{k}{node}" for k in range(8) for node in "ab"])
+    b.well("VDD", lambda: (b.place(REF, "XMI2", "p"), b.rail_tap("VDD")))
+    b.place(REF, "XMI1", "n")
+    b.place(REF, " ".join(f"XS{k}C XS{k}B XS{k}A XS{k + 1}A- XS{k + 1}B- XS{k + 1}C-" for k in range(0, 8, 2)), "n")
+    drawn(REF, "replica_ref")
+    b.align()
+    b.top_y = b.rail_p[1] + 0.4
+    b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAE", "SLRFAR", "VDD")}
+    b.finish()
+    d.label(top, "Metal1", "VSS", b.x0 + 0.3, sum(Y_VSS) / 2)
+    return top, b
 
 
 # ----------------------------------------------------------------------------
@@ -848,22 +688,19 @@ BITS = 16
 BLOCK_GAP = 2.5
 
 
-def place_line(d, top, y, cells, ref=None):
+def place_line(d, top, y, cell):
     """16 cells of one line at height y by abutment, every other one mirrored.
-
-    With ref, the reference cell takes the first place. Returns the line's right
-    edge and each place's Metal2 columns."""
+    Returns the line's right edge and each place's Metal2 columns."""
     columns, left = [], CELL_X0
     for i in range(BITS):
-        cell, track, width = (ref, REF_TRACK, REF_W) if (ref and i == 0) else (cells, TRACK, CELL_W)
         if i % 2 == 0:
             trans = db.DTrans(db.DVector(left - CELL_X0, y))
-            columns.append({k: left - CELL_X0 + v for k, v in track.items()})
+            columns.append({k: left - CELL_X0 + v for k, v in TRACK.items()})
         else:
-            trans = db.DTrans(db.DTrans.M90, db.DVector(left + width + CELL_X0, y))
-            columns.append({k: left + width + CELL_X0 - v for k, v in track.items()})
+            trans = db.DTrans(db.DTrans.M90, db.DVector(left + CELL_W + CELL_X0, y))
+            columns.append({k: left + CELL_W + CELL_X0 - v for k, v in TRACK.items()})
         top.insert(db.DCellInstArray(cell.cell_index(), trans))
-        left += width
+        left += CELL_W
     return left, columns
 
 
@@ -882,12 +719,11 @@ def tie_columns(d, top, y, columns, keep=()):
     d.box(top, "Metal1", x - 0.08, y + Y_VDD[0], CELL_X0, y + Y_VDD[1])
 
 
-def line_block(d, top, name, line_end, line, amp_net, detector=False):
-    """The block at a line's end: load and amplifier, joined to the line's rails
-    and its match line."""
-    b = Block(d, top, name, line_end + BLOCK_GAP, Y_VSS[0])
-    draw_line_end(b, line, detector)
-    draw_sense_amp(b, amp_net)
+def line_block(d, top, line_end, line, rows, draw):
+    """The block at a line's end, joined to the line's rails and its match line;
+    draw places its devices, the precharge's well first."""
+    b = Block(d, top, line_end + BLOCK_GAP, Y_VSS[0], rows, local=["kn"])
+    draw(b)
 
     # VSS: the line's rail runs on into the block's
     d.box(top, "Metal1", line_end, Y_VSS[0], b.x0, Y_VSS[1])
@@ -901,28 +737,22 @@ def line_block(d, top, name, line_end, line, amp_net, detector=False):
     d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
     b.tap(line, xj)
 
-    # VDD: the line's rail to the load's rail on Metal2
+    # VDD: the line's rail to the precharge's rail on Metal2, and to its track
     xv = b.x0 - 1.0
     vdd_y, rail_y = sum(Y_VDD) / 2, sum(b.rail_p) / 2
     d.box(top, "Metal1", line_end, Y_VDD[0], xv + 0.145, Y_VDD[1])
     d.via(top, 1, xv, vdd_y)
     d.via(top, 1, xv, rail_y)
     d.box(top, "Metal1", xv - 0.145, b.rail_p[0], b.islands[0][1] + 0.01, b.rail_p[1])
-    d.box(top, "Metal2", xv - 0.1, min(vdd_y, b.track("VDD") - 0.145), xv + 0.1, rail_y)
-    d.via(top, 2, xv, b.track("VDD"), along="x")
-    b.tap("VDD", xv)
+    low = min(vdd_y, b.track("VDD") - 0.145) if "VDD" in b.row_of else vdd_y
+    d.box(top, "Metal2", xv - 0.1, low, xv + 0.1, rail_y)
+    if "VDD" in b.row_of:
+        d.via(top, 2, xv, b.track("VDD"), along="x")
+        b.tap("VDD", xv)
 
-    # PREB out at the line's end, where the three lines' precharge gates meet
+    # PREB out at the line's end, where the lines' precharge gates meet
     b.tap("PREB", line_end)
     d.label(top, "Metal3", "PREB", line_end, b.track("PREB"))
-
-    # VSS track for the load's p gate
-    xs = b.x0 - 1.5
-    d.box(top, "Metal1", xs - 0.145, Y_VSS[0], b.x0, Y_VSS[1])
-    d.via(top, 1, xs, sum(Y_VSS) / 2)
-    d.box(top, "Metal2", xs - 0.1, sum(Y_VSS) / 2, xs + 0.1, b.track("VSS"))
-    d.via(top, 2, xs, b.track("VSS"), along="x")
-    b.tap("VSS", xs)
     return b
 
 
@@ -951,28 +781,43 @@ def label_rails(d, top):
 
 
 # ----------------------------------------------------------------------------
-# the three drawn blocks
+# the word row and the full replica
 # ----------------------------------------------------------------------------
+# Track rows from the VSS rail up. REF's row lies within the cells' height:
+# its track is REF's share across the row, beside the same search lines as ML.
+ROW_PLAN = ["REF MATCH", "PREB SAE PRE", "ML preb", "tx mb", "hit VDDS", "oa", "x1", "tail", "x2", "ob", "miss"]
+FULL_PLAN = ["VDD PRE", "PREB SAE", "MLR preb", "tx mb", "hit VDDS", "oa MATCHR", "x1", "tail", "x2", "ob", "miss"]
+TIMING_PLAN = ["MLR SQX P1 PREBN", "SEL DET P2 PRE", "SAEB P3", "SAE", "SE", "VDD"]
+FULL_NETS = {"ML": "MLR", "REF": "VDD", "MATCH": "MATCHR", "VDD": "VDDS"}
+
+
 def draw_word_row(d, cell):
     top = d.cell("word_row")
     row_end, columns = place_line(d, top, 0.0, cell)
     for i, column in enumerate(columns):
         for name, x in column.items():
             d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
-    b = line_block(d, top, "word_row", row_end, "ML", lambda name: name)
+
+    def draw(b):
+        def p_row():
+            b.place(PRECHARGE, "XMP-", "p")
+            b.place(PRECHARGE, "XMP", "p", {"ML": "REF"})
+            b.place(ROW, "XMCR", "p", tie=True)
+        x1, _ = b.well("VDD", p_row)
+        b.x["n"] = x1
+        b.place(ROW, "XMCR", "n", tie=True)
+        draw_sense_amp(b, {"VDD": "VDDS"})
+    b = line_block(d, top, row_end, "ML", ROW_PLAN, draw)
+    b.tap("REF", CELL_X0 + 0.145)
     b.port("MATCH", "VDDS")
-    # REF, SAE, SAEN and PRE rise on Metal5 where they are used, as the lines
-    # that run down the array's column of amplifiers would meet them
+    # REF, SAE and PRE rise on Metal5 where they are used, as the lines that
+    # run down the array's column of amplifiers would meet them
     b.top_y = b.rail_p[1] + 0.4
-    b.rise = {net: b.riser(net, b.top_y, reach=1.5 if net == "REF" else 0.0)
-              for net in ("REF", "SAE", "SAEN", "PRE")}
+    b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAE", "PRE", "VDDS")}
     b.finish()
     d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
     label_rails(d, top)
     return top, b
-
-
-FULL_MAP = {"ML": "MLR", "REF": "VDDS", "MATCH": "MATCHR"}
 
 
 def draw_replica_full(d, cell):
@@ -981,37 +826,38 @@ def draw_replica_full(d, cell):
     top = d.cell("replica_full")
     line_end, columns = place_line(d, top, 0.0, cell)
     tie_columns(d, top, 0.0, columns, keep={(0, "SLB")})
-    b = line_block(d, top, "replica_full", line_end, "MLR", lambda name: FULL_MAP.get(name, name),
-                   detector=True)
-    b.port("SAEN", "SAE", "PRE", "VDDS")
+
+    def draw(b):
+        b.well("VDD", lambda: b.place(PRECHARGE, "XMP-", "p", {"ML": "MLR"}))
+        draw_sense_amp(b, FULL_NETS)
+    b = line_block(d, top, line_end, "MLR", FULL_PLAN, draw)
+    b.port("SAE", "PRE", "VDDS")
     d.label(top, "Metal3", "MLR", line_end, sum(Y_ML) / 2)
 
-    # the timing's block over the load, from just past the detector's rise
+    # the timing's block over the amplifier, from just past the precharge's well
     x_det = b.islands[0][2] + NWELL_SPACE / 2
-    t = Block(d, top, "replica_timing", x_det + 1.5, b.rail_p[1] + 0.9)
+    t = Block(d, top, x_det + 1.5, b.rail_p[1] + 0.9, TIMING_PLAN, local=["PRX"])
     draw_replica_timing(t)
-    t.port("SE", "SAEN", "SAE", "PRE")
+    t.port("SE", "SAE", "PRE")
 
-    # DET up to the timing between the load's well and the amplifier's
+    # MLR up to the detector between the precharge's well and the amplifier's
     for blk in (b, t):
-        d.via(top, 3, x_det, blk.track("det"), along="x")
-        blk.tap("det", x_det)
-    vertical(d, top, "Metal4", x_det, b.track("det"), t.track("det"))
+        d.via(top, 3, x_det, blk.track("MLR"), along="x")
+        blk.tap("MLR", x_det)
+    vertical(d, top, "Metal4", x_det, b.track("MLR"), t.track("MLR"))
 
-    # SLRFAR: from the first cell's column over the line on Metal5, then up
+    # SLRFAR: the first cell's column, over the line on Metal5 to the line's end
     slr = columns[0]["SLB"]
     d.label(top, "Metal2", "SLRFAR", slr, 0.3)
-    x, y = b.x0 - 2.0, Y_CROSS[0]
-    stack(d, top, slr, y, 2, 5, along="x")
-    horizontal(d, top, "Metal5", y, slr, x)
-    stack(d, top, x, y, 4, 5, along="x")
-    vertical(d, top, "Metal4", x, y, t.track("SLRFAR"))
-    d.via(top, 3, x, t.track("SLRFAR"), along="x")
-    t.tap("SLRFAR", x)
+    b.slrfar = (line_end + 0.6, Y_CROSS[0])
+    stack(d, top, slr, Y_CROSS[0], 2, 5, along="x")
+    horizontal(d, top, "Metal5", Y_CROSS[0], slr, line_end + 0.6)
 
     # the timing's VSS and VDD on Metal2 from the line's block
     xs, xv = b.x0 - 1.5, b.x0 - 1.0
-    vertical(d, top, "Metal2", xs, b.track("VSS"), sum(t.rail_n) / 2)
+    d.box(top, "Metal1", xs - 0.145, Y_VSS[0], b.x0, Y_VSS[1])
+    d.via(top, 1, xs, sum(Y_VSS) / 2)
+    vertical(d, top, "Metal2", xs, sum(Y_VSS) / 2, sum(t.rail_n) / 2)
     d.via(top, 1, xs, sum(t.rail_n) / 2)
     d.box(top, "Metal1", xs - 0.145, t.rail_n[0], t.x0, t.rail_n[1])
     vertical(d, top, "Metal2", xv, sum(b.rail_p) / 2, t.track("VDD"))
@@ -1019,117 +865,80 @@ def draw_replica_full(d, cell):
     t.tap("VDD", xv)
 
     b.bottom_y = 0.6
-    b.rise = {net: b.riser(net, b.bottom_y) for net in ("SAE", "SAEN", "PRE")}
+    b.rise = {net: b.riser(net, b.bottom_y) for net in ("SAE", "PRE", "VDD", "VDDS")}
     b.finish()
     t.finish()
 
     # the timing's outputs down to the amplifier's ports, on Metal4 beyond both
     x0 = max(b.x_port, t.x_port) + 0.6
-    for k, net in enumerate(("SAEN", "SAE", "PRE")):
+    for k, net in enumerate(("SAE", "PRE")):
         x = x0 + 0.6 * k
         for x_port, y in ((b.x_port, b.track(net)), (t.x_port, t.track(net))):
             horizontal(d, top, "Metal3", y, x_port, x)
             d.via(top, 3, x, y, along="x")
         vertical(d, top, "Metal4", x, b.track(net), t.track(net))
-    b.x_right = x0 + 1.2
+    b.x_right = x0 + 0.6
     b.timing = t
     label_rails(d, top)
     return top, b
 
 
-def draw_replica_ref(d, cell, ref):
-    """Reference cell and 15 held matches, the precharge at the line's end."""
-    top = d.cell("replica_ref")
-    ref_end, columns = place_line(d, top, 0.0, cell, ref=ref)
-    tie_columns(d, top, 0.0, columns, keep={(0, "SLRFAR")})
-    slr = columns[0]["SLRFAR"]
-    d.label(top, "Metal2", "SLRFAR", slr, CELL_H - 0.3)
-    prech = d.device(top, "pmos", 0.30, 0.13, ref_end + 0.35, Y_PULLUP)
-    s, dr = prech.contact(0), prech.contact(1)
-    d.box(top, "Metal1", ref_end, Y_VDD[0], s.x + 0.08, Y_VDD[1])
-    d.box(top, "Metal1", s.x - 0.08, s.y, s.x + 0.08, Y_VDD[0] + 0.01)
-    d.box(top, "NWell", ref_end, Y_NWELL, dr.x + 0.5, CELL_H)
-    ref_y = sum(Y_ML) / 2
-    d.via(top, 1, dr.x, dr.y)
-    d.box(top, "Metal1", dr.x - 0.105, dr.y - 0.13, dr.x + 0.105, dr.y + 0.3)
-    vertical(d, top, "Metal2", dr.x, ref_y, dr.y)
-    d.via(top, 2, dr.x, ref_y, along="x", below=False)
-    x_port = dr.x + 1.0
-    d.box(top, "Metal3", ref_end - 0.2, Y_ML[0], x_port + 0.145, Y_ML[1])
-    d.label(top, "Metal3", "REF", x_port, ref_y)
-    # PREB: the gate up to Metal3, to be met at the line's end
-    g = prech.gate(0)
-    preb_y = Y_CROSS[1]
-    d.box(top, "GatPoly", g.left, preb_y, g.right, g.bottom + 0.01)
-    d.poly_contact(top, g.center().x, preb_y, along="x")
-    preb_x = g.center().x - 0.6
-    d.box(top, "Metal1", preb_x - 0.105, preb_y - 0.1, g.center().x + 0.13, preb_y + 0.1)
-    stack(d, top, preb_x, preb_y, 1, 3)
-    horizontal(d, top, "Metal3", preb_y, preb_x - 0.6, preb_x)
-    d.label(top, "Metal3", "PREB", preb_x, preb_y)
-    label_rails(d, top)
-    return top, {"REF": (x_port, ref_y), "PREB": (preb_x, preb_y)}
-
-
 # ----------------------------------------------------------------------------
-# the unit: the word row, the reference line above it, the full replica line on top
+# the unit: the word row with the reference to its right, the full replica above
 # ----------------------------------------------------------------------------
-def draw_unit(d, cell, ref):
-    row, w = draw_word_row(d, cell)
-    reference, reference_ports = draw_replica_ref(d, cell, ref)
-    full, f = draw_replica_full(d, cell)
-    top = d.cell("word_unit")
-    y_ref = w.rail_p[1] + 1.5 - Y_VSS[0]
-    y_full = y_ref + CELL_H + 1.29
-    for child, y in ((row, 0.0), (reference, y_ref), (full, y_full)):
-        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(0, y))))
-
-    # ports of the two blocks and the reference line, on Metal4 columns beyond them
-    x0 = max(w.x_port, f.x_right) + 1.0
-    nets = ["VDDS"]
-    for k, net in enumerate(nets):
-        x = x0 + 0.6 * k
-        ends = [(w.x_port, w.track(net))]
-        if net in f.ports:
-            ends.append((f.x_port, y_full + f.track(net)))
-        for px, py in ends:
-            horizontal(d, top, "Metal3", py, px, x)
-            d.via(top, 3, x, py, along="x")
-        vertical(d, top, "Metal4", x, min(y for _, y in ends), max(y for _, y in ends))
-
-    # REF: the reference line's end over to the row's rise
-    px, py = reference_ports["REF"]
-    x = w.rise["REF"]
-    horizontal(d, top, "Metal3", y_ref + py, px, x)
-    stack(d, top, x, y_ref + py, 3, 5, along="x")
-    vertical(d, top, "Metal5", x, w.top_y, y_ref + py)
-
-    # SAE, SAEN and PRE: the row's rises up to the replica amplifier's, over Metal4;
-    # PRE lowest, so that the row's PRE rise ends below the replica's SAEN rise
-    for k, net in enumerate(("PRE", "SAE", "SAEN")):
-        xw, xf, y = w.rise[net], f.rise[net], y_ref + 1.6 + 0.6 * k
-        vertical(d, top, "Metal5", xw, w.top_y, y)
-        vertical(d, top, "Metal5", xf, y, y_full + f.bottom_y)
-        for x in (xw, xf):
+def join(d, top, y, ends):
+    """Rises ending at ends, (x, y), met on Metal4 at height y; two rises
+    closer than 0.6 um meet on Metal5 with one via."""
+    vias = []
+    for x, y_end in sorted(ends):
+        vertical(d, top, "Metal5", x, y_end, y)
+        if vias and x - vias[-1] < 0.6:
+            d.box(top, "Metal5", vias[-1] - 0.1, y - 0.2, x + 0.1, y + 0.2)
+        else:
             d.via(top, 4, x, y, along="x")
-        horizontal(d, top, "Metal4", y, xw, xf)
+            vias.append(x)
+    x1, x2 = min(vias), max(vias)
+    horizontal(d, top, "Metal4", y, x1 - max(0.0, 0.5 - (x2 - x1)), x2)
 
-    # PREB: the three precharge gates met on Metal4 at the lines' end
+
+def draw_unit(d, cell):
+    row, w = draw_word_row(d, cell)
+    full, f = draw_replica_full(d, cell)
+    reference, r = draw_replica_ref(d)
+    top = d.cell("word_unit")
+    x_ref = w.x_port + 1.5
+    up, up_ref = w.top_y, r.top_y
+    level = max(up, up_ref)
+    y_full = level + 0.6 * 6 + 0.6 - f.bottom_y
+    for child, x, y in ((row, 0.0, 0.0), (reference, x_ref, 0.0), (full, 0.0, y_full)):
+        top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
+
+    # VSS: the row's rail on into the reference's
+    d.box(top, "Metal1", w.x_end, Y_VSS[0], x_ref + r.x0, Y_VSS[1])
+
+    # rises met between the blocks, one height a net
+    down = y_full + f.bottom_y
+    rises = {
+        "PRE": [(w.rise["PRE"], up), (f.rise["PRE"], down)],
+        "REF": [(w.rise["REF"], up), (x_ref + r.rise["REF"], up_ref)],
+        "SAE": [(w.rise["SAE"], up), (x_ref + r.rise["SAE"], up_ref), (f.rise["SAE"], down)],
+        "VDDS": [(w.rise["VDDS"], up), (f.rise["VDDS"], down)],
+        "VDD": [(x_ref + r.rise["VDD"], up_ref), (f.rise["VDD"], down)],
+        "SLRFAR": [(x_ref + r.rise["SLRFAR"], up_ref), (f.slrfar[0], y_full + f.slrfar[1])],
+    }
+    for k, (net, ends) in enumerate(rises.items()):
+        join(d, top, level + 0.6 * (k + 1), ends)
+
+    # PREB: the two precharge gates met on Metal4 at the lines' end
     x = w.x0 - BLOCK_GAP
-    px, py = reference_ports["PREB"]
-    horizontal(d, top, "Metal3", y_ref + py, px, x)
-    for y in (w.track("PREB"), y_ref + py, y_full + f.track("PREB")):
+    for y in (w.track("PREB"), y_full + f.track("PREB")):
         d.via(top, 3, x, y, along="x")
     vertical(d, top, "Metal4", x, w.track("PREB"), y_full + f.track("PREB"))
 
-    # SLRFAR: the reference cell's column up to the full replica's first cell
-    slr = CELL_X0 + REF_TRACK["SLRFAR"] - CELL_X0
-    vertical(d, top, "Metal2", slr, y_ref + CELL_H - 0.145, y_full + 0.145)
-
-    # the three lines' rails joined at their start
+    # the two lines' rails joined at their start
     for rail, x in ((Y_VDD, CELL_X0 - 1.6), (Y_VSS, CELL_X0 - 2.1)):
-        ys = [y + sum(rail) / 2 for y in (0.0, y_ref, y_full)]
-        for y in (0.0, y_ref, y_full):
+        ys = [y + sum(rail) / 2 for y in (0.0, y_full)]
+        for y in (0.0, y_full):
             d.box(top, "Metal1", x - 0.145, y + rail[0], CELL_X0, y + rail[1])
             d.via(top, 1, x, y + sum(rail) / 2)
         vertical(d, top, "Metal2", x, min(ys), max(ys))
@@ -1137,13 +946,12 @@ def draw_unit(d, cell, ref):
     # ports
     d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
     label_rails(d, top)
-    for net in nets + ["MATCH"]:
-        d.label(top, "Metal3", net, w.x_port, w.track(net))
-    for net in ("REF", "SAE", "SAEN", "PRE"):
+    d.label(top, "Metal3", "MATCH", w.x_port, w.track("MATCH"))
+    for net in ("REF", "SAE", "PRE", "VDDS"):
         d.label(top, "Metal5", net, w.rise[net], w.top_y)
     d.label(top, "Metal3", "PREB", w.x0 - BLOCK_GAP, w.track("PREB"))
     d.label(top, "Metal3", "SE", f.timing.x_port, y_full + f.timing.track("SE"))
-    d.label(top, "Metal2", "SLRFAR", slr, y_ref + CELL_H + 0.3)
+    d.label(top, "Metal5", "SLRFAR", x_ref + r.rise["SLRFAR"], up_ref)
     for i in range(BITS):
         for name in ("BL", "SL", "SLB", "BLB"):
             x = CELL_W * i + TRACK[name] if i % 2 == 0 else CELL_W * (i + 1) + 2 * CELL_X0 - TRACK[name]
@@ -1151,38 +959,25 @@ def draw_unit(d, cell, ref):
     return top
 
 
-def write(out, name, draw, ref=False):
-    d = Drawing()
-    cell = draw_cam_cell(d)
-    draw(d, cell, draw_cam_cell(d, ref=True) if ref else None)
-    d.layout.write(str(out / f"{name}.gds"))
-
-
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds")
     out.mkdir(parents=True, exist_ok=True)
-    # first pass: the spans that set each block's track rows
-    first = Drawing()
-    draw_unit(first, draw_cam_cell(first), draw_cam_cell(first, ref=True))
-    write(out, "word_row", lambda d, cell, ref: draw_word_row(d, cell))
-    write(out, "replica_full", lambda d, cell, ref: draw_replica_full(d, cell))
-    write(out, "replica_ref", lambda d, cell, ref: draw_replica_ref(d, cell, ref), ref=True)
-    write(out, "word_unit", draw_unit, ref=True)
+    for name, draw in (("word_row", draw_word_row), ("replica_full", draw_replica_full),
+                       ("replica_ref", None), ("word_unit", draw_unit)):
+        d = Drawing()
+        draw(d, draw_cam_cell(d)) if draw else draw_replica_ref(d)
+        d.layout.write(str(out / f"{name}.gds"))
 
     # the cell alone, labelled, for its own check
-    alone = Drawing()
-    c = draw_cam_cell(alone)
-    label_cell(alone, c)
-    alone.layout.write(str(out / "cam_cell.gds"))
-
-
-def label_cell(d, cell):
-    d.label(cell, "Metal1", "WL", 1.23, sum(Y_WL) / 2)
-    d.label(cell, "Metal1", "VSS", 1.23 + 0.5, sum(Y_VSS) / 2)
-    d.label(cell, "Metal1", "VDD", 0.3, sum(Y_VDD) / 2)
-    d.label(cell, "Metal3", "ML", 0.3, sum(Y_ML) / 2)
+    d = Drawing()
+    c = draw_cam_cell(d)
+    d.label(c, "Metal1", "WL", 1.23, sum(Y_WL) / 2)
+    d.label(c, "Metal1", "VSS", 1.23 + 0.5, sum(Y_VSS) / 2)
+    d.label(c, "Metal1", "VDD", 0.3, sum(Y_VDD) / 2)
+    d.label(c, "Metal3", "ML", 0.3, sum(Y_ML) / 2)
     for name in ("BL", "SL", "SLB", "BLB"):
-        d.label(cell, "Metal2", name, TRACK[name], CELL_H - 0.3)
+        d.label(c, "Metal2", name, TRACK[name], CELL_H - 0.3)
+    d.layout.write(str(out / "cam_cell.gds"))
 
 
 if __name__ == "__main__":
