@@ -785,8 +785,8 @@ def label_rails(d, top):
 # ----------------------------------------------------------------------------
 # Track rows from the VSS rail up. REF's row lies within the cells' height:
 # its track is REF's share across the row, beside the same search lines as ML.
-ROW_PLAN = ["REF MATCH", "PREB SAE PRE", "ML preb", "tx mb", "hit VDDS", "oa", "x1", "tail", "x2", "ob", "miss"]
-FULL_PLAN = ["VDD PRE", "PREB SAE", "MLR preb", "tx mb", "hit VDDS", "oa MATCHR", "x1", "tail", "x2", "ob", "miss"]
+ROW_PLAN = ["ML preb", "PREB SAE PRE", "REF MATCH", "tx mb", "hit VDDS", "oa", "x1", "tail", "x2", "ob", "miss"]
+FULL_PLAN = ["MLR preb", "PREB SAE", "VDD PRE", "tx mb", "hit VDDS", "oa MATCHR", "x1", "tail", "x2", "ob", "miss"]
 TIMING_PLAN = ["MLR SQX P1 PREBN", "SEL DET P2 PRE", "SAEB P3", "SAE", "SE", "VDD"]
 FULL_NETS = {"ML": "MLR", "REF": "VDD", "MATCH": "MATCHR", "VDD": "VDDS"}
 

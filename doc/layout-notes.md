@@ -790,9 +790,10 @@ load and SAEN chain. Sections 1 to 12 describe the earlier drawings and stay as 
   B A A B B A at eight fingers each), one dummy finger at each end. All sources and both dummies
   are on the tail, so the strip ends in tail diffusion and X1 and X2 each have two inner drain
   diffusions. ML's gates leave at the strip's left, REF's at its right.
-- **REF's share.** REF's track is the lowest row of the row's channel, 3.24 um above the row's
+- **REF's share.** REF's track is the third row of the row's channel, 4.08 um above the row's
   bottom, which lies within the cells' height: it runs over the 16 cells from the row's start
-  as ML does at 0.75 um, across the same BL, SL, SLB and BLB columns. In the block, REF's
+  as ML does at 0.75 um, across the same BL, SL, SLB and BLB columns. ML takes the channel's
+  lowest row, so that its drop from the cells crosses no track; SAE's row lies between the two. In the block, REF's
   precharge (XPCR) stands beside ML's in their VDD well. XMCR, with gate, source and drain on
   REF, is drawn in fingers with all its terminals on its gate link: the NMOS 4.00/0.13 in eight
   fingers under that well, or the PMOS 3.00/2.00 in four fingers in the well itself.
@@ -844,20 +845,22 @@ excluded (summed from the extracted netlists' capacitors).
 
 | net | extracted (fF) | largest couplings (fF) |
 |---|---|---|
-| ML (word_row) | 18.2 | VSS 4.6, REF 2.0, SAE 1.8, PREB 1.1 |
-| REF, a row's share (word_row) | 13.0 | VSS 4.4, SAE 2.1, ML 2.0, PREB 1.0 |
-| REF in replica_ref / in the unit | 9.3 / 28.0 | |
-| MLR (replica_full) | 21.5 | |
-| SAE in word_row / replica_full / the unit | 10.9 / 26.2 / 43.7 | |
-| PRE in word_row / the unit | 3.8 / 12.5 | |
-| OA / OB (word_row) | 13.9 / 14.0 | OA: X1 4.2, HIT 4.1, SAE 1.7; OB: MISS 4.8, X2 4.2, SAE 1.1 |
+| ML (word_row) | 16.8 | VSS 4.9, REF 1.7, SAE 1.7, PREB 1.2 |
+| REF, a row's share (word_row) | 14.1 | VSS 4.2, SAE 2.3, ML 1.7, tx 1.1, PREB 1.0 |
+| REF in replica_ref / in the unit | 9.3 / 29.3 | |
+| MLR (replica_full) | 20.4 | |
+| SAE in word_row / replica_full / the unit | 11.0 / 26.4 / 43.9 | |
+| PRE in word_row / the unit | 3.8 / 13.8 | |
+| OA / OB (word_row) | 14.0 / 13.9 | OA: X1 4.2, HIT 4.1, SAE 1.7; OB: MISS 4.8, X2 4.2, SAE 1.1 |
 | X1 / X2 (word_row) | 10.8 / 10.3 | X1: tail 4.7, OA 4.2; X2: tail 4.6, OB 4.2 |
 | tail (word_row) | 14.6 | |
-| HIT / MISS, MB, MATCH (word_row) | 7.1 / 6.4, 4.3, 4.7 | |
+| HIT / MISS, MB, MATCH (word_row) | 7.2 / 6.5, 4.9, 5.7 | |
 
-SAE couples to ML and to REF's share alike (1.8 and 2.1 fF). ML and REF couple 2.0 fF to each
-other, where ML's drop from the cells crosses REF's track and where the pair's two gate links
-run side by side over the strip. OA and OB differ by 0.1 fF, X1 and X2 by 0.5 fF.
+SAE couples to ML and to REF's share nearly alike (1.7 and 2.3 fF). ML and REF couple 1.7 fF to
+each other; with REF on the lowest row and ML above it, ML's drop crossed REF's track and they
+coupled 2.0 fF, ML carried 18.2 fF and REF 13.0 fF. OA and OB differ by 0.1 fF, X1 and X2 by
+0.5 fF. On the resized blocks (scratch copy) ML carries 17.8 fF, REF's share 16.7 fF and MLR
+19.0 fF.
 
 ### 13.5 The unit bench
 
@@ -865,8 +868,9 @@ benches/word_unit.sp now runs three searches of a 10 ns cycle: the stored word 0
 with bit 0 flipped, and the stored word again. keep_match is 1 when MATCH is high at the end of
 both the first and the third search (the third comes after a cleared MATCH); clear_miss and
 access_ns are read from the second, a search after a search. The replica search line is driven
-from the array's enable (SLEN) with its SLB load, as in the core, SAEN is gone, and the SE
-buffer and enable gate take the sizes of the core's resized driver.
+from the array's enable (SLEN) with its SLB load, as in the core, and SAEN is gone. The SE
+buffer (2.50/3.00), DONE's two inverters (0.50/1.00, 1.00/2.00) and the enable gate (N 1.50 and
+2.00, P 8.00 in series) take the sizes to which the core's drivers are being resized.
 
 The table gives the bench's figures at tt (`signoff sim signoff/word_unit.toml word_unit
 --corner tt -j 1`, 2026-12-26), extracted and schematic, on the committed blocks and on the
@@ -874,9 +878,9 @@ resized ones (scratch copy of the tree). ML and REF are read at SAE of the secon
 
 | blocks | netlist | keep_match | clear_miss | access (ns) | SE to SAE (ns) | ML / REF at SAE (V) |
 |---|---|---|---|---|---|---|
-| committed | extracted | 0 | 0 | not printed | 1.121 | 0.120 / 0.298 |
+| committed | extracted | 0 | 0 | not printed | 1.117 | 0.107 / 0.347 |
 | committed | schematic | 1 | 0 | not printed | 0.822 | 0.187 / 0.019 |
-| resized | extracted | 0 | 0 | not printed | 0.977 | 0.200 / 0.671 |
+| resized | extracted | 0 | 0 | not printed | 0.973 | 0.187 / 0.694 |
 | resized | schematic | 1 | 0 | not printed (MATCH fell at 16.59 ns, SE at 11.14 ns) | 0.603 | 0.310 / 0.547 |
 
 None of the four meets the bench. Copies of the extracted decks with the amplifier's nodes
@@ -892,7 +896,7 @@ saved (plain ngspice, tt, scratch, 2026-12-26) show why:
   made before the latch moved under its P and the SE buffer took its new sizes, SAE crossed
   VDD/2 1.26 ns after SE, with the missing line at 0.10 V and REF at 0.29 V; the tail went to
   0 V, X1 and X2 stopped at 0.95 and 0.90 V, and neither output fell. The committed drawing
-  gives 0.12 and 0.30 V at SAE.
+  gives 0.11 and 0.35 V at SAE.
 - **Resized blocks: the amplifier decides both searches right on the drawing.** In the held
   search HIT rises at 2.6 ns (ML 1.17 V, REF 0.61 V); in the miss search OB falls and MISS passes
   VDD/2 at about 12.95 ns, 1.8 ns after SE. Only the unpreset MATCH hides it from the figures.
@@ -947,8 +951,8 @@ violations (124 N+ areas, 4 ties left) and stops.
 - On the committed blocks SAE comes after both lines have fallen below the pair's threshold;
   the resized blocks decide both searches at tt, extracted.
 - The fast corner of the unit bench, sf, fs and mismatch were not run on this drawing.
-- REF's share carries 13.0 fF of wire a row against ML's 18.2 fF; XMCR stands for the cells'
-  drains only. ML and REF couple 2.0 fF to each other.
+- REF's share carries 14.1 fF of wire a row against ML's 16.8 fF (committed blocks); XMCR
+  stands for the cells' drains only. ML and REF couple 1.7 fF to each other.
 - The tail's two devices stand left of the mirrored core, not split between its halves; X1
   carries 0.5 fF more wire than X2, and MISS couples 0.7 fF more to OB than HIT to OA.
 - The track plans are written by hand. A resize that makes two nets of a row overlap stops
