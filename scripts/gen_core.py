@@ -84,8 +84,8 @@ def core():
         "XSLR VDD SLEN SLR SLBR VDD VSS sl_driver",
         f"CWSLBR SLBR VSS {COLUMN_WIRE_FF}f",
         "XSLD SLR SLRFAR VSS sl_dummy",
-        "XRF SEI SLRFAR PREB MLR SAE PRE VDDA VDDS VSS replica_full",
-        "XRR SLRFAR SAE REF VDDA VSS replica_ref",
+        "XRF SEI SLRFAR PREB MLR SAEB SAE PRE VDDA VDDS VSS replica_full",
+        "XRR SLRFAR SAEB REF VDDA VSS replica_ref",
         "",
         "* word rows on the array supply",
     ]

@@ -1,7 +1,7 @@
 * ----------------------------------------------------------------------------
 * replica_full.sp  replica match line and the sense timing
 * ----------------------------------------------------------------------------
-.subckt replica_full SE SLRFAR PREB MLR SAE PRE VDD VDDS VSS
+.subckt replica_full SE SLRFAR PREB MLR SAEB SAE PRE VDD VDDS VSS
 
 * one-bit miss: Q held at 1, its Q-SLB stack on SLRFAR
 XC0  VDD VDD VSS VSS SLRFAR MLR VDD VSS cam_cell
@@ -41,8 +41,10 @@ XMD4 DET  MLR  DX  VDD sg13_lv_pmos w=1.00u l=0.13u
 XMD5 DX   SEL  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 
 * two inverters to the 17 amplifiers' tails and resets (~250 fF); a NAND with SE and three
-* inverters took 0.3 ns at slow, longer than the line's fall to the decision
-XMQ1 SAEB DET  VSS VSS sg13_lv_nmos w=3.50u l=0.13u
+* inverters took 0.3 ns at slow, longer than the line's fall to the decision. SAEB also
+* cuts REF's eight stacks off, a stage before SAE rises
+* N 5.00: SAE's P and N and the eight cut-off gates (~45 fF)
+XMQ1 SAEB DET  VSS VSS sg13_lv_nmos w=5.00u l=0.13u
 XMQ2 SAEB DET  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XMQ3 SAE  SAEB VSS VSS sg13_lv_nmos w=6.00u l=0.13u
 XMQ4 SAE  SAEB VDD VDD sg13_lv_pmos w=24.00u l=0.13u

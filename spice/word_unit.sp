@@ -20,6 +20,6 @@ XROW WL
 + SL0 SL1 SL2 SL3 SL4 SL5 SL6 SL7 SL8 SL9 SL10 SL11 SL12 SL13 SL14 SL15
 + SLB0 SLB1 SLB2 SLB3 SLB4 SLB5 SLB6 SLB7 SLB8 SLB9 SLB10 SLB11 SLB12 SLB13 SLB14 SLB15
 + REF SAE PRE PREB MATCH VDD VDDS VSS word_row
-XFULL SE SLRFAR PREB MLR SAE PRE VDD VDDS VSS replica_full
-XREF  SLRFAR SAE REF VDD VSS replica_ref
+XFULL SE SLRFAR PREB MLR SAEB SAE PRE VDD VDDS VSS replica_full
+XREF  SLRFAR SAEB REF VDD VSS replica_ref
 .ends word_unit
