@@ -141,14 +141,9 @@ while search < 3
   end
   let tsae = -1
   let tsl = -1
-  let tslb = -1
   meas tran tsae when v(xcore.sae)=$&vh rise=1 td=$&tse
+  * key bit 0 is 1 in the base key: SL0 is the line of the pair that rises
   meas tran tsl when v(xcore.sl0)=$&vh rise=1 td=$&tse
-  meas tran tslb when v(xcore.slb0)=$&vh rise=1 td=$&tse
-  * one line of the pair rises, by key bit 0
-  if tslb > tse and (tsl < tse or tslb < tsl)
-    let tsl = tslb
-  end
   let sae_ns = (tsae - tse)*1e9
   let sl_ns = (tsl - tse)*1e9
   let acc_ns = worst*1e9

@@ -28,13 +28,13 @@ XPC  MLR PREB VDD ml_precharge
 XSA  MLR VDD SAE PRE MATCHR VDDS VSS sense_amp
 
 * SAE: ratioed detector on MLR, armed by SE (load on, DET released only while SE is high)
-* N 1.00/0.13 on MLR against the load P 1.00/0.30, with P 1.00 on MLR in series with the
-* arming device (~3 fF on MLR in all): DET rises once MLR has fallen ~0.25 V (ss) to
-* ~0.45 V (ff). A CMOS inverter trips no earlier than |Vtp|, and fired SAE 0.9 V down on the
-* schematic's lines; on half this current DET followed the line and SAE came 0.1 ns later
+* N 0.40/0.13 on MLR against the load P 1.00/0.30, with P 1.00 on MLR in series with the
+* arming device (~3 fF on MLR in all): DET passes half the supply once MLR has fallen
+* ~0.45 V at slow, and SAE follows a one-bit miss's ML 0.65 V down (schematic with the drawn
+* lines' wire). At N 1.00 SAE came 0.78 V down; a CMOS inverter trips no earlier than |Vtp|
 XMS1 SEL  SE   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XMS2 SEL  SE   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMD1 DET  MLR  VSS VSS sg13_lv_nmos w=1.00u l=0.13u
+XMD1 DET  MLR  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
 XMD2 DET  SEL  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMD3 DET  SEL  VDD VDD sg13_lv_pmos w=1.00u l=0.30u
 XMD4 DET  MLR  DX  VDD sg13_lv_pmos w=1.00u l=0.13u

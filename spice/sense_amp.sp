@@ -44,9 +44,11 @@ XMK3  mb     MATCH  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
 XMK4  mb     MATCH  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * preset on PRE from both sides: the P alone left MATCH at 0.57 V at slow
+* P 1.50/0.13: MATCH and its 10 fF up within the 0.25 ns pulse at slow; at 0.60/0.20 it
+* rose only to 0.66 V and reached 1.0 V after SAE; preb's N 0.40 to turn it on in time
 XMPI1 preb   PRE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
-XMPI2 preb   PRE    VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
-XMS1  MATCH  preb   VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
+XMPI2 preb   PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
+XMS1  MATCH  preb   VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
 XMS2  mb     PRE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * clear on a decided miss

@@ -791,3 +791,24 @@ SIGNOFF OPEN; the function bench's five corners took 2,617-2,923 s each side by 
 20,419 CPU s together (3,889-4,270 a corner), the offset bench's 40 samples ran beside them.
 A first run of 62f2473 was stopped at 50 minutes, when its function bench at slow had shown
 two rows leaving the pending list too early (function_searches and bounce_offset, put back).
+
+## 24. REF not restored between searches (a search after a search)
+
+The access bench ran one search from a precharged start, so it could not see the state that a
+search leaves for the next one. It now runs two searches back to back (SE at 100 MHz, each held
+5 ns) and judges the second, printing the first beside it. Run on the design of 3a31d4c before the
+sense path changed (`signoff sim signoff/apacam.toml access --corner slow`, extracted rows,
+2026-12-26, 211 CPU s):
+
+| search | misses flagged | latest MATCH fall (ns) | SE to SAE (ns) | REF at SE (V) | word 0's ML at SE (V) |
+|---|---|---|---|---|---|
+| first (from a precharged start) | 16 of 16 | 4.186 | 2.703 | 1.080 | 1.080 |
+| second | 0 of 16 | none | 2.520 | 0.864 | 1.047 |
+
+In the second search every one-bit miss read as a match. The replica search line stayed on for
+the whole search, so REF's stack pulled against its precharge for 5 ns, and REF's only precharge
+was one ML's device: in the 5 ns precharge half REF came back to 0.864 V of 1.08 V, 216 mV short,
+which left the amplifiers no miss to see. The fix is in the circuit: the search lines (the
+replica's too) end once SAE has risen, REF's stacks are cut off at the sense edge, and REF has a
+precharge device in each of the sixteen rows' shares, so it recharges like sixteen MLs (section
+25).
