@@ -446,7 +446,7 @@ what changed is the order of the devices and how neighbours meet.
 - REF's riser searches 1.5 um past REF's stubs on either side (its stubs now sit 4.3 um apart
   under Metal4 stubs); the unit's SAE, SAEN and PRE join in the order PRE, SAE, SAEN
   (section 11.7).
-- The replica's detector P is 4.00/0.13 (from 2.00), drawn in five fingers (sense-notes 8).
+- The replica's detector P is 4.00/0.13 (from 2.00), drawn in five fingers.
 
 The sizes read from build/gds at 54db719:
 
@@ -559,7 +559,7 @@ missed at sf, fs and slow.
 
 `signoff sim signoff/apacam.toml energy --corner tt -j 1` at 54db719: 7.950 pJ (9.04 pJ before;
 amplifiers' share 3.061 pJ, lines' 4.889 pJ, SAEN-to-SAE window 0.392 ns), still over 5.0 pJ.
-`standby --corner fast`: 1.927 uA (1.919 before; sense-notes 8.5).
+`standby --corner fast`: 1.927 uA (1.919 before).
 
 ### 11.6 Sign-off of the drawing
 
@@ -594,7 +594,7 @@ and missed at slow (3.936 ns).
   (scratch extraction). Cause: the cross-coupled nodes then crossed the input pair, and SAE and
   SAENB ran the block's length. Fix: the first stage at the left, the latch to its right (10.1).
 - **Misses read as hits at fast.** Two intermediate drawings read the one-bit miss as a hit at
-  fast (clear_miss 0) with the 4.00 detector, one of them with 2.00 as well: sense-notes 8.4.
+  fast (clear_miss 0) with the 4.00 detector, one of them with 2.00 as well (design notes 16).
   Not committed.
 
 ### 11.8 Open
