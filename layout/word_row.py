@@ -51,7 +51,7 @@ class Drawing:
         """One kit PCell with its Activ's origin at (x, y)."""
         key = (kind, w, l, ng)
         if key not in self.variants:
-            params = {"w": f"{w:.2f}u", "l": f"{l:.2f}u", "ng": ng}
+            params = {"w": f"{w:.3f}u", "l": f"{l:.2f}u", "ng": ng}
             if kind in ("ptap1", "ntap1"):
                 params = {"w": f"{w:.2f}u", "l": f"{l:.2f}u"}
             self.variants[key] = self.layout.create_cell(kind, "SG13_dev", params)
@@ -114,9 +114,6 @@ class Placed:
     def contact(self, n):
         return self.contacts[n].center()
 
-    def gate(self, n):
-        return self.gates[n]
-
 
 # ----------------------------------------------------------------------------
 # cam_cell
@@ -160,10 +157,10 @@ def draw_cam_cell(d):
 
     # gate columns QB and Q, compare to pull-up
     for k, pd, pu in ((1, pd1, pu1), (2, pd2, pu2)):
-        top, bottom = compare[k].gate(0), pu.gate(0)
-        left, right = min(top.left, pd.gate(0).left), max(top.right, pd.gate(0).right)
+        top, bottom = compare[k].gates[0], pu.gates[0]
+        left, right = min(top.left, pd.gates[0].left), max(top.right, pd.gates[0].right)
         d.box(c, "GatPoly", left, compare[k].activ[0].top + 0.07, right, pd.activ[0].bottom - 0.13)
-        d.box(c, "GatPoly", pd.gate(0).left, pd.activ[0].top, pd.gate(0).right, bottom.bottom + 0.01)
+        d.box(c, "GatPoly", pd.gates[0].left, pd.activ[0].top, pd.gates[0].right, bottom.bottom + 0.01)
 
     # cross-coupling: QB gate to the QB node, Q gate to the Q node
     q_x, qb_x = pd1.contact(0).x, pd2.contact(1).x
@@ -178,7 +175,7 @@ def draw_cam_cell(d):
     # word line on Metal1 through both access gates
     wl_y = sum(Y_WL) / 2
     for ax in (ax1, ax2):
-        g = ax.gate(0)
+        g = ax.gates[0]
         gx = g.center().x
         d.box(c, "GatPoly", g.left, wl_y, g.right, g.bottom + 0.01)
         d.poly_contact(c, gx, wl_y, along="x")
@@ -235,7 +232,7 @@ def draw_search_gates(d, c, compare):
     # search-line gates, contacted below the strip
     sl_y = Y_COMPARE - 0.31
     for name, k in (("SL", 0), ("SLB", 3)):
-        g = compare[k].gate(0)
+        g = compare[k].gates[0]
         gx = g.center().x
         d.box(c, "GatPoly", g.left, sl_y, g.right, g.bottom + 0.01)
         d.poly_contact(c, gx, sl_y)
@@ -293,7 +290,7 @@ REF = devices("replica_ref")
 PITCH = 0.42
 N_ACTIV = 0.65      # n Activ above the VSS rail's bottom: pSD 0.30 from the gates
 LINK = 0.33         # gate link's centre beyond the tallest Activ
-N_FINGER = 0.60
+N_FINGER = 0.65
 P_FINGER = 0.80
 NWELL_SPACE = 0.62
 # the amplifier's halves, whose tracks are drawn equally long
@@ -323,9 +320,7 @@ class Block:
         self.x = {"n": x0, "p": x0}
         self.last = {"n": None, "p": None}
         self.columns = {"n": [], "p": []}
-        self.ports = []
-        self.metal4 = []
-        self.metal5 = []
+        self.ports, self.metal4, self.metal5, self.placed = [], [], [], {}
 
     def track(self, net):
         if net not in self.row_of and os.environ.get("SPANS"):
@@ -384,10 +379,10 @@ class Block:
         for word in order.split():
             name = word.rstrip("-<")
             if name in devs and devs[name][3][0] == side:
-                self.put(devs[name], "-" in word, net, left="<" in word, **options)
+                self.placed[name] = self.put(devs[name], "-" in word, net, left="<" in word, **options)
                 DRAWN.setdefault(id(devs), set()).add(name)
 
-    def mos(self, side, w, l, s, g, dr, join=True, left=False, tie=False):
+    def mos(self, side, w, l, s, g, dr, left=False, tie=False):
         """One PCell after the row's last device, in fingers no taller than the
         row, with its gate link and stubs. A terminal or gate on the same net
         as the last device's beside it is met on Metal1 and takes no stub of its
@@ -405,7 +400,7 @@ class Block:
         y = self.yn if side == "n" else self.yp
         dev = d.device(c, side + "mos", w, l, x, y, ng=ng)
         nets = [s if k % 2 == 0 else dr for k in range(len(dev.contacts))]
-        last = self.last[side] if join else None
+        last = self.last[side]
         ly = self.n_link if side == "n" else self.p_link
         for k, (box, net) in enumerate(zip(dev.contacts, nets)):
             cx, cy = box.center().x, box.center().y
@@ -506,8 +501,7 @@ class Block:
         d.box(c, "Metal1", min(b_x) - 0.145, row2 - 0.08, x_b + 0.145, row2 + 0.08)
         self.stub("n", gate_a, x_a, row1, pad=False)
         self.stub("n", gate_b, x_b, row2, pad=False)
-        self.x["n"] = x_b + 0.35
-        self.last["n"] = None
+        self.x["n"], self.last["n"], self.pair_x = x_b + 0.35, None, (x_a, x_b)
 
     def well(self, net, place):
         """A p island on net, from the row's next free place; place draws its devices."""
@@ -626,9 +620,9 @@ class Block:
 # OA-OB short, then their mirror images; the latch's P over its N.
 AMP_P = "XMA1- XMR1 XMP3- XMR3 XMR5- XMR4- XMP4 XMR2- XMB1", "XMK1 XMS1- XMPI1 XMK3-"
 AMP_N = "XMT2 XMT1 XMD1 XMA2 XMN3-", "XMN4< XMB2- XMC1", "XMK2- XMK5- XMK4 XMS2- XMPI2"
-# the timing: SE's local complement, the detector, the NAND and SAE's driver,
-# the PRE pulse
-TIMING = ("XMS1 XMS2 XMD1 XMD2 XMQ3 XMQ4- XMQ6 XMQ2 XMQ1 XMQ5 "
+# the timing: SE's complement, the ratioed detector, SAEB's and SAE's
+# inverters, the PRE pulse
+TIMING = ("XMS1 XMS2 XMD3 XMD5 XMD2 XMD1 XMD4 XMQ2 XMQ1 XMQ3 XMQ4 "
           "XMP1 XMP2 XMP3 XMP4 XMP5 XMP6 XMR3 XMR4- XMR6 XMR2 XMR1 XMR5")
 
 
@@ -649,33 +643,28 @@ def draw_sense_amp(b, net):
         b.x["p"], b.last["p"] = max(b.x["p"], latch), None
         b.place(SENSE_AMP, AMP_P[1], "p", net)
         b.rail_tap(vdd)
-    b.x["p"] = x0
+
+    # the p row's mirror axis, XMR5, over the pair's, found on a trial row
+    trial = Block(b.d, b.d.cell("trial"), x0, b.y0, [])
+    trial.row_of, trial.well_net = b.row_of, vdd
+    trial.place(SENSE_AMP, AMP_P[0], "p", net)
+    b.d.layout.delete_cell(trial.c.cell_index())
+    b.x["p"] = x0 + sum(b.pair_x) / 2 - trial.placed["XMR5"].gates[0].center().x
     b.well(vdd, p_row)
     b.align()
     drawn(SENSE_AMP, "sense_amp")
 
 
-def draw_replica_timing(b):
-    """SAE from the detector and SE, the PRE pulse."""
-    x1, _ = b.well("VDD", lambda: (b.place(FULL, TIMING, "p"), b.rail_tap("VDD")))
-    b.x["n"] = max(b.x["n"], x1)
-    b.place(FULL, TIMING, "n")
-    b.align()
-    drawn(FULL, "replica_full")
-
-
 def draw_replica_ref(d):
-    """SAE's complement and the eight stacks, in mirrored pairs about REF."""
+    """The eight stacks, in mirrored pairs about REF."""
     top = d.cell("replica_ref")
-    b = Block(d, top, 0.0, Y_VSS[0], ["saeb", "SLRFAR", "VDD", "SAE REF"], n_finger=1.20,
+    b = Block(d, top, 0.0, Y_VSS[0], ["SAEB", "SLRFAR", "VDD", "REF"], n_finger=1.20,
               local=[f"s{k}{node}" for k in range(8) for node in "ab"])
-    b.well("VDD", lambda: (b.place(REF, "XMI2", "p"), b.rail_tap("VDD")))
-    b.place(REF, "XMI1", "n")
     b.place(REF, " ".join(f"XS{k}C XS{k}B XS{k}A XS{k + 1}A- XS{k + 1}B- XS{k + 1}C-" for k in range(0, 8, 2)), "n")
     drawn(REF, "replica_ref")
     b.align()
     b.top_y = b.rail_p[1] + 0.4
-    b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAE", "SLRFAR", "VDD")}
+    b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAEB", "SLRFAR", "VDD")}
     b.finish()
     d.label(top, "Metal1", "VSS", b.x0 + 0.3, sum(Y_VSS) / 2)
     return top, b
@@ -736,6 +725,9 @@ def line_block(d, top, line_end, line, rows, draw):
     d.via(top, 3, xj, ml_t, along="x")
     d.box(top, "Metal4", xj - 0.1, ml_y, xj + 0.1, ml_t)
     b.tap(line, xj)
+    # on to the pair's far gate, as REF's track runs, so that SAE's track beside
+    # both couples to them alike
+    b.tap(line, b.pair_x[1])
 
     # VDD: the line's rail to the precharge's rail on Metal2, and to its track
     xv = b.x0 - 1.0
@@ -775,9 +767,15 @@ def horizontal(d, top, layer, y, x1, x2):
     d.box(top, layer, min(x1, x2) - 0.145, y - 0.1, max(x1, x2) + 0.145, y + 0.1)
 
 
-def label_rails(d, top):
+def label_ports(d, top, columns=()):
+    """The line's rails, and its WL and columns where they are ports."""
     d.label(top, "Metal1", "VSS", CELL_X0 + 0.3 + CELL_W, sum(Y_VSS) / 2)
     d.label(top, "Metal1", "VDD", CELL_X0 + 0.3, sum(Y_VDD) / 2)
+    if columns:
+        d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
+    for i, column in enumerate(columns):
+        for name, x in column.items():
+            d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
 
 
 # ----------------------------------------------------------------------------
@@ -787,16 +785,13 @@ def label_rails(d, top):
 # its track is REF's share across the row, beside the same search lines as ML.
 ROW_PLAN = ["ML preb", "PREB SAE PRE", "REF MATCH", "tx mb", "hit VDDS", "oa", "x1", "tail", "x2", "ob", "miss"]
 FULL_PLAN = ["MLR preb", "PREB SAE", "VDD PRE", "tx mb", "hit VDDS", "oa MATCHR", "x1", "tail", "x2", "ob", "miss"]
-TIMING_PLAN = ["MLR SQX P1 PREBN", "SEL DET P2 PRE", "SAEB P3", "SAE", "SE", "VDD"]
+TIMING_PLAN = ["MLR PREBN", "SEL DX P1", "DET P2", "P3", "SAEB", "VDD", "SAE", "SE", "PRE"]
 FULL_NETS = {"ML": "MLR", "REF": "VDD", "MATCH": "MATCHR", "VDD": "VDDS"}
 
 
 def draw_word_row(d, cell):
     top = d.cell("word_row")
     row_end, columns = place_line(d, top, 0.0, cell)
-    for i, column in enumerate(columns):
-        for name, x in column.items():
-            d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
 
     def draw(b):
         def p_row():
@@ -815,8 +810,8 @@ def draw_word_row(d, cell):
     b.top_y = b.rail_p[1] + 0.4
     b.rise = {net: b.riser(net, b.top_y) for net in ("REF", "SAE", "PRE", "VDDS")}
     b.finish()
-    d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
-    label_rails(d, top)
+    b.line = columns
+    label_ports(d, top, columns)
     return top, b
 
 
@@ -834,11 +829,15 @@ def draw_replica_full(d, cell):
     b.port("SAE", "PRE", "VDDS")
     d.label(top, "Metal3", "MLR", line_end, sum(Y_ML) / 2)
 
-    # the timing's block over the amplifier, from just past the precharge's well
+    # the timing's block over the amplifier, from just past the precharge's well:
+    # SAEB and SAE from the detector armed by SE, the PRE pulse
     x_det = b.islands[0][2] + NWELL_SPACE / 2
     t = Block(d, top, x_det + 1.5, b.rail_p[1] + 0.9, TIMING_PLAN, local=["PRX"])
-    draw_replica_timing(t)
-    t.port("SE", "SAE", "PRE")
+    x1, _ = t.well("VDD", lambda: (t.place(FULL, TIMING, "p"), t.rail_tap("VDD")))
+    t.x["n"] = max(t.x["n"], x1)
+    t.place(FULL, TIMING, "n")
+    drawn(FULL, "replica_full")
+    t.port("SE", "SAE", "PRE", "SAEB")
 
     # MLR up to the detector between the precharge's well and the amplifier's
     for blk in (b, t):
@@ -877,9 +876,14 @@ def draw_replica_full(d, cell):
             horizontal(d, top, "Metal3", y, x_port, x)
             d.via(top, 3, x, y, along="x")
         vertical(d, top, "Metal4", x, b.track(net), t.track(net))
-    b.x_right = x0 + 0.6
+
+    # SAEB on Metal5 beside them, down to the reference's join
+    b.rise["SAEB"] = x = x0 + 1.2
+    horizontal(d, top, "Metal3", t.track("SAEB"), t.x_port, x)
+    stack(d, top, x, t.track("SAEB"), 3, 5)
+    vertical(d, top, "Metal5", x, t.track("SAEB"), b.bottom_y)
     b.timing = t
-    label_rails(d, top)
+    label_ports(d, top)
     return top, b
 
 
@@ -909,7 +913,7 @@ def draw_unit(d, cell):
     x_ref = w.x_port + 1.5
     up, up_ref = w.top_y, r.top_y
     level = max(up, up_ref)
-    y_full = level + 0.6 * 6 + 0.6 - f.bottom_y
+    y_full = level + 0.6 * 8 - f.bottom_y
     for child, x, y in ((row, 0.0, 0.0), (reference, x_ref, 0.0), (full, 0.0, y_full)):
         top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(x, y))))
 
@@ -921,7 +925,8 @@ def draw_unit(d, cell):
     rises = {
         "PRE": [(w.rise["PRE"], up), (f.rise["PRE"], down)],
         "REF": [(w.rise["REF"], up), (x_ref + r.rise["REF"], up_ref)],
-        "SAE": [(w.rise["SAE"], up), (x_ref + r.rise["SAE"], up_ref), (f.rise["SAE"], down)],
+        "SAE": [(w.rise["SAE"], up), (f.rise["SAE"], down)],
+        "SAEB": [(x_ref + r.rise["SAEB"], up_ref), (f.rise["SAEB"], down)],
         "VDDS": [(w.rise["VDDS"], up), (f.rise["VDDS"], down)],
         "VDD": [(x_ref + r.rise["VDD"], up_ref), (f.rise["VDD"], down)],
         "SLRFAR": [(x_ref + r.rise["SLRFAR"], up_ref), (f.slrfar[0], y_full + f.slrfar[1])],
@@ -944,18 +949,13 @@ def draw_unit(d, cell):
         vertical(d, top, "Metal2", x, min(ys), max(ys))
 
     # ports
-    d.label(top, "Metal1", "WL", CELL_X0 + 0.3, sum(Y_WL) / 2)
-    label_rails(d, top)
+    label_ports(d, top, w.line)
     d.label(top, "Metal3", "MATCH", w.x_port, w.track("MATCH"))
     for net in ("REF", "SAE", "PRE", "VDDS"):
         d.label(top, "Metal5", net, w.rise[net], w.top_y)
     d.label(top, "Metal3", "PREB", w.x0 - BLOCK_GAP, w.track("PREB"))
     d.label(top, "Metal3", "SE", f.timing.x_port, y_full + f.timing.track("SE"))
     d.label(top, "Metal5", "SLRFAR", x_ref + r.rise["SLRFAR"], up_ref)
-    for i in range(BITS):
-        for name in ("BL", "SL", "SLB", "BLB"):
-            x = CELL_W * i + TRACK[name] if i % 2 == 0 else CELL_W * (i + 1) + 2 * CELL_X0 - TRACK[name]
-            d.label(top, "Metal2", f"{name}{i}", x, CELL_H - 0.3)
     return top
 
 

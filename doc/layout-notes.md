@@ -267,14 +267,14 @@ neighbouring rows gave 4.53 ns at slow and was not kept either.
 ## 7. Open
 
 - **Access at slow: 4.62 ns against 3.0.** The amplifier's inner nodes are not local: D1, D2,
-  HIT and MISS carry 13-17 fF of wire each, where a few were planned. In this
+  HIT and MISS carry 13-17 fF of wire each, where a locally wired stage carries a few. In this
   channel-routed drawing every terminal reaches its net's track on a stub across the channel, so
   a node with seven to eleven terminals carries that much whatever the placement. The next
   drawing of the amplifier should wire the second stage and the release locally on Metal1 and
   shared diffusion, with only the inputs and outputs on tracks.
 - **The schematic leaves no room for wire at slow.** sense_amp.sp with replica_full.sp reaches
   2.83 ns at slow with no wire on any node (this bench), so any drawing of it adds what is left
-  of 0.17 ns. This is the schematic's matter, not this file's; it is reported so.
+  of 0.17 ns. That is a matter of the schematic's sizes, not of the drawing.
 - HIT and MISS differ by 3.9 fF (17.1 / 13.2), D1 and D2 by 0.5 fF; ac3810f brought HIT and
   MISS to 12.4 / 14.4 fF but was slower.
 - REF couples 1.8 fF a row to SAE, whose rise lifts REF at the sense edge in a 16-row array
@@ -763,6 +763,26 @@ one StrongARM-type stage with its MATCH latch, REF's share in each row (spice/wo
 reference as eight cut-off stacks (spice/replica_ref.sp), and the full replica without its line
 load and SAEN chain. Sections 1 to 12 describe the earlier drawings and stay as they were written.
 
+The drawing now follows the circuits of 05eb492. Sections 13.1 to 13.4, 13.6 and 13.8 describe
+it as it stands, and 13.5 ends with its unit bench. What changed, and why:
+
+- **The present circuits.** The timing block holds SE's complement, the ratioed detector
+  (XMD1-XMD5), SAEB's and SAE's inverters and the PRE pulse. SAEB is a port of replica_full and
+  reaches the reference's rise on Metal5 from the timing block's right end, so replica_ref loses
+  its inverter and its NWell. XMCR is the PMOS 3.70/2.00, and the latch's stacked keeper and
+  preset NMOS are drawn.
+- **Nine track rows in the timing block (six before).** SAEB now runs to the block's end, and
+  VDD's track lies between SAEB and SAE, because the inverter's input and output on neighbouring
+  rows coupled 7.3 fF (2.2 fF now).
+- **The n row 0.65 um tall (0.60 before)**, so the pair's 2.50 um takes four fingers of
+  0.625 um where ten of 0.25 um were the only fit. Widths now go to the PCells to 1 nm, since
+  0.625 um had been rounded to 0.62 um, which LVS let pass within its tolerance.
+- **The p row's axis over the pair's.** The p row is placed with XMR5 over the pair's centre,
+  found on a trial row. Started with the n row, its axis stood 7.1 um left of the pair's, and
+  OA and OB carried 14.3 and 12.9 fF.
+- **ML's track on to the pair's REF gate**, as REF's track runs, so that SAE's track between
+  them couples to both alike (ML 2.2 fF and REF 3.7 fF before). MLR's track does the same.
+
 ### 13.1 What is drawn
 
 - **Sizes from the subcircuits.** layout/word_row.py reads every MOS of sense_amp.sp,
@@ -770,23 +790,23 @@ load and SAEN chain. Sections 1 to 12 describe the earlier drawings and stay as 
   draws each by name. The script gives only the order of the devices in each row and their
   orientation. A device that a subcircuit holds but the drawing does not place stops `make
   layout` with its name; a name that a subcircuit lacks is passed over. So a resize needs only
-  `make layout`, and the same script draws the amplifier with and without XMK5 and XMS2, and the
-  replica's detector as a CMOS inverter or as the ratioed detector with SE's complement.
+  `make layout`, and a new device needs only its place in a row's order.
 - **Tracks.** Each block's channel rows are a fixed plan written in the script (ROW_PLAN,
   FULL_PLAN, TIMING_PLAN and replica_ref's four rows); the two-pass track assigner and its
   neighbour weights are gone. If a resize makes two nets of one row overlap, `make layout`
   stops and names them; `SPANS=1 python3 layout/word_row.py DIR` then draws every net on a row of
   its own and prints each net's span, from which the plan is rewritten. The line loads, the
   two-stage amplifier, the SAEN chain and the reference cell are no longer drawn.
-- **The amplifier.** One n row and one p row in a single VDDS well, mirrored about the input
-  pair. p row: HIT's inverter, OA's reset, OA's cross-coupled P, X1's reset, the OA-OB short,
-  then X2's reset, OB's cross-coupled P, OB's reset and MISS's inverter; then the MATCH latch.
+- **The amplifier.** One n row and one p row in a single VDDS well, both mirrored about the
+  input pair's centre. p row: HIT's inverter, OA's reset, OA's cross-coupled P, X1's reset, the
+  OA-OB short, then X2's reset, OB's cross-coupled P, OB's reset and MISS's inverter; then the
+  MATCH latch.
   n row: the tail's two devices (five fingers each), the dummy gate on HIT, HIT's inverter, OA's
   cross-coupled N, the pair, OB's cross-coupled N, MISS's inverter and the clear on MISS in the
   dummy's place; then the MATCH latch, whose P devices are drawn over its N devices so that PRE,
   MB and MATCH stay short.
-- **The input pair.** XMN1 and XMN2 on one strip, in fingers no wider than 0.60 um (2.00 um:
-  four fingers of 0.50 um each), two fingers a unit about the unit's drain, units A B B A (A B
+- **The input pair.** XMN1 and XMN2 on one strip, in fingers no wider than 0.65 um (2.50 um:
+  four fingers of 0.625 um each), two fingers a unit about the unit's drain, units A B B A (A B
   B A A B B A at eight fingers each), one dummy finger at each end. All sources and both dummies
   are on the tail, so the strip ends in tail diffusion and X1 and X2 each have two inner drain
   diffusions. ML's gates leave at the strip's left, REF's at its right.
@@ -795,72 +815,78 @@ load and SAEN chain. Sections 1 to 12 describe the earlier drawings and stay as 
   as ML does at 0.75 um, across the same BL, SL, SLB and BLB columns. ML takes the channel's
   lowest row, so that its drop from the cells crosses no track; SAE's row lies between the two. In the block, REF's
   precharge (XPCR) stands beside ML's in their VDD well. XMCR, with gate, source and drain on
-  REF, is drawn in fingers with all its terminals on its gate link: the NMOS 4.00/0.13 in eight
-  fingers under that well, or the PMOS 3.00/2.00 in four fingers in the well itself.
+  REF, is drawn in fingers with all its terminals on its gate link: the PMOS 3.70/2.00 in five
+  fingers in the well itself.
 - **The full replica.** The line's block holds the precharge and the amplifier, whose REF input
-  is on VDD. The timing block above it holds SE's complement where replica_full.sp has one, the
-  detector, the NAND, SAE's driver and the PRE pulse; MLR rises to the detector on Metal4
-  between the precharge's well and the amplifier's.
-- **The reference.** replica_ref is one block: SAE's inverter, then the eight stacks in mirrored
+  is on VDD. The timing block above it holds SE's complement, the ratioed detector, SAEB's and
+  SAE's inverters and the PRE pulse. MLR rises to the detector on Metal4 between the
+  precharge's well and the amplifier's.
+- **The reference.** replica_ref is one block of n devices: the eight stacks in mirrored
   pairs that share their REF contact. The stacks' inner nodes meet on Metal1 with no track. Its
   n row is 1.20 um tall, so the 1.20 um cut-off device takes one finger.
 - **The unit.** The word row at the bottom, the reference to the right of the row's block on the
-  same VSS rail, the full replica above. REF, SAE, PRE, VDDS, VDD and SLRFAR rise on Metal5 from
-  their blocks and meet on Metal4 between them, one height a net. The unit's own VDDS column and
-  the reference line of earlier drawings are gone.
+  same VSS rail, the full replica above. REF, SAE, SAEB, PRE, VDDS, VDD and SLRFAR rise on
+  Metal5 from their blocks and meet on Metal4 between them, one height a net. The unit's own
+  VDDS column and the reference line of earlier drawings are gone.
 
 ### 13.2 Sizes
 
-The sizes below are read from build/gds as drawn from the committed blocks of fd1e2f7
-(2026-12-26). The second column is the same script on the blocks as they were being resized
-(sense_amp.sp with a 2.00 um tail and XMK5, XMS2; word_row.sp with the PMOS XMCR 3.00/2.00;
-replica_full.sp with the ratioed detector), in a scratch copy of the tree.
+The sizes below are read from build/gds as drawn on the circuits of 05eb492 (2026-12-26). The
+second column is the drawing of fd1e2f7's committed blocks.
 
-| part | fd1e2f7 blocks | resized blocks | before (section 12) |
+| part | this drawing | fd1e2f7 blocks | before (section 12) |
 |---|---|---|---|
-| row's block, rail to rail | 32.8 x 8.52 um, 11 track rows | 40.6 x 8.52 um | 54 x 9.44 um, 9 rows |
-| word_row bounding box | 79.3 x 10.28 um (814 um^2) | 87.1 x 10.28 um (894 um^2) | 966 um^2 |
-| replica_full bounding box | 77.4 x 17.29 um (1,339 um^2) | 77.7 x 17.29 um (1,344 um^2) | 1,867 um^2 (11.1) |
-| replica_ref bounding box | 32.9 x 6.76 um (222 um^2) | 33.4 x 6.76 um (226 um^2) | 214 um^2 (with its 16 cells) |
-| word_unit bounding box | 114.9 x 31.02 um (3,564 um^2) | 123.2 x 31.02 um (3,822 um^2) | 3,554 um^2 |
+| row's block, rail to rail | 42.4 x 8.57 um, 11 track rows | 32.8 x 8.52 um, 11 track rows | 54 x 9.44 um, 9 rows |
+| replica's timing block, rail to rail | 32.4 x 7.73 um, 9 track rows | 6 track rows | |
+| word_row bounding box | 88.8 x 10.33 um (917 um^2) | 79.3 x 10.28 um (814 um^2) | 966 um^2 |
+| replica_full bounding box | 84.4 x 18.65 um (1,574 um^2) | 77.4 x 17.29 um (1,339 um^2) | 1,867 um^2 (11.1) |
+| replica_ref bounding box | 31.3 x 6.76 um (211 um^2) | 32.9 x 6.76 um (222 um^2) | 214 um^2 (with its 16 cells) |
+| word_unit bounding box | 123.4 x 33.03 um (4,076 um^2) | 114.9 x 31.02 um (3,564 um^2) | 3,554 um^2 |
 
-The row's block stays within two cell heights (9.02 um). layout/word_row.py is 984 lines
-(1,189 before).
+The row's block stays within two cell heights (9.02 um); it grows with XMCR's five fingers of
+2.00 um length and with the p row's move over the pair. The unit grows with the timing block's
+three rows, SAEB's join and SAE's 24 um driver. layout/word_row.py is 984 lines (1,189 before
+the one-stage drawing).
 
 ### 13.3 Sign-off of the drawing
 
-`signoff run signoff/word_unit.toml --only drc,lvs -j 2`, 2026-12-26, on the committed blocks
-and on the resized ones (scratch copy): DRC 0 and LVS matched on cam_cell, word_row,
-replica_full, replica_ref and word_unit in both. `make rules`: 0 LU.b violations (124 N+ areas,
-22 ties on word_unit) and no wide-metal spacing violation; layout/rules.py gives 0 on word_row
-(45 N+ areas, 10 ties), replica_full (54, 11) and replica_ref (25, 1). The extraction names the
-amplifier's nets with the xsa_ prefix (xsa_mb, xsa_oa, ...) and the cells' nodes as xcB_q and
-xcB_qb, through LVS.
+`signoff run signoff/word_unit.toml --only drc,lvs -j 2` on this drawing, 2026-12-26: DRC 0 and
+LVS matched on cam_cell, word_row, replica_full, replica_ref and word_unit (10, 191, 212, 24 and
+427 devices; 8, 73, 10, 5 and 75 ports). The run's areas are 15.5 um^2 (cam_cell), 917.1
+(word_row), 1,574.3 (replica_full), 211.2 (replica_ref) and 4,076.1 um^2 (word_unit). `make
+rules`: 0 LU.b violations (127 N+ areas, 22 ties on word_unit) and no wide-metal spacing
+violation; layout/rules.py gives 0 on word_row (46 N+ areas, 10 ties), replica_full (57, 11) and
+replica_ref (24, 1). The extraction names the amplifier's nets with the xsa_ prefix (xsa_mb,
+xsa_oa, ...) and the cells' nodes as xcB_q and xcB_qb, through LVS.
 
 ### 13.4 Extracted capacitances
 
-`signoff extract signoff/word_unit.toml word_row replica_full replica_ref word_unit`, committed
-blocks, 2026-12-26; each net's wire capacitance with its coupling to every other net, devices
-excluded (summed from the extracted netlists' capacitors).
+`signoff extract signoff/word_unit.toml word_row replica_full replica_ref word_unit` on this
+drawing, 2026-12-26; each net's wire capacitance with its coupling to every other net, devices
+excluded (summed from the extracted netlists' capacitors). The last column is the same sum on
+the drawing of fd1e2f7's committed blocks.
 
-| net | extracted (fF) | largest couplings (fF) |
-|---|---|---|
-| ML (word_row) | 16.8 | VSS 4.9, REF 1.7, SAE 1.7, PREB 1.2 |
-| REF, a row's share (word_row) | 14.1 | VSS 4.2, SAE 2.3, ML 1.7, tx 1.1, PREB 1.0 |
-| REF in replica_ref / in the unit | 9.3 / 29.3 | |
-| MLR (replica_full) | 20.4 | |
-| SAE in word_row / replica_full / the unit | 11.0 / 26.4 / 43.9 | |
-| PRE in word_row / the unit | 3.8 / 13.8 | |
-| OA / OB (word_row) | 14.0 / 13.9 | OA: X1 4.2, HIT 4.1, SAE 1.7; OB: MISS 4.8, X2 4.2, SAE 1.1 |
-| X1 / X2 (word_row) | 10.8 / 10.3 | X1: tail 4.7, OA 4.2; X2: tail 4.6, OB 4.2 |
-| tail (word_row) | 14.6 | |
-| HIT / MISS, MB, MATCH (word_row) | 7.2 / 6.5, 4.9, 5.7 | |
+| net | extracted (fF) | largest couplings (fF) | fd1e2f7 (fF) |
+|---|---|---|---|
+| ML (word_row) | 19.7 | VSS 5.4, SAE 3.6, REF 2.0, PREB 1.2 | 16.8 |
+| REF, a row's share (word_row) | 18.2 | VSS 4.8, SAE 3.7, VDD 2.8, ML 2.0, PREB 1.1, tx 1.0 | 14.1 |
+| REF in replica_ref / in the unit | 9.8 / 34.3 | replica_ref: VDD 6.4, VSS 1.9 | 9.3 / 29.3 |
+| MLR (replica_full) | 23.5 | VSS 10.2, SAE 3.6, VDD 1.6, PREB 1.4, DET 1.4, DX 1.2 | 20.4 |
+| SAE in word_row / replica_full / the unit | 14.2 / 38.8 / 54.8 | replica_full: VDD 12.2, SE 5.8, VSS 4.4, PRE 4.1, MLR 3.6, SAEB 2.2 | 11.0 / 26.4 / 43.9 |
+| SAEB in replica_full / replica_ref / the unit | 20.4 / 10.6 / 35.1 | replica_full: VDD 8.3, VSS 4.7, P3 2.6, SAE 2.2; replica_ref: SLRFAR 6.9, VSS 2.9 | |
+| DET (replica_full) | 8.3 | DX 2.5, VSS 1.6, MLR 1.4, SAEB 1.4 | |
+| PRE in word_row / the unit | 4.4 / 20.2 | | 3.8 / 13.8 |
+| OA / OB (word_row) | 11.8 / 10.5 | OA: X1 3.0, HIT 2.0, SAE 1.6, OB 1.6, X2 0.8; OB: X2 3.0, MISS 2.2, OA 1.6, SAE 1.1 | 14.0 / 13.9 |
+| X1 / X2 (word_row) | 8.1 / 8.6 | X1: tail 3.6, OA 3.0; X2: tail 3.1, OB 3.0 | 10.8 / 10.3 |
+| tail (word_row) | 12.0 | | 14.6 |
+| HIT / MISS, MB, MATCH (word_row) | 3.6 / 4.1, 4.9, 5.6 | | 7.2 / 6.5, 4.9, 5.7 |
 
-SAE couples to ML and to REF's share nearly alike (1.7 and 2.3 fF). ML and REF couple 1.7 fF to
-each other; with REF on the lowest row and ML above it, ML's drop crossed REF's track and they
-coupled 2.0 fF, ML carried 18.2 fF and REF 13.0 fF. OA and OB differ by 0.1 fF, X1 and X2 by
-0.5 fF. On the resized blocks (scratch copy) ML carries 17.8 fF, REF's share 16.7 fF and MLR
-19.0 fF.
+SAE couples to ML and to REF's share alike (3.6 and 3.7 fF), and ML and REF couple 2.0 fF to
+each other. OA and OB differ by 1.2 fF. OA's p stubs and MISS's n stubs cross X2's track (0.8
+and 0.7 fF), where their mirror images couple 0.1 fF or less to X1, and SAE's track, which
+starts at the tail on the amplifier's left, couples 0.5 fF more to OA. MLR carries 3.8 fF more
+wire than ML, with 4.8 fF more to VSS along its rise and its track in the timing block. The
+replica's amplifier nodes carry the row's figures within 0.1 fF.
 
 ### 13.5 The unit bench
 
@@ -905,17 +931,27 @@ At slow (`--corner slow`, committed blocks, extracted, 2026-12-26) the bench giv
 and clear_miss 0 as well, SE to SAE 1.895 ns, ML and REF at SAE 0.069 and 0.228 V. The fast
 corner was not run.
 
+On this drawing and the circuits of 05eb492 the extracted unit meets the bench at all three
+corners (`signoff sim signoff/word_unit.toml word_unit --corner C -j 1`, extracted, 2026-12-26).
+ML and REF are read at SAE of the second search, as above.
+
+| corner | keep_match | clear_miss | access (ns) | SE to SAE (ns) | SAE to MATCH (ns) | ML / REF at SAE (V) |
+|---|---|---|---|---|---|---|
+| tt | 1 | 1 | 1.389 | 0.913 | 0.476 | 0.311 / 0.890 |
+| slow | 1 | 1 | 2.133 | 1.383 | 0.750 | 0.350 / 0.857 |
+| fast | 1 | 1 | 1.042 | 0.687 | 0.355 | 0.326 / 0.932 |
+
 ### 13.6 Planted fault: sa_powered_in_standby
 
 tests/faults/sa_powered_in_standby.patch adds SAE's local complement (saeb) to sense_amp.sp and
-puts the tail's two gates on it, and draws the inverter and its track. On a scratch copy of
-this tree (2026-12-26) it applies with `patch -p1 --dry-run`; after it, `make layout` passes and
-`signoff run signoff/word_unit.toml --only drc,lvs` gives DRC 0 and LVS matched on all five
-cells. An operating point of one amplifier (sense_amp.sp alone, ML, REF and PRE at VDD, SAE low,
-ff, 1.32 V, 85 C, plain ngspice, scratch) draws 12 nA from VDD as committed and 320 uA with the
-patch, through X1's and X2's resets and the input pair. tests/faults/dropped_substrate_tie.patch
-was refreshed for the redrawn cell function; on a copy, `make rules` reports 40 LU.b
-violations (124 N+ areas, 4 ties left) and stops.
+puts the tail's two gates on it, and draws the inverter and its track; it is made against this
+drawing and the 2.00 um tail. On a scratch copy of this tree (2026-12-26) it applies with `git
+apply`; after it, `make layout` passes and `signoff run signoff/word_unit.toml --only drc,lvs`
+gives DRC 0 and LVS matched on all five cells. An operating point of one amplifier
+(sense_amp.sp alone, ML and REF at VDD, SAE and PRE low, ff, 1.32 V, 85 C, plain ngspice,
+scratch) draws 5.2 nA from VDD as committed and 318 uA with the patch, through X1's and X2's
+resets and the input pair. tests/faults/dropped_substrate_tie.patch applies unchanged; on a
+copy, `make rules` reports 40 LU.b violations (127 N+ areas, 4 ties left) and stops.
 
 ### 13.7 Failures met on the way
 
@@ -944,22 +980,22 @@ violations (124 N+ areas, 4 ties left) and stops.
 
 ### 13.8 Open
 
-- **The unit bench fails at tt** on both sets of blocks, extracted (13.5). On the drawing the
-  preset pulse is the first cause: PRE's driver in replica_full.sp (0.60/1.20) and its pulse
-  width are sized for the schematic's PRE, about a quarter of the drawn one. That is a matter
-  of replica_full.sp's sizes, not of this file; it is reported so.
-- On the committed blocks SAE comes after both lines have fallen below the pair's threshold;
-  the resized blocks decide both searches at tt, extracted.
-- The fast corner of the unit bench, sf, fs and mismatch were not run on this drawing.
-- REF's share carries 14.1 fF of wire a row against ML's 16.8 fF (committed blocks); XMCR
-  stands for the cells' drains only. ML and REF couple 1.7 fF to each other.
-- The tail's two devices stand left of the mirrored core, not split between its halves; X1
-  carries 0.5 fF more wire than X2, and MISS couples 0.7 fF more to OB than HIT to OA.
+- The unit bench ran on this drawing at tt, slow and fast, extracted (13.5); its schematic
+  runs, sf, fs and mismatch were not run on it.
+- REF's share carries 18.2 fF of wire a row against ML's 19.7 fF (this drawing); XMCR stands
+  for the cells' drains only. ML and REF couple 2.0 fF to each other.
+- OA carries 1.2 fF more wire than OB and X2 0.5 fF more than X1 (13.4). The n stubs and p
+  stubs reach the channel from opposite sides, so no track plan of this kind mirrors them
+  exactly; the tail's two devices stand left of the mirrored core, not split between its halves.
+- MLR carries 3.8 fF more wire than ML, so the replica trips SAE later than an exact copy of a
+  row would.
+- SAEB carries 35.1 fF of wire in the unit, 6.9 fF of it to SLRFAR along replica_ref, besides
+  the gates that replica_full.sp counts (about 45 fF).
 - The track plans are written by hand. A resize that makes two nets of a row overlap stops
   `make layout`, and the plan is rewritten from `SPANS=1`.
-- tests/faults/sa_powered_in_standby.patch names the tail's 3.00 um devices in sense_amp.sp;
-  when the tail is resized the patch has to be made again. The core's standby bench was not
-  run on the patched copy.
+- tests/faults/sa_powered_in_standby.patch names the tail's 2.00 um devices in sense_amp.sp and
+  the drawing's track plans; when either changes the patch has to be made again. The core's
+  standby bench was not run on the patched copy.
 - The function, access, energy and standby benches of the core were not run on this drawing.
 
 ### 13.9 Figure
@@ -967,4 +1003,5 @@ violations (124 N+ areas, 4 ties left) and stops.
 doc/word_unit_layout.png shows build/gds/word_unit.gds as drawn by layout/word_row.py from the
 committed blocks (2026-12-26), with the kit's layer properties (KLayout's LayoutView, 2000 x
 560): the word row (bottom left) with its block, the reference's block to its right, the full
-replica line (top) with its block and, above that, the timing's block.
+replica line (top) with its block and, above that, the timing's block. It shows fd1e2f7's
+drawing, not the present one; layout/word_row.py does not write it.
