@@ -33,8 +33,9 @@ XSA  ML REF SAE PRE MATCH VDDS VSS sense_amp
 * REF's share: a precharge as ML's, and for the cells' compare drains a PMOS with gate,
 * source and drain on REF in the precharge's well; at Vgs = 0 it never inverts, so it
 * draws no gate current at any level of REF
-* 2.50/2.00: ~13 fF, with the amplifier input about an ML's load, so that eight stacks on
-* sixteen shares fall half as far as a one-bit miss
+* 1.00/2.00: ~5 fF; with the drawn share's wire (18 fF) and the amplifier input about an ML's
+* load less the share of the third device in each stack, so that eight stacks on sixteen
+* shares fall half as far as a one-bit miss
 XPCR REF PREB VDD ml_precharge
-XMCR REF REF REF VDD sg13_lv_pmos w=2.50u l=2.00u
+XMCR REF REF REF VDD sg13_lv_pmos w=1.00u l=2.00u
 .ends word_row
