@@ -920,14 +920,15 @@ def draw_unit(d, cell):
     # VSS: the row's rail on into the reference's
     d.box(top, "Metal1", w.x_end, Y_VSS[0], x_ref + r.x0, Y_VSS[1])
 
-    # rises met between the blocks, one height a net
+    # rises met between the blocks, one height a net, the lower blocks' rises below the
+    # upper block's where they share a place (VDDS's from the row, SAEB's from the replica)
     down = y_full + f.bottom_y
     rises = {
         "PRE": [(w.rise["PRE"], up), (f.rise["PRE"], down)],
         "REF": [(w.rise["REF"], up), (x_ref + r.rise["REF"], up_ref)],
         "SAE": [(w.rise["SAE"], up), (f.rise["SAE"], down)],
-        "SAEB": [(x_ref + r.rise["SAEB"], up_ref), (f.rise["SAEB"], down)],
         "VDDS": [(w.rise["VDDS"], up), (f.rise["VDDS"], down)],
+        "SAEB": [(x_ref + r.rise["SAEB"], up_ref), (f.rise["SAEB"], down)],
         "VDD": [(x_ref + r.rise["VDD"], up_ref), (f.rise["VDD"], down)],
         "SLRFAR": [(x_ref + r.rise["SLRFAR"], up_ref), (f.slrfar[0], y_full + f.slrfar[1])],
     }

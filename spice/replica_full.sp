@@ -28,13 +28,14 @@ XPC  MLR PREB VDD ml_precharge
 XSA  MLR VDD SAE PRE MATCHR VDDS VSS sense_amp
 
 * SAE: ratioed detector on MLR, armed by SE (load on, DET released only while SE is high)
-* N 0.40/0.13 on MLR against the load P 1.00/0.30, with P 1.00 on MLR in series with the
-* arming device (~3 fF on MLR in all): DET passes half the supply once MLR has fallen
-* ~0.45 V at slow, and SAE follows a one-bit miss's ML 0.65 V down (schematic with the drawn
-* lines' wire). At N 1.00 SAE came 0.78 V down; a CMOS inverter trips no earlier than |Vtp|
+* N 0.30/0.13 on MLR against the load P 1.00/0.30, with P 1.00 on MLR in series with the
+* arming device (~3 fF on MLR in all): DET passes half the supply once MLR has fallen ~0.4 V
+* at slow. At N 0.40 SAE came with a one-bit miss's ML 0.69 V down at slow and 0.87 V at fast
+* (extracted rows), at N 1.00 0.78 V down at slow on the schematic with the drawn lines' wire;
+* a CMOS inverter trips no earlier than |Vtp|
 XMS1 SEL  SE   VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XMS2 SEL  SE   VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMD1 DET  MLR  VSS VSS sg13_lv_nmos w=0.40u l=0.13u
+XMD1 DET  MLR  VSS VSS sg13_lv_nmos w=0.30u l=0.13u
 XMD2 DET  SEL  VSS VSS sg13_lv_nmos w=0.50u l=0.13u
 XMD3 DET  SEL  VDD VDD sg13_lv_pmos w=1.00u l=0.30u
 XMD4 DET  MLR  DX  VDD sg13_lv_pmos w=1.00u l=0.13u
@@ -49,17 +50,14 @@ XMQ2 SAEB DET  VDD VDD sg13_lv_pmos w=1.00u l=0.13u
 XMQ3 SAE  SAEB VSS VSS sg13_lv_nmos w=6.00u l=0.13u
 XMQ4 SAE  SAEB VDD VDD sg13_lv_pmos w=24.00u l=0.13u
 
-* preset pulse: PRE = SE and not SE three slow inverters later
-XMP1 P1    SE    VSS VSS sg13_lv_nmos w=0.15u l=0.30u
-XMP2 P1    SE    VDD VDD sg13_lv_pmos w=0.30u l=0.30u
-XMP3 P2    P1    VSS VSS sg13_lv_nmos w=0.15u l=0.30u
-XMP4 P2    P1    VDD VDD sg13_lv_pmos w=0.30u l=0.30u
-XMP5 P3    P2    VSS VSS sg13_lv_nmos w=0.15u l=0.30u
-XMP6 P3    P2    VDD VDD sg13_lv_pmos w=0.30u l=0.30u
-XMR1 PREBN SE    PRX VSS sg13_lv_nmos w=0.50u l=0.13u
-XMR2 PRX   P3    VSS VSS sg13_lv_nmos w=0.50u l=0.13u
-XMR3 PREBN SE    VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XMR4 PREBN P3    VDD VDD sg13_lv_pmos w=0.40u l=0.13u
-XMR5 PRE   PREBN VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XMR6 PRE   PREBN VDD VDD sg13_lv_pmos w=1.20u l=0.13u
+* preset pulse: PRE = SE and SAEB, from SE's rise until the sense tree's first stage, so it
+* ends as SAE rises at every corner; three slow inverters' pulse grew to 0.8-1.2 ns on the drawn
+* wire and held MATCH up past the decision
+XMR1 PREBN SE    PRX VSS sg13_lv_nmos w=0.60u l=0.13u
+XMR2 PRX   SAEB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
+XMR3 PREBN SE    VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+XMR4 PREBN SAEB  VDD VDD sg13_lv_pmos w=0.60u l=0.13u
+* 1.50/3.00: PRE's 17 amplifiers (~1 um of gate each) and ~20 fF of drawn wire
+XMR5 PRE   PREBN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XMR6 PRE   PREBN VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 .ends replica_full
