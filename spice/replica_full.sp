@@ -55,9 +55,9 @@ XMQ4 SAE  SAEB VDD VDD sg13_lv_pmos w=24.00u l=0.13u
 * wire and held MATCH up past the decision
 XMR1 PREBN SE    PRX VSS sg13_lv_nmos w=0.60u l=0.13u
 XMR2 PRX   SAEB  VSS VSS sg13_lv_nmos w=0.60u l=0.13u
-XMR3 PREBN SE    VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-XMR4 PREBN SAEB  VDD VDD sg13_lv_pmos w=0.60u l=0.13u
-* 1.50/3.00: PRE's 17 amplifiers (~1 um of gate each) and ~20 fF of drawn wire
-XMR5 PRE   PREBN VSS VSS sg13_lv_nmos w=1.50u l=0.13u
+XMR3 PREBN SE    VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+XMR4 PREBN SAEB  VDD VDD sg13_lv_pmos w=0.80u l=0.13u
+* 2.00/3.00: PRE's 17 amplifiers (~1 um of gate each) and ~20 fF of drawn wire
+XMR5 PRE   PREBN VSS VSS sg13_lv_nmos w=2.00u l=0.13u
 XMR6 PRE   PREBN VDD VDD sg13_lv_pmos w=3.00u l=0.13u
 .ends replica_full

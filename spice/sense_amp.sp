@@ -28,10 +28,11 @@ XMR4  x2     SAE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
 XMR5  oa     SAE    ob   VDD  sg13_lv_pmos w=0.30u l=0.13u
 
 * identical inverters on both outputs, the hit side into a dummy gate
-* P 0.60/0.20: low trip against the losing output's dip; 0.7 nA off at fast
-XMA1  hit    oa     VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
+* P 0.80/0.13: the miss output rises within 0.1 ns of OB's fall at slow, drawn; at 0.60/0.20
+* it took 0.3 ns. The losing output dips no lower than 0.8 V, well above the trip
+XMA1  hit    oa     VDD  VDD  sg13_lv_pmos w=0.80u l=0.13u
 XMA2  hit    oa     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
-XMB1  miss   ob     VDD  VDD  sg13_lv_pmos w=0.60u l=0.20u
+XMB1  miss   ob     VDD  VDD  sg13_lv_pmos w=0.80u l=0.13u
 XMB2  miss   ob     VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 XMD1  VSS    hit    VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
 
@@ -44,14 +45,15 @@ XMK3  mb     MATCH  VDD  VDD  sg13_lv_pmos w=0.15u l=0.13u
 XMK4  mb     MATCH  VSS  VSS  sg13_lv_nmos w=0.15u l=0.13u
 
 * preset on PRE from both sides: the P alone left MATCH at 0.57 V at slow
-* P 1.50/0.13: MATCH and its 10 fF up within the 0.25 ns pulse at slow; at 0.60/0.20 it
-* rose only to 0.66 V and reached 1.0 V after SAE; preb's N 0.40 to turn it on in time
-XMPI1 preb   PRE    VDD  VDD  sg13_lv_pmos w=0.30u l=0.13u
+* P 1.50/0.13: MATCH and its 10 fF up well within the pulse at slow; at 0.60/0.20 it rose only
+* to 0.66 V in a 0.25 ns pulse. preb's inverter 0.60/0.40, so that the preset turns on and
+* off within a stage of PRE
+XMPI1 preb   PRE    VDD  VDD  sg13_lv_pmos w=0.60u l=0.13u
 XMPI2 preb   PRE    VSS  VSS  sg13_lv_nmos w=0.40u l=0.13u
 XMS1  MATCH  preb   VDD  VDD  sg13_lv_pmos w=1.50u l=0.13u
 XMS2  mb     PRE    VSS  VSS  sg13_lv_nmos w=0.30u l=0.13u
 
 * clear on a decided miss
-* 0.60/0.13: MATCH's 10 fF down in 0.1 ns at slow
-XMC1  MATCH  miss   VSS  VSS  sg13_lv_nmos w=0.60u l=0.13u
+* 1.00/0.13: MATCH, its 10 fF and the preset's drain down in ~0.1 ns at slow, drawn
+XMC1  MATCH  miss   VSS  VSS  sg13_lv_nmos w=1.00u l=0.13u
 .ends sense_amp
