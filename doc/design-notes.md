@@ -2,7 +2,8 @@
 
 Each design failure met on the way: what was seen, its cause, its fix. Each figure names the run
 that made it (bench, corner, netlist kind, date). "Schematic" means the hand-written SPICE with
-estimated wire loads; nothing is drawn yet.
+estimated wire loads; "extracted" means the core with the drawn word unit's capacitance
+extraction in place of its three blocks (layout notes).
 
 ## 1. Run time of whole-core transients (DR8)
 
@@ -502,19 +503,19 @@ isolation pairs from ML and REF onto its input gates (open at SAE), an input pai
 integrating on precharged nodes D1 and D2 through drain switches, and a latch equalised at its
 metastable point from SAEN until the first stage's common-mode fall released it. Every ML and
 MLR carried `ml_load`, fifteen amplifiers' inputs as a dummy load, so that it equalled REF with
-its sixteen live inputs. It was replaced by the one-stage amplifier of section 25. Its failures,
+its sixteen live inputs. It was replaced by the one-stage amplifier of section 24. Its failures,
 each with the run that showed it (2026-12-25 unless named):
 
 | failure | seen | cause | fix |
 |---|---|---|---|
 | the latch decided on its own mismatch | offset, tt, 40 samples (schematic): 36, then 24, 25 and 5 of 40 samples past the bench's +-100 mV end points in four passes; the last 35 that decided read sigma 43.6 mV; a 4-sample whole-core mismatch run flipped 11-14 of 32 decisions with 225-255 mV at the inputs | at the core's common level the input pair had ~0.5 V of overdrive and ran D1, D2 down in ~80 ps, so the first stage reached the latch with a gain of 1.4-1.5 at its release; the latch's P pair and equaliser moved the offset six and three times over (device-by-device gate shifts) | none kept in this amplifier: a double-tail (14.7 mV, 7.12 pJ), a D-gated equaliser, a split latch supply, tail-limited first stages T1-T5 and a follower bias T6 were tried; a tail behind isolated gates either kicks the lines or rests on a leakage-set level |
 | the drawn first stage ran in triode | unit bench at fast, extracted: D1 and D2 fell within ~100 mV of each other with gr 170 mV above gm, the latch resolving on the drawing's asymmetries (SAE coupled 1.71 fF to D2, 0.45 fF to D1) | with REF re-centred the pair sat far above threshold with X at 0.1-0.3 V, each side discharging as fast as its drain switch let it | mirrored halves kept keep/clear right at tt, slow, fast; the cause is removed only by a pair in saturation on a shared tail |
-| lines heavier than their budget | access at slow: 3.257 ns schematic, 4.186 ns extracted; SE to SAE 2.52 ns, MLR's fall to the detector's trip 1.68 ns of it; energy 5.52 pJ schematic, 8.27 pJ extracted (lines 5.07) | every line carried sixteen isolation pairs and fifteen dummy inputs; drawn, ML had 35.1 fF of wire, 18.2 fF of it to the load's inner node | removed: each ML carries its own amplifier only, REF is sixteen MLs' capacitance (section 25) |
+| lines heavier than their budget | access at slow: 3.257 ns schematic, 4.186 ns extracted; SE to SAE 2.52 ns, MLR's fall to the detector's trip 1.68 ns of it; energy 5.52 pJ schematic, 8.27 pJ extracted (lines 5.07) | every line carried sixteen isolation pairs and fifteen dummy inputs; drawn, ML had 35.1 fF of wire, 18.2 fF of it to the load's inner node | removed: each ML carries its own amplifier only, REF is sixteen MLs' capacitance (section 24) |
 | SAE to MATCH too slow | sense bench, slow: 1.12, 0.89, 0.74 ns schematic over three passes; 1.95 ns extracted | a release and a latch behind the first stage, inner nodes of 13-17 fF once drawn | one regenerative stage on the lines |
 | a bistable equalised latch | equaliser sweep at slow: 120 mV between up and down sweeps | at 1.08 V the equaliser had little overdrive at mid-rail while the loop's gain grew with its headers | a weak header for the window and the strong headers from the first stage's fall: single-valued at five corners; the sweep went with the powered latch |
 | REF fell a quarter as far as a miss on the drawn rows | function, extracted: ref_ratio 0.27-0.28, margin 65-102 mV | REF's drawn wire past all sixteen amplifiers (~82 fF) against one row's on an ML | reference stack 0.27 -> 0.60 um: 0.49-0.51 at SAE; at the release 0.4499 at sf (first stage pulling both isolated gates) |
 | standby over its row | standby at fast, schematic: 2.257 uA | the latch's supply and the two-stage path's periphery PMOS off at L = 0.13 um | a header on the latch supply off in standby, the MATCH hold as a short stack: 1.886 uA schematic, 1.927 extracted |
-| REF not restored between searches | section 24 | the replica search line on for the whole search, one precharge device on REF | section 24 |
+| REF not restored between searches | section 23 | the replica search line on for the whole search, one precharge device on REF | section 23 |
 
 Figures of the last landing with this amplifier (CI of 9e02857, extracted rows): access tt
 2.437, slow 4.186, fast 1.625, sf 3.175, fs 3.170 ns; function errors 0 at tt, fast, sf, fs,
@@ -792,7 +793,7 @@ SIGNOFF OPEN; the function bench's five corners took 2,617-2,923 s each side by 
 A first run of 62f2473 was stopped at 50 minutes, when its function bench at slow had shown
 two rows leaving the pending list too early (function_searches and bounce_offset, put back).
 
-## 24. REF not restored between searches (a search after a search)
+## 23. REF not restored between searches (a search after a search)
 
 The access bench ran one search from a precharged start, so it could not see the state that a
 search leaves for the next one. It now runs two searches back to back (SE at 100 MHz, each held
@@ -811,4 +812,51 @@ was one ML's device: in the 5 ns precharge half REF came back to 0.864 V of 1.08
 which left the amplifiers no miss to see. The fix is in the circuit: the search lines (the
 replica's too) end once SAE has risen, REF's stacks are cut off at the sense edge, and REF has a
 precharge device in each of the sixteen rows' shares, so it recharges like sixteen MLs (section
-25).
+24).
+
+## 24. The one-stage sense path in the core
+
+The amplifier, the reference and the sense edge are described in the sense notes. This section
+keeps what the core showed on the way, on the drawn rows.
+
+### 24.1 Passes on the extracted rows
+
+Each pass ran copies of the access bench that also saved the sense nodes (`signoff sim
+signoff/apacam.toml access --corner C`, extracted rows, 2026-12-26, second search). F is how far
+word 0's one-bit miss has fallen at SAE's 50 % crossing; REF is read at the same instant, after
+the SAE edge has lifted it.
+
+| pass | corner | SE to SL (ns) | SE to SAE (ns) | access (ns) | F (V) | REF at SAE (V) | PRE high (ns after SE) |
+|---|---|---|---|---|---|---|---|
+| 1: detector N 0.40, PRE from three slow inverters | slow | 0.402 | 1.193 | 2.336 | 0.69 | 0.817 | 0.69 to 1.85 |
+| 1 | tt | 0.253 | 0.792 | 1.498 | 0.82 | 0.813 | 0.45 to 1.24 |
+| 1 | fast | 0.178 | 0.580 | 1.152 | 0.87 | 0.854 | |
+| 2: PRE = SE and SAEB, detector N 0.30 | slow | 0.402 | 1.138 | 1.870 | 0.64 | 0.864 | 0.49 to 1.45 |
+| 2 | tt | 0.253 | 0.759 | 1.240 | 0.77 | 0.864 | |
+| 2 | fast | 0.178 | 0.552 | 0.907 | 0.81 | 0.915 | |
+| 2 | sf | 0.303 | 0.886 | 1.479 | 0.59 | 0.887 | |
+| 2 | fs | 0.333 | 1.005 | 1.628 | 0.75 | 0.734 | |
+| 3: output inverters P 0.80/0.13, clear 1.00, PRE's driver stronger | slow | 0.402 | 1.139 | 1.751 | 0.64 | 0.863 | |
+| 3 | tt | 0.253 | 0.759 | 1.150 | 0.77 | 0.864 | 0.33 to 0.91 |
+
+Failures met, with their causes and fixes:
+
+- **MATCH held up past the decision (pass 1).** PRE came from SE and three slow inverters
+  (0.15/0.30). On the drawn wire the pulse grew from 0.25 ns (schematic) to 0.8 ns at tt and
+  1.2 ns at slow, and its driver reached only 0.85 V at slow; PRE overlapped SAE, so the preset
+  held every MATCH up until PRE ended and access at tt was 1.498 ns with the amplifiers decided
+  at 1.02 ns. PRE is now SE and SAEB: it rises with SE and ends as the sense tree's first stage
+  falls, so it ends with SAE at every corner whatever the wire.
+- **The miss output rose slowly (pass 2).** At slow OB crossed half the supply 0.31 ns after SAE,
+  but the miss inverter (P 0.60/0.20) took another 0.2-0.3 ns to turn the clear on, and PRE's
+  slow fall kept the preset on meanwhile: SAE to MATCH 0.73 ns. With the output inverters at
+  0.80/0.13, the clear at 1.00 and PRE's NAND and driver stronger it is 0.61 ns (pass 3).
+- **F spreads over the corners.** The detector and its two stages are slower against the lines
+  at slow and sf than at fast: F is 0.59-0.64 V at sf and slow and 0.77-0.81 V at tt and fast
+  with one sizing. The plan's window of 0.6-0.7 V at every corner is not met; what it protects,
+  REF at or above 0.75 V at slow and the margin after the kick, is judged by the rows (24.2).
+- **The SAE edge lifts REF and every ML.** As SAE rises the amplifiers' reset PMOS turn off and
+  their drains rise past VDD; through the input pair's gate-drain capacitance REF and each ML
+  rise 40-90 mV (REF 0.770 to 0.863 V at slow, pass 3) before the tail's pull takes them down
+  again. ML and REF's shares couple alike to SAE in the drawing (3.6 and 3.7 fF a row), so the
+  lift moves both alike per volt.

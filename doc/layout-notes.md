@@ -769,7 +769,7 @@ it as it stands, and 13.5 ends with its unit bench. What changed, and why:
 - **The present circuits.** The timing block holds SE's complement, the ratioed detector
   (XMD1-XMD5), SAEB's and SAE's inverters and the PRE pulse. SAEB is a port of replica_full and
   reaches the reference's rise on Metal5 from the timing block's right end, so replica_ref loses
-  its inverter and its NWell. XMCR is the PMOS 3.70/2.00, and the latch's stacked keeper and
+  its inverter and its NWell. XMCR is a PMOS of 2.00 um length (3.70 um wide then, 1.00 um now), and the latch's stacked keeper and
   preset NMOS are drawn.
 - **Nine track rows in the timing block (six before).** SAEB now runs to the block's end, and
   VDD's track lies between SAEB and SAE, because the inverter's input and output on neighbouring
@@ -815,8 +815,7 @@ it as it stands, and 13.5 ends with its unit bench. What changed, and why:
   as ML does at 0.75 um, across the same BL, SL, SLB and BLB columns. ML takes the channel's
   lowest row, so that its drop from the cells crosses no track; SAE's row lies between the two. In the block, REF's
   precharge (XPCR) stands beside ML's in their VDD well. XMCR, with gate, source and drain on
-  REF, is drawn in fingers with all its terminals on its gate link: the PMOS 3.70/2.00 in five
-  fingers in the well itself.
+  REF, is drawn in fingers with all its terminals on its gate link, in the well itself.
 - **The full replica.** The line's block holds the precharge and the amplifier, whose REF input
   is on VDD. The timing block above it holds SE's complement, the ratioed detector, SAEB's and
   SAE's inverters and the PRE pulse. MLR rises to the detector on Metal4 between the
@@ -843,8 +842,11 @@ second column is the drawing of fd1e2f7's committed blocks.
 | replica_ref bounding box | 31.3 x 6.76 um (211 um^2) | 32.9 x 6.76 um (222 um^2) | 214 um^2 (with its 16 cells) |
 | word_unit bounding box | 123.4 x 33.03 um (4,076 um^2) | 114.9 x 31.02 um (3,564 um^2) | 3,554 um^2 |
 
-The row's block stays within two cell heights (9.02 um); it grows with XMCR's five fingers of
-2.00 um length and with the p row's move over the pair. The unit grows with the timing block's
+The row's block stays within two cell heights (9.02 um); it grew with XMCR's five fingers of
+2.00 um length and with the p row's move over the pair. On the blocks of 0af71bc (XMCR 1.00/2.00,
+the PRE pulse from SE and SAEB) `signoff run signoff/word_unit.toml --only drc,lvs` gives
+word_row 852 um^2, replica_full 1,525 um^2, replica_ref 211 um^2 and word_unit 3,867 um^2,
+DRC 0 and LVS matched on all five cells (2026-12-26). The unit grows with the timing block's
 three rows, SAEB's join and SAE's 24 um driver. layout/word_row.py is 984 lines (1,189 before
 the one-stage drawing).
 
@@ -977,6 +979,14 @@ copy, `make rules` reports 40 LU.b violations (127 N+ areas, 4 ties left) and st
   latch's P stood at the p row's end, its N 14 um further on, so PRE, MB, PREB and MATCH ran
   across the amplifier. Fix in part: the latch's P drawn over its N; PRE is now 3.8 fF a row and
   reaches 0.73 V, still short of a preset (13.5).
+
+- **PRE drawn from SE and SAEB.** The three slow inverters of the PRE pulse are gone (design
+  notes 24.1), so the timing block draws eleven devices fewer; their three tracks are left
+  empty in TIMING_PLAN, which keeps the other rows where they were.
+- **word_unit: SAEB shorted to VDDS.** Seen after the PRE pulse was redrawn: LVS found SAEB and
+  VDDS one net. Cause: the replica's SAEB rise now stood 0.09 um from the row's VDDS rise, and
+  SAEB's join lay below VDDS's, so the two Metal5 rises overlapped between the joins. Fix:
+  SAEB's join above VDDS's, so that each rise ends short of the other.
 
 ### 13.8 Open
 

@@ -99,4 +99,4 @@ saturation (~0.45 V at slow) and slowly after, while REF falls at a constant rat
 comes past that knee, the larger REF's share of the fall. SAE lands at F = 0.65 V at slow and
 0.81 V at fast in the last variant: the detector and its two stages are slower against the lines
 at slow (DET to SAE 0.30 ns) than at fast (0.12 ns). The drawn and extracted figures are in the
-design notes (section 25).
+design notes (section 24).
