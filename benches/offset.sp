@@ -4,9 +4,9 @@ apacam offset: sense amplifier input offset, one mismatch sample, signed
 * ----------------------------------------------------------------------------
 .include $ROOT/benches/common.inc
 
-* common level of both inputs at SAE: REF's, VDD - 0.33 V at tt (0.87 V); a placeholder
-* until the core's figure replaces it
-.param vcm=0.87
+* common level of both inputs at SAE: REF's in the core at tt, 0.864 V on the extracted rows
+* (access bench, second search, design notes 24.1)
+.param vcm=0.864
 .param vmiss={vdd-0.65}
 .param tse=1n tpre={tse+0.2n} wpre=0.3n tsae={tse+1.0n} trel={tsae-0.1n} tlev={trel-0.3n}
 .param cml=40f cref={16*cml}

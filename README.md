@@ -4,10 +4,11 @@ apacam is a 16-word x 16-bit binary content-addressable memory (CAM) hard macro 
 (sg13_lv MOS only, 1.2 V supply from 1.08 to 1.32 V, -20 to 85 C). In one 100 MHz cycle it
 compares a packet's 16-bit device tag with an accept list of 16 words and returns 16 match flags,
 a hit flag and the address of the lowest matching word. The core is hand-written SPICE: 10T NOR
-cells, precharged match lines, and per word a two-stage sense amplifier (isolated input pair
-integrating on precharged nodes, then a latch equalised at its metastable point) timed by a
-full-strength replica match line and referenced by a half-strength one. The search controller is
-synthesisable SystemVerilog.
+cells, precharged match lines, and per word a one-stage regenerative sense amplifier of the
+StrongARM kind (input pair on the match line and the reference, tail on SAE, equalised while SAE
+is low) with a MATCH latch preset in every search. A full-strength replica match line times SAE;
+the reference REF is sixteen half-strength lines in parallel, one for each amplifier. The search
+controller is synthesisable SystemVerilog.
 
 Every block is transistors, and the whole circuit writes and searches the specification's
 pattern with the controller in the loop. The word row and its two replica lines are drawn
@@ -25,10 +26,10 @@ flow and the datasheet are not built yet. signoff/pending lists every open item.
      | WSTB: low half, write  |               |  WA/WD latches -> WL decoder -> 16 word lines |
      | flags, hit, addr       |<--------------|  BL drivers -> 16 BL/BLB pairs                |
      | registered at rise,    |  MATCH[15:0]  |  SL drivers -> 16 SL/SLB pairs + dummy column |
-     | priority encoder       |               |  16 word rows: 16 cells, precharge, line load,|
-     +------------------------+               |    two-stage sense amplifier, MATCH latch     |
-      flags[15:0], hit, addr[3:0]             |  full replica (MLR -> SAE, SAEN, PRE)         |
-                                              |  reference replica (REF, weak 3-device stack) |
+     | priority encoder       |               |  16 word rows: 16 cells, precharge, one-stage |
+     +------------------------+               |    sense amplifier, MATCH latch, REF's share  |
+      flags[15:0], hit, addr[3:0]             |  full replica (MLR -> DET -> SAEB -> SAE, PRE)|
+                                              |  reference (REF, 8 stacks cut off by SAEB)    |
                                               +-----------------------------------------------+
 
 Files: spice/ (one block a file, sizes argued beside each device), benches/ (ngspice decks, the
