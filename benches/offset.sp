@@ -101,10 +101,20 @@ while it < 10
     echo "error: MATCH or an output not measured at dv = $&dv"
     let ok = 0
   end
-  * decided: one output at a rail, MATCH at a rail
+  * decided: one output at a rail, MATCH at a rail. Undecided 1.5 ns after SAE inside the
+  * bisection, the stage sits at its balance point: that dv is the offset. An undecided end
+  * point is an error.
   if abs(oaend - obend) < 0.8*vdc or (mend > 0.2*vdc and mend < 0.8*vdc)
-    echo "error: the amplifier did not decide at dv = $&dv"
-    let ok = 0
+    if it < 2
+      echo "error: the amplifier did not decide at dv = $&dv"
+      let ok = 0
+    else
+      echo "balance point: undecided at dv = $&dv"
+      let lo = dv
+      let hi = dv
+      destroy all
+      break
+    end
   end
   let miss = 0
   if mend < vdc/2
@@ -127,7 +137,7 @@ while it < 10
   end
   let it = it + 1
   destroy all
-  * a failed end point or an undecided run gives no figure
+  * a failed or undecided end point gives no figure
   if ok = 0
     break
   end

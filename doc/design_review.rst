@@ -6,6 +6,10 @@ below lists every finding with its failing case, its severity, the fix (or the r
 none) and the run or test that covers it. Runs are ``signoff sim signoff/apacam.toml BENCH
 --corner C`` on the schematic netlists (hand-written SPICE with estimated wire loads) unless
 named otherwise; figures and dates are in doc/design-notes.md under the section given.
+Rows before R4-1 name the runs of the design under review then; the present sense path (the
+one-stage amplifier, REF as sixteen lines, the drawn unit) is covered by R4-1 to R4-12, whose
+figures come from ``signoff run signoff/apacam.toml`` on the extracted rows of 0af71bc
+(2026-12-26) unless named otherwise.
 Severity: *high* fails a binding row or the function on silicon, *medium* hides such a
 failure from the benches, *low* costs margin, time or clarity.
 
@@ -97,7 +101,8 @@ failure from the benches, *low* costs margin, time or clarity.
        latch equalised until the first stage's common-mode fall, miss decided from both
        outputs through identical loads
      - ``sense`` at five corners: keep 1, clear 1, hysteresis <= 0.03 mV; ``function`` at slow
-       and sf: errors 0
+       and sf: errors 0. That amplifier is replaced (R4-2); the equaliser sweep went with its
+       powered latch, since the one-stage amplifier has no powered mid-rail state to sweep
    * - FC2
      - one reference line makes offset and energy pull against each other
      - high
@@ -181,3 +186,86 @@ failure from the benches, *low* costs margin, time or clarity.
      - medium
      - inputs as small as the offset row allows; budgets on ~90 fF lines
      - ``access`` at slow: 2.986 ns schematic, over 3.0 ns extracted (open, notes 21)
+   * - R4-1
+     - every ML carried fifteen dummy amplifier inputs so that it equalled REF: access at slow
+       4.186 ns extracted, energy 8.27 pJ
+     - high
+     - no line load; each ML carries its own amplifier alone, and REF is sixteen lines in
+       parallel (eight cell stacks on sixteen rows' shares), so for each amplifier it is an ML
+       with a half-width stack
+     - ``access`` extracted, second search: 1.150 (tt), 1.751 (slow), 0.831 (fast), 1.365 (sf),
+       1.518 (fs) ns; ``energy`` 6.116 pJ at tt (open); ``ref_ratio`` 0.354-0.484 (open);
+       notes 24
+   * - R4-2
+     - the two-stage amplifier's first stage ran in triode, so its latch decided on its own
+       mismatch (no offset sigma, 11-14 of 32 decisions flipped)
+     - high
+     - one regenerative stage of the StrongARM kind on the lines, tail on SAE, outputs and drains
+       precharged and shorted while SAE is low; MATCH latch preset by PRE, cleared by the miss
+     - ``sense`` at five corners (keep and clear met, SAE to MATCH 0.21-0.52 ns, schematic);
+       ``offset`` at tt, 40 samples (schematic amplifier); ``make mismatch``; sense notes 1-2
+   * - R4-3
+     - without isolation sixteen kicks land on REF
+     - high
+     - REF at sixteen lines' capacitance with sixteen inputs, so each input's pull per volt is
+       alike on ML and REF
+     - ``sense``: REF's step 60-95 mV and a held line's 78-110 mV over the window with sixteen
+       amplifiers deciding; held margin 245-251 mV (schematic, five corners)
+   * - R4-4
+     - REF restored only to 0.864 V at slow between searches: every miss of the second search
+       read as a match (0 of 16 flagged)
+     - high
+     - search lines (the replica's too) end once SAE has risen; REF's stacks cut off by SAEB;
+       a precharge device in each of REF's sixteen shares
+     - ``access`` judges the second of two searches: 16 of 16 flagged at five corners,
+       extracted; REF at the second SE 1.080 V at slow (schematic); notes 23
+   * - R4-5
+     - REF coupled to the sense edge more than ML
+     - medium
+     - REF's share in each row has ML's neighbours: SAE couples 3.7 fF to REF's share and
+       3.6 fF to ML a row (layout notes 13.4)
+     - ``margin`` at five corners, extracted: 287-477 mV; ``ref_ratio`` (open)
+   * - R4-6
+     - CI over its time
+     - medium
+     - the one-stage amplifier, start checks built by make and not committed; the function
+       bench's CPU a corner is still over its budget
+     - CPU table and ``.ci/run`` time in notes 18 (open, ``ci_time``)
+   * - R4-7
+     - the house hard to read: three committed start checks of 3,300 lines, a 1,189-line
+       drawing script
+     - low
+     - start states and checks written by ``make states`` into build/; the drawing placed and
+       wired block by block (984 lines); notes reworded
+     - reading
+   * - R4-8
+     - at slow the plan's array flagged no one-bit miss: SAE late, REF running on under
+       threshold, the amplifier stalled
+     - high
+     - REF's stacks cut off by SAEB a stage before SAE; a ratioed detector armed by SE
+     - ``access`` at slow, extracted: F 0.64 V, REF 0.864 V at SAE, decision 0.31 ns after SAE
+       (notes 24.1); ``function`` 0 errors at five corners, extracted
+   * - R4-9
+     - stage budgets too fast for the kit at slow
+     - medium
+     - budgets from the kit's FO4; each stage printed by the access bench
+     - ``access`` at slow, extracted: SE to SL 0.402 ns, SE to SAE 1.139 ns, SAE to MATCH
+       0.61 ns, access 1.751 ns (stretch 2.0 met)
+   * - R4-10
+     - standby budget without gate leakage
+     - medium
+     - REF's capacitor a PMOS at Vgs = 0 (no gate current); tails two devices in series
+     - ``standby`` at fast, extracted: 1.753 uA; the fault of the tail left on in standby is
+       caught (``sa_powered_in_standby``)
+   * - R4-11
+     - a MATCH latch without a preset leaves the second search nothing to time
+     - high
+     - MATCH preset by PRE in every search; PRE = SE and SAEB, so it ends with SAE at every
+       corner (three slow inverters' pulse overlapped SAE once drawn, notes 24.1)
+     - ``access``, second search, five corners, extracted
+   * - R4-12
+     - the kick depends on each input's overdrive; margin was sampled before it
+     - high
+     - margin sampled at each amplifier's decision, signed by the expected result
+     - ``margin`` at five corners, extracted: tt 408.0, slow 303.3, fast 477.3, sf 287.5,
+       fs 400.6 mV
