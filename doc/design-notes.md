@@ -860,3 +860,56 @@ Failures met, with their causes and fixes:
   rise 40-90 mV (REF 0.770 to 0.863 V at slow, pass 3) before the tail's pull takes them down
   again. ML and REF's shares couple alike to SAE in the drawing (3.6 and 3.7 fF a row), so the
   lift moves both alike per volt.
+
+### 24.2 Figures of the sign-off run, and the reference's ratio
+
+`signoff run signoff/apacam.toml` on 0af71bc (extracted rows, 2026-12-26, 2,813 s on 8 cores
+shared with a niced mismatch run, 21,180 CPU s), the second search for access:
+
+| figure | tt | slow | fast | sf | fs |
+|---|---|---|---|---|---|
+| access_ns | 1.150 | 1.751 | 0.831 | 1.365 | 1.518 |
+| function errors / searches | 0 / 28 | 0 / 28 | 0 / 28 | 0 / 28 | 0 / 28 |
+| margin_mv | 407.99 | 303.25 | 477.28 | 287.49 | 400.57 |
+| ref_ratio (row 0.45-0.55) | **0.4308** | **0.3543** | 0.4838 | **0.3660** | 0.4550 |
+| bounce_offset_ps | 7.0 | 9.0 | 4.0 | 8.0 | 8.6 |
+| function CPU s (runner) | 3,372 | 3,449 | 4,849 | 3,231 | 3,140 |
+
+Energy at tt 6.116 pJ (amplifiers 2.232, lines 3.883), standby at fast 1.753 uA, write_errors 0
+and the amplifier's own rows met at five corners. The offset bench stopped at sample 37 of 40,
+whose bisection reached dv = -1.6 mV and left the stage undecided 1.5 ns after SAE: at its balance
+point. The bench now takes such a run as the offset (an undecided end point is still an error);
+rerun, `signoff sim signoff/apacam.toml offset --corner tt --samples 40` (schematic amplifier,
+inputs at 0.87 V, 2026-12-26) gives sigma 9.31 mV, under the 15 mV row and over the 8 mV stretch.
+
+The ratio misses at tt, slow and sf. Word 0's ratio at its decision, read on copies of the access
+bench, follows the row's figure within 0.02 and shows where it comes from:
+
+| corner | F at SAE (V) | ratio at SAE | decision after SAE (ps) | ratio at the decision |
+|---|---|---|---|---|
+| slow | 0.64 | 0.334 | 337 | 0.341 |
+| sf | 0.59 | 0.320 | 274 | 0.349 |
+| tt | 0.77 | 0.451 | 223 | 0.416 |
+| fs | 0.75 | 0.470 | 283 | 0.438 |
+| fast | 0.81 | 0.500 | 163 | 0.468 |
+
+A one-bit miss falls fast until its stack leaves saturation and slowly after, while REF falls at
+a steady rate until SAEB stops it; the ratio at SAE therefore grows with F. F is smallest where
+the NMOS are slow against the PMOS (sf, slow) because the detector's rise and SAE's rise are PMOS
+edges while the lines fall through NMOS stacks. Between SAE and the decision a miss falls on and
+REF stands (both are lifted ~0.09 V by SAE's edge first), which lowers the ratio again. A uniform
+change of REF's load or stacks moves every corner by the same factor, and the corners span 1.37
+times against the window's 1.22. Attempts are listed in signoff/pending; the next step is a
+detector and tree whose delay tracks the NMOS stacks (an NMOS-ratioed trip with an NMOS edge to
+SAE), so that F is the same at every corner.
+
+### 24.3 Energy
+
+The drawn rows take 6.116 pJ at tt against 3.467 pJ on the schematic. The amplifiers' share
+(2.232 pJ from their own supply, 17 amplifiers) is ~131 fJ a search each: OA or OB and X2 fall
+fully on 12-15 fF each with their devices, the tail recharges ~20 fF by ~0.7 V, and MATCH with
+its 10 fF load is preset and cleared in every missing search. The lines' share is 3.883 pJ:
+sixteen search lines toggle, and every missing ML falls to ground before the search lines end.
+Ending the search lines a stage sooner (DONE from SAEB instead of SAE through two inverters;
+`signoff sim signoff/apacam.toml energy --corner tt`, extracted, scratch copy, 2026-12-26) gave
+6.135 pJ (lines 3.825, amplifiers 2.310): the lines still reach ground in the stage's time.
