@@ -40,40 +40,34 @@ review), tests/.
 
 ## Results
 
-Figures come from `.ci/run` on a clean clone of 9e02857 (`signoff run` on both
-configurations, 2026-12-25, design notes 22.7) and `signoff sim signoff/word_unit.toml
-word_unit` on the same drawing (layout notes 12). "Extracted" means the drawn rows'
-capacitance extraction with the schematic periphery, "schematic" the hand-written SPICE alone.
+Figures come from `signoff run signoff/apacam.toml` on 0af71bc (2026-12-26, design notes 24.2);
+access is the second of two back-to-back searches. "Extracted" means the drawn word unit's
+capacitance extraction in place of the word rows and both replica lines, with the schematic
+periphery; "schematic" the hand-written SPICE alone.
 
 | row | limit | tt | slow | fast | sf | fs | netlist |
 |---|---|---|---|---|---|---|---|
-| access_ns, SE to MATCH, one-bit miss | <= 3.0 | 2.437 | **4.186** | 1.625 | **3.175** | **3.170** | extracted |
-| access_ns, the drawn unit's bench | <= 3.0 | 2.426 | **4.470** | 1.626 | | | extracted |
-| function errors (searches 28) | 0 | 0 | **parts 1, 2, 4 stop: no release in the window** | 0 | 0 | 0 | extracted |
-| margin_mv, signed, at the release (own row) | >= 210 | 296.2 | **no figure** | 292.7 | 252.6 | 237.2 | extracted |
-| ref_ratio at the release (own row) | 0.45-0.55 | 0.470 | **no figure** | 0.510 | **0.4499** | 0.480 | extracted |
-| bounce_offset_ps (own row) | <= 100 | 8.7 | **no figure** | 6.0 | 9.0 | 11.0 | extracted |
+| access_ns, SE to MATCH, one-bit miss | <= 3.0 (stretch 2.0) | 1.150 | 1.751 | 0.831 | 1.365 | 1.518 | extracted |
+| function errors / searches | 0 / >= 26 | 0 / 28 | 0 / 28 | 0 / 28 | 0 / 28 | 0 / 28 | extracted |
+| margin_mv, signed, at the decision (own row) | >= 210 | 408.0 | 303.3 | 477.3 | 287.5 | 400.6 | extracted |
+| ref_ratio at the decision (own row) | 0.45-0.55 | **0.431** | **0.354** | 0.484 | **0.366** | 0.455 | extracted |
+| bounce_offset_ps (own row) | <= 100 | 7.0 | 9.0 | 4.0 | 8.0 | 8.6 | extracted |
 | write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 | schematic slice |
 | amplifier alone: keep_match / clear_miss (own rows) | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | 1 / 1 | schematic |
 
-REF re-centred (reference stack 0.60 um) falls 0.490-0.515 as far as a one-bit miss at SAE at
-the five corners (copies of the access bench, extracted, design notes 22.1); the row's measure
-at the release counts the first stage's pull on both isolated gates as well. The rows judged at
-one corner:
+The rows judged at one corner:
 
 | row | limit | value | netlist |
 |---|---|---|---|
-| search energy (tt) | <= 5.0 pJ | **8.27 pJ** (lines 5.07, amplifiers 3.19; 5.32 on the schematic) | extracted |
-| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.927 uA | extracted |
-| offset sigma (tt, 40 samples) | <= 15 mV | **no sigma**: 5 of 40 samples past +-100 mV; the other 35 read sigma 43.6 mV | schematic amplifier |
+| search energy (tt) | <= 5.0 pJ | **6.116 pJ** (amplifiers 2.232, lines 3.883; 3.467 on the schematic) | extracted |
+| standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.753 uA | extracted |
+| offset sigma (tt, 40 samples) | <= 15 mV (stretch 8) | 9.31 mV (`signoff sim ... offset`, 2026-12-26, design notes 24.2) | schematic amplifier |
 
 The drawn unit (signoff/word_unit.toml): DRC 0 and LVS matched on cam_cell, word_row,
-replica_full, replica_ref and word_unit; the unit keeps the held word and flags the one-bit
-miss at tt, slow and fast; layout/rules.py: 0 LU.b and 0 wide-metal spacing violations; areas
-in doc/layout-notes.md. Bold figures miss their row and stand in signoff/pending with their
-reasons and attempts (design notes 16, 20-22, layout notes 10-12); so do the model, logic and
-flow rows, not built yet. The amplifier's first stage runs in triode behind its drain switches,
-so its decision leans on small differences (design notes 22.6): that is the next change.
+replica_full, replica_ref and word_unit; layout/rules.py: 0 LU.b and 0 wide-metal spacing
+violations; areas in doc/layout-notes.md. Bold figures miss their row and stand in
+signoff/pending with their reasons and attempts (design notes 24); so do the model, logic and
+flow rows, not built yet.
 
 ## Commands
 
