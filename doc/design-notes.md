@@ -557,6 +557,33 @@ configurations SIGNOFF OPEN, `make check` 3394 s (56.6 min): under 120, over the
 The function bench's parts at the five corners ran from ~15:52 to ~16:39 side by side with the
 offset bench's 40 samples.
 
+### 18.1 CPU time with the one-stage sense path
+
+CPU seconds of one run, extracted rows, 2026-12-26. Function: the runner's own sum in `signoff
+run` of 0af71bc (its five corners side by side with every other bench on 8 cores). Access and
+energy: `/usr/bin/time` of `signoff sim` on scratch copies of the same blocks (design notes
+24.1), several side by side. Write, standby and sense: `/usr/bin/time` of `signoff sim` on 0af71bc
+(write and standby extracted, sense schematic). Offset: 4 samples in 107 s (schematic amplifier).
+
+| bench | tt | slow | fast | sf | fs | runs in CI |
+|---|---|---|---|---|---|---|
+| function (rest state and 6 parts) | 3,372 | 3,449 | 4,849 | 3,231 | 3,140 | 5 |
+| access | 171-182 | 168-209 | 134-137 | 190 | 167 | 5 |
+| energy | 153-169 | | | | | 1 |
+| standby | | | 51 | | | 1 (and the fault's rerun) |
+| write | 86 | | | | | 5 |
+| sense | ~50 | | | | | 5 |
+| offset (one sample) | ~27 | | | | | 40 |
+
+The function bench is still over its budget of 25 CPU-minutes a corner (52-81 minutes here); it
+is ~85 % of the sign-off's 21,180 CPU s. The one-stage amplifier cut the five corners from 20,419
+to 18,041 CPU s (12 %). Two levers were tried on it:
+
+| lever | run | result |
+|---|---|---|
+| xtrtol 7 in place of 3 | function at sf, extracted, scratch copy of 0af71bc, 2026-12-26 | refused: part 4 stopped at 36.2 ns, timestep too small (a write, as in 22.2) |
+| largest step 2 ns in place of 0.5 ns | see 18.2 | see 18.2 |
+
 ## 19. Crossings and a first mismatch run
 
 `make crossings` (`signoff run signoff/crossings/apacam_crossings.toml`, commit e1655b4 with the
@@ -913,3 +940,20 @@ sixteen search lines toggle, and every missing ML falls to ground before the sea
 Ending the search lines a stage sooner (DONE from SAEB instead of SAE through two inverters;
 `signoff sim signoff/apacam.toml energy --corner tt`, extracted, scratch copy, 2026-12-26) gave
 6.135 pJ (lines 3.825, amplifiers 2.310): the lines still reach ground in the stage's time.
+
+### 24.4 Crossings and mismatch (outside CI)
+
+`make crossings` (`signoff run signoff/crossings/apacam_crossings.toml`, 0af71bc, extracted rows
+where the bench takes the core, 2026-12-26, 343 s of spec checks): SIGNOFF PASS, each block's
+shortest bench met at the three crossings.
+
+| bench | ss, 1.08 V, -20 C, res and cap fast | ff, 1.08 V, 85 C | ff, 1.32 V, 85 C, res and cap slow |
+|---|---|---|---|
+| access_ns (second search) | 1.751 | 1.168 | 0.831 |
+| sense: keep / clear, SAE to MATCH (ns) | 1 / 1, 0.471 | 1 / 1, 0.279 | 1 / 1, 0.182 |
+| write_errors | 0 | 0 | 0 |
+| standby idd_ua | 0.0007 | 1.493 | 1.753 |
+
+The capacitance extraction has no corner of its own and the core holds no kit resistor or
+capacitor, so the two crossings that differ from slow and fast only in res and cap read as slow
+and fast.
