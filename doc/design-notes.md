@@ -930,6 +930,12 @@ times against the window's 1.22. Attempts are listed in signoff/pending; the nex
 detector and tree whose delay tracks the NMOS stacks (an NMOS-ratioed trip with an NMOS edge to
 SAE), so that F is the same at every corner.
 
+Restore between searches (pass 3 copies of 24.1, from SE's fall to within 10 mV of VDD): REF
+from 0.745 V in 1.76 ns at slow, 1.09 ns at tt, 0.76 ns at fast; word 0's ML from ground in
+2.51, 1.76 and 1.31 ns; MLR in 2.76, 1.94 and 1.44 ns, all within the 5 ns precharge half. The
+access bench's second search starts with REF at 1.080 V at slow (VDD within 1 mV at five
+corners).
+
 ### 24.3 Energy
 
 The drawn rows take 6.116 pJ at tt against 3.467 pJ on the schematic. The amplifiers' share
