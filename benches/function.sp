@@ -51,8 +51,8 @@ set num_threads=1
 * a 116 ps step across a flipping cell and its Newton never converged again (timestep too
 * small); 3 costs 29 % more iterations. reltol 5e-4 gave the margin and ratio of a reltol
 * 1e-4 run within 1 mV and 0.002, in a third of its time; 1e-3 moved a line's sampled gate
-* by 19 mV. Steps up to 2 ns where nothing moves: against 0.5 ns, 8 % less CPU at tt and
-* sf, margin within 0.11 mV and the ratio within 0.0001.
+* by 19 mV. Steps up to 2 ns where nothing moves: against 0.5 ns, 8-19 % less CPU at tt, sf
+* and fast, margin within 0.11 mV and the ratio within 0.0001.
 set xtrtol=3
 option reltol=5e-4
 tran 100p $&tstop 0 2n

@@ -582,7 +582,7 @@ to 18,041 CPU s (12 %). Two levers were tried on it:
 | lever | run | result |
 |---|---|---|
 | xtrtol 7 in place of 3 | function at sf, extracted, scratch copy of 0af71bc, 2026-12-26 | refused: part 4 stopped at 36.2 ns, timestep too small (a write, as in 22.2) |
-| largest step 2 ns in place of 0.5 ns | function at tt and sf, extracted, scratch copies of 0af71bc, 2026-12-26 | taken: tt 3,101 CPU s (3,372), sf 2,981 (3,231); margin 408.00 and 287.38 mV (407.99, 287.49), ratio 0.4309 and 0.3660 (0.4308, 0.3660), errors 0 |
+| largest step 2 ns in place of 0.5 ns | function at tt, sf and fast, extracted, scratch copies of 0af71bc, 2026-12-26 | taken: tt 3,101 CPU s (3,372), sf 2,981 (3,231), fast 3,943 (4,849); margin 408.00, 287.38 and 477.30 mV (407.99, 287.49, 477.28), ratio 0.4309, 0.3660 and 0.4838 (0.4308, 0.3660, 0.4838), errors 0 |
 
 ## 19. Crossings and a first mismatch run
 
