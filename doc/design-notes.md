@@ -584,6 +584,14 @@ to 18,041 CPU s (12 %). Two levers were tried on it:
 | xtrtol 7 in place of 3 | function at sf, extracted, scratch copy of 0af71bc, 2026-12-26 | refused: part 4 stopped at 36.2 ns, timestep too small (a write, as in 22.2) |
 | largest step 2 ns in place of 0.5 ns | function at tt, sf and fast, extracted, scratch copies of 0af71bc, 2026-12-26 | taken: tt 3,101 CPU s (3,372), sf 2,981 (3,231), fast 3,943 (4,849); margin 408.00, 287.38 and 477.30 mV (407.99, 287.49, 477.28), ratio 0.4309, 0.3660 and 0.4838 (0.4308, 0.3660, 0.4838), errors 0 |
 
+`.ci/run` on a clean clone of cd51560 with an empty HOME (started 04:19, 2026-12-26, nothing
+else running on the 8 cores): exit 0, apacam SIGNOFF OPEN (energy and ref_ratio open, the model,
+logic and flow rows not built), word_unit SIGNOFF PASS; `make check` 3,087 s (51.5 min), under
+the landing's 120 minutes and over the 45-minute mark. The apacam spec checks took 2,830 s, the
+function bench's five corners 2,209-2,827 s each side by side, 18,621 CPU s together (tt 3,441,
+slow 3,510, fast 5,072, sf 3,313, fs 3,285: more than the same decks alone, 18.1, since thirty
+processes share eight cores). Its figures equal the sign-off run's of 0af71bc within 0.02 mV.
+
 ## 19. Crossings and a first mismatch run
 
 `make crossings` (`signoff run signoff/crossings/apacam_crossings.toml`, commit e1655b4 with the
@@ -907,7 +915,7 @@ and the amplifier's own rows met at five corners. The offset bench stopped at sa
 whose bisection reached dv = -1.6 mV and left the stage undecided 1.5 ns after SAE: at its balance
 point. The bench now takes such a run as the offset (an undecided end point is still an error);
 rerun, `signoff sim signoff/apacam.toml offset --corner tt --samples 40` (schematic amplifier,
-inputs at 0.87 V, 2026-12-26) gives sigma 9.31 mV, under the 15 mV row and over the 8 mV stretch.
+inputs at 0.864 V, 2026-12-26) gives sigma 9.31 mV, under the 15 mV row and over the 8 mV stretch.
 
 The ratio misses at tt, slow and sf. Word 0's ratio at its decision, read on copies of the access
 bench, follows the row's figure within 0.02 and shows where it comes from:
