@@ -40,8 +40,8 @@ review), tests/.
 
 ## Results
 
-Figures come from `signoff run signoff/apacam.toml` on 0af71bc (2026-12-26, design notes 24.2);
-access is the second of two back-to-back searches. "Extracted" means the drawn word unit's
+Figures come from `.ci/run` on a clean clone of cd51560 (`signoff run` on both configurations,
+2026-12-26, design notes 18.1 and 24.2); access is the second of two back-to-back searches. "Extracted" means the drawn word unit's
 capacitance extraction in place of the word rows and both replica lines, with the schematic
 periphery; "schematic" the hand-written SPICE alone.
 
@@ -49,7 +49,7 @@ periphery; "schematic" the hand-written SPICE alone.
 |---|---|---|---|---|---|---|---|
 | access_ns, SE to MATCH, one-bit miss | <= 3.0 (stretch 2.0) | 1.150 | 1.751 | 0.831 | 1.365 | 1.518 | extracted |
 | function errors / searches | 0 / >= 26 | 0 / 28 | 0 / 28 | 0 / 28 | 0 / 28 | 0 / 28 | extracted |
-| margin_mv, signed, at the decision (own row) | >= 210 | 408.0 | 303.3 | 477.3 | 287.5 | 400.6 | extracted |
+| margin_mv, signed, at the decision (own row) | >= 210 | 408.0 | 303.3 | 477.3 | 287.4 | 400.6 | extracted |
 | ref_ratio at the decision (own row) | 0.45-0.55 | **0.431** | **0.354** | 0.484 | **0.366** | 0.455 | extracted |
 | bounce_offset_ps (own row) | <= 100 | 7.0 | 9.0 | 4.0 | 8.0 | 8.6 | extracted |
 | write_errors, 32 back-to-back writes (own row) | 0 | 0 | 0 | 0 | 0 | 0 | schematic slice |
@@ -61,10 +61,11 @@ The rows judged at one corner:
 |---|---|---|---|
 | search energy (tt) | <= 5.0 pJ | **6.116 pJ** (amplifiers 2.232, lines 3.883; 3.467 on the schematic) | extracted |
 | standby current (fast: ff, 1.32 V, 85 C) | <= 2.0 uA | 1.753 uA | extracted |
-| offset sigma (tt, 40 samples) | <= 15 mV (stretch 8) | 9.31 mV (`signoff sim ... offset`, 2026-12-26, design notes 24.2) | schematic amplifier |
+| offset sigma (tt, 40 samples) | <= 15 mV (stretch 8) | 9.31 mV | schematic amplifier |
 
-The drawn unit (signoff/word_unit.toml): DRC 0 and LVS matched on cam_cell, word_row,
-replica_full, replica_ref and word_unit; layout/rules.py: 0 LU.b and 0 wide-metal spacing
+The drawn unit (signoff/word_unit.toml, SIGNOFF PASS): DRC 0 and LVS matched on cam_cell,
+word_row, replica_full, replica_ref and word_unit; its own bench keeps the held word and flags
+the one-bit miss at tt, slow and fast with access 1.180, 1.800 and 0.851 ns; layout/rules.py: 0 LU.b and 0 wide-metal spacing
 violations; areas in doc/layout-notes.md. Bold figures miss their row and stand in
 signoff/pending with their reasons and attempts (design notes 24); so do the model, logic and
 flow rows, not built yet.

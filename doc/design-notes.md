@@ -590,7 +590,8 @@ logic and flow rows not built), word_unit SIGNOFF PASS; `make check` 3,087 s (51
 the landing's 120 minutes and over the 45-minute mark. The apacam spec checks took 2,830 s, the
 function bench's five corners 2,209-2,827 s each side by side, 18,621 CPU s together (tt 3,441,
 slow 3,510, fast 5,072, sf 3,313, fs 3,285: more than the same decks alone, 18.1, since thirty
-processes share eight cores). Its figures equal the sign-off run's of 0af71bc within 0.02 mV.
+processes share eight cores). Its figures equal the sign-off run's of 0af71bc (24.2) within 0.11 mV of margin and 0.0001 of ratio,
+the change of the 2 ns largest step.
 
 ## 19. Crossings and a first mismatch run
 
