@@ -64,8 +64,10 @@ amplifier REF is then an ML with a half-width stack: it falls half as far as a o
 
 Each stack has a third device in series, gated by SAEB, the sense tree's first stage, so REF stops
 falling a stage before SAE rises and the stacks draw no current through the rest of the search.
-The cut-off device is 2.40 um, six times the stack's width: at 1.20 um it cut each stack's current
-so far that REF fell a third as far as a miss at slow. The search lines, the replica's too, end once
+The cut-off device is 1.20 um, three times the stack's width; with REF 0.4 V below VDD it costs
+each stack 12 % of the cell stack's current at all five corners (operating points of one stack
+of each kind, 2026-12-26). Drawn, REF's initial slope is 0.57 of a one-bit miss's at every corner
+(design notes 24.2). The search lines, the replica's too, end once
 SAE has risen (SLEN = SE and not DONE), so MLR, the missing MLs and REF stop falling and recharge
 from the level they reached. REF has sixteen precharge devices, one a row, and recharges as sixteen
 MLs do.
@@ -91,6 +93,9 @@ the tree, 2026-12-26 (access bench, second search; levels at SAE's 50 % crossing
 | as above | fast | 0.486 | 0.673 | 0.532 | 0.79 | 0.968 | 0.45 |
 | and cut-off 2.40, REF's capacitor 2.50/2.00 (wire) | slow | 0.952 | 1.361 | 0.432 | 0.65 | 0.798 | 0.43 |
 | as above | fast | 0.498 | 0.704 | 0.509 | 0.81 | 0.824 | 0.61 |
+
+The 2.40 um cut-off did not pass LVS as drawn (its two fingers), so the committed reference keeps
+1.20 um, and REF's capacitor went to 1.00/2.00 for the drawn share's wire.
 
 With REF stopped by its own inverter on SAE, REF fell on for ~100 ps after SAE and then took the
 kick, and with both inputs near threshold at slow the amplifier decided 0.72-1.08 ns after SAE.
