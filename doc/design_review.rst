@@ -202,7 +202,7 @@ failure from the benches, *low* costs margin, time or clarity.
      - high
      - one regenerative stage of the StrongARM kind on the lines, tail on SAE, outputs and drains
        precharged and shorted while SAE is low; MATCH latch preset by PRE, cleared by the miss
-     - ``sense`` at five corners (keep and clear met, SAE to MATCH 0.21-0.52 ns, schematic);
+     - ``sense`` at five corners (keep and clear met, SAE to MATCH 0.18-0.47 ns, schematic, CI of cd51560);
        ``offset`` at tt, 40 samples (schematic amplifier); ``make mismatch``; sense notes 1-2
    * - R4-3
      - without isolation sixteen kicks land on REF

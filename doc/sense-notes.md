@@ -22,7 +22,7 @@ The sizes and their reasons are beside the devices. Points worth knowing:
 - The cross-coupled NMOS are 1.00/0.30 (0.3 um^2): the input pair's gain at the decision divides
   their mismatch before regeneration.
 - The MATCH latch's keeper is weak (its N two devices in series), the preset drives MATCH from both
-  sides (P 1.50/0.13 on MATCH, N 0.30 on its complement), and the clear is an NMOS 0.60/0.13 on the
+  sides (P 1.50/0.13 on MATCH, N 0.30 on its complement), and the clear is an NMOS 1.00/0.13 on the
   miss output.
 
 ## 2. The amplifier alone at five corners
@@ -35,16 +35,16 @@ other fifteen lines miss. Group A holds the line under test in the second search
 with it. Steps are the change of each line from SAE's 50 % crossing to the decision (the first
 output through half the supply).
 
-The table gives `signoff sim signoff/apacam.toml sense --corner C` on the schematic, 2026-12-26
-(commit 811ce78's blocks).
+The table gives the sense bench in `.ci/run` on a clean clone of cd51560 (schematic amplifier,
+2026-12-26).
 
 | corner | keep / clear | SAE to MATCH (ns) | miss: ML / REF step (mV) | held: ML / REF step (mV) | held margin (mV) | energy held / miss (fJ) |
 |---|---|---|---|---|---|---|
-| tt | 1 / 1 | 0.312 | -92.9 / -79.9 | -93.5 / -80.7 | 251.4 | 66.9 / 52.2 |
-| slow | 1 / 1 | 0.516 | -121.6 / -61.4 | -78.3 / -59.1 | 245.2 | 51.5 / 41.0 |
-| fast | 1 / 1 | 0.213 | -76.3 / -93.0 | -109.7 / -95.1 | 249.3 | 88.7 / 69.4 |
-| sf | 1 / 1 | 0.420 | -107.1 / -64.5 | -81.7 / -62.5 | 245.1 | 52.6 / 41.1 |
-| fs | 1 / 1 | 0.392 | -99.1 / -69.4 | -83.1 / -69.9 | 251.1 | 54.9 / 43.6 |
+| tt | 1 / 1 | 0.276 | -93.0 / -79.8 | -93.4 / -80.5 | 251.4 | 68.3 / 53.8 |
+| slow | 1 / 1 | 0.471 | -121.8 / -61.2 | -78.2 / -59.0 | 245.2 | 52.7 / 42.1 |
+| fast | 1 / 1 | 0.182 | -76.4 / -92.9 | -109.8 / -95.0 | 249.1 | 91.8 / 72.5 |
+| sf | 1 / 1 | 0.374 | -107.2 / -64.4 | -81.5 / -62.4 | 245.1 | 53.7 / 42.3 |
+| fs | 1 / 1 | 0.348 | -99.2 / -69.3 | -83.0 / -69.8 | 251.0 | 56.1 / 45.0 |
 
 SAE to MATCH is within its 0.6 ns at every corner. Each input pulls its own line as the tail
 switches on (the kick). With REF at sixteen lines' capacitance and sixteen inputs, REF moves 60-95
