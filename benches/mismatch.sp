@@ -128,10 +128,21 @@ while k <= 2
     set ws = $&w
     * the decision: the first of the two outputs to fall through half the supply
     let tfrom = (k - 1)*10e-9
+    let tto = tfrom + 9e-9
     let toa = -1
     let tob = -1
-    meas tran toa when v(xcore.xrow{$ws}.xsa_oa)=$&vh fall=1 td=$&tfrom
-    meas tran tob when v(xcore.xrow{$ws}.xsa_ob)=$&vh fall=1 td=$&tfrom
+    * only an output that falls through half the supply has a crossing to measure; the
+    * loser's measure would fail and void the run
+    let oalo = 10
+    let oblo = 10
+    meas tran oalo min v(xcore.xrow{$ws}.xsa_oa) from=$&tfrom to=$&tto
+    meas tran oblo min v(xcore.xrow{$ws}.xsa_ob) from=$&tfrom to=$&tto
+    if oalo < vh
+      meas tran toa when v(xcore.xrow{$ws}.xsa_oa)=$&vh fall=1 td=$&tfrom
+    end
+    if oblo < vh
+      meas tran tob when v(xcore.xrow{$ws}.xsa_ob)=$&vh fall=1 td=$&tfrom
+    end
     let tdec = toa
     if tob > tfrom
       if toa < tfrom or tob < toa

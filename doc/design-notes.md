@@ -972,3 +972,21 @@ shortest bench met at the three crossings.
 The capacitance extraction has no corner of its own and the core holds no kit resistor or
 capacitor, so the two crossings that differ from slow and fast only in res and cap read as slow
 and fast.
+
+`make mismatch` (`signoff sim signoff/apacam.toml mismatch --corner tt --samples 20`, then slow;
+0af71bc's circuits with the 2 ns step, extracted rows, 2026-12-26): the base-key search with word
+15 one bit off, and its reverse, with mismatch on every device. Signoff counted all 20 tt runs as
+failed: for each word the losing output never falls, so its crossing measure failed, and a failed
+measure voids a run. The deck now measures a crossing only for an output whose minimum falls
+through half the supply. The runs' own printed figures at tt:
+
+| seeds | result |
+|---|---|
+| 18 of 20 (1-5, 7-14, 16-20) | errors 0 of 32 decisions each; worst signed margin 399.3-428.5 mV |
+| 6 and 15 | no figure: the operating point failed (transient op, timestep too small) |
+
+The fixed deck, two seeds at tt (`signoff sim signoff/apacam.toml mismatch --corner tt --samples
+2`, 2026-12-26): accepted by signoff, errors 0.
+
+SLOW_LINE
+
