@@ -988,5 +988,11 @@ through half the supply. The runs' own printed figures at tt:
 The fixed deck, two seeds at tt (`signoff sim signoff/apacam.toml mismatch --corner tt --samples
 2`, 2026-12-26): accepted by signoff, errors 0.
 
-SLOW_LINE
+At slow the old deck ran in a second copy (`... mismatch --corner slow --samples 20 -j 5`); the
+seeds that had ended when this was written, with their printed figures:
+
+| seeds | result |
+|---|---|
+| 12 of 20 (1-12) | errors 0 of 32 decisions each; worst signed margin 293.2-329.8 mV |
+| 13-20 | not ended when this was recorded |
 
