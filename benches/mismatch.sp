@@ -149,7 +149,7 @@ while k <= 2
         let tdec = tob
       end
     end
-    if tdec < tfrom or tdec > tfrom + 9e-9
+    if tdec < tfrom or tdec > tto
       echo "error: the amplifier of word $&w did not decide in search $&k"
       quit 1
     end
